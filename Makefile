@@ -1,0 +1,24 @@
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+SEQUENCER = rtl/sequencer.sv
+
+.PHONY: cosim logic clean
+
+# sequencer image for d_cosim (simulation="ivlng")
+cosim: build/cosim/sequencer.vvp
+
+build/cosim/sequencer.vvp: $(SEQUENCER) benches/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
+
+# sequencer testbench, last line "failures = N"
+logic: build/logic/sequencer_tb.vvp
+	$(VVP) -n $<
+
+build/logic/sequencer_tb.vvp: $(SEQUENCER) benches/sequencer_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+leakage: electrode node awake with no signal and the test path open
+
+.include controls.inc
+.include converter.inc
+
+* reference unit for the string conductance at this corner
+vref_low ref_low 0 {vg}
+vref_high ref_high ref_low 10u
+xref ref_low ref_high feedback_unit
+
+.control
+set num_threads=1
+op
+
+* unit conductance from 10 uV, far inside the linear range
+let unit_siemens = -i(vref_high)/10e-6
+
+* currents into the electrode node: array end, electrode, everything else
+let array_in = unit_siemens*(v(xcore.xfeedback.s1) - v(we))
+let electrode_in = (v(vg) - v(we))/1e12
+let leak_in = -(array_in + electrode_in)
+let output_in = unit_siemens*(v(xcore.xfeedback.s279) - v(vout))
+
+let input_leakage_fa = abs(leak_in)*1e15
+let input_leakage_signed_fa = leak_in*1e15
+let output_end_current_fa = output_in*1e15
+let electrode_current_fa = -electrode_in*1e15
+echo input_leakage_fa = $&input_leakage_fa
+echo input_leakage_signed_fa = $&input_leakage_signed_fa
+echo output_end_current_fa = $&output_end_current_fa
+echo electrode_current_fa = $&electrode_current_fa
+.endc
+.end

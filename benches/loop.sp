@@ -1,0 +1,58 @@
+loop: converter and follow-phase loop gain, broken at the op-amp output
+
+.include fixture.inc
+
+* the converter loop built from its blocks, with the break after the op-amp
+von on 0 {vdd}
+voff off 0 0
+vshort short_ctl 0 0
+vtest test_ctl 0 0
+xbias vdd 0 on off ibias ibias_spare beta_bias
+xamp vg we amp_out vdd 0 ibias on off on off miller_opamp
+xfeedback we vout 0 feedback_network
+xhold we vg vg off vdd 0 t_switch
+xshort we vout vg short_ctl vdd 0 t_switch
+xtest we test_in vg test_ctl vdd 0 t_switch
+cwire_we we 0 20f
+cwire_vout vout 0 20f
+
+* test lead on the test input
+ctest_lead test_in 0 100p
+rtest_lead test_in test_source 1k
+vtest_source test_source 0 {vg}
+
+* double injection at the break
+vinject vout amp_out dc 0 ac 0
+iinject 0 vout dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let supply = v(on)
+foreach mode normal follow follow_test
+  if $mode eq 'follow'
+    alter vshort dc = $&supply
+  end
+  if $mode eq 'follow_test'
+    alter vtest dc = $&supply
+  end
+  op
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 20 10m 100meg
+  set voltage_run = $curplot
+  let tv = -v(amp_out)/v(vout)
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 20 10m 100meg
+  let ti = i(vinject)/(1 - i(vinject))
+  let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata loop_{$mode}.dat loop_re loop_im
+end
+.endc
+.end

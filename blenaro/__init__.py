@@ -1,0 +1,5 @@
+"""Measurements on ngspice output for the Blenaro benches."""
+
+
+class MeasurementError(ValueError):
+    """A record that cannot give the figure asked of it."""

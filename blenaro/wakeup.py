@@ -1,0 +1,60 @@
+"""Wake-up figures of the whole converter: settling, error at READY and gain."""
+
+import sys
+
+import numpy as np
+
+from blenaro import MeasurementError, command, wrdata
+from blenaro.settling import error_pct, settle_time, transimpedance, value_at
+
+
+def ready_time(t, ready):
+    """First time READY rises through half of its high level."""
+    t = np.asarray(t, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    threshold = 0.5 * ready.max()
+    if threshold <= 0 or ready[0] >= threshold:
+        raise MeasurementError("READY never rises in the record")
+    index = int(np.argmax(ready >= threshold))
+    before, after = ready[index - 1], ready[index]
+    share = (threshold - before) / (after - before)
+    return t[index - 1] + share * (t[index] - t[index - 1])
+
+
+def wakeup_figures(t, vout, ready, final, zero, vg, enable, current):
+    t_ready = ready_time(t, ready)
+    return {
+        "settle_ms": settle_time(t, vout, final, vg, enable) * 1e3,
+        "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
+        "ready_ms": (t_ready - enable) * 1e3,
+        "gain_gohm": transimpedance(final, zero, current) / 1e9,
+    }
+
+
+def _options(parser):
+    parser.add_argument("--levels", required=True,
+                        help="one-row file with final, zero, vg and enable")
+    parser.add_argument("--current", type=float, required=True,
+                        help="input current in A, such as -5e-12")
+
+
+def _measure(args):
+    record = wrdata.read(args.file, ["time", "vout", "ready"])
+    levels = wrdata.read(args.levels, ["final", "zero", "vg", "enable"])
+    if len(levels["final"]) != 1:
+        raise MeasurementError(f"{args.levels}: expected one row of levels")
+    level = {name: float(column[0]) for name, column in levels.items()}
+    return wakeup_figures(record["time"], record["vout"], record["ready"],
+                          level["final"], level["zero"], level["vg"],
+                          level["enable"], args.current)
+
+
+def main(argv=None):
+    return command.run(
+        "blenaro.wakeup",
+        "Settling time, error at READY and transimpedance of the wake-up run.",
+        _options, _measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

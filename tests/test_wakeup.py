@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from blenaro import MeasurementError
+from blenaro.wakeup import ready_time, wakeup_figures
+
+
+def record(tau=10e-3, release=10e-3, ready_at=98e-3, end=106e-3):
+    t = np.arange(0.0, end, 20e-6)
+    vout = np.where(t < release, 0.3, 0.352 - 0.052 * np.exp(-(t - release) / tau))
+    ready = np.where(t < ready_at, 0.0, 1.2)
+    return t, vout, ready
+
+
+def test_known_settle_and_error():
+    t, vout, ready = record()
+    values = wakeup_figures(t, vout, ready, final=0.352, zero=0.302, vg=0.3,
+                            enable=1e-3, current=-5e-12)
+    assert values["settle_ms"] == pytest.approx(9 + 10 * np.log(100), abs=0.05)
+    assert values["ready_error_pct"] == pytest.approx(100 * np.exp(-8.8), rel=0.02)
+    assert values["gain_gohm"] == pytest.approx(10.0, rel=1e-9)
+
+
+def test_slower_loop_gives_larger_error_at_ready():
+    t, vout, ready = record(tau=30e-3, end=250e-3)
+    values = wakeup_figures(t, vout, ready, 0.352, 0.302, 0.3, 1e-3, -5e-12)
+    assert values["ready_error_pct"] == pytest.approx(100 * np.exp(-88 / 30), rel=0.02)
+    assert values["ready_error_pct"] > 1
+
+
+def test_ready_is_the_rising_edge():
+    t = np.arange(0.0, 10.0, 1.0)
+    ready = np.array([0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 1.2, 1.2])
+    assert ready_time(t, ready) == pytest.approx(1.5)
+
+
+def test_ready_high_from_the_start_is_refused():
+    t = np.arange(0.0, 5.0, 1.0)
+    with pytest.raises(MeasurementError):
+        ready_time(t, np.full(5, 1.2))
+
+
+def test_ready_never_rising_is_refused():
+    t, vout, _ = record()
+    with pytest.raises(MeasurementError, match="READY never rises"):
+        wakeup_figures(t, vout, np.zeros_like(t), 0.352, 0.302, 0.3, 1e-3, -5e-12)
+
+
+def test_gain_sign_follows_the_current():
+    t, vout, ready = record()
+    values = wakeup_figures(t, vout, ready, 0.352, 0.302, 0.3, 1e-3, 5e-12)
+    assert values["gain_gohm"] == pytest.approx(-10.0, rel=1e-9)
