@@ -22,3 +22,15 @@ build/logic/sequencer_tb.vvp: $(SEQUENCER) benches/sequencer_tb.sv
 
 clean:
 	rm -rf build
+
+# generated netlists of the feedback array
+.PHONY: netlists netlists-check test
+netlists:
+	python3 cells/feedback_gen.py
+
+netlists-check:
+	python3 cells/feedback_gen.py --check
+
+# measurement package tests
+test:
+	python3 -m pytest -q tests

@@ -32,12 +32,14 @@ set wr_vecnames
 
 op
 let supply = v(on)
+set supply = $&supply
+set step = 0
 foreach mode normal follow follow_test
-  if $mode eq 'follow'
-    alter vshort dc = $&supply
+  if $step = 1
+    alter vshort dc = $supply
   end
-  if $mode eq 'follow_test'
-    alter vtest dc = $&supply
+  if $step = 2
+    alter vtest dc = $supply
   end
   op
   alter vinject acmag = 1
@@ -53,6 +55,8 @@ foreach mode normal follow follow_test
   let loop_re = real(loop)
   let loop_im = imag(loop)
   wrdata loop_{$mode}.dat loop_re loop_im
+  let next = $step + 1
+  set step = $&next
 end
 .endc
 .end

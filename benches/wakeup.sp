@@ -26,7 +26,8 @@ aseq [clk_d rst_n_d en_d test_d] [bias_d amp_d ~hold_d ~short_d test_en_d ready_
 aseq_out [bias_d amp_d hold_d short_d test_en_d ready_d] [bias_cell amp_cell hold_cell short_cell test_cell ready] seq_out
 
 * cell outputs into the core's drivers; the series sources stay at zero in
-* the transient and force the ready state for the settled operating points
+* the transient and force the ready state for the settled operating points,
+* where d_cosim holds its outputs at their reset values
 vforce_bias bias_cell bias_forced dc 0
 rbias bias_forced bias_en 2k
 vforce_amp amp_cell amp_forced dc 0
@@ -45,7 +46,7 @@ set wr_vecnames
 shell ln -sf $ROOT/build/cosim/sequencer.vvp sequencer.vvp
 
 * the transient comes first: d_cosim runs its sequencer once a session
-save vout we ready hold short vdd_source
+save vout we ready hold short vdd_source vg bias_en amp_en
 tran 100u 106m 0 100u
 let vout = v(vout)
 let ready = v(ready)
@@ -54,11 +55,16 @@ wrdata wakeup.dat vout ready
 * settled loop at -5 pA and at zero, ready state forced by the series sources
 let supply = v(vdd_source)[0]
 let minus_supply = -supply
-alter vforce_bias dc = $&supply
-alter vforce_amp dc = $&supply
-alter vforce_hold dc = $&minus_supply
-alter vforce_short dc = $&minus_supply
+alter vforce_bias dc = $&minus_supply
+alter vforce_amp dc = $&minus_supply
+alter vforce_hold dc = $&supply
+alter vforce_short dc = $&supply
 op
+let forced = v(bias_en) > 0.9*supply & v(amp_en) > 0.9*supply & v(hold) < 0.1*supply & v(short) < 0.1*supply
+if forced = 0
+  echo "error: the settled operating point is not in the ready state"
+  quit 1
+end
 let level = v(vout)
 let ground = v(vg)
 set final = $&level

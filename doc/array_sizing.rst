@@ -1,0 +1,99 @@
+Feedback array sizing
+=====================
+
+The feedback element is a string of Ns = 280 sg13_lv_pmos units, each with
+gate and n-well tied to its electrode-side node, with a cap_cmim across the
+string. Every figure below comes from the unit bench on the schematic,
+``signoff sim signoff/blenaro.toml unit --corner NAME`` (benches/unit.sp), at
+the corner named in the column, unless a line names another run.
+
+Unit measurements
+-----------------
+
+Small-signal resistance of a 1 um wide single-finger unit at 0 V, from the
+points at -0.1 mV and +0.1 mV, and the off-current density it implies
+(I0 = Vt/R):
+
+========  ==================  ==================  ==================
+L (um)    tt_37C_1v20         ss_30C_1v08         ff_45C_1v32
+========  ==================  ==================  ==================
+0.13      1.26 GOhm um        28.9 GOhm um        0.100 GOhm um
+0.20      1.92 GOhm um        19.9 GOhm um        0.229 GOhm um
+0.30      2.69 GOhm um        21.7 GOhm um        0.358 GOhm um
+0.50      4.00 GOhm um        28.8 GOhm um        0.551 GOhm um
+========  ==================  ==================  ==================
+
+The same as off-current density: 21.3, 13.9, 9.9 and 6.7 pA/um at tt;
+0.91, 1.31, 1.20 and 0.91 pA/um at ss; 273, 120, 77 and 50 pA/um at ff. The
+process spread is far wider than the 4 to 6 that the plan assumed. The slow
+corner is 23 times the typical resistance at L = 0.13 um and 7 to 10 times at
+the longer lengths. Current per micrometre also falls with finger width. A
+4.7 um finger at L = 0.3 um gives 3.3 GOhm um against 2.7 GOhm um for a 1 um
+device (scratch deck on the same models, three corners), so the array unit is
+measured as drawn.
+
+Chosen unit
+-----------
+
+L = 0.2 um, W = 69 um in 12 fingers of 5.75 um. L = 0.2 um gives the least
+R Cw for a given typical resistance together with L = 0.3 um, and the smaller
+of the two wells. The unit bench gives 35.79 MOhm at tt, 342.4 MOhm at ss and
+4.648 MOhm at ff (figure ``r_unit_mohm``).
+
+=====================  ===========  ===========  ===========
+Quantity               tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
+=====================  ===========  ===========  ===========
+R = 280 units          10.02 GOhm   95.9 GOhm    1.30 GOhm
+well capacitance       20.5 fF      20.4 fF      20.7 fF
+well leakage           7.3 fA       3.7 fA       18.3 fA
+Cw (wells and wiring)  5.82 pF      5.80 pF      5.87 pF
+Cf (cap_cmim)          2.61 pF      2.88 pF      2.35 pF
+rho = Cf/Cw            0.45         0.50         0.40
+R Cw                   58 ms        557 ms       7.6 ms
+predicted 1% wake-up   62 ms        660 ms       19 ms
+=====================  ===========  ===========  ===========
+
+Each well is drawn 8.4 um by 6.4 um: the 12 fingers with 0.38 um contacted
+diffusion between gates, the NW.c enclosure of 0.31 um around the P+ active,
+an N+ tie strip with NW.e of 0.24 um. The kit's ddnwpsub of that size gives
+the capacitance at 0.3 V reverse bias, about 5 fF of which is the model's
+fixed corner term. Wiring is estimated at 0.3 fF a string node until the
+array is drawn. Cf is a 41.7 um square cap_cmim, 0.45 of Cw at typical. Its
+corners (0.9 and 1.1 of typical) move rho between 0.40 and 0.50. The
+predicted wake-up adds the 9.5 ms from EN to release (synchroniser, bias and
+follow) to the ladder's 1% settling from the architecture's table.
+
+The slow corner does not close. R Cw there is 557 ms against the 65 ms that
+the wake-up allows, because R rises 9.6 times while Cw stays. With this unit
+no choice of L brings it under 65 ms: L = 0.3 um gives the same R Cw, and
+L = 0.13 um is twice as slow. The array is therefore sized for linearity and
+the typical gain, and the wake-up row at the slow corner stays open with its
+best figure (signoff/pending).
+
+Linearity follows the ideal law at 0.66 (200 mV)/(Ns Vt), which gives 1.80%
+at 30 C and 1.72% at 45 C for Ns = 280. The measured unit is slightly more
+linear than the law (``asymmetry_2mv_l020_pct`` is 6.8% at tt where the law
+gives 7.7%).
+
+Input device
+------------
+
+The gate bench puts 0.55 V across a 1 um2 sg13_lv_pmos at the fast corner and
+45 C and reads 12.8 pA (``gate_current_fa_per_um2``), 3.7 pA at typical. A
+scratch sweep on the same models gives 180 fA/um2 already at 50 mV, so no
+thin-oxide gate can sit on the electrode node within the 50 fA leakage
+limit. The op-amp's input pair and the electrode side of every T-switch are
+thick-oxide devices (sg13_hv_pmos and sg13_hv_nmos), which show no gate
+current in the kit's models. The input pair's size is given in the op-amp
+netlist with its reason.
+
+Simulator tolerances
+--------------------
+
+With the array in circuit, ngspice with the kit's PSP model does not find an
+operating point at abstol = 1e-17 A. A string of four units already fails,
+while units 0.5 um wide converge, so the limit scales with the device
+current. Every deck therefore runs at gmin = 1e-15 S, abstol = 1e-15 A,
+reltol = 1e-4 and vntol = 1e-9 V, which converges at every corner. A tighter
+reltol of 1e-5 fails to converge. This departs from abstol at or below
+1e-17 A, so the leakage figure is checked against the settings below.
