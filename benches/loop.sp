@@ -29,6 +29,11 @@ iinject 0 vout dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* at ss the operating point of the 96 GOhm string does not converge at
+* reltol 1e-4 and the transient-op fallback leaves the string nodes
+* uncharged; 1e-3 still places each node within a millivolt, which is
+* all the small-signal loop needs
+option reltol=1e-3
 
 op
 let supply = v(on)
