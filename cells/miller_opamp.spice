@@ -25,9 +25,16 @@ xsink_en sink_s amp_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xload out pbias load_s vdd sg13_lv_pmos w=16u l=1u ng=4
 xload_en load_s amp_en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* miller capacitor, 2.5 pF, and nulling resistor above 1/gm of the sink
-xcc first_out comp cap_cmim w=40.8u l=40.8u
-xrz comp out vss rppd w=0.5u l=40u
+* miller capacitor, 7.5 pF (1.5 fF/um2)
+* in follow the output drives the 20 pF electrode through the short switch, and
+* the second pole gm(sink)/22 pF sits near 0.8 MHz at the slow corner: 2.5 pF put
+* the follow crossover at 0.28 MHz with 31 deg margin, 7.5 pF brings it to 0.15 MHz
+xcc first_out comp cap_cmim w=70.7u l=70.7u
+* nulling resistor, about 50 kOhm, well above 1/gm of the sink: its zero near
+* 0.4 MHz gives back the lag of the loaded second pole (follow 60 deg at the slow
+* corner); kept below 1/gm of the input pair so that the 2 pF readback follower
+* keeps its crossover under the high-frequency poles (92 deg or more)
+xrz comp out vss rppd w=0.5u l=100u
 
 * first stage held off with the bias
 xfirst_off first_out bias_en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
