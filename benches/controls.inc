@@ -1,12 +1,12 @@
 * sequencer outputs as logic levels through the cells' output resistance
 .param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0
-vbias bias_src 0 {bias_on*vdd}
+vbias bias_src vss {bias_on*vdd}
 rbias bias_src bias_en 2k
-vamp amp_src 0 {amp_on*vdd}
+vamp amp_src vss {amp_on*vdd}
 rampamp amp_src amp_en 2k
-vhold hold_src 0 {hold_on*vdd}
+vhold hold_src vss {hold_on*vdd}
 rhold hold_src hold 2k
-vshort short_src 0 {short_on*vdd}
+vshort short_src vss {short_on*vdd}
 rshort short_src short 2k
-vtest test_src 0 {test_on*vdd}
+vtest test_src vss {test_on*vdd}
 rtest test_src test_en 2k

@@ -4,12 +4,17 @@ leakage: electrode node awake with no signal and the test path open
 .include converter.inc
 
 * reference unit for the string conductance at this corner
-vref_low ref_low 0 {vg}
+vref_low ref_low vss {vg}
 vref_high ref_high ref_low 10u
 xref ref_low ref_high feedback_unit
 
 .control
 set num_threads=1
+* the figure is a voltage of about a microvolt across the first unit times
+* its conductance, so the nodes are solved to a nanovolt here; gmin is a
+* conductance across every junction: at 1e-15 S the figure moves 1.1 fA at
+* ff_45C_1v32 when gmin falls tenfold, at 1e-16 S 0.11 fA
+option gmin=1e-16 reltol=1e-4 vntol=1e-9
 op
 
 * unit conductance from 10 uV, far inside the linear range

@@ -26,7 +26,7 @@ set step = $&step
 dc iin $&first $&last $&step
 
 let i_in = $first + $step*vector(length(v(vout)))
-let vout = v(vout)
+let vout = v(vout) - v(vss)
 wrdata linearity.dat i_in vout
 .endc
 .end

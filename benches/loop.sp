@@ -3,23 +3,23 @@ loop: converter and follow-phase loop gain, broken at the op-amp output
 .include fixture.inc
 
 * the converter loop built from its blocks, with the break after the op-amp
-von on 0 {vdd}
-voff off 0 0
-vshort short_ctl 0 0
-vtest test_ctl 0 0
-xbias vdd 0 on off ibias ibias_spare beta_bias
-xamp vg we amp_out vdd 0 ibias on off on off miller_opamp
-xfeedback we vout 0 feedback_network
-xhold we vg vg off vdd 0 t_switch
-xshort we vout vg short_ctl vdd 0 t_switch
-xtest we test_in vg test_ctl vdd 0 t_switch
-cwire_we we 0 20f
-cwire_vout vout 0 20f
+von on vss {vdd}
+voff off vss 0
+vshort short_ctl vss 0
+vtest test_ctl vss 0
+xbias vdd vss on off ibias ibias_spare beta_bias
+xamp vg we amp_out vdd vss ibias on off on off miller_opamp
+xfeedback we vout vss feedback_network
+xhold we vg vg off vdd vss t_switch
+xshort we vout vg short_ctl vdd vss t_switch
+xtest we test_in vg test_ctl vdd vss t_switch
+cwire_we we vss 20f
+cwire_vout vout vss 20f
 
 * test lead on the test input
-ctest_lead test_in 0 100p
+ctest_lead test_in vss 100p
 rtest_lead test_in test_source 1k
-vtest_source test_source 0 {vg}
+vtest_source test_source vss {vg}
 
 * double injection at the break
 vinject vout amp_out dc 0 ac 0
@@ -29,14 +29,9 @@ iinject 0 vout dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* at ss the operating point of the 96 GOhm string does not converge at
-* reltol 1e-4 and the transient-op fallback leaves the string nodes
-* uncharged; 1e-3 still places each node within a millivolt, which is
-* all the small-signal loop needs
-option reltol=1e-3
 
 op
-let supply = v(on)
+let supply = v(on) - v(vss)
 set supply = $&supply
 set step = 0
 foreach mode normal follow follow_test

@@ -4,15 +4,15 @@ supply: supply current asleep, awake and in test mode
 .param edge=10n
 
 * sleep to 2 ms, awake to 6 ms, test mode to 10 ms
-vbias bias_src 0 pwl(0 0 2m 0 {2m+edge} {vdd})
+vbias bias_src vss pwl(0 0 2m 0 {2m+edge} {vdd})
 rbias bias_src bias_en 2k
-vamp amp_src 0 pwl(0 0 2.5m 0 {2.5m+edge} {vdd})
+vamp amp_src vss pwl(0 0 2.5m 0 {2.5m+edge} {vdd})
 ramp amp_src amp_en 2k
-vhold hold_src 0 pwl(0 {vdd} 2.5m {vdd} {2.5m+edge} 0)
+vhold hold_src vss pwl(0 {vdd} 2.5m {vdd} {2.5m+edge} 0)
 rhold hold_src hold 2k
-vshort short_src 0 pwl(0 {vdd} 3m {vdd} {3m+edge} 0)
+vshort short_src vss pwl(0 {vdd} 3m {vdd} {3m+edge} 0)
 rshort short_src short 2k
-vtest test_src 0 pwl(0 0 6m 0 {6m+edge} {vdd})
+vtest test_src vss pwl(0 0 6m 0 {6m+edge} {vdd})
 rtest test_src test_en 2k
 
 .control

@@ -7,7 +7,7 @@ iin 0 we dc 0
 * bench current source behind its lead
 itest 0 test_lead dc 0
 rtest_lead test_lead test_in 1k
-ctest_lead test_lead 0 100p
+ctest_lead test_lead vss 100p
 
 .control
 set num_threads=1
@@ -24,7 +24,7 @@ set normal_high = $&normal_high
 alter iin dc = 0
 
 * test mode
-let supply = v(vdd_source)
+let supply = v(vdd_source) - v(vss)
 alter vtest dc = $&supply
 alter itest dc = -0.5p
 op

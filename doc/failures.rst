@@ -56,3 +56,48 @@ reused"), so the transient ran with the sequencer outputs stuck. The
 transient now runs first, and the two settled operating points follow it
 with the ready state forced by series sources that are at zero during the
 transient.
+
+No operating point of the slow-corner loop at reltol = 1e-4
+-----------------------------------------------------------
+
+At ss_30C_1v08 the loop bench found no DC operating point for the 96 GOhm
+string at reltol = 1e-4. ngspice fell back to a transient operating point
+that left the string nodes uncharged, and the AC loop around it was wrong.
+The loop bench, which needs each node only to a millivolt, now solves its
+operating point at reltol = 1e-3; the three loops then converge at every
+corner (``signoff sim signoff/blenaro.toml loop --corner ss_30C_1v08``).
+
+Follow loop at 31 degrees
+-------------------------
+
+In follow the op-amp drives the 20 pF electrode through SHORT in unity
+feedback. With a 2.5 pF Miller capacitor and a 4 uA output stage the loop
+crossed over at 0.28 MHz with 30.7 deg of phase margin at ss_30C_1v08,
+against 45. Widening SHORT from 1 um to 160 um moved the margin only from
+34 deg to 41 deg: the cause is the output pole, gm of the sink over 22 pF,
+near the crossover, not the switch. The Miller capacitor is now 7.5 pF and
+the nulling resistor about 52 kOhm (rppd, 200 squares), whose zero gives
+back the lag of the loaded output pole: follow margin 60.2 deg at the slow
+corner, 76.2 deg at tt_37C_1v20 and 82.2 deg at ff_45C_1v32, with the normal
+loop at 92 deg or more and the 2 pF readback follower at 92 deg or more
+(``signoff sim signoff/blenaro.toml loop`` and ``buffer`` at each corner).
+A larger resistor (200 um long) gave the follow loop more margin, but let
+the 2 pF follower cross over at 11.6 MHz with 48.8 deg at the fast corner,
+because its gain above the zero, gm of the input pair times Rz, stayed
+above one.
+
+DC figures solved to 30 uV only
+-------------------------------
+
+The test-mode slope error read 1.33% at tt_37C_1v20 against 1%, and the
+steps of the output between -0.5, -1, -1.5 and -2 pA came out 5.52, 4.76
+and 5.22 mV, with the -0.5 pA point 50 uV apart on two runs. The cause was
+the simulator, not the test path: ngspice holds each node to reltol times
+its voltage, and with node 0 at vss the string nodes near 0.3 V were solved
+to 30 uV. Tightening reltol alone stopped the operating point converging.
+The benches that share the converter fixture now put node 0 at the virtual
+ground with vss {vg} below it, so the string nodes near 0 are solved to
+vntol; the steps then read 4.998, 4.994 and 4.996 mV, repeatably, and the
+slope error is 0.002% (``signoff sim signoff/blenaro.toml testgain --corner
+tt_37C_1v20``). The same change moved the typical gain from 10.33 to
+9.99 GOhm.
