@@ -34,3 +34,17 @@ netlists-check:
 # measurement package tests
 test:
 	python3 -m pytest -q tests
+
+# datasheet plots at the typical corner (generated; doc/plots.py)
+.PHONY: plots
+plots: cosim
+	signoff sim signoff/blenaro.toml wakeup --corner tt_37C_1v20
+	signoff sim signoff/blenaro.toml loop --corner tt_37C_1v20
+	signoff sim signoff/blenaro.toml linearity --corner tt_37C_1v20
+	python3 doc/plots.py --corner tt_37C_1v20
+
+# wake-up at the slow corner with a record long enough to settle; too long
+# for CI, its result is recorded in doc/array_sizing.rst
+.PHONY: wakeup-long
+wakeup-long: cosim
+	signoff sim signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=1.6

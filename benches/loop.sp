@@ -16,10 +16,13 @@ xtest we test_in vg test_ctl vdd vss t_switch
 cwire_we we vss 20f
 cwire_vout vout vss 20f
 
-* test lead on the test input
-ctest_lead test_in vss 100p
-rtest_lead test_in test_source 1k
-vtest_source test_source vss {vg}
+* test lead: a bench current source (at zero here) behind 1 kOhm and 100 pF,
+* with the core's TEST_IN clamp to VG while the test path is open
+ctest_lead test_lead vss 100p
+rtest_lead test_lead test_in 1k
+itest_source 0 test_lead dc 0
+vtest_n test_n vss {vdd}
+xclamp test_in test_n vg vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * double injection at the break
 vinject vout amp_out dc 0 ac 0
@@ -40,6 +43,7 @@ foreach mode normal follow follow_test
   end
   if $step = 2
     alter vtest dc = $supply
+    alter vtest_n dc = 0
   end
   op
   alter vinject acmag = 1

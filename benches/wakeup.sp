@@ -3,6 +3,12 @@ wakeup: whole converter with the sequencer, enable to settled output at -5 pA
 .include converter.inc
 iin 0 we dc -5p
 
+* record length: 106 ms covers READY at 88 cycles after release; a longer
+* record (make wakeup-long) follows the slow corner to its settled output
+.param wake_stop=106m
+vwake_stop wake_stop_node 0 {wake_stop}
+rwake_stop wake_stop_node 0 1
+
 * clock and requests through their source impedance
 vclk clk_source vss pulse(0 {vdd} 0.5m 10u 10u 490u 1m)
 rclk clk_source clk 1k
@@ -42,7 +48,8 @@ shell ln -sf $ROOT/build/cosim/sequencer.vvp sequencer.vvp
 
 * the transient comes first: d_cosim runs its sequencer once a session
 save vout we ready hold short vdd_source vss vg bias_en amp_en
-tran 100u 106m 0 100u
+let wake_stop = @vwake_stop[dc]
+tran 100u $&wake_stop 0 100u
 let vout = v(vout) - v(vss)
 let ready = v(ready) - v(vss)
 wrdata wakeup.dat vout ready

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from blenaro import MeasurementError, command, wrdata
+from blenaro import MeasurementError, NotSettledError, command, wrdata
 
 
 def _record(t, v):
@@ -45,7 +45,7 @@ def settle_time(t, v, final, vg, t_start, band=0.01):
         return 0.0
     last = outside[-1]
     if last == t.size - 1:
-        raise MeasurementError(
+        raise NotSettledError(
             f"never settles: {abs(error[-1]) / span * 100:.3g}% "
             f"off the final value at the end of the record")
     if last == t.size - 2:

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from blenaro import MeasurementError, command, wrdata
+from blenaro import MeasurementError, NotSettledError, command, wrdata
 from blenaro.settling import error_pct, settle_time, transimpedance, value_at
 
 
@@ -22,11 +22,26 @@ def ready_time(t, ready):
 
 
 def wakeup_figures(t, vout, ready, final, zero, vg, enable, current):
+    """settle_ms, ready_error_pct, ready_ms and gain_gohm of one record.
+
+    A record that ends before the output settles raises NotSettledError.
+    """
     t_ready = ready_time(t, ready)
     return {
         "settle_ms": settle_time(t, vout, final, vg, enable) * 1e3,
         "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
         "ready_ms": (t_ready - enable) * 1e3,
+        "gain_gohm": transimpedance(final, zero, current) / 1e9,
+    }
+
+
+def unsettled_figures(t, vout, ready, final, zero, vg, enable, current):
+    """The figures other than settle_ms, for a record that never settles."""
+    t_ready = ready_time(t, ready)
+    return {
+        "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
+        "ready_ms": (t_ready - enable) * 1e3,
+        "end_error_pct": error_pct(vout[-1], final, vg),
         "gain_gohm": transimpedance(final, zero, current) / 1e9,
     }
 
@@ -44,9 +59,15 @@ def _measure(args):
     if len(levels["final"]) != 1:
         raise MeasurementError(f"{args.levels}: expected one row of levels")
     level = {name: float(column[0]) for name, column in levels.items()}
-    return wakeup_figures(record["time"], record["vout"], record["ready"],
-                          level["final"], level["zero"], level["vg"],
-                          level["enable"], args.current)
+    values = (record["time"], record["vout"], record["ready"], level["final"],
+              level["zero"], level["vg"], level["enable"], args.current)
+    try:
+        return wakeup_figures(*values)
+    except NotSettledError as error:
+        # the other figures stand; settle_ms is left out, so the wake-up
+        # row reads as not measured, and the reason goes to stderr
+        print(f"blenaro.wakeup: settle_ms not measured: {error}", file=sys.stderr)
+        return unsettled_figures(*values)
 
 
 def main(argv=None):

@@ -93,7 +93,37 @@ Simulator tolerances
 With the array in circuit, ngspice with the kit's PSP model does not find an
 operating point at abstol = 1e-17 A. A string of four units already fails,
 while units 0.5 um wide converge, so the limit scales with the device
-current. Every deck therefore runs at gmin = 1e-15 S, abstol = 1e-15 A,
-reltol = 1e-4 and vntol = 1e-9 V, which converges at every corner. A tighter
-reltol of 1e-5 fails to converge. This departs from abstol at or below
-1e-17 A, so the leakage figure is checked against the settings below.
+current. Every deck therefore runs at gmin = 1e-15 S and abstol = 1e-15 A.
+This departs from abstol at or below 1e-17 A, and the departure stands in
+signoff/pending.
+
+The converter benches put ngspice's node 0 at the virtual ground, with vss
+0.3 V below it, so that the string nodes and the outputs sit near node 0,
+where the solver's voltage tolerance (reltol times the voltage, plus vntol)
+is smallest. They run at reltol = 1e-3 and vntol = 1e-6 V: with reltol =
+1e-4 and vntol = 1e-9 V the slow corner finds no operating point. The
+output steps for -0.5, -1, -1.5 and -2 pA at tt_37C_1v20 read 4.998, 4.994
+and 4.996 mV at the tight settings and 5.000, 4.994 and 4.993 mV at the
+loose ones, a slope 0.007% apart (scratch runs of the testgain deck, not
+kept).
+
+The leakage bench resolves a voltage near a microvolt across the first unit,
+so it solves at reltol = 1e-4, vntol = 1e-9 V and gmin = 1e-16 S. Its
+figure at ff_45C_1v32 against gmin, from scratch copies of the bench's deck
+(``signoff sim signoff/blenaro.toml leakage --corner ff_45C_1v32`` writes the
+deck):
+
+=================  ======================
+gmin (S)           input_leakage_fa
+=================  ======================
+1e-15              22.87
+1e-16 (the bench)  21.79
+1e-17              21.68
+=================  ======================
+
+From the bench's gmin the figure moves 0.11 fA when gmin falls tenfold,
+under the 1 fA that the architecture asks; from 1e-15 S it would move
+1.08 fA, which is why the bench runs at 1e-16 S. abstol at 1e-16 A instead
+of 1e-15 A leaves it unchanged (22.87 fA at gmin = 1e-15 S). A 50 fA source
+added at the electrode node moves the figure by 50.01 fA, so the method
+resolves the current it reports.

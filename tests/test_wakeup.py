@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from blenaro import MeasurementError
-from blenaro.wakeup import ready_time, wakeup_figures
+from blenaro import MeasurementError, NotSettledError
+from blenaro.wakeup import main, ready_time, wakeup_figures
 
 
 def record(tau=10e-3, release=10e-3, ready_at=98e-3, end=106e-3):
@@ -50,3 +50,28 @@ def test_gain_sign_follows_the_current():
     t, vout, ready = record()
     values = wakeup_figures(t, vout, ready, 0.352, 0.302, 0.3, 1e-3, 5e-12)
     assert values["gain_gohm"] == pytest.approx(-10.0, rel=1e-9)
+
+
+def test_unsettled_record_raises_not_settled():
+    t, vout, ready = record(tau=300e-3)
+    with pytest.raises(NotSettledError, match="never settles"):
+        wakeup_figures(t, vout, ready, 0.352, 0.302, 0.3, 1e-3, -5e-12)
+
+
+def test_unsettled_record_still_gives_error_at_ready(tmp_path, capsys):
+    t, vout, ready = record(tau=300e-3)
+    lines = [" time            vout            ready"]
+    lines += [f" {a: .8e} {b: .8e} {c: .8e}" for a, b, c in zip(t, vout, ready)]
+    data = tmp_path / "wakeup.dat"
+    data.write_text("\n".join(lines) + "\n")
+    levels = tmp_path / "levels.dat"
+    levels.write_text("final zero vg enable\n0.352 0.302 0.3 1e-3\n")
+    assert main([str(data), "--levels", str(levels), "--current=-5e-12"]) == 0
+    captured = capsys.readouterr()
+    out = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert "settle_ms" not in out
+    assert float(out["ready_error_pct"]) == pytest.approx(
+        100 * np.exp(-88 / 300), rel=0.02)
+    assert float(out["end_error_pct"]) == pytest.approx(
+        100 * np.exp(-96 / 300), rel=0.02)
+    assert "settle_ms not measured: never settles" in captured.err

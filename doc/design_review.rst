@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the
+specification, the locked limits and the plan, and who worked concrete cases
+through it by hand. Rows R1 to R10 are from the first review of the
+architecture. Rows C1 to C8 are from the review of the changed plan (thick
+oxide on the electrode node, measured array unit), made by one reader with
+only the specification and the plan. Row T1 is a case from a further reading
+of the plan's modes and sequence. Each row gives the failing case, its
+severity, the fix or the reason for none, and the run or test that covers
+it. A run named here is ``signoff sim signoff/blenaro.toml BENCH --corner
+CORNER``, or the whole ``signoff run signoff/blenaro.toml``; "open" means the
+row still stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Well capacitance makes R Cw too slow at the slow corner.
+     - blocks wakeup and function at ss
+     - Unit measured before sizing (doc/array_sizing.rst, Unit
+       measurements). With the measured unit R Cw is 58 ms at tt and 557 ms
+       at ss; no L closes ss. Sized for linearity and the typical gain.
+       Open: wakeup and function at ss_30C_1v08.
+     - unit bench at all corners; wakeup at every corner
+   * - R2
+     - Settling law at rho = 0.55 and the MIM corner.
+     - blocks wakeup at ss
+     - rho = 0.45 at typical (0.40 to 0.50 over the MIM corners); settle
+       window 88 cycles.
+     - wakeup at every corner
+   * - R3
+     - Powered op-amp open loop against the clamps in bias and shut-down.
+     - costs wake-up margin
+     - Separate AMP_EN for the output stage, low whenever HOLD is closed;
+       shut-down through stop and park.
+     - sequencer bench; supply bench in sleep, normal and test mode; wakeup
+   * - R4
+     - Offset kick at release, about 26 Vos on VOUT.
+     - blocks wakeup for offset parts
+     - Follow phase through SHORT charges the electrode to VG + Vos. Its
+       loop failed at ss (31 deg) and was fixed in the op-amp (C1).
+     - follow_phase_margin at every corner. Not run: wakeup on offset
+       samples at the slow corner.
+   * - R5
+     - TEST changed while settling or ready moves charge onto WE.
+     - blocks function
+     - Any TEST change returns to follow with READY low (T1); TEST_IN
+       clamped to VG while the test path is open; buffer behind its own
+       T-switch.
+     - sequencer bench (TEST toggled in follow, settle and ready); testgain
+   * - R6
+     - Thin-oxide gate tunnelling on WE.
+     - blocks leakage
+     - The gate bench reads 12.8 pA/um2 at ff and 45 C, far above the
+       plan's figure: the input pair and the electrode side of every
+       T-switch are thick-oxide devices.
+     - unit bench (gate current); leakage at ff_45C_1v32
+   * - R7
+     - Well leakage along the string reads as an input current.
+     - blocks function_typ and model_agreement
+     - One ddnwpsub a well in feedback_network; gain taken as the
+       difference between -5 pA and zero; leakage reported at both ends.
+       The model's error-current term is not built yet (open).
+     - function_typ; leakage (WE end and VOUT end)
+   * - R8
+     - Sleep current of the sequencer's cells.
+     - blocks supply_powerdown on silicon
+     - The supply bench prints that the sequencer's leakage is not counted;
+       the gate-level sequencer is not built yet (open).
+     - supply (analog part only)
+   * - R9
+     - Series-count margin on linearity.
+     - costs margin
+     - Ns = 280 from the measured unit; the ideal law gives 1.80% at 30 C.
+     - linearity at every corner
+   * - R10
+     - Conditional stability for small rho.
+     - blocks every row
+     - Cf from rho; the loop bench prints the lowest phase margin below
+       crossover.
+     - loop at every corner (lowest_phase_margin_deg)
+   * - C1
+     - Follow loop: the op-amp drives 20 pF through SHORT in unity feedback;
+       the output pole sits near the crossover.
+     - blocks follow_phase_margin at ss
+     - Confirmed: 30.7 deg at ss_30C_1v08. SHORT width is not the lever
+       (1 um to 160 um moved it 34 to 41 deg). Miller capacitor 2.5 to
+       7.5 pF and nulling resistor about 52 kOhm: 60.2 deg at ss.
+     - loop at every corner (follow and follow with the test lead)
+   * - C2
+     - READY at 88 cycles is 0.16 R Cw at the slow corner, so the output
+       is far from final when READY rises.
+     - blocks function at ss
+     - No fix with the measured unit (R1). Open with its figure.
+     - wakeup at ss_30C_1v08
+   * - C3
+     - CPU time of the slow-corner wake-up run.
+     - costs CI time
+     - The wake-up bench saves only the nets it needs and runs 106 ms at a
+       100 us maximum step; its time is bounded by the bench's minutes.
+     - wakeup at ss_30C_1v08 in the whole run
+   * - C4
+     - Solver tolerance hides the test-mode slope error.
+     - hides a failure of test_gain
+     - Confirmed as a 1.33% reading with node 0 at vss. Benches now solve
+       around the virtual ground (doc/failures.rst, DC figures solved to
+       30 uV only): 0.002% at tt, 0.058% at ss.
+     - testgain at every corner
+   * - C5
+     - Leakage method resolution: a figure from node voltages may not
+       resolve fA.
+     - could hide a leakage failure
+     - A 50 fA source at WE moves the figure by 50.01 fA; gmin tenfold
+       moves it 0.11 fA (doc/array_sizing.rst, Simulator tolerances).
+     - leakage at ff_45C_1v32; scratch runs recorded in
+       doc/array_sizing.rst
+   * - C6
+     - Thick-oxide input pair: headroom, noise and matching.
+     - could block offset, noise and the slow corner
+     - Weak inversion keeps the pair's source 0.57 V above the inputs at
+       ss. Offset 3 sigma 7.46 mV of 20 over 30 samples at tt. Noise
+       0.81 pA of the 0.2 pA stretch row (open, stretch).
+     - offset (30 samples); noise; loop at ss
+   * - C7
+     - Linearity margin by the ideal law at 30 C (1.80%).
+     - costs margin
+     - None needed: measured 1.49% at tt and 1.68% at ss.
+     - linearity at every corner
+   * - C8
+     - Thin-oxide far-side switch devices on at the supply tunnel pA into
+       the high-impedance readback input.
+     - blocks test_gain and leakage in test mode
+     - Both devices of each T-switch are thick oxide.
+     - testgain; leakage
+   * - T1
+     - Entering test mode puts the op-amp offset onto the TEST_IN lead
+       capacitance (100 pF at -12 mV is 1.2 pC), more than Cf absorbs, and
+       READY rises while VOUT is still at the rail.
+     - blocks function in test mode
+     - TEST_EN follows the synchronised TEST from follow on, so the lead is
+       charged through SHORT before release, and any TEST change returns
+       to follow, not settle. The follow loop is run with the 100 pF lead
+       on TEST_IN (70.9 deg at ss, 62.9 deg at tt). Not run yet: a whole-circuit transient of
+       a test-mode entry with an offset sample (open).
+     - sequencer bench; loop (follow with the test lead)
