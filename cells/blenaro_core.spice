@@ -1,4 +1,7 @@
 * converter core: feedback network, converter and readback op-amps, bias, switches
+* junction areas: the kit's MOS subcircuits compute as, ad, ps and pd from w,
+* l and the finger count when they are not given, as here; wiring on the long
+* nets is estimated below until the blocks are drawn
 .subckt blenaro_core vdd vss vg we vout test_in vsense bias_en amp_en hold short test_en
 
 * control drivers, both polarities

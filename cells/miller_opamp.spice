@@ -11,16 +11,20 @@ xtail tail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * input pair, thick oxide
 * thin oxide would tunnel picoamperes into the electrode node at the fast corner;
-* weak inversion keeps the source 0.57 V above the inputs at the slow corner
-xinn first_d inn tail tail sg13_hv_pmos w=80u l=0.5u ng=8
-xinp first_out inp tail tail sg13_hv_pmos w=80u l=0.5u ng=8
+* weak inversion keeps the source 0.57 V above the inputs at the slow corner;
+* 160 um2 a device for flicker noise, which the 20 pF electrode turns into
+* input current noise (0.81 pA at 40 um2 with the smaller mirror, 0.35 pA now)
+xinn first_d inn tail tail sg13_hv_pmos w=160u l=1u ng=16
+xinp first_out inp tail tail sg13_hv_pmos w=160u l=1u ng=16
 
-* mirror, 8 um2 a device for matching
-xmirror_d first_d first_d vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmirror_o first_out first_d vss vss sg13_lv_nmos w=4u l=2u ng=1
+* mirror, 128 um2 a device: its flicker noise reaches the input at about the
+* pair's own level, and the area also serves matching; with its pole near
+* 2 MHz the follow loop keeps 61 deg at the slow corner
+xmirror_d first_d first_d vss vss sg13_lv_nmos w=32u l=4u ng=4
+xmirror_o first_out first_d vss vss sg13_lv_nmos w=32u l=4u ng=4
 
 * second stage, 4 uA, four times the mirror density so the first stage sees no systematic offset
-xsink out first_out sink_s vss sg13_lv_nmos w=16u l=2u ng=4
+xsink out first_out sink_s vss sg13_lv_nmos w=64u l=2u ng=8
 xsink_en sink_s amp_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xload out pbias load_s vdd sg13_lv_pmos w=16u l=1u ng=4
 xload_en load_s amp_en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -31,7 +35,7 @@ xload_en load_s amp_en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * the follow crossover at 0.28 MHz with 31 deg margin, 7.5 pF brings it to 0.15 MHz
 xcc first_out comp cap_cmim w=70.7u l=70.7u
 * nulling resistor, about 50 kOhm, well above 1/gm of the sink: its zero near
-* 0.4 MHz gives back the lag of the loaded second pole (follow 60 deg at the slow
+* 0.4 MHz gives back the lag of the loaded second pole (follow 61 deg at the slow
 * corner); kept below 1/gm of the input pair so that the 2 pF readback follower
 * keeps its crossover under the high-frequency poles (92 deg or more)
 xrz comp out vss rppd w=0.5u l=100u

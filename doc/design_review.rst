@@ -93,7 +93,7 @@ row still stands in signoff/pending.
      - blocks follow_phase_margin at ss
      - Confirmed: 30.7 deg at ss_30C_1v08. SHORT width is not the lever
        (1 um to 160 um moved it 34 to 41 deg). Miller capacitor 2.5 to
-       7.5 pF and nulling resistor about 52 kOhm: 60.2 deg at ss.
+       7.5 pF and nulling resistor about 52 kOhm: 60.2 deg at ss, 61.1 deg after the later resizing of the pair, mirror and sink for noise and offset.
      - loop at every corner (follow and follow with the test lead)
    * - C2
      - READY at 88 cycles is 0.16 R Cw at the slow corner, so the output

@@ -101,3 +101,24 @@ vntol; the steps then read 4.998, 4.994 and 4.996 mV, repeatably, and the
 slope error is 0.002% (``signoff sim signoff/blenaro.toml testgain --corner
 tt_37C_1v20``). The same change moved the typical gain from 10.33 to
 9.99 GOhm.
+
+Input noise four times the stretch row
+--------------------------------------
+
+The first op-amp gave 0.81 pA rms from 0.1 Hz to 1 kHz at tt_37C_1v20
+against the 0.2 pA stretch row. The input current density rose as 1/f
+times f, the signature of the op-amp's flicker voltage noise across the
+20 pF electrode, and it did not change with the input current, so the
+array was not its source. The mirror went from 8 to 128 um2 a device
+(0.50 pA), the input pair from 40 to 160 um2 a device (0.35 pA). A further
+doubling of either gives 0.32 to 0.34 pA, so the stretch row stays missed
+(``signoff sim signoff/blenaro.toml noise --corner tt_37C_1v20``).
+
+Systematic offset after the mirror grew
+---------------------------------------
+
+With the larger mirror the second stage no longer ran at four times the
+mirror's current density, and the nominal offset rose to 2.8 mV at
+tt_37C_1v20. The sink is now W/L 32 against the mirror's 8, and the
+nominal offset is 0.41 mV (``signoff sim signoff/blenaro.toml offset
+--corner tt_37C_1v20 --samples 0``).
