@@ -35,13 +35,15 @@ netlists-check:
 test:
 	python3 -m pytest -q tests
 
-# datasheet plots at the typical corner (generated; doc/plots.py)
-.PHONY: plots
-plots: cosim
-	signoff sim signoff/blenaro.toml wakeup --corner tt_37C_1v20
-	signoff sim signoff/blenaro.toml loop --corner tt_37C_1v20
-	signoff sim signoff/blenaro.toml linearity --corner tt_37C_1v20
-	python3 doc/plots.py --corner tt_37C_1v20
+# datasheet plots and results tables from the last whole run (generated;
+# doc/plots.py and doc/results_table.py)
+.PHONY: signoff plots
+signoff: cosim
+	signoff run signoff/blenaro.toml -j 6
+
+plots:
+	PYTHONPATH=. python3 doc/plots.py --corner tt_37C_1v20
+	python3 doc/results_table.py
 
 # wake-up at the slow corner with a record long enough to settle; too long
 # for CI, its result is recorded in doc/array_sizing.rst

@@ -148,6 +148,12 @@ row still stands in signoff/pending.
      - TEST_EN follows the synchronised TEST from follow on, so the lead is
        charged through SHORT before release, and any TEST change returns
        to follow, not settle. The follow loop is run with the 100 pF lead
-       on TEST_IN (70.9 deg at ss, 62.9 deg at tt). Not run yet: a whole-circuit transient of
-       a test-mode entry with an offset sample (open).
+       on TEST_IN. A scratch copy of the wake-up deck at tt_37C_1v20, with
+       -12 mV in series with the converter's + input in a copy of the core,
+       100 pF and 1 kOhm of lead on TEST_IN and -5 pA through it: with TEST
+       high from wake-up, READY rises at 98.5 ms with the output 0.072% from
+       its value at 300 ms; with TEST raised at 110 ms in ready, READY falls
+       at 112.5 ms and rises again at 202.5 ms with 0.11% error. Not yet a
+       bench of its own, and run before the op-amp was resized for noise
+       (open).
      - sequencer bench; loop (follow with the test lead)

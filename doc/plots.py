@@ -1,10 +1,10 @@
 """Datasheet plots from the benches' records.
 
 Generator of doc/img/wakeup.png, doc/img/loop.png and doc/img/linearity.png.
-Each plot is drawn from the wrdata files that one bench run wrote, and its
-title names the run: ``signoff sim signoff/blenaro.toml BENCH --corner
-CORNER`` writes them under build/signoff/blenaro.sim.BENCH/spec/BENCH/CORNER.
-``make plots`` makes those runs at the typical corner and calls this script.
+Each plot is drawn from the wrdata files that the whole run
+``signoff run signoff/blenaro.toml`` leaves under
+build/signoff/blenaro/spec/BENCH/CORNER, and its title names the bench and
+corner of that run. ``make plots`` calls this script after a whole run.
 """
 
 import argparse
@@ -25,11 +25,11 @@ DPI = 90
 
 
 def _run_dir(bench, corner):
-    return Path("build/signoff") / f"blenaro.sim.{bench}" / "spec" / bench / corner
+    return Path("build/signoff/blenaro/spec") / bench / corner
 
 
 def _title(bench, corner):
-    return f"signoff sim signoff/blenaro.toml {bench} --corner {corner}"
+    return f"signoff run signoff/blenaro.toml: bench {bench} at {corner}"
 
 
 def wakeup(corner, out):
