@@ -112,7 +112,7 @@ row still stands in signoff/pending.
      - hides a failure of test_gain
      - Confirmed as a 1.33% reading with node 0 at vss. Benches now solve
        around the virtual ground (doc/failures.rst, DC figures solved to
-       30 uV only): 0.002% at tt, 0.058% at ss.
+       30 uV only): at most 0.0011% over the corners in the whole run.
      - testgain at every corner
    * - C5
      - Leakage method resolution: a figure from node voltages may not
@@ -126,13 +126,15 @@ row still stands in signoff/pending.
      - Thick-oxide input pair: headroom, noise and matching.
      - could block offset, noise and the slow corner
      - Weak inversion keeps the pair's source 0.57 V above the inputs at
-       ss. Offset 3 sigma 7.46 mV of 20 over 30 samples at tt. Noise
-       0.81 pA of the 0.2 pA stretch row (open, stretch).
+       ss. Offset 3 sigma 2.14 mV of 20 over 30 samples at tt, after the
+       pair, mirror and sink were resized for noise. Noise 0.35 pA
+       against the 0.2 pA stretch row (open, stretch).
      - offset (30 samples); noise; loop at ss
    * - C7
      - Linearity margin by the ideal law at 30 C (1.80%).
      - costs margin
-     - None needed: measured 1.49% at tt and 1.68% at ss.
+     - None needed: 1.48% at tt, 1.60% at ss and 1.39% at ff in the whole
+       run.
      - linearity at every corner
    * - C8
      - Thin-oxide far-side switch devices on at the supply tunnel pA into

@@ -33,7 +33,7 @@ ss_30C_1v08, ff_45C_1v32.
 | Feedback array | 280 units, sg13_lv_pmos W = 69 um (12 x 5.75 um), L = 0.2 um | doc/array_sizing.rst |
 | Array resistance | 10.02 GOhm tt, 95.9 GOhm ss, 1.30 GOhm ff | unit bench, doc/array_sizing.rst |
 | Cf / Cw | 2.61 pF / 5.82 pF at tt | doc/array_sizing.rst |
-| Op-amp | 2 uA tail, thick-oxide input pair 80/0.5 um, 4 uA output stage, 7.5 pF Miller capacitor with about 52 kOhm nulling resistor | cells/miller_opamp.spice |
+| Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 7.5 pF Miller capacitor with about 52 kOhm nulling resistor | cells/miller_opamp.spice |
 | Sequencer | bias 5 cycles, follow 2 cycles, settle 88 cycles at 1 kHz | rtl/sequencer.sv |
 
 ## Results
