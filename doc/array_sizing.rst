@@ -70,6 +70,31 @@ L = 0.13 um is twice as slow. The array is therefore sized for linearity and
 the typical gain, and the wake-up row at the slow corner stays open with its
 best figure (signoff/pending).
 
+Slow-corner wake-up attempts
+----------------------------
+
+Three attempts are recorded at ss_30C_1v08, where the wake-up limit is
+100 ms and READY must come with the output within 1%:
+
+1. Choice of L (this page, Unit measurements): L = 0.2 um and 0.3 um give
+   the same R Cw, 557 ms; L = 0.13 um is twice as slow.
+2. The chosen array (280 units) in the whole circuit with a record long
+   enough to settle, ``make wakeup-long`` (``signoff sim
+   signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=1.6``,
+   12.5 minutes on one core): settle_ms 779.5, ready_error_pct 68.2.
+3. A shorter string traded against linearity, in a scratch copy of the
+   project: 250 units of W = 61.8 um, wells 8.4 um by 5.8 um, Cf a 37.5 um
+   square. The same long run gives settle_ms 493.0 and ready_error_pct 60.3
+   at ss_30C_1v08; at tt_37C_1v20 the wake-up is 48.8 ms with 9.87 GOhm,
+   and linearity at ss_30C_1v08 reads 1.92% against 2%. Not adopted: it
+   spends the linearity margin and still misses by five times.
+
+The string's resistance rises 9.6 times from tt to ss while its well
+capacitance stays, and each unit must stay linear within a millivolt, so no
+choice of L, W or Ns under the 2% linearity row brings the slow corner near
+100 ms. The wake-up and function rows at ss_30C_1v08 stay in
+signoff/pending as unmet, with these figures.
+
 Linearity follows the ideal law at 0.66 (200 mV)/(Ns Vt), which gives 1.80%
 at 30 C and 1.72% at 45 C for Ns = 280. The measured unit is slightly more
 linear than the law (``asymmetry_2mv_l020_pct`` is 6.8% at tt where the law
