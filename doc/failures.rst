@@ -122,3 +122,26 @@ mirror's current density, and the nominal offset rose to 2.8 mV at
 tt_37C_1v20. The sink is now W/L 32 against the mirror's 8, and the
 nominal offset is 0.41 mV (``signoff sim signoff/blenaro.toml offset
 --corner tt_37C_1v20 --samples 0``).
+
+Wake-up at the slow corner
+--------------------------
+
+At ss_30C_1v08 the output needs 779.5 ms to come within 1% against the
+100 ms row, and READY rises with the output 68% from final. The cause is
+the array: its resistance rises 9.6 times from tt while the well
+capacitance stays, so R Cw is 557 ms. Three attempts are recorded in
+doc/array_sizing.rst (Slow-corner wake-up attempts); none closes it under
+the linearity row, and both rows stay in signoff/pending with their best
+figures.
+
+Settled levels taken while the sequencer could not run
+------------------------------------------------------
+
+The wake-up bench first took its settled operating points after the
+transient in the same circuit, with series sources forcing the ready state.
+d_cosim cannot start its Icarus image twice in one session and warned of
+mismatched input and output counts, which voids the run. The check of the
+forced state also read ``>`` as an output redirect and wrote a stray file.
+The settled points are now taken on a second circuit, written by
+benches/settled_deck.sh from the same deck without the sequencer and with
+its outputs held at the ready state.
