@@ -109,8 +109,12 @@ scratch sweep on the same models gives 180 fA/um2 already at 50 mV, so no
 thin-oxide gate can sit on the electrode node within the 50 fA leakage
 limit. The op-amp's input pair and the electrode side of every T-switch are
 thick-oxide devices (sg13_hv_pmos and sg13_hv_nmos), which show no gate
-current in the kit's models. The input pair's size is given in the op-amp
-netlist with its reason.
+current in the kit's models. The input pair is two sg13_hv_pmos of
+W = 160 um and L = 1 um, 160 um2 of gate each and 320 um2 in all, sized for
+flicker noise (doc/failures.rst, Input noise four times the stretch row);
+its offset is 2.14 mV at 3 sigma over 30 samples at tt_37C_1v20 (whole run
+``signoff run signoff/blenaro.toml``). The electrode side of each T-switch
+is an sg13_hv_nmos of 4 um by 0.45 um in two fingers.
 
 Simulator tolerances
 --------------------
