@@ -147,7 +147,7 @@ row still stands in signoff/pending.
        capacitance (100 pF at -12 mV is 1.2 pC), more than Cf absorbs, and
        READY rises while VOUT is still at the rail.
      - blocks function in test mode
-     - TEST_EN follows the synchronised TEST from follow on, so the lead is
+     - TEST_EN follows the synchronised TEST from follow on, so the test lead is
        charged through SHORT before release, and any TEST change returns
        to follow, not settle. The follow loop is run with the 100 pF lead
        on TEST_IN. A scratch copy of the wake-up deck at tt_37C_1v20, with
