@@ -47,7 +47,7 @@ set wr_vecnames
 shell ln -sf $ROOT/build/cosim/sequencer.vvp sequencer.vvp
 
 * the transient comes first: d_cosim runs its sequencer once a session
-save vout we ready hold short vdd_source vss vg bias_en amp_en
+save vout ready vss
 let wake_stop = @vwake_stop[dc]
 tran 100u $&wake_stop 0 100u
 let vout = v(vout) - v(vss)

@@ -7,7 +7,8 @@ import numpy as np
 from blenaro import MeasurementError, NotSettledError, command, wrdata
 
 
-def _record(t, v):
+def as_record(t, v):
+    """Time and value as float arrays, checked: 1-D, equal, rising time."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or t.size < 2:
@@ -31,7 +32,7 @@ def settle_time(t, v, final, vg, t_start, band=0.01):
     The last exit from the band is interpolated linearly between samples. A
     record that is settled at t_start gives zero.
     """
-    t, v = _record(t, v)
+    t, v = as_record(t, v)
     if not t[0] <= t_start < t[-1]:
         raise MeasurementError(
             f"t_start {t_start:g} s lies outside the record "
@@ -60,7 +61,7 @@ def settle_time(t, v, final, vg, t_start, band=0.01):
 
 def value_at(t, v, t_at):
     """Value of the record at t_at, interpolated linearly."""
-    t, v = _record(t, v)
+    t, v = as_record(t, v)
     if not t[0] <= t_at <= t[-1]:
         raise MeasurementError(
             f"{t_at:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)")

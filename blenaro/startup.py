@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from blenaro import MeasurementError, command, wrdata
-from blenaro.settling import settle_time
+from blenaro.settling import as_record, settle_time
 
 # the record's final value is the mean over its last part
 FINAL_FRACTION = 0.1
@@ -13,11 +13,7 @@ FINAL_FRACTION = 0.1
 
 def final_value(t, i):
     """Mean of the last tenth of the record in time."""
-    t = np.asarray(t, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if t.shape != i.shape or t.ndim != 1 or t.size < 2:
-        raise MeasurementError("time and current must be 1-D, equal in "
-                               "length, with at least two samples")
+    t, i = as_record(t, i)
     tail = t >= t[-1] - FINAL_FRACTION * (t[-1] - t[0])
     return float(np.mean(i[tail]))
 

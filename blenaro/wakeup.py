@@ -21,29 +21,30 @@ def ready_time(t, ready):
     return t[index - 1] + share * (t[index] - t[index - 1])
 
 
+def _settled_figures(t, vout, ready, final, zero, vg, enable, current):
+    """The figures that do not need the output to settle in the record."""
+    t_ready = ready_time(t, ready)
+    return {
+        "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
+        "ready_ms": (t_ready - enable) * 1e3,
+        "gain_gohm": transimpedance(final, zero, current) / 1e9,
+    }
+
+
 def wakeup_figures(t, vout, ready, final, zero, vg, enable, current):
     """settle_ms, ready_error_pct, ready_ms and gain_gohm of one record.
 
     A record that ends before the output settles raises NotSettledError.
     """
-    t_ready = ready_time(t, ready)
-    return {
-        "settle_ms": settle_time(t, vout, final, vg, enable) * 1e3,
-        "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
-        "ready_ms": (t_ready - enable) * 1e3,
-        "gain_gohm": transimpedance(final, zero, current) / 1e9,
-    }
+    settle = settle_time(t, vout, final, vg, enable) * 1e3
+    return {"settle_ms": settle,
+            **_settled_figures(t, vout, ready, final, zero, vg, enable, current)}
 
 
 def unsettled_figures(t, vout, ready, final, zero, vg, enable, current):
     """The figures other than settle_ms, for a record that never settles."""
-    t_ready = ready_time(t, ready)
-    return {
-        "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
-        "ready_ms": (t_ready - enable) * 1e3,
-        "end_error_pct": error_pct(vout[-1], final, vg),
-        "gain_gohm": transimpedance(final, zero, current) / 1e9,
-    }
+    return {**_settled_figures(t, vout, ready, final, zero, vg, enable, current),
+            "end_error_pct": error_pct(vout[-1], final, vg)}
 
 
 def _options(parser):

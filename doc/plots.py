@@ -32,6 +32,12 @@ def _title(bench, corner):
     return f"signoff run signoff/blenaro.toml: bench {bench} at {corner}"
 
 
+def _save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+
+
 def wakeup(corner, out):
     record = wrdata.read(_run_dir("wakeup", corner) / "wakeup.dat",
                          ["time", "vout", "ready"])
@@ -44,9 +50,7 @@ def wakeup(corner, out):
     ready.plot(t, record["ready"], color="tab:red", label="READY")
     ready.set_ylabel("READY (V)")
     axis.set_title(f"Wake-up at -5 pA\n{_title('wakeup', corner)}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
-    plt.close(fig)
+    _save(fig, out)
 
 
 def loop(corner, out):
@@ -67,9 +71,7 @@ def loop(corner, out):
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.set_title(f"Loop gain\n{_title('loop', corner)}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
-    plt.close(fig)
+    _save(fig, out)
 
 
 def linearity(corner, out, vg):
@@ -88,9 +90,7 @@ def linearity(corner, out, vg):
     axis.set_xlabel("output above VG (mV)")
     axis.set_ylabel("deviation from the fit (%)")
     axis.set_title(f"Linearity, limit 2%\n{_title('linearity', corner)}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
-    plt.close(fig)
+    _save(fig, out)
 
 
 def main(argv=None):
