@@ -9,7 +9,8 @@ Unit resistance read at half its value
 The first unit bench divided the current step between -1 mV and +1 mV by
 1 mV, so every unit resistance came out at half its value. The first array,
 sized from it with 8 fingers of 4.7 um at L = 0.3 um, measured 25 GOhm where
-10 GOhm was intended. The bench now takes the step between -0.1 mV and
+10 GOhm was intended (schematic, in a scratch run of that first array, not
+kept). The bench now takes the step between -0.1 mV and
 +0.1 mV over 0.2 mV and also measures the array's own unit as drawn, because
 current per micrometre falls with finger width as well.
 
@@ -18,9 +19,11 @@ Thin-oxide gates on the electrode node
 
 The plan placed a 1 um2 thin-oxide input pair on the electrode node, expecting
 tens of fA/um2 of tunnelling. The gate bench reads 12.8 pA/um2 at the fast
-corner and 45 C with 0.55 V across the oxide, and a scratch sweep reads
+corner and 45 C with 0.55 V across the oxide (``signoff sim
+signoff/blenaro.toml unit --corner ff_45C_1v32``), and a scratch sweep reads
 180 fA/um2 at 50 mV. A minimum thin-oxide NMOS switch with its gate at 0 V
-and both ends at 0.3 V leaks 26 fA through its overlap. The input pair and
+and both ends at 0.3 V leaks 26 fA through its overlap at ff_45C_1v32 (a
+scratch run, not kept). The input pair and
 the electrode side of every T-switch are now thick-oxide devices, which leak
 under 1 fA.
 
@@ -31,16 +34,16 @@ The first array run did not converge. ngspice stepped gmin and the sources,
 both failed, and it fell back to a transient operating point with the string
 nodes near 0 V and nanoamperes through the array, which looked like a result.
 The PSP model of a 69 um unit cannot meet abstol = 1e-17 A, while narrow
-units can. Decks now run at abstol = 1e-15 A with vntol = 1e-9 V, and
-doc/array_sizing.rst records the check of the leakage figure against
-these settings.
+units can. Decks now run at abstol = 1e-15 A; doc/array_sizing.rst
+(Simulator tolerances) gives the other settings and records the check of the
+leakage figure against them.
 
 Linearity sweep short of the window
 -----------------------------------
 
 The linearity bench first set its sweep from the gain between zero and
--1 pA, measured from the output at zero current. The zero-input output sits
-about 20 mV above the virtual ground (the wells' leakage through the string
+-1 pA, measured from the output at zero current. In that bench's first run
+at tt_37C_1v20 the zero-input output sat about 20 mV above the virtual ground (the wells' leakage through the string
 and the op-amp's offset), and the small-signal gain near zero is about 10%
 above the mean, so the sweep began below 20 mV and ended below 200 mV, and
 the fit refused it. The sweep is now set from the output above the virtual
@@ -99,8 +102,8 @@ The benches that share the converter fixture now put node 0 at the virtual
 ground with vss {vg} below it, so the string nodes near 0 are solved to
 vntol; the steps then read 4.998, 4.994 and 4.996 mV, repeatably, and the
 slope error is 0.002% (``signoff sim signoff/blenaro.toml testgain --corner
-tt_37C_1v20``). The same change moved the typical gain from 10.33 to
-9.99 GOhm.
+tt_37C_1v20``). The same change moved the typical gain that this run
+prints as normal_gain_gohm from 10.33 to 9.99 GOhm.
 
 Input noise four times the stretch row
 --------------------------------------
@@ -127,7 +130,8 @@ Wake-up at the slow corner
 --------------------------
 
 At ss_30C_1v08 the output needs 779.5 ms to come within 1% against the
-100 ms row, and READY rises with the output 68% from final. The cause is
+100 ms row, and READY rises with the output 68% from final (``make
+wakeup-long``, on the schematic). The cause is
 the array: its resistance rises 9.6 times from tt while the well
 capacitance stays, so R Cw is 557 ms. Three attempts are recorded in
 doc/array_sizing.rst (Slow-corner wake-up attempts); none closes it under
