@@ -15,9 +15,9 @@ import sequencer_tb_types::*;
 
 // reference model, counting cycles up where the design counts down
 module sequencer_model #(
-  parameter int BIAS_CYCLES = 5,
+  parameter int BIAS_CYCLES = 2,
   parameter int FOLLOW_CYCLES = 2,
-  parameter int SETTLE_CYCLES = 88
+  parameter int SETTLE_CYCLES = 90
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -186,7 +186,7 @@ module sequencer_tb;
 
   localparam int PERIOD = 1_000_000;
   localparam int QUARTER = PERIOD / 4;
-  localparam int WAKE_CYCLES = 2 + 1 + 5 + 2 + 88;
+  localparam int WAKE_CYCLES = 2 + 1 + 2 + 2 + 90;
   localparam int STOP_CYCLES = 2 + 1 + 1 + 1;
 
   logic clk = 1'b0;
@@ -364,13 +364,13 @@ module sequencer_tb;
 
     // test request reaching follow at its first and second cycle
     en = 1'b1;
-    wait_cycle_in_phase(BIAS, 4);
+    wait_cycle_in_phase(BIAS, 1);
     test = 1'b1;
     wait_phase(READY);
     cycles(3);
     shut_down();
     en = 1'b1;
-    wait_cycle_in_phase(BIAS, 5);
+    wait_cycle_in_phase(BIAS, 2);
     test = 1'b0;
     wait_phase(READY);
     shut_down();
@@ -396,12 +396,13 @@ module sequencer_tb;
 
     // en low reaching bias, follow, settle and ready
     en = 1'b1;
-    wait_cycle_in_phase(BIAS, 1);
+    cycles(1);
     en = 1'b0;
+    wait_phase(BIAS);
     wait_phase(SLEEP);
     cycles(2);
     en = 1'b1;
-    wait_cycle_in_phase(BIAS, 4);
+    wait_cycle_in_phase(BIAS, 1);
     en = 1'b0;
     wait_phase(STOP);
     wait_phase(SLEEP);
@@ -469,7 +470,7 @@ module sequencer_tb;
     reset_pulse(PERIOD / 3);
     cycles(1);
     reset_pulse(PERIOD * 3 / 2);
-    wait_cycle_in_phase(BIAS, 3);
+    wait_cycle_in_phase(BIAS, 2);
     reset_pulse(PERIOD / 3);
     test = 1'b1;
     wait_phase(FOLLOW);

@@ -3,7 +3,7 @@ wakeup: whole converter with the sequencer, enable to settled output at -5 pA
 .include converter.inc
 iin 0 we dc -5p
 
-* record length: 106 ms covers READY at 88 cycles after release; a longer
+* record length: 106 ms covers READY at 90 cycles after release; a longer
 * record (make wakeup-long) follows the slow corner to its settled output
 .param wake_stop=106m
 vwake_stop wake_stop_node 0 {wake_stop}

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from blenaro import MeasurementError, NotSettledError, command, wrdata
-from blenaro.settling import error_pct, settle_time, transimpedance, value_at
+from blenaro.settling import _span, as_record, error_pct, settle_time, transimpedance, value_at
 
 
 def ready_time(t, ready):
@@ -21,18 +21,34 @@ def ready_time(t, ready):
     return t[index - 1] + share * (t[index] - t[index - 1])
 
 
+def peak_ratio(t, vout, final, vg, t_start):
+    """Largest excursion after t_start over the final one, both from vg.
+
+    Above 1 the output overshoots; a record that moves against its final
+    value gives a ratio under zero.
+    """
+    t, vout = as_record(t, vout)
+    span = final - vg
+    _span(final, vg)
+    after = t >= t_start
+    if not np.any(after):
+        raise MeasurementError(f"no sample at or after {t_start:g} s")
+    return float(np.max((vout[after] - vg) / span))
+
+
 def _settled_figures(t, vout, ready, final, zero, vg, enable, current):
     """The figures that do not need the output to settle in the record."""
     t_ready = ready_time(t, ready)
     return {
         "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
         "ready_ms": (t_ready - enable) * 1e3,
+        "peak_ratio": peak_ratio(t, vout, final, vg, enable),
         "gain_gohm": transimpedance(final, zero, current) / 1e9,
     }
 
 
 def wakeup_figures(t, vout, ready, final, zero, vg, enable, current):
-    """settle_ms, ready_error_pct, ready_ms and gain_gohm of one record.
+    """settle_ms, ready_error_pct, ready_ms, peak_ratio and gain_gohm of one record.
 
     A record that ends before the output settles raises NotSettledError.
     """

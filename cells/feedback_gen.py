@@ -22,8 +22,23 @@ FINGERS = 12
 WELL_X_UM = 8.4
 WELL_Y_UM = 6.4
 
-# feedback capacitor, 0.45 of the well and wiring capacitance (5.8 pF)
-CF_SIDE_UM = 41.7
+# well and wiring capacitance of the string at tt (doc/array_sizing.rst)
+CW_PF = 5.82
+MIM_PF_PER_UM2 = 1.5e-3
+
+# feedback capacitor across the string, in units of Cw; the grading
+# capacitors carry the wells' charge, so Cf only closes the loop at high
+# frequency (below 0.06 Cw alone it would oscillate without the taps)
+CF_OF_CW = 0.017
+
+# grading capacitors from string node to VOUT, (node, size in units of Cw);
+# nodes at 0.29, 0.49 and 0.83 of the string, sized for a peak under 1.2
+# times final with the MIM-to-junction ratio 20% off (blenaro.ladder)
+TAPS = [
+    (81, 0.15),
+    (137, 0.34),
+    (232, 0.15),
+]
 
 # estimated wiring from each string node to substrate until the array is drawn
 WIRE_FF = 0.3
@@ -51,6 +66,20 @@ def wrap(words, indent="+ "):
     return "\n".join(lines)
 
 
+def mim_side_um(cw_fraction):
+    """Side of a square cap_cmim, on a 10 nm grid."""
+    area = cw_fraction * CW_PF / MIM_PF_PER_UM2
+    return round(area ** 0.5, 2)
+
+
+def capacitors():
+    """(name, top node, bottom node, side) of Cf and the grading capacitors."""
+    out = [("xcf", node(UNITS), node(0), mim_side_um(CF_OF_CW))]
+    for tap, fraction in TAPS:
+        out.append((f"xcg{tap}", node(UNITS), node(tap), mim_side_um(fraction)))
+    return out
+
+
 def array_netlist():
     out = [GENERATED,
            "* one unit, gate and well on its electrode-side node",
@@ -63,9 +92,10 @@ def array_netlist():
            ""]
     for k in range(UNITS):
         out.append(f"xunit{k} {node(k)} {node(k + 1)} feedback_unit")
-    out += ["",
-            f"xcf {node(UNITS)} {node(0)} cap_cmim w={CF_SIDE_UM}u l={CF_SIDE_UM}u",
-            ".ends feedback_array", ""]
+    out += ["", "* feedback and grading capacitors, top plate on VOUT"]
+    for name, top, bottom, side in capacitors():
+        out.append(f"{name} {top} {bottom} cap_cmim w={side}u l={side}u")
+    out += [".ends feedback_array", ""]
     return "\n".join(out)
 
 

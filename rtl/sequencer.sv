@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter int BIAS_CYCLES = 5,
+  parameter int BIAS_CYCLES = 2,
   parameter int FOLLOW_CYCLES = 2,
-  parameter int SETTLE_CYCLES = 88
+  parameter int SETTLE_CYCLES = 90
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from blenaro import MeasurementError, NotSettledError
-from blenaro.wakeup import main, ready_time, wakeup_figures
+from blenaro.wakeup import main, peak_ratio, ready_time, wakeup_figures
 
 
 def record(tau=10e-3, release=10e-3, ready_at=98e-3, end=106e-3):
@@ -75,3 +75,37 @@ def test_unsettled_record_still_gives_error_at_ready(tmp_path, capsys):
     assert float(out["end_error_pct"]) == pytest.approx(
         100 * np.exp(-96 / 300), rel=0.02)
     assert "settle_ms not measured: never settles" in captured.err
+
+
+def test_peak_of_an_overshoot():
+    t = np.arange(0.0, 0.1, 1e-4)
+    vout = 0.3 + 0.05 * (1 - np.exp(-t / 5e-3) * np.cos(t / 2e-3))
+    # peak where tan(w t) = -1/(w tau), w tau = 2.5
+    phase = np.pi - np.arctan(0.4)
+    expected = 1 + np.exp(-phase / 2.5) * np.cos(np.arctan(0.4))
+    assert peak_ratio(t, vout, 0.35, 0.3, 0.0) == pytest.approx(expected, rel=2e-3)
+
+
+def test_peak_of_a_plain_rise_is_one():
+    t, vout, _ = record()
+    assert peak_ratio(t, vout, 0.352, 0.3, 1e-3) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_peak_follows_the_output_sign():
+    t = np.arange(0.0, 0.1, 1e-4)
+    vout = 0.3 - 0.05 * (1 - np.exp(-t / 5e-3) * np.cos(t / 2e-3))
+    assert peak_ratio(t, vout, 0.25, 0.3, 0.0) == pytest.approx(1.3077, abs=1e-3)
+    assert peak_ratio(t, vout, 0.35, 0.3, 0.0) < 0
+
+
+def test_peak_ignores_the_record_before_its_start():
+    t = np.arange(0.0, 0.1, 1e-4)
+    vout = np.where(t < 0.05, 0.5, 0.35)
+    assert peak_ratio(t, vout, 0.35, 0.3, 0.06) == pytest.approx(1.0)
+    assert peak_ratio(t, vout, 0.35, 0.3, 0.0) == pytest.approx(4.0)
+
+
+def test_peak_after_the_record_is_refused():
+    t, vout, _ = record()
+    with pytest.raises(MeasurementError):
+        peak_ratio(t, vout, 0.352, 0.3, 1.0)
