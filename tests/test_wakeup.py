@@ -95,7 +95,7 @@ def test_peak_follows_the_output_sign():
     t = np.arange(0.0, 0.1, 1e-4)
     vout = 0.3 - 0.05 * (1 - np.exp(-t / 5e-3) * np.cos(t / 2e-3))
     assert peak_ratio(t, vout, 0.25, 0.3, 0.0) == pytest.approx(1.3077, abs=1e-3)
-    assert peak_ratio(t, vout, 0.35, 0.3, 0.0) < 0
+    assert peak_ratio(t, vout, 0.35, 0.3, 0.001) < 0
 
 
 def test_peak_ignores_the_record_before_its_start():
