@@ -50,3 +50,28 @@ plots:
 .PHONY: wakeup-long
 wakeup-long: cosim
 	signoff sim signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=1.6
+
+# each block's shortest bench at the crossings of the specification's ranges;
+# too long for CI, the results are recorded in doc/corners.rst
+CROSSING_BENCHES = linearity loop buffer startup leakage testgain wakeup
+.PHONY: crossings
+crossings: cosim
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/blenaro.toml $$bench --corner ss_30C_1v08 --at vdd=1.32 \
+	    --out build/crossings/ss_1v32 > build/crossings/$$bench.ss_30C_1v32.log 2>&1; \
+	  signoff sim signoff/blenaro.toml $$bench --corner ff_45C_1v32 --at vdd=1.08 \
+	    --out build/crossings/ff_1v08 > build/crossings/$$bench.ff_45C_1v08.log 2>&1; \
+	  signoff sim corners/crossings.toml $$bench --corner ss_30C_1v08_passives_best \
+	    --out build/crossings/ss_best > build/crossings/$$bench.ss_passives_best.log 2>&1; \
+	  signoff sim corners/crossings.toml $$bench --corner ff_45C_1v32_passives_worst \
+	    --out build/crossings/ff_worst > build/crossings/$$bench.ff_passives_worst.log 2>&1; \
+	done; \
+	cat build/crossings/*.log
+
+# wake-up of the 30 mismatch samples at tt and ff; recorded in
+# doc/corners.rst
+.PHONY: wakeup-samples
+wakeup-samples: cosim
+	signoff sim corners/samples.toml wakeup --corner tt_37C_1v20,ff_45C_1v32 \
+	  --samples 30 -j 4 --out build/wakeup_samples

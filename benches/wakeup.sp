@@ -67,6 +67,10 @@ alter iin dc = 0
 op
 let level = v(vout) - v(vss)
 set zero = $&level
+let input_offset_mv = 1000*(v(we) - v(vg))
+let output_offset_mv = 1000*(v(vout) - v(vg))
+echo input_offset_mv = $&input_offset_mv
+echo output_offset_mv = $&output_offset_mv
 echo final zero vg enable > wakeup_levels.dat
 echo $final $zero $ground 1e-3 >> wakeup_levels.dat
 .endc

@@ -149,3 +149,28 @@ forced state also read ``>`` as an output redirect and wrote a stray file.
 The settled points are now taken on a second circuit, written by
 benches/settled_deck.sh from the same deck without the sequencer and with
 its outputs held at the ready state.
+
+Output spikes at the control edges
+----------------------------------
+
+The wake-up plot of the first circuit showed VOUT about 8 mV above VG at
+3.5 ms and 8.5 ms, while HOLD and SHORT tie it to VG. A scratch copy of the
+wake-up deck at tt_37C_1v20, saving every step on a 20 us grid with the
+control nets and the op-amp's first-stage output, shows two spikes and no
+step. At the bias enable (3.51 ms) the first-stage output rises from ground
+to 0.14 V and couples through the 7.5 pF Miller capacitor into VOUT while the
+output stage is still off. VOUT peaks 7.3 mV above VG and WE 3.4 mV, both
+back within 50 uV of VG in 26 us and within 0.03 uV before follow. At the
+start of follow (AMP_EN high and HOLD open on the same edge) VOUT peaks
+6.4 mV above VG and settles to the follower's own offset (0.42 mV) in 3 us.
+The 100 us grid of the saved record caught one point of each. Neither
+leaves charge on WE, so they are left as they are.
+
+The charge that does reach the output is that of SHORT's WE-side device at
+release. WE steps 0.12 mV down when SHORT opens, about 2.3 fC on the 20 pF
+electrode, and the loop moves it onto Cf, a kick of about 23 mV at VOUT
+(23 mV at 0.18 ms after release at tt_37C_1v20). The kick has the sign of
+the output at -5 pA, so it shortens the wake-up there, and it decays with
+the string like the signal. At ff_45C_1v32 the final output above VG is
+only about 10 mV, so the kick sets the wake-up bench's peak_ratio (3.9), not
+an overshoot of the grading network.
