@@ -170,13 +170,16 @@ def step_response(network, sections=50, resistance=1.0, wells=1.0, mim_scale=1.0
     values, vectors = np.linalg.eig(kernel)
     weights = np.abs(vectors[-1] * np.linalg.solve(vectors, -settled))
     stable = np.max(values.real) < 0.0
-    for _ in range(DOUBLINGS):
-        if not stable or np.sum(weights * np.exp(values.real * duration * tau)) < 1e-3 * abs(final):
-            break
-        duration *= 2.0
-    else:
-        if stable and np.sum(weights * np.exp(values.real * duration * tau)) >= 1e-3 * abs(final):
+
+    def remainder(end):
+        return np.sum(weights * np.exp(values.real * end * tau))
+
+    doublings = 0
+    while stable and remainder(duration) >= 1e-3 * abs(final):
+        if doublings == DOUBLINGS:
             raise NotSettledError(f"slow modes remain after {duration:g} R Cw")
+        duration *= 2.0
+        doublings += 1
 
     # output row of the propagator powers, then whole blocks of samples
     samples = int(math.ceil(duration / step)) + 1
@@ -224,6 +227,8 @@ class Figures:
 
 
 def _case(network, sections, mim_scale, gradient):
+    if not is_stable(network, sections=sections, mim_scale=mim_scale, gradient=gradient):
+        return math.inf, math.inf
     t, v = step_response(network, sections=sections, mim_scale=mim_scale, gradient=gradient)
     return settle_time(t, v, 1.0), peak(v, 1.0)
 
