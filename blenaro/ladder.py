@@ -3,6 +3,7 @@
 import argparse
 import ast
 import math
+import numbers
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -11,12 +12,14 @@ import numpy as np
 
 from blenaro import MeasurementError, NotSettledError, settling
 
+# constraints
 PEAK_LIMIT = 1.2
 SETTLE_LIMIT = 1.2
 MIM_SCALES = (0.9, 1.0, 1.1)
 SLOW_GRADIENT = 0.13
 RATIO_OFF = (0.8, 1.2)
 
+# record, in R Cw
 STEP = 1e-3
 DURATION = 8.0
 DOUBLINGS = 4
@@ -37,7 +40,7 @@ class Network:
 
 
 def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise MeasurementError(f"{what} must be a finite number, not {value!r}")
     return float(value)
 

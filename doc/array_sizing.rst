@@ -100,6 +100,65 @@ at 30 C and 1.72% at 45 C for Ns = 280. The measured unit is slightly more
 linear than the law (``asymmetry_2mv_l020_pct`` is 6.8% at tt where the law
 gives 7.7%).
 
+Grading capacitors
+------------------
+
+Three cap_cmim capacitors from string taps to VOUT carry the wells' charge,
+so Cf only closes the loop at high frequency. cells/feedback_gen.py places
+them after units 81, 137 and 232 of 280 with 0.15, 0.34 and 0.15 Cw, and
+Cf is 0.017 Cw. The string is modelled as an RC ladder of equal sections
+with the well capacitance on every inner node, an ideal op-amp holding WE at
+the virtual ground, and a current step at WE. The response is exact at
+every sample (matrix exponential of the linear system), and settling is the
+last exit from the 1% band, counted from the step. A tap that falls between
+two ladder nodes is shared between them by distance.
+
+A network is accepted when it meets three constraints. The peak stays at or
+below 1.2 times the final output over MIM at 0.9, 1.0 and 1.1 of typical,
+with uniform wells and with wells 13% smaller at the VOUT end. Settling with
+uniform wells, which stands for tt and ff, stays within 1.2 R Cw over the
+same MIM range. Among those networks the slow corner, the worst over the
+three MIM scales with the graded wells, is made as short as possible.
+
+The table comes from ``python3 -m blenaro.ladder`` (50 sections). Times are
+in R Cw, capacitances in Cw and tap positions are fractions of the string
+from WE. The tt column is at typical MIM, and the last columns show the
+peak with the MIM-to-junction ratio 20% off and whether the loop is stable
+with Cf alone.
+
+==========================================================  =====  ====  ============  ==================  ====  ===================  ================
+Network                                                     Cf/Cw  tt    tt, ff worst  Slow corner, worst  Peak  Peak, ratio 20% off  Without its taps
+==========================================================  =====  ====  ============  ==================  ====  ===================  ================
+Cf alone                                                    0.45   0.91  1.22          1.28                1.02  1.04
+taps at 0.43, 0.60, 0.77 with 0.07, 0.13, 0.22              0.02   0.27  0.39          0.35                2.27  2.50                 unstable
+taps at 0.29, 0.49, 0.83 with 0.15, 0.34, 0.15              0.017  0.51  0.59          0.51                1.05  1.10                 unstable
+generator: nodes 81, 137, 232 of 280 with 0.15, 0.34, 0.15  0.017  0.50  0.59          0.51                1.05  1.10                 unstable
+search: taps at 0.24, 0.54, 0.63 with 0.09, 0.23, 0.37      0.01   0.44  0.54          0.44                1.14  1.25                 unstable
+==========================================================  =====  ====  ============  ==================  ====  ===================  ================
+
+The same command gives 1.06, 0.91, 1.49 and 3.74 R Cw for Cf alone at 0.3,
+0.45, 0.55 and 1 Cw, and finds Cf alone stable from 0.056 Cw. With
+``--sections 100`` no figure of the first four rows moves by more than
+0.03, and the search ends on taps at 0.23, 0.54 and 0.63 with the same
+sizes and Cf.
+
+The search is a compass search over the three positions, the three sizes
+and Cf from nine fixed starts, limited to 900 evaluated networks, with Cf
+kept at 0.01 Cw or more because charge put on WE reaches VOUT as Q/Cf. Its
+best network is 0.07 R Cw faster at the slow corner than the generator's,
+but it sits on that floor of Cf and peaks at 1.25 with the ratio 20% off,
+against 1.10. The generator keeps the network of the third row, which has
+the margin on the peak and 70% more Cf. The 0.07 R Cw would not close the
+slow corner either, because R Cw there is 557 ms.
+
+The architecture's table (Grading capacitors) reads 0.31 and 0.21 R Cw at
+tt for the two tapped rows. Both follow within 0.01 when each tap is
+rounded to the nearest ladder node and the third row is read at its first
+entry into the band (0.30 and 0.20). That network then overshoots by 1.2%
+and leaves the band last at 0.46 R Cw, or by 1.7% and at 0.51 R Cw with the
+taps shared between nodes. The peak of 1.20 with the ratio 20% off in the
+same table is reached here only with MIM at 0.67 to 0.72 of typical.
+
 Input device
 ------------
 
