@@ -1,4 +1,4 @@
-loop: converter and follow-phase loop gain, broken at the op-amp output
+loop: converter loop gain in normal, follow and test mode, broken at the op-amp output
 
 .include fixture.inc
 
@@ -17,7 +17,7 @@ cwire_we we vss 20f
 cwire_vout vout vss 20f
 
 * test lead: a bench current source (at zero here) behind 1 kOhm and 100 pF,
-* with the core's TEST_IN clamp to VG while the test path is open
+* later 1 nF, with the core's TEST_IN clamp to VG while the test path is open
 ctest_lead test_lead vss 100p
 rtest_lead test_lead test_in 1k
 itest_source 0 test_lead dc 0
@@ -37,13 +37,19 @@ op
 let supply = v(on) - v(vss)
 set supply = $&supply
 set step = 0
-foreach mode normal follow follow_test
+foreach mode normal follow follow_test test_100p test_1n
   if $step = 1
     alter vshort dc = $supply
   end
   if $step = 2
     alter vtest dc = $supply
     alter vtest_n dc = 0
+  end
+  if $step = 3
+    alter vshort dc = 0
+  end
+  if $step = 4
+    alter ctest_lead = 1n
   end
   op
   alter vinject acmag = 1
