@@ -64,19 +64,21 @@ shell sh $ROOT/benches/settled_deck.sh run.sp settled.cir
 source settled.cir
 op
 let supply = v(vdd_source) - v(vss)
-let normal_offset_mv = 1000*(v(we) - v(vg))
+let offset = 1000*(v(we) - v(vg))
+set normal_offset = $&offset
 alter vready_test dc = $&supply
 op
 let level = v(vout) - v(vss)
 let ground = v(vg) - v(vss)
-let test_offset_mv = 1000*(v(we) - v(vg))
+let offset = 1000*(v(we) - v(vg))
+set test_offset = $&offset
 set final = $&level
 set ground = $&ground
 echo final vg > testentry_levels.dat
 echo $final $ground >> testentry_levels.dat
 
 * the offsets tie a mismatch sample to the same draw in the offset bench
-echo normal_offset_mv = $&normal_offset_mv
-echo test_offset_mv = $&test_offset_mv
+echo normal_offset_mv = $normal_offset
+echo test_offset_mv = $test_offset
 .endc
 .end
