@@ -7,7 +7,8 @@ through it by hand. Rows R1 to R10 are from the first review of the
 architecture. Rows C1 to C8 are from the review of the changed plan (thick
 oxide on the electrode node, measured array unit), made by one reader with
 only the specification and the plan. Row T1 is a case from a further reading
-of the plan's modes and sequence. Each row gives the failing case, its
+of the plan's modes and sequence. Rows R11 and R12 are from the review of
+the graded feedback string. Each row gives the failing case, its
 severity, the fix or the reason for none, and the run or test that covers
 it. A run named here is ``signoff sim signoff/blenaro.toml BENCH --corner
 CORNER``, or the whole ``signoff run signoff/blenaro.toml``; "open" means the
@@ -155,7 +156,36 @@ row still stands in signoff/pending.
        100 pF and 1 kOhm of lead on TEST_IN and -5 pA through it: with TEST
        high from wake-up, READY rises at 98.5 ms with the output 0.072% from
        its value at 300 ms; with TEST raised at 110 ms in ready, READY falls
-       at 112.5 ms and rises again at 202.5 ms with 0.11% error. Not yet a
-       bench of its own, and run before the op-amp was resized for noise
-       (open).
-     - sequencer bench; loop (follow with the test lead)
+       at 112.5 ms and rises again at 202.5 ms with 0.11% error. That run
+       predates the op-amp's resizing for noise, and the testentry bench
+       now covers the case (R12).
+     - sequencer bench; loop (follow with the test lead); testentry
+   * - R11
+     - A test lead of 100 pF or 1 nF behind 1 kOhm on TEST_IN lowers the
+       test-mode crossover toward a phase dip of the graded loop, 6 to 26
+       deg at ff in the reviewer's model of the first taps.
+     - blocks the test-mode gain measurement at ff
+     - Peak-limited taps. The loop bench measures test mode (SHORT open,
+       test switch closed, TEST_IN clamp open) with each lead, and
+       test_phase_margin holds the lower margin to 45 deg. With 100 pF and
+       1 nF it reads 84.1 and 95.9 deg at tt_37C_1v20, 101.8 and 100.6 deg
+       at ss_30C_1v08, and 61.7 and 87.6 deg at ff_45C_1v32, so no series
+       resistor is placed at TEST_IN. Note that 10 MOhm with a 1 nF lead
+       would take 10 ms to charge against the 2 ms follow phase.
+     - loop at every corner (test_phase_margin)
+   * - R12
+     - With TEST_EN low in follow and a settle restart on a TEST change, a
+       3-sigma offset moves 214 fC from a 100 pF lead onto WE at the switch
+       and asks 1.84 V of VOUT.
+     - blocks function in test mode
+     - None needed, because the sequencer lets TEST_EN follow TEST from
+       follow and returns to follow on a TEST change (T1). The testentry
+       bench raises TEST in ready with the 100 pF lead and -5 pA at WE. The
+       error when READY rises again is 0.085% at tt_37C_1v20 and 0.0074% at
+       ff_45C_1v32. At ss_30C_1v08 it is 6.99% (open), because the return
+       to follow restarts VOUT from VG and entry meets the slow-corner
+       settling of function. Over the offset row's 30 samples at
+       tt_37C_1v20 the worst is 0.085%, and the largest-offset sample
+       (sample 13, 1.85 mV in the offset bench) reads 0.063%.
+     - sequencer bench; testentry at every corner (test_entry) and on 30
+       samples at tt_37C_1v20 (test_entry_offset)
