@@ -29,15 +29,17 @@ MIM_PF_PER_UM2 = 1.5e-3
 # feedback capacitor across the string, in units of Cw; the grading
 # capacitors carry the wells' charge, so Cf only closes the loop at high
 # frequency (below 0.06 Cw alone it would oscillate without the taps)
-CF_OF_CW = 0.017
+CF_OF_CW = 0.0145
 
 # grading capacitors from string node to VOUT, (node, size in units of Cw);
-# nodes at 0.29, 0.49 and 0.83 of the string, sized for a peak under 1.2
-# times final with the MIM-to-junction ratio 20% off (blenaro.ladder)
+# nodes at 0.29, 0.49 and 0.83 of the string (blenaro.ladder), sized at 0.85
+# of the ladder's network because the slow corner has its MIM at 1.1 of
+# typical and sets the longest wake-up; the VOUT-end tap is cut to 0.75,
+# which trims the slow corner's last tail (doc/array_sizing.rst)
 TAPS = [
-    (81, 0.15),
-    (137, 0.34),
-    (232, 0.15),
+    (81, 0.1275),
+    (137, 0.289),
+    (232, 0.1125),
 ]
 
 # estimated wiring from each string node to substrate until the array is drawn
