@@ -50,3 +50,13 @@ plots:
 .PHONY: wakeup-long
 wakeup-long: cosim
 	signoff sim signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=1.6
+
+# feedback array layout, drawn by Magic from the generator's numbers
+.PHONY: layout
+MAGIC ?= magic
+layout: build/layout/feedback_array.gds
+
+build/layout/feedback_array.gds: layout/feedback_array.tcl cells/feedback_gen.py
+	@command -v $(MAGIC) >/dev/null || { echo "missing tool: $(MAGIC)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/feedback_array.tcl </dev/null

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Write feedback_array.spice and feedback_network.spice from the array geometry.
 
-    python3 cells/feedback_gen.py [--check]
+    python3 cells/feedback_gen.py [--check | --layout]
 
 With --check nothing is written; the exit status says whether the committed
-netlists equal what this script would write.
+netlists equal what this script would write. With --layout the numbers that
+layout/feedback_array.tcl draws are printed as Tcl set commands.
 """
 
 import argparse
@@ -17,10 +18,11 @@ GATE_LENGTH_UM = 0.2
 GATE_WIDTH_UM = 69
 FINGERS = 12
 
-# well drawn around one unit: 12 fingers at 0.2 um with 0.38 um contacted
-# diffusion, NW.c enclosure of the P+ active, the N+ tie strip and NW.e
-WELL_X_UM = 8.4
-WELL_Y_UM = 6.4
+# n-well of one unit as layout/feedback_array.tcl draws it (the script stops
+# if they differ): the kit generator's 12 fingers with their gate contacts,
+# and the N+ tie strip above them
+WELL_X_UM = 7.88
+WELL_Y_UM = 7.17
 
 # well and wiring capacitance of the string at tt (doc/array_sizing.rst)
 CW_PF = 5.82
@@ -87,8 +89,9 @@ def array_netlist():
            f"xpmos far near near near sg13_lv_pmos w={GATE_WIDTH_UM}u l={GATE_LENGTH_UM}u ng={FINGERS}",
            ".ends feedback_unit",
            "",
-           f"* {UNITS} units in series; s0 is the electrode end and s{UNITS} the output end",
-           wrap(f".subckt feedback_array {pins()}"),
+           f"* {UNITS} units in series from s0 at the electrode to s{UNITS} at the output,",
+           "* and the substrate tie vss, which no device of the array uses",
+           wrap(f".subckt feedback_array {pins()} vss"),
            ""]
     for k in range(UNITS):
         out.append(f"xunit{k} {node(k)} {node(k + 1)} feedback_unit")
@@ -105,7 +108,7 @@ def network_netlist(wiring=True):
            "* the array with the n-well to substrate junction of every unit",
            ".subckt feedback_network we vout vss",
            "",
-           wrap(f"xarray {inner} feedback_array"),
+           wrap(f"xarray {inner} vss feedback_array"),
            ""]
     for k in range(UNITS):
         name = "we" if k == 0 else node(k)
@@ -118,10 +121,30 @@ def network_netlist(wiring=True):
     return "\n".join(out)
 
 
+def layout_numbers():
+    finger_um = GATE_WIDTH_UM / FINGERS
+    if abs(round(finger_um, 2) - finger_um) > 1e-9:
+        raise SystemExit(f"finger width {finger_um} um is off the 10 nm grid")
+    caps = " ".join(f"{{{name} {top} {bottom} {side}}}" for name, top, bottom, side in capacitors())
+    return "\n".join([f"set units {UNITS}",
+                      f"set gate_length {GATE_LENGTH_UM}",
+                      f"set finger_width {finger_um:.2f}",
+                      f"set fingers {FINGERS}",
+                      f"set well_x {WELL_X_UM}",
+                      f"set well_y {WELL_Y_UM}",
+                      f"set capacitors {{{caps}}}",
+                      ""])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--check", action="store_true")
+    parser.add_argument("--layout", action="store_true")
     args = parser.parse_args()
+
+    if args.layout:
+        sys.stdout.write(layout_numbers())
+        return 0
 
     files = {HERE / "feedback_array.spice": array_netlist(),
              HERE / "feedback_network.spice": network_netlist()}
