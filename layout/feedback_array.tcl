@@ -56,7 +56,7 @@ proc stack {x y from to} {
 load feedback_array -silent
 box 0 0 0 0
 magic::gencell sg13g2::sg13_lv_pmos pmos w $finger_width l $gate_length nf $fingers \
-    guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0
+    guard 0 topc 1 botc 0 conn_gates 1 diffcov 40 viasrc 0 viadrn 0 viagate 0 doports 0
 set device [instance list celldef pmos]
 select cell pmos
 delete
@@ -79,7 +79,7 @@ set tap_y1 [expr {[lindex $poly 3] + 0.14}]
 set tap_y2 [expr {$tap_y1 + 0.36}]
 set near_y1 [lindex $gatecont 1]
 set near_y2 [expr {$tap_y2 - 0.05}]
-set far_y2 [expr {$dy1 - 0.22}]
+set far_y2 [expr {min($dy1 - 0.22, [lindex $poly 1])}]
 set far_y1 [expr {$far_y2 - 0.26}]
 set well_x1 [lindex $well 0]
 set well_x2 [lindex $well 2]
