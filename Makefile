@@ -56,7 +56,11 @@ wakeup-long: cosim
 MAGIC ?= magic
 layout: build/layout/feedback_array.gds
 
+# magic exits 0 after a Tcl error, so the old GDS is removed first and the
+# new one must exist afterwards
 build/layout/feedback_array.gds: layout/feedback_array.tcl cells/feedback_gen.py
 	@command -v $(MAGIC) >/dev/null || { echo "missing tool: $(MAGIC)" >&2; exit 1; }
-	@mkdir -p $(@D)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -rf $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/feedback_array.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }

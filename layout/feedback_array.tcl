@@ -267,4 +267,14 @@ cellname delete (UNNAMED)
 select top cell
 writeall force
 gds write feedback_array
+
+# magic reports contacts it could not cut as feedback, not as errors
+if {[feedback count] > 0} {
+    for {set entry 1} {$entry <= [feedback count]} {incr entry} {
+        feedback find $entry
+        puts stderr "[feedback why] at [box values]"
+    }
+    file delete feedback_array.gds
+    exit 1
+}
 quit -noprompt
