@@ -162,13 +162,15 @@ for {set node 1} {$node < $units} {incr node} {
     }
 }
 
+# output end: a stub on the side where the last row runs on, which is empty
 set last [expr {$units - 1}]
+set way [expr {($last / $per_row) % 2 ? -1 : 1}]
 set xl $unit_x($last)
 set yl $unit_y($last)
-paint_box metal1 [expr {$xl - $bar_reach - 1.2}] [expr {$yl + $far_y1 - 0.24}] [expr {$xl - $bar_reach + 0.3}] [expr {$yl + $far_y2}]
-set node_x($units) [expr {$xl - $bar_reach + 0.15}]
+paint_box metal1 [expr {$xl + $way * ($bar_reach + 1.2)}] [expr {$yl + $far_y1 - 0.24}] [expr {$xl + $way * ($bar_reach - 0.3)}] [expr {$yl + $far_y2}]
+set node_x($units) [expr {$xl + $way * ($bar_reach - 0.15)}]
 set node_y($units) [expr {$yl + ($far_y1 + $far_y2) / 2}]
-set route_x($units) [expr {$xl - $bar_reach - 0.8}]
+set route_x($units) [expr {$xl + $way * ($bar_reach + 0.8)}]
 set route_y($units) [expr {$yl + ($far_y1 + $far_y2) / 2 - 0.12}]
 
 # substrate tie below the rows
@@ -208,6 +210,7 @@ foreach capacitor $ordered {
 
 set spine_bottom [expr {$route_y($units) - 1.0}]
 set spine_top $spine_bottom
+set levels {}
 foreach capacitor $ordered {
     lassign $capacitor name top bottom side
     set tap [string range $bottom 1 end]
@@ -228,6 +231,7 @@ foreach capacitor $ordered {
         set route_y($tap) [expr {$node_y($tap) + $cap_slot($name) - 1.5}]
     }
     set level $route_y($tap)
+    lappend levels $level
     stack $route_x($tap) $level 1 3
     paint_box metal3 $route_x($tap) [expr {$level - 0.2}] $lane [expr {$level + 0.2}]
     stack $lane $level 3 4
@@ -240,6 +244,14 @@ foreach capacitor $ordered {
 
 # spine down to the output end of the string
 set spine_x [expr {($spine_x1 + $spine_x2) / 2}]
+lappend levels [expr {$spine_bottom + 1.0}]
+set levels [lsort -real $levels]
+foreach lower [lrange $levels 0 end-1] upper [lrange $levels 1 end] {
+    if {$upper - $lower < 1.0} {
+        puts stderr "two metal3 routes to the capacitors run [expr {$upper - $lower}] um apart: move a tap or the floorplan"
+        exit 1
+    }
+}
 paint_box metal6 $spine_x1 $spine_bottom $spine_x2 $spine_top
 square metal6 $spine_x [expr {$spine_bottom + 1.0}] 2.0
 square via5 $spine_x [expr {$spine_bottom + 1.0}] 0.62
