@@ -41,7 +41,7 @@ proc layer_box {layer} {
     return $found
 }
 
-# via stack from metal1 up to metal3, or from metal3 up to metal5
+# via stack between two metal levels
 proc stack {x y from to} {
     set metals {metal1 metal2 metal3 metal4 metal5}
     set vias {via1 via2 via3 via4}
@@ -79,6 +79,7 @@ set tap_y1 [expr {[lindex $poly 3] + 0.14}]
 set tap_y2 [expr {$tap_y1 + 0.36}]
 set near_y1 [lindex $gatecont 1]
 set near_y2 [expr {$tap_y2 - 0.05}]
+# the far bar stays below the gates, off the fingers
 set far_y2 [expr {min($dy1 - 0.22, [lindex $poly 1])}]
 set far_y1 [expr {$far_y2 - 0.26}]
 set well_x1 [lindex $well 0]
@@ -185,16 +186,14 @@ paint_box metal1 [expr {$well_x1 + 0.05}] [expr {$tie_y1 - 0.6}] [expr {$well_x1
 set tie_x [expr {$well_x1 + 0.35}]
 set tie_y [expr {$tie_y1 - 0.3}]
 
-# capacitor column: order of the tap along the string, each near its tap
+# capacitor column in string order, each near its tap's row
 set count [llength $capacitors]
 set lanes_right [expr {$well_x1 - $channel_margin}]
 set spine_x2 [expr {$lanes_right - $count * $lane_pitch - $channel_margin}]
 set spine_x1 [expr {$spine_x2 - $spine_width}]
 set column_right [expr {$spine_x1 - $channel_margin}]
 
-set ordered [lsort -command {apply {{a b} {
-    expr {[string range [lindex $a 2] 1 end] - [string range [lindex $b 2] 1 end]}
-}}} $capacitors]
+set ordered [lsort -dictionary -index 2 $capacitors]
 set ceiling [expr {$well_y2 + $cap_space}]
 set slot 0
 foreach capacitor $ordered {
@@ -220,6 +219,8 @@ foreach capacitor $ordered {
     set corner_x [snap [expr {$cx - $plate / 2}]]
     set corner_y [snap [expr {$cy - $plate / 2}]]
     box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
+
+    # the generator clamps a side to 30 um by default, MIM.g allows 75 um
     magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
 
     # top plate to the spine
@@ -254,6 +255,7 @@ foreach lower [lrange $levels 0 end-1] upper [lrange $levels 1 end] {
 }
 paint_box metal6 $spine_x1 $spine_bottom $spine_x2 $spine_top
 square metal6 $spine_x [expr {$spine_bottom + 1.0}] 2.0
+# magic cuts TopVia1 0.1 um inside its via5 box
 square via5 $spine_x [expr {$spine_bottom + 1.0}] 0.62
 square metal5 $spine_x [expr {$spine_bottom + 1.0}] 1.0
 stack $spine_x [expr {$spine_bottom + 1.0}] 3 5
