@@ -20,10 +20,10 @@ vox ox 0 0.55
 vig ox oxs 0
 xgate oxs 0 oxs oxs sg13_lv_pmos w=1u l=1u ng=1
 
-* one well junction, the planned 8.4 um by 6.4 um well, reverse biased by the virtual ground
+* one well junction, the drawn 7.88 um by 7.17 um well, reverse biased by the virtual ground
 vwell well 0 dc {vg} ac 1
 viw well wellj 0
-xwell wellj 0 ddnwpsub w=8.4u l=6.4u
+xwell wellj 0 ddnwpsub w=7.88u l=7.17u
 
 * thermal voltage, for the off-current density
 bvt thermal 0 v=8.617333e-5*(temper + 273.15)
