@@ -38,7 +38,7 @@ test:
 # datasheet plots and results tables from the last whole run (generated;
 # doc/plots.py and doc/results_table.py)
 .PHONY: signoff plots
-signoff: cosim
+signoff: cosim extracted
 	signoff run signoff/blenaro.toml -j 6
 
 plots:
@@ -48,14 +48,14 @@ plots:
 # wake-up at the slow corner with a record long enough to settle; too long
 # for CI, its result is recorded in doc/array_sizing.rst
 .PHONY: wakeup-long
-wakeup-long: cosim
+wakeup-long: cosim extracted
 	signoff sim signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=1.6
 
 # each block's shortest bench at the crossings of the specification's ranges;
 # too long for CI, the results are recorded in doc/corners.rst
 CROSSING_BENCHES = linearity loop buffer startup leakage testgain wakeup
 .PHONY: crossings
-crossings: cosim
+crossings: cosim extracted
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/blenaro.toml $$bench --corner ss_30C_1v08 --at vdd=1.32 \
@@ -72,7 +72,7 @@ crossings: cosim
 # wake-up of the 30 mismatch samples at tt and ff; recorded in
 # doc/corners.rst
 .PHONY: wakeup-samples
-wakeup-samples: cosim
+wakeup-samples: cosim extracted
 	signoff sim corners/samples.toml wakeup --corner tt_37C_1v20,ff_45C_1v32 \
 	  --samples 30 -j 4 --out build/wakeup_samples
 
@@ -89,3 +89,13 @@ build/layout/feedback_array.gds: layout/feedback_array.tcl cells/feedback_gen.py
 	rm -rf $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/feedback_array.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# the array's extraction for the converter's benches: Magic's netlist from
+# signoff extract, with the 12 fingers of each unit merged into one device
+# (layout/merge_fingers.py); every wiring capacitor is kept
+.PHONY: extracted
+extracted: build/extracted/feedback_array_merged.spice
+
+build/extracted/feedback_array_merged.spice: build/layout/feedback_array.gds layout/merge_fingers.py
+	signoff extract signoff/feedback_array.toml feedback_array
+	python3 layout/merge_fingers.py build/extracted/feedback_array.spice $@

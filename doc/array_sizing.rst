@@ -44,24 +44,27 @@ of the two wells. The unit bench gives 35.79 MOhm at tt, 342.4 MOhm at ss and
 Quantity               tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
 =====================  ===========  ===========  ===========
 R = 280 units          10.02 GOhm   95.9 GOhm    1.30 GOhm
-well capacitance       20.5 fF      20.4 fF      20.7 fF
-well leakage           7.3 fA       3.7 fA       18.3 fA
-Cw (wells and wiring)  5.82 pF      5.80 pF      5.87 pF
-Cf (cap_cmim)          2.61 pF      2.88 pF      2.35 pF
-rho = Cf/Cw            0.45         0.50         0.40
-R Cw                   58 ms        557 ms       7.6 ms
-predicted 1% wake-up   62 ms        660 ms       19 ms
+well capacitance       20.89 fF     20.75 fF     21.04 fF
+well leakage           7.36 fA      3.69 fA      18.60 fA
+Cw (wells and wiring)  5.93 pF      5.89 pF      5.97 pF
+R Cw                   59 ms        565 ms       7.8 ms
 =====================  ===========  ===========  ===========
 
-Each well is drawn 8.4 um by 6.4 um: the 12 fingers with 0.38 um contacted
-diffusion between gates, the NW.c enclosure of 0.31 um around the P+ active,
-an N+ tie strip with NW.e of 0.24 um. The kit's ddnwpsub of that size gives
-the capacitance at 0.3 V reverse bias, about 5 fF of which is the model's
-fixed corner term. Wiring is estimated at 0.3 fF a string node until the
-array is drawn. Cf is a 41.7 um square cap_cmim, 0.45 of Cw at typical. Its
-corners (0.9 and 1.1 of typical) move rho between 0.40 and 0.50. The
-predicted wake-up adds the 9.5 ms from EN to release (synchroniser, bias and
-follow) to the ladder's 1% settling from the architecture's table.
+The well figures are those of the drawn well, 7.88 um by 7.17 um
+(doc/layout.rst, Floorplan), from the unit bench (``well_capacitance_ff`` at
+0.3 V of reverse bias and ``well_leakage_fa``). About 5 fF of the well
+capacitance is the model's fixed corner term. Cw adds about 0.3 fF a node of
+extracted wiring to the substrate (doc/layout.rst, Wiring capacitance). The
+generator's CW_PF stays at 5.82 pF, the figure of the planned 8.4 um by
+6.4 um well with estimated wiring, although the drawn array gives about
+5.93 pF. The grading capacitors are sized in units of CW_PF, and the
+slow-corner wake-up moves by a factor of two within a few percent of their
+scale (Slow-corner wake-up attempts, below), so a 2% rescale of all of them
+is a new attempt on transistors, not a bookkeeping change. The capacitors are
+therefore kept as tuned and their drawn values in pF are given below.
+
+A first sizing put a 2.61 pF Cf (0.45 Cw) alone across the string. The
+graded string below replaces it.
 
 The slow corner does not close. R Cw there is 557 ms against the 65 ms that
 the wake-up allows, because R rises 9.6 times while Cw stays. With this unit

@@ -7,7 +7,7 @@ through it by hand. Rows R1 to R10 are from the first review of the
 architecture. Rows C1 to C8 are from the review of the changed plan (thick
 oxide on the electrode node, measured array unit), made by one reader with
 only the specification and the plan. Row T1 is a case from a further reading
-of the plan's modes and sequence. Rows R11 and R12 are from the review of
+of the plan's modes and sequence. Rows R11 to R15 are from the review of
 the graded feedback string. Each row gives the failing case, its
 severity, the fix or the reason for none, and the run or test that covers
 it. A run named here is ``signoff sim signoff/blenaro.toml BENCH --corner
@@ -189,3 +189,43 @@ row still stands in signoff/pending.
        (sample 13, 1.85 mV in the offset bench) reads 0.063%.
      - sequencer bench; testentry at every corner (test_entry) and on 30
        samples at tt_37C_1v20 (test_entry_offset)
+   * - R13
+     - The first graded network (Cf 0.02 Cw, taps at 0.43, 0.60 and 0.77
+       with 0.07, 0.13 and 0.22 Cw) peaks at 1.85 to 2.56 times the final
+       output, which asks 0.91 V above VG at ss_30C_1v08 and rails the
+       output for most of the settle window.
+     - costs the slow-corner wake-up and moves the electrode
+     - Peak-limited taps. blenaro.ladder applies the plan's three
+       constraints (doc/array_sizing.rst, Grading capacitors); the
+       generator keeps the taps after units 81, 137 and 232 and scales the
+       capacitors on transistors (doc/array_sizing.rst, Slow-corner
+       wake-up attempts). The wakeup bench prints peak_ratio; on the
+       extracted array it reads @PEAKS@. At ff the figure is set by
+       the release kick of SHORT's charge, not by the network
+       (doc/failures.rst, Output spikes at the control edges).
+     - wakeup at every corner (peak_ratio); tests/test_ladder.py
+   * - R14
+     - Planted faults aimed at rows that cannot see them: with the phase
+       unwrapped from 10 mHz an empty tap list reads far below zero, and a
+       unit width ten times too small moves the model's resistance with
+       the array.
+     - faults that may not be caught where named
+     - The empty tap list (signoff/faults/empty_tap_list.patch) is aimed at
+       phase_margin: Cf alone at 0.0145 Cw is unstable. In a patched copy,
+       ``signoff sim signoff/blenaro.toml loop --corner ff_45C_1v32`` on
+       the extracted array reads phase_margin_deg -247.7 and
+       test_phase_margin_deg -34.2. The model fault comes with the Verilog-A model and
+       its own gain row at tt; until then it stands in signoff/pending
+       (fault_circuit_model).
+     - fault empty_tap_list in signoff/blenaro.toml; fault
+       grading_tap_shifted in signoff/feedback_array.toml
+   * - R15
+     - The plan declines a project script of its own for LU.b and the
+       wide-metal spacing rules, so that item can never close.
+     - blocks a release
+     - No change. signoff's DRC runs the kit's sg13g2_maximal deck, which
+       holds LU.b and the Metal1 to Metal5 and TopMetal2 wide-space rules,
+       and the project does not write a second checker for a check that
+       signoff makes. The item stands in signoff/pending (own_rule_script)
+       with this reason.
+     - signoff/pending; drc in signoff/feedback_array.toml

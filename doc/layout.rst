@@ -50,15 +50,15 @@ Quantity                       Drawn
 unit n-well                    7.88 um by 7.17 um
 unit pitch                     9.68 um by 8.97 um
 rows                           14 of 20 units
-block                          242.15 um by 129.87 um
-area                           31,448 um2
+block                          239.32 um by 129.87 um
+area                           31,080 um2
 =============================  ==========================================
 
 The generator's WELL_X_UM and WELL_Y_UM hold the drawn well, and the layout
 script stops if they differ from what it draws. The ddnwpsub junction of each
 well in feedback_network therefore has 56.5 um2 and 30.1 um of perimeter,
 against 53.8 um2 and 29.6 um for the 8.4 um by 6.4 um well that was planned.
-The unit bench still measures the planned well.
+The unit bench measures the drawn well (doc/array_sizing.rst, Chosen unit).
 
 Ports
 -----
@@ -81,23 +81,25 @@ anodes, so the level above has one substrate ground.
 Sign-off
 --------
 
-``signoff run signoff/feedback_array.toml -j 2`` signs the array off on its
+``signoff run signoff/feedback_array.toml -j 1`` signs the array off on its
 own. The configuration has the three corners of the specification, the array
-bench (benches/array.sp) and an area goal.
+bench (benches/array.sp) and an area goal. Its last run here, on the
+generator's present taps and sizes, ended in SIGNOFF PASS:
 
 =====================  ==================================================  =======
 Check                  Result                                              Time
 =====================  ==================================================  =======
-drc                    no violation in the kit's KLayout deck              12 s
+drc                    no violation in the kit's KLayout deck              28 s
 lvs                    284 devices and 282 ports match                     4 s
-pex                    1493 fF of wiring capacitance, no resistors         4 s
-spec, array            9.99 GOhm at tt_37C_1v20 (row: 9 to 11 GOhm)        11 s
-goals                  31,448 um2 (goal: at most 35,000 um2)               0 s
-faults                 grading_tap_shifted caught by lvs                   3 s
+pex                    1488 fF of wiring capacitance, no resistors         4 s
+spec, array            9.98 GOhm at tt_37C_1v20 (row: 9 to 11 GOhm)        18 s
+goals                  31,080 um2 (goal: at most 35,000 um2)               0 s
+faults                 grading_tap_shifted caught by lvs                   5 s
 =====================  ==================================================  =======
 
-The whole run took 16 s, ``make layout`` 0.8 s and ``signoff extract
-signoff/feedback_array.toml feedback_array`` 3.3 s. The extraction is
+The run shared the machine with four converter simulations, so its times are
+longer than on an idle machine (16 s in all on an earlier idle run).
+The extraction is
 capacitance only, since Magic's IHP extraction has no wire resistance.
 
 The array bench holds the electrode end at the virtual ground, the substrate
@@ -136,22 +138,50 @@ Nodes                  Substrate  Neighbours  Other  Total
 inner nodes, minimum   0.23       8.96        0.00   9.22
 inner nodes, median    0.29       9.17        0.34   9.80
 inner nodes, maximum   0.58       9.58        0.74   10.21
-s0                     2.60       4.55        1.01   8.16
-s81                    8.36       9.42        3.28   21.06
-s137                   20.70      9.59        12.15  42.44
-s232                   10.83      9.59        6.31   26.73
-s280                   17.85      4.41        9.48   31.74
+s0                     2.44       4.55        0.96   7.95
+s81                    7.54       9.42        3.09   20.04
+s137                   18.90      9.59        11.80  40.28
+s232                   9.13       9.59        5.93   24.65
+s280                   17.45       4.41       8.71   30.57
 =====================  =========  ==========  =====  =====
 
 The inner nodes are all but s0, s280 and the three taps. Their wiring to the
-substrate is about 0.3 fF, near the generator's estimate (WIRE_FF), because
-most of their metal lies over their own well. The larger part is about 4.6 fF across each unit, between
+substrate is about 0.3 fF, near the estimate of 0.3 fF that the generator used before the
+array was drawn, because most of their metal lies over their own well. The
+larger part is about 4.6 fF across each unit, between
 its two bars' strips, in parallel with the device's own overlap and junction
 capacitance. At the taps the Metal5 bottom plate adds its area capacitance to
-the substrate (20.7 fF under the 36.32 um plate of s137). Between each bottom
-plate and s280 there are 1.0 to 3.6 fF beside the MIM itself. The extracted
+the substrate (18.9 fF under the 33.49 um plate of s137). Between each bottom
+plate and s280 there are 1.0 to 3.6 fF beside the MIM itself. All wiring
+capacitors of the array add up to 1488 fF. The extracted
 netlist holds these capacitors as drawn, so benches that take it need no
 estimate.
+
+Extracted netlist in the converter's benches
+---------------------------------------------
+
+signoff/blenaro.toml gives feedback_array its layout and, as its
+extracted netlist, build/extracted/feedback_array_merged.spice (``make
+extracted``). That file is Magic's extraction from ``signoff extract
+signoff/feedback_array.toml feedback_array`` with the 12 fingers of each
+unit joined into one sg13_lv_pmos of w = 69 um and ng = 12 by
+layout/merge_fingers.py, the same merge of parallel devices that LVS makes.
+The fingers' diffusion areas and perimeters are summed on each side and every
+wiring capacitor is copied unchanged, so the netlist keeps Magic's 1131
+capacitors.
+
+Magic writes each finger as its own device, 3,360 PSP instances against the
+schematic's 280. With each finger the wake-up at tt_37C_1v20 took 5 minutes
+of one core and read settle_ms 38.2, ready_error_pct 0.50 and gain_gohm
+10.04; with the fingers merged it took 1.3 minutes and read 41.5, 0.0008
+and 10.00, against 41.8 ms on the schematic (``signoff sim
+signoff/blenaro.toml wakeup --corner tt_37C_1v20``, once with Magic's
+netlist and once with the merged one). The merged netlist agrees with the
+schematic. A finger carries about 0.4 pA at -5 pA of input, so the solver's
+abstol of 1e-15 A is 0.24% of its current against 0.02% for a merged unit,
+which is the likely cause of the unmerged netlist's difference; no run has
+isolated it. At ss_30C_1v08 the unmerged netlist did not finish the wake-up
+bench with a 0.6 s record, nor the testentry bench, in their 20 minutes.
 
 Planted fault
 -------------

@@ -5,7 +5,12 @@ of an implantable potentiostat, on IHP SG13G2. It turns the electrode
 current into a voltage above a 0.3 V virtual ground with about 10 GOhm of
 gain at the typical corner. The feedback element is a string of 280
 off-state sg13_lv_pmos units, each in its own n-well with gate and well tied
-to its input-side node, with a cap_cmim across it. A two-stage Miller op-amp
+to its input-side node. A small cap_cmim across the string closes the loop
+at high frequency, and three cap_cmim grading capacitors from string taps to
+the output carry the wells' charge, so the string settles in about half its
+R Cw. The array is drawn in Magic, and every converter bench simulates its
+extracted netlist (wiring capacitance only, each unit's fingers merged into
+one device; doc/layout.rst). A two-stage Miller op-amp
 with a thick-oxide PMOS input pair holds the electrode at the virtual
 ground, a beta-multiplier biases it, T-switches hold and precharge the
 electrode while the converter sleeps, and a SystemVerilog sequencer runs the
@@ -13,8 +18,8 @@ wake-up on a 1 kHz clock. A test path joins a bench current to the
 electrode, and a second op-amp as a follower reads the electrode back.
 
 ```
-                 +------------ Cf (cap_cmim, 2.6 pF) ----------+
-                 +--- feedback array, 280 units in wells ------+
+                 +------------ Cf (cap_cmim, 0.084 pF) --------+
+                 +--- 280 units in wells; taps 81, 137, 232 ---+
   electrode      +--------------[T short]----------------------+
  20 pF || 1 TOhm-+-- WE --(-) miller_opamp (converter) --------+-- VOUT
                  |      VG (+)    | BIAS_EN, AMP_EN
@@ -23,6 +28,9 @@ electrode, and a second op-amp as a follower reads the electrode back.
                  +--[T sense]--(+) miller_opamp (follower) --> VSENSE
   EN, TEST, CLK, RST_N --> sequencer --> BIAS_EN, AMP_EN, HOLD, SHORT, TEST_EN, READY
 ```
+
+The grading capacitors (cap_cmim, 0.74, 1.68 and 0.66 pF) join the string
+after units 81, 137 and 232 to VOUT.
 
 ## Results
 
