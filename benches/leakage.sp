@@ -3,10 +3,12 @@ leakage: electrode node awake with no signal and the test path open
 .include controls.inc
 .include converter.inc
 
-* reference unit for the string conductance at this corner
+* reference unit for the string conductance at this corner; the unit as the
+* schematic draws it, since the extracted array has no unit subcircuit
+.include ../cells/reference_unit.spice
 vref_low ref_low vss {vg}
 vref_high ref_high ref_low 10u
-xref ref_low ref_high feedback_unit
+xref ref_low ref_high reference_unit
 
 .control
 set num_threads=1

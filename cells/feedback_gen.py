@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write feedback_array.spice and feedback_network.spice from the array geometry.
+"""Write feedback_array.spice, feedback_network.spice and reference_unit.spice from the array geometry.
 
     python3 cells/feedback_gen.py [--check | --layout]
 
@@ -117,6 +117,17 @@ def network_netlist():
     return "\n".join(out)
 
 
+def reference_unit_netlist():
+    return "\n".join([GENERATED,
+                      "* one array unit as the schematic draws it, under its own name, for benches",
+                      "* that need the unit's conductance at their corner whether the array in the",
+                      "* circuit is the schematic or the extracted layout",
+                      ".subckt reference_unit near far",
+                      f"xpmos far near near near sg13_lv_pmos w={GATE_WIDTH_UM}u l={GATE_LENGTH_UM}u ng={FINGERS}",
+                      ".ends reference_unit",
+                      ""])
+
+
 def layout_numbers():
     finger_um = GATE_WIDTH_UM / FINGERS
     if abs(round(finger_um, 2) - finger_um) > 1e-9:
@@ -143,7 +154,8 @@ def main():
         return 0
 
     files = {HERE / "feedback_array.spice": array_netlist(),
-             HERE / "feedback_network.spice": network_netlist()}
+             HERE / "feedback_network.spice": network_netlist(),
+             HERE / "reference_unit.spice": reference_unit_netlist()}
     stale = []
     for path, text in files.items():
         if args.check:

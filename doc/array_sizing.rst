@@ -66,37 +66,77 @@ therefore kept as tuned and their drawn values in pF are given below.
 A first sizing put a 2.61 pF Cf (0.45 Cw) alone across the string. The
 graded string below replaces it.
 
-The slow corner does not close. R Cw there is 557 ms against the 65 ms that
-the wake-up allows, because R rises 9.6 times while Cw stays. With this unit
-no choice of L brings it under 65 ms: L = 0.3 um gives the same R Cw, and
-L = 0.13 um is twice as slow. The array is therefore sized for linearity and
-the typical gain, and the wake-up row at the slow corner stays open with its
-best figure (signoff/pending).
+With Cf alone across the string the slow corner does not close. R Cw there
+is 565 ms against the 65 ms that the wake-up allows, because R rises 9.6
+times while Cw stays, and no choice of L brings it under 65 ms: L = 0.3 um
+gives the same R Cw, and L = 0.13 um is twice as slow. The graded string
+(Grading capacitors, below) settles in about a sixth of R Cw at that corner
+and brings the slow-corner wake-up to about 100 ms.
 
 Slow-corner wake-up attempts
 ----------------------------
 
-Three attempts are recorded at ss_30C_1v08, where the wake-up limit is
-100 ms and READY must come with the output within 1%:
+Attempts at ss_30C_1v08, where the wake-up limit is 100 ms and READY must
+come with the output within 1%. Each run is ``signoff sim
+signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=T``, with
+the record T named; a scaled network is a scratch copy of the project with
+every capacitor of the generator's network (Cf and the three grading
+capacitors) multiplied by one factor s.
 
-1. Choice of L (this page, Unit measurements): L = 0.2 um and 0.3 um give
-   the same R Cw, 557 ms; L = 0.13 um is twice as slow.
-2. The chosen array (280 units) in the whole circuit with a record long
-   enough to settle, ``make wakeup-long`` (``signoff sim
-   signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=1.6``,
-   12.5 minutes on one core): settle_ms 779.5, ready_error_pct 68.2.
-3. A shorter string traded against linearity, in a scratch copy of the
-   project: 250 units of W = 61.8 um, wells 8.4 um by 5.8 um, Cf a 37.5 um
-   square. The same long run gives settle_ms 493.0 and ready_error_pct 60.3
-   at ss_30C_1v08; at tt_37C_1v20 the wake-up is 48.8 ms with 9.87 GOhm,
-   and linearity at ss_30C_1v08 reads 1.92% against 2%. Not adopted: it
-   spends the linearity margin and still misses by five times.
+1. Choice of L, with Cf alone (this page, Unit measurements): L = 0.2 um and
+   0.3 um give the same R Cw; L = 0.13 um is twice as slow.
+2. Cf alone (2.61 pF), 280 units, ``make wakeup-long`` (T = 1.6 s, 12.5
+   minutes on one core): settle_ms 779.5, ready_error_pct 68.2.
+3. Cf alone with a shorter string traded against linearity: 250 units of
+   W = 61.8 um, wells 8.4 um by 5.8 um, Cf a 37.5 um square. The same long
+   run gives settle_ms 493.0 and ready_error_pct 60.3; at tt_37C_1v20 the
+   wake-up is 48.8 ms with 9.87 GOhm, and linearity at ss_30C_1v08 reads
+   1.92% against 2%. Not adopted.
+4. The graded string on the schematic, before the array was drawn (wiring
+   estimated at 0.3 fF a node), T = 0.6 s. The ladder's network (Cf 0.017
+   Cw; 0.15, 0.34 and 0.15 Cw after units 81, 137 and 232) gives 339.1 ms.
+   Scaled by s:
+
+   ======  ====  =====  =====  =====  =====  =====  =====  =====  =====
+   s       1.0   0.95   0.909  0.88   0.86   0.85   0.84   0.82   0.80
+   ======  ====  =====  =====  =====  =====  =====  =====  =====  =====
+   ms      339.1 238.8  159.1  125.4  109.6  103.1  201.7  230.2  247.1
+   ======  ====  =====  =====  =====  =====  =====  =====  =====  =====
+
+   Above s = 0.85 the output approaches from below and enters the band
+   late; below it, it overshoots and leaves the band again. At s = 0.85 the
+   error at READY is 1.61%. With the VOUT-end capacitor further cut to 0.75
+   of the ladder's (the generator's network: Cf 0.0145 Cw; 0.1275, 0.289 and
+   0.1125 Cw) the schematic gives 100.8 ms and 1.40% at READY (rerun here
+   on the schematic with ``--schematic``); 41.8 ms and a peak of 1.08 at
+   tt_37C_1v20, and 10.1 ms at ff_45C_1v32.
+5. The generator's network on the extracted array, T = 0.6 s: the output
+   crosses its DC final level at READY (ready_error_pct 0.0085, so the
+   function row is met), rises to 1.027 times that level and ends the
+   record 1.31% above it, so settle_ms is not measured. Scaled by s against
+   that network, the extracted array gives:
+
+   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+   s        0.882    0.918    0.941    0.965    0.982    1        1.012    1.024    1.035    1.059    1.082
+   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+   READY    5.91%    4.02%    2.75%    1.62%    0.74%    0.009%   0.62%    1.13%    1.72%    2.72%    3.71%
+   peak     1.066    1.052    1.043    1.036    1.031    1.027    1.024    1.021    1.018    1.015    1.013
+   end      1.26%    1.26%    1.21%    1.24%    1.21%    1.31%    1.23%    1.27%    1.20%    1.26%    1.29%
+   =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+   ("READY" is the error at READY, "end" the error at 0.6 s, both against the
+   DC final level.) Every network ends 1.2 to 1.3% above the DC level,
+   because at this corner that level is itself only known to about 1.5%
+   (doc/failures.rst, Final level at the slow corner resolved to about
+   1.5%). The generator keeps its network: no scale brings the whole record
+   inside 1% of that level, and its error at READY is the smallest.
+6. ``make wakeup-long`` on the extracted array with the generator's network:
+   @LONG@
 
 The string's resistance rises 9.6 times from tt to ss while its well
-capacitance stays, and each unit must stay linear within a millivolt, so no
-choice of L, W or Ns under the 2% linearity row brings the slow corner near
-100 ms. The wake-up and function rows at ss_30C_1v08 stay in
-signoff/pending as unmet, with these figures.
+capacitance stays, and each unit must stay linear within a millivolt, so the
+slow corner sits at the limit even with the graded string. The wakeup row at
+ss_30C_1v08 stays in signoff/pending with these figures.
 
 Linearity follows the ideal law at 0.66 (200 mV)/(Ns Vt), which gives 1.80%
 at 30 C and 1.72% at 45 C for Ns = 280. The measured unit is slightly more
@@ -107,9 +147,14 @@ Grading capacitors
 ------------------
 
 Three cap_cmim capacitors from string taps to VOUT carry the wells' charge,
-so Cf only closes the loop at high frequency. cells/feedback_gen.py places
-them after units 81, 137 and 232 of 280 with 0.15, 0.34 and 0.15 Cw, and
-Cf is 0.017 Cw. The string is modelled as an RC ladder of equal sections
+so Cf only closes the loop at high frequency. The ladder below chose the
+taps after units 81, 137 and 232 of 280 with 0.15, 0.34 and 0.15 Cw and Cf
+at 0.017 Cw. On transistors the generator scales that network by 0.85 and
+cuts the VOUT-end capacitor to 0.75 of the ladder's (Slow-corner wake-up
+attempts, above), so cells/feedback_gen.py holds Cf 0.0145 Cw and 0.1275,
+0.289 and 0.1125 Cw, in units of CW_PF = 5.82 pF. Drawn as squares at
+1.5 fF/um2 these are 0.084 pF (7.5 um) for Cf and 0.742, 1.682 and
+0.655 pF (22.24, 33.49 and 20.89 um) at the taps, at typical MIM. The string is modelled as an RC ladder of equal sections
 with the well capacitance on every inner node, an ideal op-amp holding WE at
 the virtual ground, and a current step at WE. The response is exact at
 every sample (matrix exponential of the linear system), and settling is the
@@ -123,21 +168,29 @@ uniform wells, which stands for tt and ff, stays within 1.2 R Cw over the
 same MIM range. Among those networks the slow corner, the worst over the
 three MIM scales with the graded wells, is made as short as possible.
 
-The table comes from ``python3 -m blenaro.ladder`` (50 sections). Times are
+The table comes from ``python3 -m blenaro.ladder`` (50 sections, run on the
+generator as committed). Times are
 in R Cw, capacitances in Cw and tap positions are fractions of the string
 from WE. The tt column is at typical MIM, and the last columns show the
 peak with the MIM-to-junction ratio 20% off and whether the loop is stable
 with Cf alone.
 
-==========================================================  =====  ====  ============  ==================  ====  ===================  ================
-Network                                                     Cf/Cw  tt    tt, ff worst  Slow corner, worst  Peak  Peak, ratio 20% off  Without its taps
-==========================================================  =====  ====  ============  ==================  ====  ===================  ================
-Cf alone                                                    0.45   0.91  1.22          1.28                1.02  1.04
-taps at 0.43, 0.60, 0.77 with 0.07, 0.13, 0.22              0.02   0.27  0.39          0.35                2.27  2.50                 unstable
-taps at 0.29, 0.49, 0.83 with 0.15, 0.34, 0.15              0.017  0.51  0.59          0.51                1.05  1.10                 unstable
-generator: nodes 81, 137, 232 of 280 with 0.15, 0.34, 0.15  0.017  0.50  0.59          0.51                1.05  1.10                 unstable
-search: taps at 0.24, 0.54, 0.63 with 0.09, 0.23, 0.37      0.01   0.44  0.54          0.44                1.14  1.25                 unstable
-==========================================================  =====  ====  ============  ==================  ====  ===================  ================
+===============================================================  ======  ====  ============  ==================  ====  ===================  ================
+Network                                                          Cf/Cw   tt    tt, ff worst  Slow corner, worst  Peak  Peak, ratio 20% off  Without its taps
+===============================================================  ======  ====  ============  ==================  ====  ===================  ================
+Cf alone                                                         0.45    0.91  1.22          1.28                1.02  1.04
+taps at 0.43, 0.60, 0.77 with 0.07, 0.13, 0.22                   0.02    0.27  0.39          0.35                2.27  2.50                 unstable
+taps at 0.29, 0.49, 0.83 with 0.15, 0.34, 0.15                   0.017   0.51  0.59          0.51                1.05  1.10                 unstable
+generator: nodes 81, 137, 232 of 280 with 0.1275, 0.289, 0.1125  0.0145  0.59  0.59          0.54                1.14  1.25                 unstable
+search: taps at 0.24, 0.54, 0.63 with 0.09, 0.23, 0.37           0.01    0.44  0.54          0.44                1.14  1.25                 unstable
+===============================================================  ======  ====  ============  ==================  ====  ===================  ================
+
+The generator's row is the ladder's network scaled on transistors (above).
+In the ideal ladder it peaks at 1.14, and at 1.25 with the MIM-to-junction
+ratio 20% off, past the 1.2 of the constraint; on the extracted array the
+wakeup bench reads a peak of 1.08 at tt_37C_1v20 and 1.03 at ss_30C_1v08,
+and the largest ratio at ff_45C_1v32 is the release kick (doc/failures.rst,
+Output spikes at the control edges).
 
 The same command gives 1.06, 0.91, 1.49 and 3.74 R Cw for Cf alone at 0.3,
 0.45, 0.55 and 1 Cw, and finds Cf alone stable from 0.056 Cw. With
@@ -150,7 +203,7 @@ and Cf from nine fixed starts, limited to 900 evaluated networks, with Cf
 kept at 0.01 Cw or more because charge put on WE reaches VOUT as Q/Cf. Its
 best network is 0.07 R Cw faster at the slow corner than the generator's,
 but it sits on that floor of Cf and peaks at 1.25 with the ratio 20% off,
-against 1.10. The generator keeps the network of the third row, which has
+against 1.10. The ladder's choice is the network of the third row, which has
 the margin on the peak and 70% more Cf. The 0.07 R Cw would not close the
 slow corner either, because R Cw there is 557 ms.
 

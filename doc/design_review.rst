@@ -200,7 +200,9 @@ row still stands in signoff/pending.
        generator keeps the taps after units 81, 137 and 232 and scales the
        capacitors on transistors (doc/array_sizing.rst, Slow-corner
        wake-up attempts). The wakeup bench prints peak_ratio; on the
-       extracted array it reads @PEAKS@. At ff the figure is set by
+       extracted array it reads 1.08 at tt_37C_1v20 (1.18 at worst over
+       30 mismatch samples, doc/corners.rst), 1.03 at ss_30C_1v08 (0.6 s
+       record) and 4.30 at ff_45C_1v32. At ff the figure is set by
        the release kick of SHORT's charge, not by the network
        (doc/failures.rst, Output spikes at the control edges).
      - wakeup at every corner (peak_ratio); tests/test_ladder.py

@@ -174,3 +174,29 @@ the output at -5 pA, so it shortens the wake-up there, and it decays with
 the string like the signal. At ff_45C_1v32 the final output above VG is
 only about 10 mV, so the kick sets the wake-up bench's peak_ratio (3.9), not
 an overshoot of the grading network.
+
+Final level at the slow corner resolved to about 1.5%
+-----------------------------------------------------
+
+The wakeup bench judges the output against a final level from a DC operating
+point of the same circuit held in the ready state (benches/settled_deck.sh).
+At ss_30C_1v08 that level is not an equilibrium of the transient. In a
+scratch copy of the bench's settled circuit (from ``signoff sim
+signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=0.6``), a
+transient started from the DC point at -5 pA drifts: VOUT rises 2.4 mV in
+0.3 s and 7.5 mV in 0.4 s (1.6% of the output step) on the extracted array,
+and 4.1 mV in 0.3 s on the schematic; the nodes near WE stay within 20 uV
+while those near VOUT move. With abstol at 1e-16 A the drift is 5.9 mV in
+0.4 s. The string at that corner is 93 GOhm, the wells leak 3.7 fA each and
+the output sits 51 mV above VG at zero input from that leakage, so the DC
+solver stops at reltol = 1e-3 while its updates are small but the solution
+is still millivolts away. A DC point at reltol = 1e-4 lands on VOUT 0.13 V
+above VSS, which no transient reaches, and is not used.
+
+Every extracted run at that corner with a 0.6 s record ends 1.2 to 1.3% above
+the DC level, for grading capacitors from 0.88 to 1.08 times the generator's
+(Slow-corner wake-up attempts in doc/array_sizing.rst), so the wake-up
+figure there is judged against a final level known to about 1.5%. This is
+not mended: the bench's reference is unchanged, the slow-corner figures are
+given with this limit, and the wakeup row at ss_30C_1v08 stays in
+signoff/pending. At tt_37C_1v20 the same comparison reads 0.0008% at READY.

@@ -1,0 +1,120 @@
+Corners, mismatch and crossings
+===============================
+
+Every locked row is judged at the corners that the specification names by
+the whole run, ``signoff run signoff/blenaro.toml``; its table is in the
+README (Results), and the rows that miss stand in signoff/pending. This page
+keeps the runs outside CI: the wake-up of the mismatch samples with the
+largest offsets, and each block's shortest bench at the crossings of the
+specification's ranges. Every figure here is on the extracted feedback array
+(doc/layout.rst, Extracted netlist in the converter's benches) with the
+op-amps, bias and switches as schematics, unless a line says otherwise.
+
+Wake-up of the offset samples
+-----------------------------
+
+signoff draws the mismatch of sample k from seed k, and a run cannot pick
+single samples, so ``make wakeup-samples`` runs the wakeup bench on all 30
+samples at tt_37C_1v20 and ff_45C_1v32 (``signoff sim corners/samples.toml
+wakeup --corner tt_37C_1v20,ff_45C_1v32 --samples 30 -j 4 --out
+build/wakeup_samples``). corners/samples.toml holds the row wakeup_samples,
+at most 100 ms on every sample; it lies outside signoff/ so that CI does not
+run it. The command exits with status 1, because ``--corner`` also puts the
+tt-only row function_typ at ff_45C_1v32, where the array is 1.3 GOhm by
+design; every other row of the run is met.
+
+The five largest offsets are those of samples 13, 26, 1, 30 and 27 at both
+corners, from ``signoff sim signoff/blenaro.toml offset --corner
+tt_37C_1v20,ff_45C_1v32 --samples 30 -j 2`` (offset_mv of each sample read
+from its run log). Their wake-up:
+
+=======  ===========  =========  ===========  =========  ==========  =========
+Sample   Offset (mV)  Settle     Error at     Peak       Gain        Corner
+                      (ms)       READY (%)    ratio      (GOhm)
+=======  ===========  =========  ===========  =========  ==========  =========
+13       1.846        42.31      0.038        1.157      9.972       tt
+26       1.693        42.41      0.059        1.177      9.981       tt
+1        1.032        41.96      0.043        1.165      9.971       tt
+30       0.972        42.05      0.051        1.166      9.995       tt
+27       0.949        42.07      0.046        1.149      9.998       tt
+13       1.764        10.12      0.012        4.118      1.296       ff
+26       1.592        10.24      0.006        3.684      1.298       ff
+1        0.961        10.19      0.005        3.866      1.297       ff
+30       0.932        10.20      0.010        3.922      1.300       ff
+27       0.874        10.14      0.010        4.154      1.300       ff
+=======  ===========  =========  ===========  =========  ==========  =========
+
+Over all 30 samples the wake-up lies between 41.2 and 42.4 ms at tt and
+between 9.8 and 10.4 ms at ff; the worst, 42.41 ms, is sample 26 at tt. The
+peak ratio reaches 1.18 at tt with mismatch against 1.08 without it. At ff
+the peak ratio is the release kick of SHORT's charge against an output only
+about 10 mV above VG (doc/failures.rst, Output spikes at the control edges).
+No sample misses a row; the slow corner is not run here, because it misses
+the wake-up row without mismatch.
+
+Crossings
+---------
+
+``make crossings`` runs the linearity, loop, buffer, startup, leakage,
+testgain and wakeup benches once at each of four crossings, one after the
+other:
+
+- ss transistors at 30 C and 1.32 V: ``signoff sim signoff/blenaro.toml
+  BENCH --corner ss_30C_1v08 --at vdd=1.32``
+- ff transistors at 45 C and 1.08 V: ``signoff sim signoff/blenaro.toml
+  BENCH --corner ff_45C_1v32 --at vdd=1.08``
+- ss transistors, MIM and resistors at their best case (cap and res bcs):
+  ``signoff sim corners/crossings.toml BENCH --corner
+  ss_30C_1v08_passives_best``
+- ff transistors, MIM and resistors at their worst case (cap and res wcs):
+  ``signoff sim corners/crossings.toml BENCH --corner
+  ff_45C_1v32_passives_worst``
+
+corners/crossings.toml adds the last two corners and lies outside signoff/
+so that CI does not run them. The four corners were run here as four
+processes side by side with the same commands; the leakage bench was run
+again after its reference unit was moved out of the array's netlist (below).
+
+=======================  ===========  ===========  ===========  ===========
+Row (figure)             ss, 1.32 V   ff, 1.08 V   ss, passives ff, passives
+                                                   best         worst
+=======================  ===========  ===========  ===========  ===========
+linearity (%)            1.644        1.384        1.682        1.386
+phase_margin (deg)       103.7        47.9         107.0        **44.2**
+follow_phase_margin      60.2         72.3         51.6         63.1
+test_phase_margin        95.9         67.3         89.6         66.4
+buffer_phase_margin      119.3        130.5        119.1        127.8
+bias_startup (ms)        0.098        0.097        0.098        0.097
+leakage (fA)             not measured 22.14        not measured 22.14
+test_gain (%)            0.024        0.000        0.114        0.004
+wakeup (ms)              88.8         10.5         not measured 10.6
+function, READY (%)      0.015        0.012        **9.44**     0.008
+=======================  ===========  ===========  ===========  ===========
+
+Figures in bold miss their rows. Each is listed in signoff/pending:
+
+- phase_margin at ff transistors with MIM and resistors at their worst case:
+  44.2 deg against 45 deg (lowest 43.6 deg, crossover 1.3 kHz). At
+  ff_45C_1v32 the margin is 51.3 deg (crossover 1.6 kHz) and at 1.08 V
+  47.9 deg; which of the passives takes the margin at the crossing was not
+  isolated by a run. Not mended
+  here: the margin is set by the Miller compensation and the grading
+  network together, and a change to either moves the slow-corner wake-up.
+- wakeup and function at ss transistors with MIM at its best case (0.9 of
+  typical): the output is 9.44% from its final level at READY and 9.56% at
+  the end of the 106 ms record, so settle_ms is not measured. Smaller MIM
+  leaves more of the wells' charge to the string, as at ss_30C_1v08 itself
+  (doc/array_sizing.rst, Slow-corner wake-up attempts).
+- leakage at both ss crossings: not measured. The bench solves at
+  reltol = 1e-4 and vntol = 1e-9 V; on the extracted array ngspice finds no
+  operating point there, and on the schematic (``--schematic``) it finds one
+  that reads 1.5 nA into the input, a point that no run of the converter
+  reaches and that was not examined further. The
+  leakage row is judged at ff_45C_1v32, where the junctions leak most; at
+  ss the junction leakage is about five times smaller (doc/array_sizing.rst,
+  Chosen unit).
+
+The leakage bench first failed at all four crossings, because its reference
+unit was the array's own feedback_unit subcircuit, which the extracted array
+does not hold. The generator now writes cells/reference_unit.spice, and the
+bench includes it.

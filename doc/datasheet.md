@@ -2,7 +2,9 @@
 
 Picoampere transimpedance front end for the working electrode of an
 implantable potentiostat, IHP SG13G2. Every figure below is from transistor
-netlists (schematic); nothing is drawn or extracted yet.
+netlists. The feedback array is drawn, and every converter bench simulates
+its extracted netlist (wiring capacitance only); the op-amps, bias and
+switches are schematics.
 
 ## Pins
 
@@ -32,9 +34,11 @@ ss_30C_1v08, ff_45C_1v32.
 |---|---|---|
 | Feedback array | 280 units, sg13_lv_pmos W = 69 um (12 x 5.75 um), L = 0.2 um | doc/array_sizing.rst |
 | Array resistance | 10.02 GOhm tt, 95.9 GOhm ss, 1.30 GOhm ff | unit bench, doc/array_sizing.rst |
-| Cf / Cw | 2.61 pF / 5.82 pF at tt | doc/array_sizing.rst |
+| Cf and grading capacitors | Cf 0.084 pF across the string; 0.74, 1.68 and 0.66 pF from the nodes after units 81, 137 and 232 to VOUT (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
+| Well capacitance of the string, Cw | 5.93 pF at tt, wells and wiring | doc/array_sizing.rst |
+| Feedback array layout | 239.3 um by 129.9 um, 31,080 um2 | doc/layout.rst |
 | Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 7.5 pF Miller capacitor with about 52 kOhm nulling resistor | cells/miller_opamp.spice |
-| Sequencer | bias 5 cycles, follow 2 cycles, settle 88 cycles at 1 kHz | rtl/sequencer.sv |
+| Sequencer | bias 2 cycles, follow 2 cycles, settle 90 cycles at 1 kHz | rtl/sequencer.sv |
 
 ## Results
 
