@@ -36,8 +36,11 @@ def table():
     head = (f"From the whole run `signoff run signoff/blenaro.toml` of {stamp}, "
             f"verdict {report['verdict']}. Worst is the worst value over the "
             f"corners (and mismatch samples) that the row names, at Where; "
-            f"'on the schematic' means transistor netlists, not an extracted "
-            f"layout. Rows that miss or were not measured stand in "
+            f"'on the schematic' is the sign-off's word for a run in which any "
+            f"cell is a schematic: in every converter row here the feedback "
+            f"array is its extracted layout (wiring capacitance, each unit's "
+            f"fingers merged) and the op-amps, bias and switches are "
+            f"schematics. Rows that miss or were not measured stand in "
             f"signoff/pending with their reasons.")
     return "\n".join([BEGIN, "", head, ""] + keep + ["", END])
 
