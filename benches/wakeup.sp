@@ -3,9 +3,11 @@ wakeup: whole converter with the sequencer, enable to settled output at -5 pA
 .include converter.inc
 iin 0 we dc -5p
 
-* record length: 106 ms covers READY at 90 cycles after release; a longer
-* record (make wakeup-long) follows the slow corner to its settled output
-.param wake_stop=106m
+* record length: 300 ms, three times the 100 ms limit, so that an output that
+* enters the 1% band near READY and leaves it again on an overshoot is seen
+* (at ss_30C_1v08 the overshoot peaks 150 to 200 ms after EN); a longer record
+* (make wakeup-long) follows the slow corner to its settled output
+.param wake_stop=300m
 vwake_stop wake_stop_node 0 {wake_stop}
 rwake_stop wake_stop_node 0 1
 

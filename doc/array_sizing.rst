@@ -131,7 +131,14 @@ capacitors) multiplied by one factor s.
    1.5%). The generator keeps its network: no scale brings the whole record
    inside 1% of that level, and its error at READY is the smallest.
 6. ``make wakeup-long`` on the extracted array with the generator's network:
-   @LONG@
+   T = 1.6 s, about 16 minutes on one core. The output is 0.0085% from the
+   DC final level at READY and peaks 2.7% above it at 150 to 200 ms. Taken
+   against the step from the zero-current level (read from the record
+   here), it sits 1.45% above the level at 0.6 s, 1.41% at 1.0 s and 1.32%
+   at 1.4 and 1.6 s; the bench's end_error_pct, taken against the swing
+   from VG, reads 1.19. settle_ms is not measured. Against the level where
+   the record ends, which the transient holds from 1.4 s on, READY is about
+   1.3% low and the output comes within 1% of it between 200 and 300 ms.
 
 The string's resistance rises 9.6 times from tt to ss while its well
 capacitance stays, and each unit must stay linear within a millivolt, so the

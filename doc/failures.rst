@@ -200,3 +200,15 @@ figure there is judged against a final level known to about 1.5%. This is
 not mended: the bench's reference is unchanged, the slow-corner figures are
 given with this limit, and the wakeup row at ss_30C_1v08 stays in
 signoff/pending. At tt_37C_1v20 the same comparison reads 0.0008% at READY.
+
+Wake-up record ending before the overshoot
+------------------------------------------
+
+The wakeup bench recorded 106 ms, 10 ms past READY. On the extracted array
+at ss_30C_1v08 the output crosses its DC final level at READY, stays inside
+the 1% band to the end of that record, and leaves it about 110 ms after EN
+on an overshoot that peaks 2.7% above the level near 150 to 200 ms (``make
+wakeup-long``). The whole run therefore read settle_ms 88.8 at that corner,
+a figure that the 0.6 s and 1.6 s records contradict. The record is now
+300 ms, three times the limit, so the bench sees the overshoot; the crossing
+runs at the slow corner were repeated with it.
