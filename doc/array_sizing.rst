@@ -110,7 +110,8 @@ capacitors) multiplied by one factor s.
    0.1125 Cw) the schematic gives 100.8 ms and 1.40% at READY (rerun here
    on the schematic with ``--schematic``); 41.8 ms and a peak of 1.08 at
    tt_37C_1v20, and 10.1 ms at ff_45C_1v32.
-5. The generator's network on the extracted array, T = 0.6 s: the output
+5. The generator's network on the extracted array with the trapezoidal
+   rule, T = 0.6 s: the output
    crosses its DC final level at READY (ready_error_pct 0.0085, so the
    function row is met), rises to 1.027 times that level and ends the
    record 1.31% above it, so settle_ms is not measured. Scaled by s against
@@ -126,12 +127,10 @@ capacitors) multiplied by one factor s.
 
    ("READY" is the error at READY, "end" the error at 0.6 s, both against the
    DC final level.) Every network ends 1.2 to 1.3% above the DC level,
-   because at this corner that level is itself only known to about 1.5%
-   (doc/failures.rst, Final level at the slow corner resolved to about
-   1.5%). The generator keeps its network: no scale brings the whole record
-   inside 1% of that level, and its error at READY is the smallest.
-6. ``make wakeup-long`` on the extracted array with the generator's network:
-   T = 1.6 s, about 16 minutes on one core. The output is 0.0085% from the
+   because these runs used the trapezoidal rule, which drifts at this
+   corner (doc/failures.rst, Trapezoidal drift at the slow corner).
+6. ``make wakeup-long`` on the extracted array with the generator's network
+   and the trapezoidal rule: T = 1.6 s, about 16 minutes on one core. The output is 0.0085% from the
    DC final level at READY and peaks 2.7% above it at 150 to 200 ms. Taken
    against the step from the zero-current level (read from the record
    here), it sits 1.45% above the level at 0.6 s, 1.41% at 1.0 s and 1.32%
@@ -139,6 +138,26 @@ capacitors) multiplied by one factor s.
    from VG, reads 1.19. settle_ms is not measured. Against the level where
    the record ends, which the transient holds from 1.4 s on, READY is about
    1.3% low and the output comes within 1% of it between 200 and 300 ms.
+
+7. With Gear integration (the benches' method since, doc/failures.rst,
+   Trapezoidal drift at the slow corner), the generator's network on the
+   extracted array, T = 0.6 s: settle_ms 282.4, ready_error_pct 0.35,
+   peak_ratio 1.020. Scaled by s in scratch copies, T = 0.4 s:
+
+   =======  =======  =======  =======  =======  =======  =======
+   s        1        1.012    1.024    1.035    1.059    1.082
+   =======  =======  =======  =======  =======  =======  =======
+   settle   282.4    262.3    252.5    215.8    120.2    135.8
+   READY    0.35%    0.96%    1.47%    2.06%    3.05%    4.03%
+   peak     1.020    1.016    1.014    1.011    1.007    1.004
+   =======  =======  =======  =======  =======  =======  =======
+
+   (settle in ms; the s = 1 run is the 0.6 s one.) More capacitance trims
+   the overshoot but slows the approach: the shortest wake-up, 120.2 ms at
+   s = 1.059, misses the function row with 3.05% at READY, and only s up
+   to about 1.012 keeps READY within 1%. The generator keeps s = 1, which
+   meets the function row at every corner and misses the wake-up row at
+   ss_30C_1v08 with 282.4 ms.
 
 The string's resistance rises 9.6 times from tt to ss while its well
 capacitance stays, and each unit must stay linear within a millivolt, so the
@@ -240,6 +259,10 @@ is an sg13_hv_nmos of 4 um by 0.45 um in two fingers.
 
 Simulator tolerances
 --------------------
+
+Every converter bench integrates with Gear's method, because the trapezoidal
+rule drifts at the slow corner (doc/failures.rst, Trapezoidal drift at the
+slow corner).
 
 With the array in circuit, ngspice with the kit's PSP model does not find an
 operating point at abstol = 1e-17 A. A string of four units already fails,

@@ -175,31 +175,34 @@ the string like the signal. At ff_45C_1v32 the final output above VG is
 only about 10 mV, so the kick sets the wake-up bench's peak_ratio (3.9), not
 an overshoot of the grading network.
 
-Final level at the slow corner resolved to about 1.5%
------------------------------------------------------
+Trapezoidal drift at the slow corner
+------------------------------------
 
 The wakeup bench judges the output against a final level from a DC operating
 point of the same circuit held in the ready state (benches/settled_deck.sh).
-At ss_30C_1v08 that level is not an equilibrium of the transient. In a
-scratch copy of the bench's settled circuit (from ``signoff sim
-signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at wake_stop=0.6``), a
-transient started from the DC point at -5 pA drifts: VOUT rises 2.4 mV in
-0.3 s and 7.5 mV in 0.4 s (1.6% of the output step) on the extracted array,
-and 4.1 mV in 0.3 s on the schematic; the nodes near WE stay within 20 uV
-while those near VOUT move. With abstol at 1e-16 A the drift is 5.9 mV in
-0.4 s. The string at that corner is 93 GOhm, the wells leak 3.7 fA each and
-the output sits 51 mV above VG at zero input from that leakage, so the DC
-solver stops at reltol = 1e-3 while its updates are small but the solution
-is still millivolts away. A DC point at reltol = 1e-4 lands on VOUT 0.13 V
-above VSS, which no transient reaches, and is not used.
+On the extracted array at ss_30C_1v08 every wake-up with a 0.6 s record
+ended 1.2 to 1.3% above that level, whatever the grading capacitors
+(doc/array_sizing.rst, Slow-corner wake-up attempts), and the 1.6 s record
+held 1.3% above it from 1.4 s on. In a scratch copy of the bench's settled
+circuit at -5 pA, a transient started from the DC point drifts with the
+benches' trapezoidal integration: VOUT rises 5.4 mV in 0.2 s and 7.5 mV in
+0.4 s (1.6% of the output step) on the extracted array, and 4.1 mV in 0.3 s
+on the schematic, while the nodes near WE stay within 20 uV. The DC level
+itself holds within 0.2 mV for vntol from 1e-6 to 1e-9 V, reltol 1e-3 or
+3e-4 and abstol 1e-15 or 1e-16 A; abstol 1e-16 A in the transient still
+drifts 5.9 mV in 0.4 s, and chgtol 1e-20 C or trtol 1 change nothing. With
+Gear integration (method=gear) the same transient moves 0.3 mV in 0.1 s and
+0.7 mV in 0.2 s. The drift is therefore the trapezoidal rule's, on a string
+of 93 GOhm whose wells leak 3.7 fA each and hold the output 51 mV above VG at
+zero input.
 
-Every extracted run at that corner with a 0.6 s record ends 1.2 to 1.3% above
-the DC level, for grading capacitors from 0.88 to 1.08 times the generator's
-(Slow-corner wake-up attempts in doc/array_sizing.rst), so the wake-up
-figure there is judged against a final level known to about 1.5%. This is
-not mended: the bench's reference is unchanged, the slow-corner figures are
-given with this limit, and the wakeup row at ss_30C_1v08 stays in
-signoff/pending. At tt_37C_1v20 the same comparison reads 0.0008% at READY.
+Every transient bench now runs with method=gear (signoff/blenaro.toml,
+[spice] options). With it the wake-up at ss_30C_1v08 overshoots by 2.0% at
+150 ms and comes back inside 1% at 282 ms, with 0.35% at READY; at
+tt_37C_1v20 it reads 41.5 ms with a peak of 1.11 (1.08 with the trapezoidal
+rule), and at ff_45C_1v32 10.0 ms (``signoff sim signoff/blenaro.toml wakeup
+--corner NAME``, at ss with ``--at wake_stop=0.6``, in a scratch copy with
+the option set).
 
 Wake-up record ending before the overshoot
 ------------------------------------------
