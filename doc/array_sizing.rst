@@ -156,7 +156,7 @@ capacitors) multiplied by one factor s.
    the overshoot but slows the approach: the shortest wake-up, 120.2 ms at
    s = 1.059, misses the function row with 3.05% at READY, and only s up
    to about 1.012 keeps READY within 1%. The generator keeps s = 1, which
-   meets the function row at every corner and misses the wake-up row at
+   meets the function row at the three corners and misses the wake-up row at
    ss_30C_1v08 with 282.4 ms.
 
 The string's resistance rises 9.6 times from tt to ss while its well
@@ -214,7 +214,8 @@ search: taps at 0.24, 0.54, 0.63 with 0.09, 0.23, 0.37           0.01    0.44  0
 The generator's row is the ladder's network scaled on transistors (above).
 In the ideal ladder it peaks at 1.14, and at 1.25 with the MIM-to-junction
 ratio 20% off, past the 1.2 of the constraint; on the extracted array the
-wakeup bench reads a peak of 1.08 at tt_37C_1v20 and 1.03 at ss_30C_1v08,
+wakeup bench reads a peak of 1.11 at tt_37C_1v20 and 1.02 at ss_30C_1v08
+in the whole run,
 and the largest ratio at ff_45C_1v32 is the release kick (doc/failures.rst,
 Output spikes at the control edges).
 

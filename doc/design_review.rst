@@ -167,10 +167,12 @@ row still stands in signoff/pending.
      - blocks the test-mode gain measurement at ff
      - Peak-limited taps. The loop bench measures test mode (SHORT open,
        test switch closed, TEST_IN clamp open) with each lead, and
-       test_phase_margin holds the lower margin to 45 deg. With 100 pF and
-       1 nF it reads 84.1 and 95.9 deg at tt_37C_1v20, 101.8 and 100.6 deg
-       at ss_30C_1v08, and 61.7 and 87.6 deg at ff_45C_1v32, so no series
-       resistor is placed at TEST_IN. Note that 10 MOhm with a 1 nF lead
+       test_phase_margin holds the lower margin of the two leads to 45 deg.
+       On the extracted array in the whole run (``signoff run
+       signoff/blenaro.toml``) it reads 83.3 deg at tt_37C_1v20, 95.7 deg at
+       ss_30C_1v08 and 64.5 deg at ff_45C_1v32, and 66.4 deg at the
+       crossing of ff transistors with the passives' worst case
+       (doc/corners.rst), so no series resistor is placed at TEST_IN. Note that 10 MOhm with a 1 nF lead
        would take 10 ms to charge against the 2 ms follow phase.
      - loop at every corner (test_phase_margin)
    * - R12
@@ -181,12 +183,13 @@ row still stands in signoff/pending.
      - None needed, because the sequencer lets TEST_EN follow TEST from
        follow and returns to follow on a TEST change (T1). The testentry
        bench raises TEST in ready with the 100 pF lead and -5 pA at WE. The
-       error when READY rises again is 0.085% at tt_37C_1v20 and 0.0074% at
-       ff_45C_1v32. At ss_30C_1v08 it is 6.99% (open), because the return
-       to follow restarts VOUT from VG and entry meets the slow-corner
-       settling of function. Over the offset row's 30 samples at
-       tt_37C_1v20 the worst is 0.085%, and the largest-offset sample
-       (sample 13, 1.85 mV in the offset bench) reads 0.063%.
+       error when READY rises again, on the extracted array in the whole
+       run, is 0.025% at tt_37C_1v20 and 0.0086% at ff_45C_1v32. At
+       ss_30C_1v08 it is 1.96% (open), because the return to follow
+       restarts VOUT from VG and entry meets the slow-corner overshoot of
+       the wake-up. Over the offset row's 30 samples at tt_37C_1v20 the
+       worst is 0.050% (sample 6), and the largest-offset sample (sample
+       13, 1.85 mV in the offset bench) reads 0.025%.
      - sequencer bench; testentry at every corner (test_entry) and on 30
        samples at tt_37C_1v20 (test_entry_offset)
    * - R13
@@ -200,9 +203,9 @@ row still stands in signoff/pending.
        generator keeps the taps after units 81, 137 and 232 and scales the
        capacitors on transistors (doc/array_sizing.rst, Slow-corner
        wake-up attempts). The wakeup bench prints peak_ratio; on the
-       extracted array it reads 1.08 at tt_37C_1v20 (1.18 at worst over
-       30 mismatch samples, doc/corners.rst), 1.03 at ss_30C_1v08 (0.6 s
-       record) and 4.30 at ff_45C_1v32. At ff the figure is set by
+       extracted array in the whole run it reads 1.11 at tt_37C_1v20,
+       1.02 at ss_30C_1v08 and 4.03 at ff_45C_1v32 (over 30 mismatch
+       samples at tt, doc/corners.rst). At ff the figure is set by
        the release kick of SHORT's charge, not by the network
        (doc/failures.rst, Output spikes at the control edges).
      - wakeup at every corner (peak_ratio); tests/test_ladder.py
