@@ -152,7 +152,13 @@ capacitors) multiplied by one factor s.
    peak     1.020    1.016    1.014    1.011    1.007    1.004
    =======  =======  =======  =======  =======  =======  =======
 
-   (settle in ms; the s = 1 run is the 0.6 s one.) More capacitance trims
+   (settle in ms; the s = 1 run is the 0.6 s one.) ``make wakeup-long``
+   with Gear on the generator's network (T = 1.6 s, about 13 minutes on a
+   shared machine) gives the same settle_ms 282.4, ready_error_pct 0.35 and
+   peak_ratio 1.020, and the output holds 0.39 to 0.46% above the DC level
+   from 0.6 s to 1.6 s (read from the record, against the swing from VG), so
+   with Gear the transient comes to within 0.5% of the level that the bench
+   judges against. More capacitance trims
    the overshoot but slows the approach: the shortest wake-up, 120.2 ms at
    s = 1.059, misses the function row with 3.05% at READY, and only s up
    to about 1.012 keeps READY within 1%. The generator keeps s = 1, which

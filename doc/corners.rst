@@ -72,8 +72,12 @@ other:
 
 corners/crossings.toml adds the last two corners and lies outside signoff/
 so that CI does not run them. The four corners were run here as four
-processes side by side with the same commands; the leakage bench was run
-again after its reference unit was moved out of the array's netlist (below).
+processes side by side with the same commands. The leakage bench was run
+again after its reference unit was moved out of the array's netlist (below),
+and the startup and wakeup benches again after the benches moved to Gear
+integration and a 300 ms wake-up record (doc/failures.rst, Trapezoidal drift
+at the slow corner; Wake-up record ending before the overshoot); the table
+holds those last runs.
 
 =======================  ===========  ===========  ===========  ===========
 Row (figure)             ss, 1.32 V   ff, 1.08 V   ss, passives ff, passives
@@ -87,8 +91,8 @@ buffer_phase_margin      119.3        130.5        119.1        127.8
 bias_startup (ms)        0.098        0.097        0.098        0.097
 leakage (fA)             not measured 22.14        not measured 22.14
 test_gain (%)            0.024        0.000        0.114        0.004
-wakeup (ms)              88.8         10.5         not measured 10.6
-function, READY (%)      0.015        0.012        **9.44**     0.008
+wakeup (ms)              **278.6**    10.6         not measured 10.5
+function, READY (%)      0.388        0.016        **9.03**     0.010
 =======================  ===========  ===========  ===========  ===========
 
 Figures in bold miss their rows. Each is listed in signoff/pending:
@@ -100,11 +104,14 @@ Figures in bold miss their rows. Each is listed in signoff/pending:
   isolated by a run. Not mended
   here: the margin is set by the Miller compensation and the grading
   network together, and a change to either moves the slow-corner wake-up.
-- wakeup and function at ss transistors with MIM at its best case (0.9 of
-  typical): the output is 9.44% from its final level at READY and 9.56% at
-  the end of the 106 ms record, so settle_ms is not measured. Smaller MIM
-  leaves more of the wells' charge to the string, as at ss_30C_1v08 itself
-  (doc/array_sizing.rst, Slow-corner wake-up attempts).
+- wakeup at ss transistors and 1.32 V: 278.6 ms, the overshoot of the
+  slow corner itself (282.4 ms at ss_30C_1v08; doc/array_sizing.rst,
+  Slow-corner wake-up attempts), with 0.39% at READY.
+- wakeup and function at ss transistors with MIM and resistors at their
+  best case (MIM at 0.9 of typical): the output is 9.03% from its final
+  level at READY and 1.10% (end_error_pct) at the end of the 300 ms record,
+  so settle_ms is not measured. Smaller MIM leaves more of the wells' charge
+  to the string, so the output approaches from below more slowly.
 - leakage at both ss crossings: not measured. The bench solves at
   reltol = 1e-4 and vntol = 1e-9 V; on the extracted array ngspice finds no
   operating point there, and on the schematic (``--schematic``) it finds one
