@@ -144,13 +144,13 @@ capacitors) multiplied by one factor s.
    extracted array, T = 0.6 s: settle_ms 282.4, ready_error_pct 0.35,
    peak_ratio 1.020. Scaled by s in scratch copies, T = 0.4 s:
 
-   =======  =======  =======  =======  =======  =======  =======
-   s        1        1.012    1.024    1.035    1.059    1.082
-   =======  =======  =======  =======  =======  =======  =======
-   settle   282.4    262.3    252.5    215.8    120.2    135.8
-   READY    0.35%    0.96%    1.47%    2.06%    3.05%    4.03%
-   peak     1.020    1.016    1.014    1.011    1.007    1.004
-   =======  =======  =======  =======  =======  =======  =======
+   =======  =======  =======  =======  =======  =======  =======  =======  =======
+   s        0.965    0.982    1        1.012    1.024    1.035    1.059    1.082
+   =======  =======  =======  =======  =======  =======  =======  =======  =======
+   settle   293.9    281.7    282.4    262.3    252.5    215.8    120.2    135.8
+   READY    1.26%    0.40%    0.35%    0.96%    1.47%    2.06%    3.05%    4.03%
+   peak     1.030    1.024    1.020    1.016    1.014    1.011    1.007    1.004
+   =======  =======  =======  =======  =======  =======  =======  =======  =======
 
    (settle in ms; the s = 1 run is the 0.6 s one.) ``make wakeup-long``
    with Gear on the generator's network (T = 1.6 s, about 13 minutes on a
@@ -164,6 +164,38 @@ capacitors) multiplied by one factor s.
    to about 1.012 keeps READY within 1%. The generator keeps s = 1, which
    meets the function row at the three corners and misses the wake-up row at
    ss_30C_1v08 with 282.4 ms.
+
+Slow-corner test-entry attempts
+-------------------------------
+
+The test_entry row asks the output within 1% when READY rises again after
+TEST is raised in ready, with the 100 pF lead on TEST_IN. Entry returns to
+follow, where SHORT holds VOUT at VG for two cycles. The likely mechanism,
+read from the circuit and not probed node by node: the grading capacitors
+pull their taps down with VOUT by about the whole output step, so for those
+two cycles the taps sit well below their neighbours and charge moves
+through the units around them; after release the string gives that charge
+back at the pace of its own R Cw. At ss_30C_1v08 the output approaches its
+level from below (5.5% low 36 ms after release, 2.0% low at
+READY). Each run is ``signoff sim signoff/blenaro.toml testentry --corner
+ss_30C_1v08 --samples 0`` on the extracted array with Gear integration;
+the wake-up rows are those of attempt 7 above, from the same scratch
+copies:
+
+=====================  =======  =======  =======  =======
+s                      0.965    0.982    1        1.012
+=====================  =======  =======  =======  =======
+entry_error_pct        1.16     1.65     1.96     2.14
+wake-up READY (%)      1.26     0.40     0.35     0.96
+wake-up settle (ms)    293.9    281.7    282.4    262.3
+=====================  =======  =======  =======  =======
+
+Less grading capacitance shortens the entry but leaves a larger overshoot at
+the wake-up, and at s = 0.965, the nearest to the entry limit, the function
+row already misses with 1.26% at READY. No scale meets both rows, so the
+generator keeps s = 1, which meets the function row, and test_entry stays in
+signoff/pending at ss_30C_1v08 with 1.96%; it is met at tt_37C_1v20 and
+ff_45C_1v32.
 
 The string's resistance rises 9.6 times from tt to ss while its well
 capacitance stays, and each unit must stay linear within a millivolt, so the

@@ -185,9 +185,10 @@ row still stands in signoff/pending.
        bench raises TEST in ready with the 100 pF lead and -5 pA at WE. The
        error when READY rises again, on the extracted array in the whole
        run, is 0.025% at tt_37C_1v20 and 0.0086% at ff_45C_1v32. At
-       ss_30C_1v08 it is 1.96% (open), because the return to follow
-       restarts VOUT from VG and entry meets the slow-corner overshoot of
-       the wake-up. Over the offset row's 30 samples at tt_37C_1v20 the
+       ss_30C_1v08 it is 1.96% (open), because the return to follow holds
+       VOUT at VG for two cycles and the string recovers at the pace of its
+       R Cw; three attempts are recorded in doc/array_sizing.rst
+       (Slow-corner test-entry attempts). Over the offset row's 30 samples at tt_37C_1v20 the
        worst is 0.050% (sample 6), and the largest-offset sample (sample
        13, 1.85 mV in the offset bench) reads 0.025%.
      - sequencer bench; testentry at every corner (test_entry) and on 30
