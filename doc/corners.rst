@@ -32,25 +32,29 @@ from its run log). Their wake-up:
 Sample   Offset (mV)  Settle     Error at     Peak       Gain        Corner
                       (ms)       READY (%)    ratio      (GOhm)
 =======  ===========  =========  ===========  =========  ==========  =========
-13       1.846        42.31      0.038        1.157      9.972       tt
-26       1.693        42.41      0.059        1.177      9.981       tt
-1        1.032        41.96      0.043        1.165      9.971       tt
-30       0.972        42.05      0.051        1.166      9.995       tt
-27       0.949        42.07      0.046        1.149      9.998       tt
-13       1.764        10.12      0.012        4.118      1.296       ff
-26       1.592        10.24      0.006        3.684      1.298       ff
-1        0.961        10.19      0.005        3.866      1.297       ff
-30       0.932        10.20      0.010        3.922      1.300       ff
-27       0.874        10.14      0.010        4.154      1.300       ff
+13       1.846        42.12      0.008        1.145      9.972       tt
+26       1.693        42.23      0.035        1.139      9.981       tt
+1        1.032        41.78      0.014        1.129      9.971       tt
+30       0.972        41.92      0.030        1.135      9.995       tt
+27       0.949        41.92      0.024        1.119      9.998       tt
+13       1.764        10.20      0.014        3.796      1.296       ff
+26       1.592        10.21      0.008        3.818      1.298       ff
+1        0.961        10.08      0.007        3.821      1.297       ff
+30       0.932        10.04      0.011        3.893      1.300       ff
+27       0.874        10.18      0.012        3.878      1.300       ff
 =======  ===========  =========  ===========  =========  ==========  =========
 
-Over all 30 samples the wake-up lies between 41.2 and 42.4 ms at tt and
-between 9.8 and 10.4 ms at ff; the worst, 42.41 ms, is sample 26 at tt. The
-peak ratio reaches 1.18 at tt with mismatch against 1.08 without it. At ff
-the peak ratio is the release kick of SHORT's charge against an output only
-about 10 mV above VG (doc/failures.rst, Output spikes at the control edges).
-No sample misses a row; the slow corner is not run here, because it misses
-the wake-up row without mismatch.
+The offsets are the op-amp's input offset of each sample as the wakeup run
+prints it, which equals the offset bench's figure. Over all 30 samples the
+wake-up lies between 41.1 and 42.2 ms at tt and between 9.9 and 10.2 ms at
+ff; the worst, 42.23 ms, is sample 26 at tt. The peak ratio reaches 1.14 at
+tt with mismatch against 1.11 without it. At ff the peak ratio is the
+release kick of SHORT's charge against an output only about 10 mV above VG
+(doc/failures.rst, Output spikes at the control edges). No sample misses a
+row; the slow corner is not run here, because it misses the wake-up row
+without mismatch. These are the runs with Gear integration and the 300 ms
+record; a first run with the trapezoidal rule and a 106 ms record gave 41.2
+to 42.4 ms at tt and 9.8 to 10.4 ms at ff.
 
 Crossings
 ---------

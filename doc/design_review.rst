@@ -205,8 +205,8 @@ row still stands in signoff/pending.
        capacitors on transistors (doc/array_sizing.rst, Slow-corner
        wake-up attempts). The wakeup bench prints peak_ratio; on the
        extracted array in the whole run it reads 1.11 at tt_37C_1v20,
-       1.02 at ss_30C_1v08 and 4.03 at ff_45C_1v32 (over 30 mismatch
-       samples at tt, doc/corners.rst). At ff the figure is set by
+       1.02 at ss_30C_1v08 and 4.03 at ff_45C_1v32 (1.14 at worst over
+       30 mismatch samples at tt, doc/corners.rst). At ff the figure is set by
        the release kick of SHORT's charge, not by the network
        (doc/failures.rst, Output spikes at the control edges).
      - wakeup at every corner (peak_ratio); tests/test_ladder.py
