@@ -67,6 +67,11 @@ def wrap(words, indent="+ "):
     return "\n".join(lines)
 
 
+def unit_device():
+    """The unit's transistor: drain on the far node, gate, source and well on the near one."""
+    return f"xpmos far near near near sg13_lv_pmos w={GATE_WIDTH_UM}u l={GATE_LENGTH_UM}u ng={FINGERS}"
+
+
 def mim_side_um(cw_fraction):
     """Side of a square cap_cmim, on a 10 nm grid."""
     area = cw_fraction * CW_PF / MIM_PF_PER_UM2
@@ -85,7 +90,7 @@ def array_netlist():
     out = [GENERATED,
            "* one unit, gate and well on its electrode-side node",
            ".subckt feedback_unit near far",
-           f"xpmos far near near near sg13_lv_pmos w={GATE_WIDTH_UM}u l={GATE_LENGTH_UM}u ng={FINGERS}",
+           unit_device(),
            ".ends feedback_unit",
            "",
            f"* {UNITS} units in series from s0 at the electrode to s{UNITS} at the output,",
@@ -123,7 +128,7 @@ def reference_unit_netlist():
                       "* that need the unit's conductance at their corner whether the array in the",
                       "* circuit is the schematic or the extracted layout",
                       ".subckt reference_unit near far",
-                      f"xpmos far near near near sg13_lv_pmos w={GATE_WIDTH_UM}u l={GATE_LENGTH_UM}u ng={FINGERS}",
+                      unit_device(),
                       ".ends reference_unit",
                       ""])
 
