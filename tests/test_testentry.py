@@ -20,6 +20,16 @@ def record(test_at=100e-3, fall_at=102.5e-3, again_at=192.5e-3, kick=0.02,
     return t, vout, ready, test
 
 
+def write_record(tmp_path):
+    """The default record as the bench's wrdata file."""
+    t, vout, ready, test = record()
+    lines = [" time vout ready test"]
+    lines += [f" {a:.8e} {b:.8e} {c:.8e} {d:.8e}" for a, b, c, d in zip(t, vout, ready, test)]
+    data = tmp_path / "testentry.dat"
+    data.write_text("\n".join(lines) + "\n")
+    return data
+
+
 def test_error_where_ready_rises_again():
     t, vout, ready, test = record()
     values = entry_figures(t, vout, ready, test, FINAL, VG)
@@ -83,21 +93,13 @@ def test_garbled_record_fails(tmp_path, capsys):
 
 
 def test_missing_levels_fail(tmp_path, capsys):
-    t, vout, ready, test = record()
-    lines = [" time vout ready test"]
-    lines += [f" {a:.8e} {b:.8e} {c:.8e} {d:.8e}" for a, b, c, d in zip(t, vout, ready, test)]
-    data = tmp_path / "testentry.dat"
-    data.write_text("\n".join(lines) + "\n")
+    data = write_record(tmp_path)
     assert main([str(data), "--levels", str(tmp_path / "none.dat")]) == 1
     assert "file not found" in capsys.readouterr().err
 
 
 def test_whole_command(tmp_path, capsys):
-    t, vout, ready, test = record()
-    lines = [" time vout ready test"]
-    lines += [f" {a:.8e} {b:.8e} {c:.8e} {d:.8e}" for a, b, c, d in zip(t, vout, ready, test)]
-    data = tmp_path / "testentry.dat"
-    data.write_text("\n".join(lines) + "\n")
+    data = write_record(tmp_path)
     levels = tmp_path / "levels.dat"
     levels.write_text("final vg\n0.35 0.3\n")
     assert main([str(data), "--levels", str(levels)]) == 0
