@@ -215,3 +215,38 @@ wakeup-long``). The whole run therefore read settle_ms 88.8 at that corner,
 a figure that the 0.6 s and 1.6 s records contradict. The record is now
 300 ms, three times the limit, so the bench sees the overshoot; the crossing
 runs at the slow corner were repeated with it.
+
+Extracted array too slow to simulate
+------------------------------------
+
+With Magic's extraction of the feedback array in the converter's benches,
+``signoff sim signoff/blenaro.toml wakeup --corner tt_37C_1v20`` took 5
+minutes of one core against 1.3 minutes later, and at ss_30C_1v08 the wakeup
+bench (0.6 s record) and the testentry bench did not finish in their 20
+minutes. Magic writes each of a unit's 12 fingers as its own sg13_lv_pmos,
+3,360 PSP instances against the schematic's 280. The fix is
+layout/merge_fingers.py (``make extracted``), which joins each unit's
+fingers into one device with the diffusion areas summed and every wiring
+capacitor kept; signoff/blenaro.toml names that netlist as the array's
+extraction (doc/layout.rst, Extracted netlist in the converter's benches).
+
+Leakage bench without its reference unit
+----------------------------------------
+
+The leakage bench took the string's conductance from a copy of the array's
+own feedback_unit subcircuit. The extracted array has no such subcircuit, so
+at every crossing run (``make crossings``) ngspice stopped with "unknown
+subckt: xref ref_low ref_high feedback_unit". The generator now writes
+cells/reference_unit.spice, the unit under its own name, and the bench
+includes it; ``signoff sim signoff/blenaro.toml leakage --corner
+ff_45C_1v32`` then read 22.14 fA on the extracted array.
+
+Planted tap-list fault out of date
+----------------------------------
+
+signoff/faults/empty_tap_list.patch still held the generator's lines for the
+estimated wiring, which the drawn array had removed, so ``git apply --check``
+refused it and the fault could not be built. The patch was written again
+from the present generator; in a patched copy ``signoff sim
+signoff/blenaro.toml loop --corner ff_45C_1v32`` reads phase_margin_deg
+-247.7, and the whole run's faults check passes.
