@@ -38,7 +38,7 @@ test:
 # datasheet plots and results tables from the last whole run (generated;
 # doc/plots.py and doc/results_table.py)
 .PHONY: signoff plots
-signoff: cosim extracted
+signoff: cosim extracted model
 	signoff run signoff/blenaro.toml -j 6
 
 plots:
@@ -99,3 +99,33 @@ extracted: build/extracted/feedback_array_merged.spice
 build/extracted/feedback_array_merged.spice: build/layout/feedback_array.gds layout/merge_fingers.py
 	signoff extract signoff/feedback_array.toml feedback_array
 	python3 layout/merge_fingers.py build/extracted/feedback_array.spice $@
+
+# Verilog-A model of the converter, compiled for ngspice
+.PHONY: model
+OPENVAF ?= openvaf
+model: build/model/blenaro_tia.osdi
+
+build/model/blenaro_tia.osdi: model/blenaro_tia.va
+	@command -v $(OPENVAF) >/dev/null || { echo "missing tool: $(OPENVAF)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# records too long for CI, on the model with its parameters from the model
+# bench at each corner: the transfer curve with its linearity at every corner,
+# and the slow corner's wake-up to its settled output; recorded in
+# doc/model.rst, failures too. signoff sim exits 1 where a tt-only row is
+# missed at another corner, so the bench's parameters are checked instead
+MODEL_CORNERS = tt_37C_1v20 ss_30C_1v08 ff_45C_1v32
+.PHONY: model-records
+model-records: model extracted
+	@mkdir -p build/model_records
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/blenaro.toml model --corner $$corner --out build/model_records/$$corner \
+	    > build/model_records/bench.$$corner.log 2>&1; \
+	  test -s build/model_records/$$corner/spec/model/$$corner/model_parameters.json || exit 1; \
+	  python3 -m blenaro.model transfer build/model_records/$$corner/spec/model/$$corner \
+	    > build/model_records/transfer.$$corner.log 2>&1; \
+	done; \
+	python3 -m blenaro.model wakeup build/model_records/ss_30C_1v08/spec/model/ss_30C_1v08 --stop 1.6 \
+	  > build/model_records/wakeup.ss_30C_1v08.log 2>&1; \
+	tail -n +1 build/model_records/*.log
