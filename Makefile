@@ -36,13 +36,17 @@ test:
 	python3 -m pytest -q tests
 
 # datasheet plots and results tables from the last whole run (generated;
-# doc/plots.py and doc/results_table.py)
+# doc/plots.py and doc/results_table.py); the plots are titled with the day
+# of the run's report.json
 .PHONY: signoff plots
 signoff: cosim extracted
 	signoff run signoff/blenaro.toml -j 6
 
+PLOT_RUN ?= build/signoff/blenaro
+PLOT_NAME ?= whole run $(shell date -u -r $(PLOT_RUN)/report.json +%Y-%m-%d 2>/dev/null)
+
 plots:
-	PYTHONPATH=. python3 doc/plots.py --corner tt_37C_1v20
+	PYTHONPATH=. python3 doc/plots.py --run $(PLOT_RUN) --name "$(PLOT_NAME)"
 	python3 doc/results_table.py
 
 # wake-up at the slow corner with a record long enough to settle; too long

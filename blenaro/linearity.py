@@ -1,6 +1,7 @@
 """Nonlinearity of the converter over its output window."""
 
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -14,12 +15,21 @@ MINIMUM_POINTS = 5
 EDGE_SLACK = 1e-9
 
 
-def nonlinearity_pct(current, vout, vg):
-    """Worst deviation from the best-fit line, in % of the fitted output above vg.
+@dataclass(frozen=True)
+class WindowFit:
+    inside: np.ndarray
+    fit: np.ndarray
+    deviation_pct: np.ndarray
 
-    Only points whose output lies 20 mV to 200 mV above vg take part. The
-    record must reach both edges of that window, so that a sweep cut short
-    cannot report a flattering figure.
+
+def window_fit(current, vout, vg):
+    """Best-fit line through the window and each window point's deviation from it.
+
+    Only points whose output lies 20 mV to 200 mV above vg take part, and
+    inside marks them in the record. The fit and the deviation, in % of the
+    fitted output above vg, are given at those points. The record must reach
+    both edges of the window, so that a sweep cut short cannot report a
+    flattering figure.
     """
     current = np.asarray(current, dtype=float)
     vout = np.asarray(vout, dtype=float)
@@ -55,7 +65,12 @@ def nonlinearity_pct(current, vout, vg):
     fit = offset + slope * scaled
 
     deviation = (y - fit) / (fit - vg) * 100.0
-    return float(np.max(np.abs(deviation)))
+    return WindowFit(inside, fit, deviation)
+
+
+def nonlinearity_pct(current, vout, vg):
+    """Worst deviation from the best-fit line, in % of the fitted output above vg."""
+    return float(np.max(np.abs(window_fit(current, vout, vg).deviation_pct)))
 
 
 def _options(parser):

@@ -15,6 +15,11 @@ class LoopFigures:
     lowest_phase_margin_deg: float
 
 
+def phase_deg(loop_gain):
+    """Phase of T in degrees, unwrapped from the first (lowest-frequency) sample."""
+    return np.degrees(np.unwrap(np.angle(np.asarray(loop_gain, dtype=complex))))
+
+
 def loop_figures(f, loop_gain):
     """Crossover frequency and phase margins of the return ratio T.
 
@@ -49,7 +54,7 @@ def loop_figures(f, loop_gain):
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     log_crossover = log_f[0] + fraction * (log_f[1] - log_f[0])
 
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase = phase_deg(loop_gain)
     phase_at_crossover = phase[before] + fraction * (phase[after] - phase[before])
     margin = 180.0 + phase_at_crossover
 
