@@ -250,3 +250,28 @@ refused it and the fault could not be built. The patch was written again
 from the present generator; in a patched copy ``signoff sim
 signoff/blenaro.toml loop --corner ff_45C_1v32`` reads phase_margin_deg
 -247.7, and the whole run's faults check passes.
+
+Block sweep of the string
+-------------------------
+
+The model bench first fitted the unit law to a DC sweep of the extracted
+string from 0 to 0.6 V in 20 mV steps. The current steps scattered by
++-10% around 2 pA with the benches' reltol of 1e-3, because each string node
+near 0.3 V is solved to about 0.3 mV, more than a unit's own voltage. The fit
+gave Vt = 36 mV and a model gain of 9.91 GOhm against 9.99 GOhm on
+transistors. With reltol at 1e-6 the sweep went wrong above 0.12 V without an
+error. The bench now measures the small-signal conductance by AC analysis at
+each bias and fits its logarithm as a line, which gives Vt = 28.7 mV and an
+agreement of 0.15% at tt_37C_1v20 (scratch runs of the model bench on the
+whole run's netlists, not kept).
+
+Unit-width fault refused by the layout
+--------------------------------------
+
+The unit-width fault first rebuilt the layout and the extraction, and the
+build stopped: 6.9 um in 12 fingers gives 0.575 um fingers, off the 10 nm
+grid, which the generator refuses for the layout. A fault whose build fails is
+no catch. The model bench now takes the unit law from the reference unit that
+the generator writes, so the fault moves the model's gain from the schematic
+(67 GOhm at tt_37C_1v20 in a patched scratch copy), and its build regenerates
+the netlists without the layout.

@@ -1,0 +1,197 @@
+Verilog-A model
+===============
+
+model/blenaro_tia.va is a continuous-time model of the converter for
+records too long for the transistors. It holds the feedback string, its wells,
+Cf and the three grading capacitors, the op-amp, and the HOLD and SHORT
+switches. OpenVAF compiles it (``make model``) and ngspice loads it with
+``pre_osdi``. The test path and the readback buffer are not modelled.
+
+Equations
+---------
+
+The string runs from WE through the three taps to VOUT. Each of the four
+stretches between them is cut into three sections of equal units. A section
+of n units carries
+
+.. math:: I = I_0 \left(e^{V/(n V_t)} - 1\right)
+
+with a capacitance of C_unit/n across it, which is the unit law I0 (exp(V/Vt) - 1)
+shared out over n identical units at Vgs = Vbs = 0. Half of the wells of
+each section are placed at either end node. A node with m wells carries
+their junction charge, their wiring to the substrate and to VOUT, and their
+leakage:
+
+.. math::
+
+   Q = m \left[\frac{C_{j0}\,\phi}{1 - M}\left(\left(1 + \frac{V}{\phi}\right)^{1-M} - 1\right) + C_{wire} V\right]
+
+   I_{leak} = m \left[I_s \left(1 - e^{-V/V_T}\right) + G_{leak} V\right]
+
+where V is the node's voltage above the substrate and V_T is the thermal
+voltage at the corner's temperature. The leakage is the converter's
+zero-input error current. A well at a fraction x of the string from WE draws
+its leakage from VOUT through (1 - x) of the string, so the error current
+comes out as an output offset, about half of the string's total leakage
+times R, and the first well's leakage flows straight into WE.
+
+Cf joins WE to VOUT and each grading capacitor joins its tap to VOUT. The
+op-amp is a gain A0 with one pole fp and an input offset Vos. Its output
+follows VG + A0 (VG + Vos - WE) through the pole, is limited between its
+measured swing by a tanh, and drives VOUT through 1 kOhm while AMP_EN is
+high. The output resistance is kept low, because the one pole carries the
+dynamics. HOLD and SHORT are conductances of 1/Ron that turn on over
+20 mV around VDD/2 of their control voltage.
+
+Parameters
+----------
+
+The model bench (``python3 -m blenaro.model bench``) takes every parameter
+from simulations of the blocks at the corner of its run, with the corner's
+models and temperature, and writes them to model_parameters.json in the
+run's folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - units1 to units4
+     - the tap nodes of the grading capacitors in the extracted array
+   * - I0, Vt
+     - AC conductance of the reference unit (cells/reference_unit.spice) at
+       its share of 0 to 0.6 V across the string, fitted as a line in log
+       conductance
+   * - Cj0, phi, M
+     - AC capacitance of one ddnwpsub of the drawn well at 0.2 to 1.0 V
+   * - Is, Gleak
+     - DC current of the same junction at 0.3 V and 0.8 V
+   * - Cwire, Cwout, Cunit
+     - wiring capacitors of the extracted array, summed and shared over the
+       units
+   * - Cf, Ct1 to Ct3
+     - AC capacitance of each cap_cmim of the extracted array at its drawn
+       size
+   * - A0, fp
+     - open-loop AC gain of miller_opamp with beta_bias, 2 pF load, closed
+       for DC through 1 GH
+   * - Vos
+     - the same op-amp as a follower at VG
+   * - vout_min, vout_max
+     - the op-amp overdriven by 100 mV either way
+   * - Ron
+     - t_switch closed, 1 mV across
+
+The unit law is fitted on AC conductances because a DC sweep of the string
+is spoiled by the solver's tolerance (Design failures, Block sweep of the
+string). The unit resistance comes from the reference unit rather than from
+the drawn string, so a unit size typed wrong in the array generator moves the
+model's gain even where the layout is not rebuilt.
+
+Agreement with the transistors
+------------------------------
+
+The model bench then runs the whole converter on transistors (the benches'
+converter with the extracted array, ready state) and the model, both settled
+at -5 pA and at zero input with the same electrode, VG source and pin load.
+error_pct is the model's output against the transistors', in % of the
+transistors' output above VG, and gain_gohm is the model's transimpedance
+(output at -5 pA less output at zero, over 5 pA).
+
+.. list-table:: Model bench, ``make model-records`` (signoff sim of the model bench at each corner), 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - error_pct
+     - Model gain
+     - Transistor gain
+     - Model offset
+     - Transistor offset
+   * - tt_37C_1v20
+     - 0.15%
+     - 9.99 GOhm
+     - 9.99 GOhm
+     - 10.78 mV
+     - 10.82 mV
+   * - ss_30C_1v08
+     - 0.23%
+     - 93.8 GOhm
+     - 93.5 GOhm
+     - 50.4 mV
+     - 50.8 mV
+   * - ff_45C_1v32
+     - 0.37%
+     - 1.299 GOhm
+     - 1.299 GOhm
+     - 3.77 mV
+     - 3.73 mV
+
+The rows model_agreement (at most 3%) and model_gain_typ (9 to 11 GOhm) are
+judged at tt_37C_1v20.
+
+Records
+-------
+
+``make model-records`` runs the model bench at each corner and then, from
+each run's parameters, the model's transfer curve from -0.1 pA to -50 pA
+with its nonlinearity, and the wake-up at ss_30C_1v08 for 1.6 s. The
+nonlinearity is taken as in the linearity bench, over a second sweep that
+spans outputs 10 to 240 mV above VG, with the fit over 20 to 200 mV.
+
+.. list-table:: Transfer records, ``make model-records``, 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - Nonlinearity, model
+     - Nonlinearity, transistors
+     - Output at -0.1 pA
+     - Output at -50 pA
+   * - tt_37C_1v20
+     - 1.47%
+     - 1.45%
+     - 11.8 mV
+     - 498.6 mV
+   * - ss_30C_1v08
+     - 1.66%
+     - 1.63%
+     - 60.1 mV
+     - 779.8 mV, at the op-amp's swing
+   * - ff_45C_1v32
+     - 1.39%
+     - 1.38%
+     - 3.9 mV
+     - 68.8 mV
+
+The transistors' nonlinearity is the linearity bench of the whole run of
+2026-12-25 on the extracted array. At ss_30C_1v08 the output reaches the
+op-amp's swing near -8 pA, so the model's curve is flat beyond it.
+
+The wake-up record drives HOLD, AMP_EN and SHORT at the edges that the
+sequencer gives with EN at 1 ms on a 1 kHz clock (two synchroniser cycles,
+then 2 cycles of bias, 2 of follow and 90 of settle, read from
+rtl/sequencer.sv), and takes the final value from the model's operating
+point at -5 pA.
+
+.. list-table:: Wake-up at ss_30C_1v08, -5 pA
+   :header-rows: 1
+
+   * - Run
+     - Settled within 1%
+     - Error at READY
+     - Final output above VG
+   * - model, ``make model-records``, 2026-12-25
+     - 246.9 ms
+     - 1.31%
+     - 519.5 mV
+   * - transistors, extracted array, wakeup bench of the whole run of
+       2026-12-25 and ``make wakeup-long`` (1.6 s)
+     - 282.4 ms
+     - 0.35%
+     - 518.1 mV
+
+Both miss the 100 ms row at the slow corner, and their final outputs agree
+within 0.3%. The model settles 35 ms sooner and stands further from its
+final value at READY. It has no charge injection from SHORT's release, which
+the transistors put onto WE at about 10 mV per fC, and its op-amp has one
+pole where the transistors' has two and a zero. No run has separated the two
+causes.
