@@ -355,11 +355,12 @@ def blocks_bench(folder, header, netlist, well, mims):
             "vout_min": low, "vout_max": high, "ron": ron}
 
 
-def converter_bench(folder, header, netlist, root):
+def converter_bench(folder, header, netlist, root, array):
     """Whole converter on transistors, settled at SIGNAL and at zero input."""
     deck = folder / "converter.sp"
     deck.write_text(
         _head("converter: settled output of the whole converter", header, netlist)
+        + f'.include "{array}"\n'
         + f'.include "{root}/benches/controls.inc"\n.include "{root}/benches/converter.inc"\n'
         + "iin 0 we dc 0\n" + CONTROL
         + "op\nlet level = v(vout) - v(vg)\necho zero_v = $&level\n"
@@ -367,6 +368,14 @@ def converter_bench(folder, header, netlist, root):
         + ".endc\n.end\n")
     values = _ngspice(deck, folder)
     return _require(values, ["signal_v", "zero_v"], deck)
+
+
+def wiring_cards(array):
+    """Wiring capacitance across a unit, and from a node to the substrate and to VOUT, on average."""
+    units = array["units"]
+    return {"cunit": array["wire_across_unit"] / units,
+            "cwire": array["wire_to_substrate"] / units,
+            "cwout": array["wire_to_output"] / (units - 1)}
 
 
 def parameters(array, unit, blocks, vdd):
@@ -378,11 +387,9 @@ def parameters(array, unit, blocks, vdd):
     cards = {f"units{k + 1}": bounds[k + 1] - bounds[k] for k in range(TAPS + 1)}
     cards |= {
         "i0": i0, "vt": vt,
-        "cunit": array["wire_across_unit"] / units,
         "cj0": blocks["cj0"], "phi": blocks["phi"], "mj": blocks["mj"],
         "isat": blocks["isat"], "gleak": blocks["gleak"],
-        "cwire": array["wire_to_substrate"] / units,
-        "cwout": array["wire_to_output"] / (units - 1),
+        **wiring_cards(array),
         "cf": blocks["mim"][0],
         **{f"ct{k + 1}": blocks["mim"][tap] for k, tap in enumerate(taps)},
         "a0": blocks["a0"], "fp": blocks["fp"], "vos": blocks["vos"],
@@ -430,9 +437,14 @@ def model_levels(folder, header, osdi, cards):
 
 
 def bench(folder, header, netlist, root, osdi, vdd):
-    """Block simulations, the model's parameters and its agreement with the transistors."""
-    text = pathlib.Path(netlist).read_text()
-    array = read_array(text)
+    """Block simulations, the model's parameters and its agreement with the transistors.
+
+    The array is the generator's schematic, in the block simulations and in the
+    whole converter alike, so the model is compared with the same array that it
+    was given.
+    """
+    schematic = root / "cells/feedback_array.spice"
+    array = read_array(schematic.read_text())
     well = read_well((root / "cells/feedback_network.spice").read_text())
     unit = unit_bench(folder, header, root, array["units"])
     blocks = blocks_bench(folder, header, netlist, well, array["mim"])
@@ -440,7 +452,7 @@ def bench(folder, header, netlist, root, osdi, vdd):
     (folder / "model_parameters.json").write_text(json.dumps(cards, indent=1) + "\n")
 
     model_signal, model_zero = model_levels(folder, header, osdi, cards)
-    signal, zero = converter_bench(folder, header, netlist, root)
+    signal, zero = converter_bench(folder, header, netlist, root, schematic)
     return {
         "error_pct": agreement_pct(model_signal, signal, 0.0),
         "gain_gohm": transimpedance(model_signal, model_zero, SIGNAL) / 1e9,
@@ -453,12 +465,20 @@ def bench(folder, header, netlist, root, osdi, vdd):
 
 # records
 
-def _run_folder(path):
+def _run_folder(path, wiring=None):
+    """A model bench run's folder and its parameters, with the drawn array's wiring if a netlist is given."""
     folder = pathlib.Path(path)
     for name in ("header.spice", "model_parameters.json"):
         if not (folder / name).is_file():
             raise MeasurementError(f"{folder} has no {name}; run the model bench there first")
-    return folder, json.loads((folder / "model_parameters.json").read_text())
+    cards = json.loads((folder / "model_parameters.json").read_text())
+    if wiring:
+        drawn = read_array(pathlib.Path(wiring).read_text())
+        taps = [sum(cards[f"units{k}"] for k in range(1, index + 1)) for index in range(1, TAPS + 1)]
+        if drawn["units"] != sum(cards[f"units{k}"] for k in range(1, TAPS + 2)) or drawn["taps"] != taps:
+            raise MeasurementError(f"{wiring} has other units or taps than the model bench's array")
+        cards |= wiring_cards(drawn)
+    return folder, cards
 
 
 def _sweep(folder, name, title, header, osdi, cards, first, last, points):
@@ -473,9 +493,9 @@ def _sweep(folder, name, title, header, osdi, cards, first, last, points):
     return data["i-sweep"], data["vout"]
 
 
-def transfer_record(folder, osdi, first=-0.1e-12, last=-50e-12, points=200):
+def transfer_record(folder, osdi, wiring=None, first=-0.1e-12, last=-50e-12, points=200):
     """The model's transfer curve, and its nonlinearity over outputs 10 to 240 mV above VG as in the linearity bench."""
-    folder, cards = _run_folder(folder)
+    folder, cards = _run_folder(folder, wiring)
     header = folder / "header.spice"
     current, vout = _sweep(folder, "transfer", "transfer: Verilog-A converter, output against input current",
                            header, osdi, cards, first, last, points)
@@ -500,9 +520,9 @@ def _edges(cycles, enable, period, first_edge):
     return {"follow": follow, "settle": settle, "ready": ready}
 
 
-def wakeup_record(folder, osdi, rtl, stop, enable=1e-3, period=1e-3, first_edge=0.5e-3, edge=10e-6):
+def wakeup_record(folder, osdi, rtl, stop, wiring=None, enable=1e-3, period=1e-3, first_edge=0.5e-3, edge=10e-6):
     """The model's wake-up at SIGNAL, driven at the sequencer's edges, against its settled output."""
-    folder, cards = _run_folder(folder)
+    folder, cards = _run_folder(folder, wiring)
     times = _edges(read_cycles(pathlib.Path(rtl).read_text()), enable, period, first_edge)
     follow, settle, ready = times["follow"], times["settle"], times["ready"]
     controls = (
@@ -549,8 +569,10 @@ def main(argv=None):
     commands.add_parser("bench", help="block simulations and agreement, in $SIGNOFF_DIR")
     transfer = commands.add_parser("transfer", help="transfer curve from a bench run's folder")
     transfer.add_argument("folder")
+    transfer.add_argument("--wiring", help="extracted array whose wiring capacitors the record adds")
     wake = commands.add_parser("wakeup", help="wake-up from a bench run's folder")
     wake.add_argument("folder")
+    wake.add_argument("--wiring", help="extracted array whose wiring capacitors the record adds")
     wake.add_argument("--stop", type=float, default=1.6, help="record length, s")
     wake.add_argument("--rtl", default="rtl/sequencer.sv")
     args = parser.parse_args(argv)
@@ -564,9 +586,9 @@ def main(argv=None):
                             _environment("SIGNOFF_NETLIST"), pathlib.Path.cwd(), osdi,
                             float(_environment("SIGNOFF_VDD")))
         elif args.record == "transfer":
-            figures = transfer_record(args.folder, osdi)
+            figures = transfer_record(args.folder, osdi, args.wiring)
         else:
-            figures = wakeup_record(args.folder, osdi, args.rtl, args.stop)
+            figures = wakeup_record(args.folder, osdi, args.rtl, args.stop, args.wiring)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} came out as {value}")

@@ -270,8 +270,13 @@ Unit-width fault refused by the layout
 
 The unit-width fault first rebuilt the layout and the extraction, and the
 build stopped: 6.9 um in 12 fingers gives 0.575 um fingers, off the 10 nm
-grid, which the generator refuses for the layout. A fault whose build fails is
-no catch. The model bench now takes the unit law from the reference unit that
-the generator writes, so the fault moves the model's gain from the schematic
-(67 GOhm at tt_37C_1v20 in a patched scratch copy), and its build regenerates
-the netlists without the layout.
+grid, which the generator refuses for the layout, and the drawn well would no
+longer match the generator's. A fault whose build fails is no catch. The
+second form took the unit law from the reference unit and rebuilt only the
+netlists, and the faults check (``signoff run signoff/blenaro.toml --only
+faults``) still missed it: with the array listed in the model bench's cells,
+signoff refused the stale extraction, and a row that gives no value does not
+count as failed. The model bench now takes the array as the generator's
+schematic in its block simulations and in the whole converter, so the fault
+moves the model's gain (67 GOhm at tt_37C_1v20 in a patched scratch copy)
+and its build regenerates the netlists without the layout.

@@ -49,7 +49,11 @@ Parameters
 The model bench (``python3 -m blenaro.model bench``) takes every parameter
 from simulations of the blocks at the corner of its run, with the corner's
 models and temperature, and writes them to model_parameters.json in the
-run's folder.
+run's folder. It takes the array as the generator's schematic
+(cells/feedback_array.spice), so a unit size typed wrong in the generator
+moves the model and the whole converter that it is compared with alike. LVS
+of signoff/feedback_array.toml holds the drawn array to that schematic, and
+the linearity, wake-up and other converter benches simulate the drawn array.
 
 .. list-table::
    :header-rows: 1
@@ -67,11 +71,11 @@ run's folder.
    * - Is, Gleak
      - DC current of the same junction at 0.3 V and 0.8 V
    * - Cwire, Cwout, Cunit
-     - wiring capacitors of the extracted array, summed and shared over the
-       units
+     - zero in the bench, whose schematic array has no wiring; the records
+       add the wiring capacitors of the extracted array, summed and shared
+       over the units
    * - Cf, Ct1 to Ct3
-     - AC capacitance of each cap_cmim of the extracted array at its drawn
-       size
+     - AC capacitance of each cap_cmim of the array at its size
    * - A0, fp
      - open-loop AC gain of miller_opamp with beta_bias, 2 pF load, closed
        for DC through 1 GH
@@ -84,16 +88,15 @@ run's folder.
 
 The unit law is fitted on AC conductances because a DC sweep of the string
 is spoiled by the solver's tolerance (Design failures, Block sweep of the
-string). The unit resistance comes from the reference unit rather than from
-the drawn string, so a unit size typed wrong in the array generator moves the
-model's gain even where the layout is not rebuilt.
+string).
 
 Agreement with the transistors
 ------------------------------
 
 The model bench then runs the whole converter on transistors (the benches'
-converter with the extracted array, ready state) and the model, both settled
-at -5 pA and at zero input with the same electrode, VG source and pin load.
+converter in its ready state, with the schematic array) and the model, both
+settled at -5 pA and at zero input with the same electrode, VG source and pin
+load.
 error_pct is the model's output against the transistors', in % of the
 transistors' output above VG, and gain_gohm is the model's transimpedance
 (output at -5 pA less output at zero, over 5 pA).
@@ -108,11 +111,11 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - Model offset
      - Transistor offset
    * - tt_37C_1v20
-     - 0.15%
-     - 9.99 GOhm
-     - 9.99 GOhm
+     - 0.0005%
+     - 9.985 GOhm
+     - 9.979 GOhm
      - 10.78 mV
-     - 10.82 mV
+     - 10.81 mV
    * - ss_30C_1v08
      - 0.23%
      - 93.8 GOhm
@@ -120,11 +123,16 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - 50.4 mV
      - 50.8 mV
    * - ff_45C_1v32
-     - 0.37%
+     - 0.38%
      - 1.299 GOhm
      - 1.299 GOhm
      - 3.77 mV
      - 3.73 mV
+
+At tt_37C_1v20 the model's gain is 0.06% high and its offset 0.03 mV low, so
+the two nearly cancel at -5 pA. With the extracted array in place of the
+schematic the transistors give 9.995 GOhm and 10.82 mV at tt_37C_1v20 (wakeup
+bench of the whole run of 2026-12-25).
 
 The rows model_agreement (at most 3%) and model_gain_typ (9 to 11 GOhm) are
 judged at tt_37C_1v20.
@@ -133,8 +141,9 @@ Records
 -------
 
 ``make model-records`` runs the model bench at each corner and then, from
-each run's parameters, the model's transfer curve from -0.1 pA to -50 pA
-with its nonlinearity, and the wake-up at ss_30C_1v08 for 1.6 s. The
+each run's parameters with the extracted array's wiring added, the model's
+transfer curve from -0.1 pA to -50 pA with its nonlinearity, and the wake-up
+at ss_30C_1v08 for 1.6 s. The
 nonlinearity is taken as in the linearity bench, over a second sweep that
 spans outputs 10 to 240 mV above VG, with the fit over 20 to 200 mV.
 
@@ -190,7 +199,9 @@ point at -5 pA.
      - 518.1 mV
 
 Both miss the 100 ms row at the slow corner, and their final outputs agree
-within 0.3%. The model settles 35 ms sooner and stands further from its
+within 0.3%. Without the drawn wiring (mostly 4.6 fF across each unit) the
+model settles in 196.4 ms with 1.98% at READY, so the wiring must be in the
+record. The model settles 35 ms sooner and stands further from its
 final value at READY. It has no charge injection from SHORT's release, which
 the transistors put onto WE at about 10 mV per fC, and its op-amp has one
 pole where the transistors' has two and a zero. No run has separated the two

@@ -1,3 +1,4 @@
+import json
 import pathlib
 
 import numpy as np
@@ -207,3 +208,19 @@ def test_record_needs_a_bench_run(tmp_path, capsys):
     osdi.write_bytes(b"\0")
     assert model.main(["--osdi", str(osdi), "transfer", str(tmp_path)]) == 1
     assert "header.spice" in capsys.readouterr().err
+
+
+def test_record_adds_the_drawn_wiring(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 37\n")
+    cards = {"units1": 1, "units2": 1, "units3": 1, "units4": 1, "cunit": 0.0, "cwire": 0.0, "cwout": 0.0}
+    (tmp_path / "model_parameters.json").write_text(json.dumps(cards))
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(ARRAY)
+    _, merged = model._run_folder(tmp_path, drawn)
+    assert merged["cwire"] == pytest.approx(5e-15 / 4)
+    assert merged["cunit"] == pytest.approx(4e-15 / 4)
+    assert merged["cwout"] == pytest.approx(1e-15 / 3)
+    cards["units1"], cards["units2"] = 2, 0
+    (tmp_path / "model_parameters.json").write_text(json.dumps(cards))
+    with pytest.raises(MeasurementError):
+        model._run_folder(tmp_path, drawn)
