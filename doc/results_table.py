@@ -27,7 +27,7 @@ EXTRACTED = "transistors, extracted array"
 SOURCES = {
     "buffer_phase_margin": "transistors, schematic",
     "bias_startup": "transistors, schematic",
-    "model_agreement": "model against transistors, extracted array",
+    "model_agreement": "model against transistors, schematic array",
     "model_gain_typ": "model, parameters from block simulations",
     "logic_bench": "RTL in Icarus",
     "flow_violations": "routed sequencer, OpenROAD",
@@ -121,17 +121,36 @@ def _row_names():
 def offsets(run):
     lines = ["| Corner | Output offset above VG | Input offset |", "|---|---|---|"]
     for corner in CORNERS:
-        log = run / "spec" / "wakeup" / corner / "run.log"
-        if not log.is_file():
-            raise SystemExit(f"results_table: no {log}")
-        text = log.read_text()
-        found = {name: re.search(rf"(?m)^{name} = (\S+)", text) for name in ("output_offset_mv", "input_offset_mv")}
-        if not all(found.values()):
-            raise SystemExit(f"results_table: {log} prints no offsets")
-        lines.append(f"| {corner} | {float(found['output_offset_mv'][1]):.2f} mV "
-                     f"| {float(found['input_offset_mv'][1]):.3f} mV |")
+        found = _printed(run, "wakeup", corner, "run.log", ["output_offset_mv", "input_offset_mv"])
+        lines.append(f"| {corner} | {found['output_offset_mv']:.2f} mV | {found['input_offset_mv']:.3f} mV |")
     return [f"Settled converter at zero input, wakeup bench of the whole run of {_stamp(run)} "
             "(transistors, extracted array).", ""] + lines
+
+
+def _printed(run, bench, corner, log, names):
+    path = run / "spec" / bench / corner / log
+    if not path.is_file():
+        raise SystemExit(f"results_table: no {path}")
+    text = path.read_text()
+    found = {name: re.search(rf"(?m)^{name} = (\S+)", text) for name in names}
+    missing = [name for name, match in found.items() if not match]
+    if missing:
+        raise SystemExit(f"results_table: {path} prints no {', '.join(missing)}")
+    return {name: float(match[1]) for name, match in found.items()}
+
+
+def model(run):
+    names = ["error_pct", "gain_gohm", "transistor_gain_gohm", "model_offset_mv", "transistor_offset_mv"]
+    lines = ["| Corner | Agreement at -5 pA | Model gain | Transistor gain | Model offset | Transistor offset |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = _printed(run, "model", corner, "command.log", names)
+        lines.append(f"| {corner} | {found['error_pct']:.3g}% | {found['gain_gohm']:.4g} GOhm "
+                     f"| {found['transistor_gain_gohm']:.4g} GOhm | {found['model_offset_mv']:.2f} mV "
+                     f"| {found['transistor_offset_mv']:.2f} mV |")
+    return [f"Model bench of the whole run of {_stamp(run)}: the model against the whole converter on "
+            "transistors with the generator's schematic array, both at -5 pA and at zero input. "
+            "The rows judge the agreement and the model's gain at tt_37C_1v20.", ""] + lines
 
 
 def _replace(target, name, lines):
@@ -157,6 +176,7 @@ def main(argv=None):
     _replace(DATASHEET, "results table", rows)
     _replace(DATASHEET, "characteristics", characteristics(args.run))
     _replace(DATASHEET, "offsets", offsets(args.run))
+    _replace(DATASHEET, "model", model(args.run))
     return 0
 
 
