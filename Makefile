@@ -3,7 +3,7 @@ VVP ?= vvp
 
 SEQUENCER = rtl/sequencer.sv
 
-.PHONY: cosim logic clean
+.PHONY: cosim logic flow clean
 
 # sequencer image for d_cosim (simulation="ivlng")
 cosim: build/cosim/sequencer.vvp
@@ -38,7 +38,7 @@ test:
 # datasheet plots and results tables from the last whole run (generated;
 # doc/plots.py and doc/results_table.py)
 .PHONY: signoff plots
-signoff: cosim extracted
+signoff: cosim extracted flow
 	signoff run signoff/blenaro.toml -j 6
 
 plots:
@@ -99,3 +99,32 @@ extracted: build/extracted/feedback_array_merged.spice
 build/extracted/feedback_array_merged.spice: build/layout/feedback_array.gds layout/merge_fingers.py
 	signoff extract signoff/feedback_array.toml feedback_array
 	python3 layout/merge_fingers.py build/extracted/feedback_array.spice $@
+
+# the sequencer through the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk),
+# from synthesis to GDS, and its routed netlist as a SPICE subcircuit of the
+# kit's standard cells for the supply bench; every run starts afresh in
+# build/flow and writes nothing into $(FLOW_HOME). The flow bench
+# (blenaro.flow) measures what this builds.
+FLOW_WORK = $(CURDIR)/build/flow
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/sequencer/base
+FLOW_CORES ?= 3
+FLOW_INPUTS = $(SEQUENCER) flow/config.mk flow/sequencer.sdc flow/make_tracks.tcl \
+  flow/fastroute.tcl
+
+flow: $(FLOW_RESULTS)/6_final.gds build/flow/sequencer.spice
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	env TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) finish > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -40 $(FLOW_WORK)/flow.log >&2; exit 1; }
+	@test -s $@ || { echo "the flow wrote no $@" >&2; exit 1; }
+
+# ports in the order of rtl/sequencer.sv; benches/supply.sp instantiates it
+SEQUENCER_PORTS = clk rst_n en test bias_en amp_en hold short test_en ready
+
+build/flow/sequencer.spice: $(FLOW_RESULTS)/6_final.gds flow/gate_spice.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	python3 flow/gate_spice.py $(FLOW_RESULTS)/6_final.v $@ --ports "$(SEQUENCER_PORTS)"

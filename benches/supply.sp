@@ -3,6 +3,31 @@ supply: supply current asleep, awake and in test mode
 .include converter.inc
 .param edge=10n
 
+* The synthesised sequencer, the kit's standard cells on transistors (make
+* flow builds it from the routed netlist), on the measured supply. It is
+* kept asleep: reset released at 0.25 ms, EN and TEST low, and the 1 kHz
+* clock running, every input through 2 kOhm from its source. Its sleep
+* outputs equal the controls below in the powered-down window but drive
+* nothing: the core's controls come from the sources, so the awake phases
+* start within the 10 ms record, and the sequencer's current stays in them.
+.include ../build/flow/sequencer.spice
+xseq seq_clk seq_rst_n seq_en seq_test seq_bias_en seq_amp_en seq_hold seq_short
++ seq_test_en seq_ready vdd vss sequencer
+* clock edges at 0.4 ms and each 0.5 ms after: the powered-down window from
+* 1 to 2 ms holds one whole period. The clock comes from a CMOS driver with
+* 100 ps edges; with 10 ns or 1 us edges ngspice stopped on a timestep too
+* small as the clock crossed the input buffer's threshold (doc/failures.rst,
+* Sequencer on transistors with a slow clock edge)
+.param clk_edge=100p
+vclk clk_src vss pulse(0 {vdd} 0.4m {clk_edge} {clk_edge} {0.5m-clk_edge} 1m)
+rclk clk_src seq_clk 2k
+vrst rst_src vss pwl(0 0 0.25m 0 {0.25m+edge} {vdd})
+rrst rst_src seq_rst_n 2k
+ven en_src vss 0
+ren en_src seq_en 2k
+vseqtest seqtest_src vss 0
+rseqtest seqtest_src seq_test 2k
+
 * sleep to 2 ms, awake to 6 ms, test mode to 10 ms
 vbias bias_src vss pwl(0 0 2m 0 {2m+edge} {vdd})
 rbias bias_src bias_en 2k
@@ -32,6 +57,5 @@ echo powerdown_na = $&powerdown_na
 echo normal_ua = $&normal_ua
 echo test_ua = $&test_ua
 echo active_ua = $&active_ua
-echo "note: the sequencer's own leakage is not counted; its cells are simulated as logic"
 .endc
 .end

@@ -74,9 +74,11 @@ row still stands in signoff/pending.
    * - R8
      - Sleep current of the sequencer's cells.
      - blocks supply_powerdown on silicon
-     - The supply bench prints that the sequencer's leakage is not counted;
-       the gate-level sequencer is not built yet (open).
-     - supply (analog part only)
+     - The routed sequencer, 142 kit standard cells on transistors, sits on
+       the supply bench's VDD, asleep with its clock running: 42.0 nA
+       powered down at tt_37C_1v20 against 50, of which about 32.7 nA is
+       the sequencer's (doc/logic.rst).
+     - supply (with the sequencer)
    * - R9
      - Series-count margin on linearity.
      - costs margin

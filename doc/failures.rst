@@ -250,3 +250,22 @@ refused it and the fault could not be built. The patch was written again
 from the present generator; in a patched copy ``signoff sim
 signoff/blenaro.toml loop --corner ff_45C_1v32`` reads phase_margin_deg
 -247.7, and the whole run's faults check passes.
+
+Sequencer on transistors with a slow clock edge
+-----------------------------------------------
+
+With the routed sequencer on transistors in the supply bench, its clock at
+the bench's 10 ns edges through 2 kOhm, ngspice stopped with "Timestep too
+small" at the first clock edge (0.4 ms) or at a later one, naming a node of
+the sequencer or a well diode of the array. In scratch runs (not kept) the
+whole bench stopped the same way with 1 us clock edges, with abstol
+1e-13 A, with reltol 1e-4, 1e-5 or 1e-6, with trtol 40, with a 1 nF
+capacitor on VDD, with the sequencer fed ahead of the supply's 1 Ohm, with
+20 fF on each sequencer output and with the routed wiring capacitance added
+from the flow's SPEF. The sequencer alone stopped too with the default
+tolerances, trapezoidal integration, gear of order 1, itl4 = 100, rshunt,
+chgtol 1e-16 and the sparse solver, and ran through only at reltol 1e-5 or
+trtol 40. The clock source now has 100 ps edges, as a CMOS driver gives;
+``signoff sim signoff/blenaro.toml supply --corner tt_37C_1v20`` then runs
+the 10 ms record through in 1.5 minutes and reads powerdown_na 42.004
+(doc/logic.rst, The sequencer in the supply bench).

@@ -1,0 +1,114 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("gate_spice", ROOT / "flow" / "gate_spice.py")
+gate_spice = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(gate_spice)
+NetlistError = gate_spice.NetlistError
+
+KIT = """\
+* Cell name: sg13g2_inv_1
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+XN0 Q D VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+XN0 Y A n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+.ends
+"""
+
+NETLIST = """\
+module top (clk,
+    d,
+    q);
+ input clk;
+ input d;
+ output q;
+
+ wire \\r[0] ;
+ wire _001_;
+
+ // a comment
+ sg13g2_dfrbpq_1 \\r[0]$_DFF_PN0_  (.RESET_B(d),
+    .D(_001_),
+    .Q(\\r[0] ),
+    .CLK(clk));
+ sg13g2_inv_1 _002_ (.Y(q),
+    .A(\\r[0] ));
+ sg13g2_inv_1 _003_ (.Y(_001_),
+    .A(d));
+endmodule
+"""
+
+
+def convert(netlist=NETLIST, order=("d", "clk", "q")):
+    module, ports, nets, instances = gate_spice.parse_verilog(netlist)
+    return gate_spice.write_subckt(module, ports, nets, instances,
+                                   gate_spice.read_kit_cells(KIT), list(order), "top.v")
+
+
+def test_known_netlist():
+    text = convert()
+    lines = text.splitlines()
+    assert ".subckt top d clk q vdd vss" in lines
+    # pins in the kit's order, escaped names made plain
+    assert "xr_0___dff_pn0_ r_0_ clk _001_ d vdd vss sg13g2_dfrbpq_1" in lines
+    assert "x_002_ q r_0_ vdd vss sg13g2_inv_1" in lines
+    assert "x_003_ _001_ d vdd vss sg13g2_inv_1" in lines
+    assert ".ends top" in lines
+    # each used cell copied once, unused ones left out
+    assert text.count(".subckt sg13g2_inv_1 ") == 1
+    assert text.count(".subckt sg13g2_dfrbpq_1 ") == 1
+    assert "sg13g2_nand2_1" not in text
+
+
+def test_port_order_must_match_the_netlist():
+    with pytest.raises(NetlistError, match="ports given"):
+        convert(order=("d", "clk"))
+
+
+def test_open_pin_fails():
+    netlist = NETLIST.replace(" .A(d));", " .A());")
+    with pytest.raises(NetlistError, match="left open"):
+        convert(netlist)
+
+
+def test_missing_pin_fails():
+    netlist = NETLIST.replace("(.Y(_001_),\n    .A(d));", "(.Y(_001_));")
+    with pytest.raises(NetlistError, match="pin A of sg13g2_inv_1 left open"):
+        convert(netlist)
+
+
+def test_cell_missing_from_the_kit_fails():
+    netlist = NETLIST.replace("sg13g2_inv_1 _003_", "sg13g2_inv_8 _003_")
+    with pytest.raises(NetlistError, match="not in the kit"):
+        convert(netlist)
+
+
+def test_assign_fails():
+    netlist = NETLIST.replace("endmodule", " assign q = d;\nendmodule")
+    with pytest.raises(NetlistError, match="assign"):
+        convert(netlist)
+
+
+def test_constant_fails():
+    netlist = NETLIST.replace(".RESET_B(d)", ".RESET_B(1'b1)")
+    with pytest.raises(NetlistError, match="constant"):
+        convert(netlist)
+
+
+def test_nets_that_fold_together_fail():
+    netlist = NETLIST.replace(" wire _001_;", " wire _001_;\n wire \\r_0_ ;")
+    with pytest.raises(NetlistError, match="both become"):
+        convert(netlist)
+
+
+def test_truncated_netlist_fails():
+    with pytest.raises(NetlistError, match="ends early"):
+        convert(NETLIST[:200])

@@ -83,6 +83,12 @@ wakeup-long` (the slow corner's wake-up over 1.6 s), `make wakeup-samples`
 (30 mismatch samples at tt and ff) and `make crossings` (the crossings of
 the specification's ranges; doc/corners.rst).
 
+The sequencer through the stock OpenROAD flow on ihp-sg13g2, to GDS and to
+a SPICE netlist of the kit's standard cells for the supply bench (work
+folders in build/flow; doc/logic.rst):
+
+    make flow && signoff sim signoff/blenaro.toml flow --corner tt_37C_1v20
+
 The tests of the measurement package:
 
     make test
@@ -107,6 +113,7 @@ built yet.
 | layout/ | the feedback array's Magic script and the finger merge of its extraction |
 | corners/ | configurations of runs outside CI: the crossings and the mismatch samples' wake-up |
 | rtl/sequencer.sv | the sequencer |
+| flow/ | the sequencer's OpenROAD flow settings, constraints, timing script and SPICE netlist generator |
 | benches/ | ngspice decks, one a row or group of rows, and the sequencer's Icarus bench |
 | blenaro/ | measurement code that turns simulator records into figures, and the ladder computation that chooses the grading capacitors |
 | tests/ | pytest tests of the measurement code, the ladder and the finger merge |
@@ -114,6 +121,7 @@ built yet.
 | doc/ | array sizing, design review, design failures, datasheet and plots |
 
 Design notes: doc/array_sizing.rst (the measured unit and the array),
-doc/layout.rst (the drawn array), doc/corners.rst (mismatch samples and
+doc/layout.rst (the drawn array), doc/logic.rst (the sequencer's flow and
+figures), doc/corners.rst (mismatch samples and
 crossings), doc/design_review.rst (the review table), doc/failures.rst (each
 design failure with its cause and fix).
