@@ -160,6 +160,11 @@ add about 0.07 nA at 1 kHz).
 Not run
 -------
 
+``signoff run signoff/blenaro.toml --only faults -j 3`` was stopped after
+40 minutes: its patched copies had read logic_bench 937 under settle_count
+and phase_margin -256.1 deg under empty_tap_list, but its clean run of every
+row had not finished, so the faults check gave no verdict.
+
 The flow's ``make lvs`` fails as installed and is not run. Timing is judged
 at the flow's slow and fast Liberty corners only; the analog corners do not
 select standard-cell corners, so the flow bench has no corners of its own.
