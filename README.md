@@ -88,6 +88,12 @@ the specification's ranges; doc/corners.rst) and `make model-records` (the
 model's transfer curve at each corner and its slow-corner wake-up;
 doc/model.rst).
 
+The sequencer through the stock OpenROAD flow on ihp-sg13g2, to GDS and to
+a SPICE netlist of the kit's standard cells for the supply bench (work
+folders in build/flow; doc/logic.rst):
+
+    make flow && signoff sim signoff/blenaro.toml flow --corner tt_37C_1v20
+
 The tests of the measurement package:
 
     make test
@@ -113,6 +119,7 @@ built yet.
 | corners/ | configurations of runs outside CI: the crossings and the mismatch samples' wake-up |
 | model/blenaro_tia.va | the Verilog-A model of the converter |
 | rtl/sequencer.sv | the sequencer |
+| flow/ | the sequencer's OpenROAD flow settings, constraints, timing script and SPICE netlist generator |
 | benches/ | ngspice decks, one a row or group of rows, and the sequencer's Icarus bench |
 | blenaro/ | measurement code that turns simulator records into figures, the model bench, and the ladder computation that chooses the grading capacitors |
 | tests/ | pytest tests of the measurement code, the model bench's fits, the ladder and the finger merge |
@@ -120,6 +127,7 @@ built yet.
 | doc/ | array sizing, model, design review, design failures, datasheet and plots |
 
 Design notes: doc/array_sizing.rst (the measured unit and the array),
-doc/layout.rst (the drawn array), doc/model.rst (the Verilog-A model), doc/corners.rst (mismatch samples and
+doc/layout.rst (the drawn array), doc/model.rst (the Verilog-A model),
+doc/logic.rst (the sequencer's flow and figures), doc/corners.rst (mismatch samples and
 crossings), doc/design_review.rst (the review table), doc/failures.rst (each
 design failure with its cause and fix).
