@@ -1,5 +1,4 @@
-# Sequencer through the stock OpenROAD flow on ihp-sg13g2 (make flow).
-# Paths count from the project's root, the folder above this file's.
+# paths count from the project's root, the folder above this one
 
 BLENARO_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 

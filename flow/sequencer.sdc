@@ -1,11 +1,3 @@
-# Sequencer constraints, in ns and pF (the kit's Liberty units).
-#
-# The sequencer runs from a 1 kHz clock. RST_N, EN and TEST come from the
-# analog side and the chip's pins, asynchronous to the clock: EN and TEST
-# each enter a two-stage synchroniser (rtl/sequencer.sv), and RST_N puts
-# every register in its reset state. The outputs drive the analog switches
-# and enables of the converter; nothing there samples them with a clock.
-
 current_design sequencer
 
 # the platform's settings read the first "set clk_period" as the target of

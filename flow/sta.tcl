@@ -1,14 +1,6 @@
-# Static timing of the routed sequencer, run by blenaro.flow in openroad:
-# the flow's final database and its OpenRCX parasitics (6_final.spef, one
-# extraction read at both corners), the kit's slow and fast Liberty, the
-# committed SDC with propagated clocks and 5% derates on cells and nets.
-#
-# Prints, for each corner, one line per check:
-#   blenaro_sta setup CORNER SLACK_NS
-#   blenaro_sta hold CORNER SLACK_NS
-# then the number of unconstrained endpoints and the end marker
-#   blenaro_sta unconstrained N
-#   blenaro_sta done
+# one OpenRCX extraction (6_final.spef) is read at both corners; blenaro.flow
+# parses the lines "blenaro_sta setup|hold CORNER SLACK_NS", then
+# "blenaro_sta unconstrained N" and "blenaro_sta done"
 
 set results $::env(BLENARO_FLOW_RESULTS)
 set libs $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
