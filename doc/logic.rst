@@ -157,13 +157,13 @@ awake phases start within the 10 ms record. Left out: the routed wiring's
 capacitance (0.505 pF in all, 55 fF on the clock nets, whose switching would
 add about 0.07 nA at 1 kHz).
 
-Not run
--------
+Faults and what is not run
+--------------------------
 
+In the whole run of 2026-12-25 (``.ci/run`` from a clean clone) the faults
+check caught settle_count by logic_bench with 937 failures. An earlier
 ``signoff run signoff/blenaro.toml --only faults -j 3`` was stopped after
-40 minutes: its patched copies had read logic_bench 937 under settle_count
-and phase_margin -256.1 deg under empty_tap_list, but its clean run of every
-row had not finished, so the faults check gave no verdict.
+40 minutes, before its clean run of every row had finished.
 
 The flow's ``make lvs`` fails as installed and is not run. Timing is judged
 at the flow's slow and fast Liberty corners only; the analog corners do not

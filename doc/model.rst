@@ -135,7 +135,10 @@ schematic the transistors give 9.995 GOhm and 10.82 mV at tt_37C_1v20 (wakeup
 bench of the whole run of 2026-12-25).
 
 The rows model_agreement (at most 3%) and model_gain_typ (9 to 11 GOhm) are
-judged at tt_37C_1v20.
+judged at tt_37C_1v20. The planted unit-width fault (signoff/faults/unit_width.patch,
+the unit typed 6.9 um for 69 um in the generator) moves the model's gain to
+66.97 GOhm there, and the faults check of the whole run of 2026-12-25 counts
+it caught by model_gain_typ.
 
 Records
 -------

@@ -26,6 +26,7 @@ CONFIGURATION = [Path("signoff/blenaro.limits.toml"), Path("signoff/blenaro.toml
 EXTRACTED = "transistors, extracted array"
 SOURCES = {
     "buffer_phase_margin": "transistors, schematic",
+    "supply_powerdown": "transistors, extracted array, routed sequencer on the kit's cells",
     "bias_startup": "transistors, schematic",
     "model_agreement": "model against transistors, schematic array",
     "model_gain_typ": "model, parameters from block simulations",
@@ -143,14 +144,19 @@ def model(run):
     names = ["error_pct", "gain_gohm", "transistor_gain_gohm", "model_offset_mv", "transistor_offset_mv"]
     lines = ["| Corner | Agreement at -5 pA | Model gain | Transistor gain | Model offset | Transistor offset |",
              "|---|---|---|---|---|---|"]
-    for corner in CORNERS:
+    # the rows name tt_37C_1v20 alone, so a whole run simulates the model there
+    ran = [corner for corner in CORNERS if (run / "spec" / "model" / corner).is_dir()]
+    if not ran:
+        raise SystemExit(f"results_table: no model bench in {run}")
+    for corner in ran:
         found = _printed(run, "model", corner, "command.log", names)
         lines.append(f"| {corner} | {found['error_pct']:.3g}% | {found['gain_gohm']:.4g} GOhm "
                      f"| {found['transistor_gain_gohm']:.4g} GOhm | {found['model_offset_mv']:.2f} mV "
                      f"| {found['transistor_offset_mv']:.2f} mV |")
     return [f"Model bench of the whole run of {_stamp(run)}: the model against the whole converter on "
             "transistors with the generator's schematic array, both at -5 pA and at zero input. "
-            "The rows judge the agreement and the model's gain at tt_37C_1v20.", ""] + lines
+            "The rows judge the agreement and the model's gain at tt_37C_1v20, the corner that the run simulates; "
+            "doc/model.rst has the other corners.", ""] + lines
 
 
 def _replace(target, name, lines):

@@ -1,32 +1,78 @@
 # Blenaro datasheet
 
-Picoampere transimpedance front end for the working electrode of an
-implantable potentiostat, IHP SG13G2. Every figure below is from transistor
-netlists. The feedback array is drawn, and every converter bench simulates
-its extracted netlist (wiring capacitance only); the op-amps, bias and
-switches are schematics.
+Blenaro is a duty-cycled picoampere transimpedance front end for the working
+electrode of an implantable potentiostat, on IHP SG13G2. It holds the
+electrode at a 0.3 V virtual ground and gives an output of VG minus the
+electrode current times about 10 GOhm at the typical corner. The feedback
+element is a string of 280 off-state sg13_lv_pmos units, each in its own
+n-well, with a small cap_cmim across it and three grading capacitors from
+string taps to the output. A two-stage Miller op-amp closes the loop, a
+beta-multiplier biases it, T-switches hold the electrode and the output at
+VG while the converter sleeps, and a synchronous sequencer wakes it on a
+1 kHz clock. A test path joins a bench current on TEST_IN to the electrode,
+and a second op-amp as a follower reads the electrode back on VSENSE.
+
+The gain is not held over process and temperature, because the string's
+resistance is a subthreshold current. It is 10 GOhm at tt_37C_1v20, 94 GOhm
+at ss_30C_1v08 and 1.3 GOhm at ff_45C_1v32, and it is measured in the field
+through the test path.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, ground and substrate |
-| VG | input | virtual ground, 0.3 V |
+| VG | input | virtual ground, 0.3 V from the system reference |
 | WE | analog input | working electrode node |
-| VOUT | analog output | VG minus the input current times the array resistance |
-| TEST_IN | analog input | test current pin, joined to WE in test mode, clamped to VG otherwise |
+| VOUT | analog output | VG minus the input current times the array resistance; currents leaving WE give outputs above VG |
+| TEST_IN | analog input | test current pin, joined to WE in test mode and clamped to VG otherwise |
 | VSENSE | analog output | WE buffered, valid in test mode |
 | CLK | input | 1 kHz clock |
-| RST_N | input | asynchronous reset, low active |
-| EN | input | enable, starts the wake-up |
-| TEST | input | test-mode request |
+| RST_N | input | asynchronous reset, low active, puts the converter to sleep |
+| EN | input | asynchronous enable, starts the wake-up |
+| TEST | input | asynchronous test-mode request |
 | READY | output | the output has settled |
 
 ## Operating conditions
 
-Supply 1.08 to 1.32 V, 30 to 45 C. Electrode 20 pF in parallel with
-1 TOhm to VG. Output pins loaded with 2 pF. Corners: tt_37C_1v20,
-ss_30C_1v08, ff_45C_1v32.
+| Quantity | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 30 to 45 C |
+| Electrode | 20 pF in parallel with 1 TOhm to VG |
+| Output loads | 2 pF on VOUT and on VSENSE |
+| Test lead | up to 1 nF behind 1 kOhm on TEST_IN |
+| Output range | 20 to 200 mV above VG for the linearity row |
+
+The corners of sign-off are tt_37C_1v20, ss_30C_1v08 (slow transistors,
+resistors and capacitors at their worst case) and ff_45C_1v32 (fast, at their
+best case).
+
+## Modes and wake-up
+
+| State | BIAS_EN | AMP_EN | HOLD | SHORT | TEST_EN | READY | Length |
+|---|---|---|---|---|---|---|---|
+| sleep | 0 | 0 | 1 | 1 | 0 | 0 | after reset, or while EN is low |
+| bias | 1 | 0 | 1 | 1 | 0 | 0 | 2 cycles |
+| follow | 1 | 1 | 0 | 1 | TEST | 0 | 2 cycles |
+| settle | 1 | 1 | 0 | 0 | TEST | 0 | 90 cycles |
+| ready | 1 | 1 | 0 | 0 | TEST | 1 | while EN is high |
+| stop | 1 | 1 | 0 | 1 | 0 | 0 | 1 cycle |
+| park | 1 | 0 | 1 | 1 | 0 | 0 | 1 cycle, then sleep |
+
+HOLD ties WE to VG and SHORT ties VOUT to WE. In sleep both are closed, so
+the electrode and the output sit at VG. EN and TEST pass through two-stage
+synchronisers. With EN raised 0.5 ms before a clock edge, bias starts 2.5 ms
+later, follow at 4.5 ms, settle at 6.5 ms and READY rises 96.5 ms after EN.
+In follow the op-amp is a unity follower through SHORT and charges the
+electrode to VG plus its own offset, so that release does not send the
+offset to the output multiplied by the electrode over Cf.
+
+Test mode is requested on TEST. Any change of TEST returns the sequence to
+the start of follow with READY low, TEST_EN closes the test switch, opens
+the TEST_IN clamp and connects the readback buffer, and READY rises again
+after follow and settle. On EN low the sequence passes through stop and park,
+so WE is never left floating and the bias is removed last.
 
 ## Design values
 
@@ -40,40 +86,14 @@ ss_30C_1v08, ff_45C_1v32.
 | Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 7.5 pF Miller capacitor with about 52 kOhm nulling resistor | cells/miller_opamp.spice |
 | Sequencer | bias 2 cycles, follow 2 cycles, settle 90 cycles at 1 kHz | rtl/sequencer.sv |
 
-## Results
+## Electrical characteristics
 
-<!-- results table: generated by doc/results_table.py; do not edit -->
-
-From the whole run `signoff run signoff/blenaro.toml` of 2026-12-25, verdict OPEN. Worst is the worst value over the corners (and mismatch samples) that the row names, at Where; 'on the schematic' is the sign-off's word for a run in which any cell is a schematic: in every converter row here the feedback array is its extracted layout (wiring capacitance, each unit's fingers merged) and the op-amps, bias and switches are schematics. Rows that miss or were not measured stand in signoff/pending with their reasons.
-
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9964 | GOhm | tt_37C_1v20 | met on the schematic |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.35009 | % | ss_30C_1v08 | met on the schematic |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6256 | % | ss_30C_1v08 | met on the schematic |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 282.44 | ms | ss_30C_1v08 | missed on the schematic |
-| Phase margin of the converter loop with the electrode load | at least 45 | 51.261 | deg | ff_45C_1v32 | met on the schematic |
-| Leakage into the input node, no signal, test path off | at most 50 | 22.14 | fA | ff_45C_1v32 | met on the schematic |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.1425 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.015315 | % | tt_37C_1v20 | met on the schematic |
-| Supply current, active | at most 20 | 10.916 | uA | tt_37C_1v20 | met on the schematic |
-| Supply current, powered down | at most 50 | 9.3488 | nA | tt_37C_1v20 | met on the schematic |
-| Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
-| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.898 | deg | ss_30C_1v08 | met on the schematic |
-| Phase margin of the readback buffer with its pin load | at least 45 | 110.1 | deg | ss_30C_1v08 | met on the schematic |
-| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097829 | ms | ss_30C_1v08 | met on the schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 |  | % |  | not measured |
-| Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
-| Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 |  |  |  | not measured |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
-| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 64.503 | deg | ff_45C_1v32 | met on the schematic |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9631 | % | ss_30C_1v08 | missed on the schematic |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049913 | % | tt_37C_1v20 sample 6 | met on the schematic |
-
-<!-- end of results table -->
-
-## Characteristics
+Every converter figure comes from ngspice on the kit's transistor models with
+the feedback array as its extracted layout (Magic, wiring capacitance, each
+unit's 12 fingers merged into one device) and the op-amps, bias and switches
+as schematics. The sequencer runs in Icarus inside the same ngspice run
+through d_cosim where the bench needs it. Source names what each figure
+simulates.
 
 <!-- characteristics: generated by doc/results_table.py; do not edit -->
 
@@ -89,24 +109,31 @@ Values at each corner from the whole run `signoff run signoff/blenaro.toml` of 2
 | Leakage into the input node, no signal, test path off | at most 50 |  |  | 22.14 | fA | transistors, extracted array |
 | Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.1425 (3sigma of 30 samples) |  |  | mV | transistors, extracted array |
 | Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.01532 | 0.005811 | 0.003592 | % | transistors, extracted array |
-| Supply current, active | at most 20 | 10.92 |  |  | uA | transistors, extracted array |
-| Supply current, powered down | at most 50 | 9.349 |  |  | nA | transistors, extracted array |
+| Supply current, active | at most 20 | 10.95 |  |  | uA | transistors, extracted array |
+| Supply current, powered down | at most 50 | 42 |  |  | nA | transistors, extracted array, routed sequencer on the kit's cells |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 |  |  | pA | transistors, extracted array |
 | Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 64.71 | 58.9 | 69.46 | deg | transistors, extracted array |
 | Phase margin of the readback buffer with its pin load | at least 45 | 123.9 | 110.1 | 129.4 | deg | transistors, schematic |
 | Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.09757 | 0.09783 | 0.09732 | ms | transistors, schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | not measured |  |  | % | model against transistors, extracted array |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0004942 |  |  | % | model against transistors, schematic array |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  |  |  | RTL in Icarus |
-| Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | not measured |  |  |  | routed sequencer, OpenROAD |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | not measured |  |  | ns | routed sequencer, OpenSTA |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | not measured |  |  | ns | routed sequencer, OpenSTA |
+| Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  |  |  | routed sequencer, OpenROAD |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.726 |  |  | ns | routed sequencer, OpenSTA |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1393 |  |  | ns | routed sequencer, OpenSTA |
 | Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 83.27 | 95.73 | 64.5 | deg | transistors, extracted array |
 | Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.0249 | 1.963 | 0.00861 | % | transistors, extracted array |
 | Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049913 (sample 6) |  |  | % | transistors, extracted array |
+| Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.985 |  |  | GOhm | model, parameters from block simulations |
 
 <!-- end of characteristics -->
 
-## Offsets
+### Zero-input output offset
+
+The wells leak into the string, so the output stands above VG with no input
+current. About half of the string's well leakage reaches the output as an
+error current, and the first well's leaks straight into WE. The
+transimpedance is therefore taken as the output difference between -5 pA and
+zero, over 5 pA.
 
 <!-- offsets: generated by doc/results_table.py; do not edit -->
 
@@ -120,12 +147,116 @@ Settled converter at zero input, wakeup bench of the whole run of 2026-12-25 (tr
 
 <!-- end of offsets -->
 
+### Test mode
+
+The largest test lead is 1 nF behind 1 kOhm on TEST_IN. The loop bench
+measures the converter in test mode with 100 pF and with 1 nF, and the
+test_phase_margin row holds the lower of the two at each corner. Test-mode
+entry is judged with the 100 pF lead. The test-mode slope between -0.5 and
+-2 pA through TEST_IN matches the normal-mode slope through the electrode
+within the test_gain row at every corner.
+
+## Verilog-A model
+
+model/blenaro_tia.va models the converter for records too long for CI. Its
+string is twelve sections with the unit law I0 (exp(V/Vt) - 1), each node
+with its wells' junction charge, wiring and leakage, Cf and the three
+grading capacitors; the op-amp is a gain with one pole, an offset and its
+swing. The model bench takes every parameter from block simulations at the
+same corner in the same run and compares the model with the whole converter
+on transistors at -5 pA (doc/model.rst).
+
+<!-- model: generated by doc/results_table.py; do not edit -->
+
+Model bench of the whole run of 2026-12-25: the model against the whole converter on transistors with the generator's schematic array, both at -5 pA and at zero input. The rows judge the agreement and the model's gain at tt_37C_1v20, the corner that the run simulates; doc/model.rst has the other corners.
+
+| Corner | Agreement at -5 pA | Model gain | Transistor gain | Model offset | Transistor offset |
+|---|---|---|---|---|---|
+| tt_37C_1v20 | 0.000494% | 9.985 GOhm | 9.979 GOhm | 10.78 mV | 10.81 mV |
+
+<!-- end of model -->
+
+The model's records, too long for CI (its transfer curve from -0.1 to -50 pA
+with its linearity at each corner, and the slow corner's wake-up to its final
+value), are made by ``make model-records`` and kept in doc/model.rst.
+
+## Sequencer
+
+The sequencer is synthesised and laid out by the kit's stock OpenROAD flow
+(``make flow``): 142 standard cells, 24 of them flip-flops, in a 140 um
+square block with a 100 um core. The flow bench counts the router's
+violations and the markers of the kit's KLayout DRC on its GDS, and takes the
+worst setup and hold slack from OpenSTA at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with 5% derates; the characteristics table
+gives the figures. The supply bench runs the routed netlist on the kit's
+standard-cell transistors, asleep with the clock running, so the powered-down
+current includes the sequencer's own leakage, about 33 nA of it at
+tt_37C_1v20. That is more than the 20 nA that the power-down budget gave the
+sequencer, and the row of 50 nA is met with 8 nA to spare (doc/logic.rst).
+
+## Rows not met
+
+These rows stand in signoff/pending with their reasons and best figures.
+
+| Row | Where | Figure | Limit | Best figure and reason |
+|---|---|---|---|---|
+| wakeup | ss_30C_1v08 | 282.4 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
+| test_entry | ss_30C_1v08 | 1.96% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
+| noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
+| phase margin at a crossing | ff transistors, passives worst | 44.2 deg | 45 deg | Set by the Miller compensation and the grading network together; either change moves the slow-corner wake-up (doc/corners.rst). |
+| wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
+| leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
+
+The decks run at abstol 1e-15 A rather than the 1e-17 A that the design
+review asked for, because the kit's PSP model finds no operating point there
+with the array in circuit; the leakage figure is checked against gmin and
+abstol instead (doc/array_sizing.rst, Simulator tolerances).
+
 ## Main curves
 
-Generated by doc/plots.py (`make plots`) from the runs named in each title.
+Each plot is made by doc/plots.py (`make plots`) from the run named in its
+title, and the layout by doc/layout_plot.py.
 
-![Wake-up at -5 pA](img/wakeup.png)
+![Transfer curve and deviation from the best-fit line at the three corners](img/linearity.png)
 
-![Loop gain in normal mode and in follow](img/loop.png)
+![Wake-up at -5 pA at the three corners](img/wakeup.png)
 
-![Deviation from the best-fit line](img/linearity.png)
+![Loop gain and phase in normal mode and in test mode](img/loop.png)
+
+![Input-referred noise current density](img/noise.png)
+
+![Feedback array layout](img/layout.png)
+
+## Sign-off summary
+
+<!-- results table: generated by doc/results_table.py; do not edit -->
+
+From the whole run `signoff run signoff/blenaro.toml` of 2026-12-25, verdict OPEN. Worst is the worst value over the corners (and mismatch samples) that the row names, at Where; 'on the schematic' is the sign-off's word for a run in which any cell is a schematic: in every converter row here the feedback array is its extracted layout (wiring capacitance, each unit's fingers merged) and the op-amps, bias and switches are schematics. Rows that miss or were not measured stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9964 | GOhm | tt_37C_1v20 | met on the schematic |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.35009 | % | ss_30C_1v08 | met on the schematic |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6256 | % | ss_30C_1v08 | met on the schematic |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 282.44 | ms | ss_30C_1v08 | missed on the schematic |
+| Phase margin of the converter loop with the electrode load | at least 45 | 51.261 | deg | ff_45C_1v32 | met on the schematic |
+| Leakage into the input node, no signal, test path off | at most 50 | 22.14 | fA | ff_45C_1v32 | met on the schematic |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.1425 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.015315 | % | tt_37C_1v20 | met on the schematic |
+| Supply current, active | at most 20 | 10.949 | uA | tt_37C_1v20 | met on the schematic |
+| Supply current, powered down | at most 50 | 42.004 | nA | tt_37C_1v20 | met on the schematic |
+| Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
+| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.898 | deg | ss_30C_1v08 | met on the schematic |
+| Phase margin of the readback buffer with its pin load | at least 45 | 110.1 | deg | ss_30C_1v08 | met on the schematic |
+| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097829 | ms | ss_30C_1v08 | met on the schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.00049419 | % | tt_37C_1v20 | met on the schematic |
+| Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
+| Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  | tt_37C_1v20 | met |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.7259 | ns | tt_37C_1v20 | met |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1393 | ns | tt_37C_1v20 | met |
+| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 64.503 | deg | ff_45C_1v32 | met on the schematic |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9631 | % | ss_30C_1v08 | missed on the schematic |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049913 | % | tt_37C_1v20 sample 6 | met on the schematic |
+| Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9855 | GOhm | tt_37C_1v20 | met on the schematic |
+
+<!-- end of results table -->
