@@ -28,8 +28,17 @@ def run(prog, description, add_options, measure, argv=None, many=False):
     add_options(parser)
     args = parser.parse_args(argv)
 
+    return emit(prog, lambda: measure(args))
+
+
+def emit(prog, measure):
+    """Print the figures that measure() returns as name = value, or one error line.
+
+    Nothing is printed on stdout unless every figure is finite; a measurement
+    error gives one line on stderr and exit status 1.
+    """
     try:
-        figures = measure(args)
+        figures = measure()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} came out as {value}")

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from blenaro import MeasurementError, wrdata
+from blenaro import MeasurementError, command, wrdata
 from blenaro.linearity import nonlinearity_pct
 from blenaro.settling import error_pct, settle_time, transimpedance, value_at
 
@@ -577,28 +577,19 @@ def main(argv=None):
     wake.add_argument("--rtl", default="rtl/sequencer.sv")
     args = parser.parse_args(argv)
 
-    try:
+    def measure():
         osdi = pathlib.Path(args.osdi).resolve()
         if not osdi.is_file():
             raise MeasurementError(f"no compiled model at {args.osdi} (make model)")
         if args.record == "bench":
-            figures = bench(pathlib.Path(_environment("SIGNOFF_DIR")), _environment("SIGNOFF_HEADER"),
-                            _environment("SIGNOFF_NETLIST"), pathlib.Path.cwd(), osdi,
-                            float(_environment("SIGNOFF_VDD")))
-        elif args.record == "transfer":
-            figures = transfer_record(args.folder, osdi, args.wiring)
-        else:
-            figures = wakeup_record(args.folder, osdi, args.rtl, args.stop, args.wiring)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
-    except MeasurementError as error:
-        print(f"blenaro.model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return bench(pathlib.Path(_environment("SIGNOFF_DIR")), _environment("SIGNOFF_HEADER"),
+                         _environment("SIGNOFF_NETLIST"), pathlib.Path.cwd(), osdi,
+                         float(_environment("SIGNOFF_VDD")))
+        if args.record == "transfer":
+            return transfer_record(args.folder, osdi, args.wiring)
+        return wakeup_record(args.folder, osdi, args.rtl, args.stop, args.wiring)
 
+    return command.emit("blenaro.model", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

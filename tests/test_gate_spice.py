@@ -73,40 +73,18 @@ def test_port_order_must_match_the_netlist():
         convert(order=("d", "clk"))
 
 
-def test_open_pin_fails():
-    netlist = NETLIST.replace(" .A(d));", " .A());")
-    with pytest.raises(NetlistError, match="left open"):
-        convert(netlist)
-
-
-def test_missing_pin_fails():
-    netlist = NETLIST.replace("(.Y(_001_),\n    .A(d));", "(.Y(_001_));")
-    with pytest.raises(NetlistError, match="pin A of sg13g2_inv_1 left open"):
-        convert(netlist)
-
-
-def test_cell_missing_from_the_kit_fails():
-    netlist = NETLIST.replace("sg13g2_inv_1 _003_", "sg13g2_inv_8 _003_")
-    with pytest.raises(NetlistError, match="not in the kit"):
-        convert(netlist)
-
-
-def test_assign_fails():
-    netlist = NETLIST.replace("endmodule", " assign q = d;\nendmodule")
-    with pytest.raises(NetlistError, match="assign"):
-        convert(netlist)
-
-
-def test_constant_fails():
-    netlist = NETLIST.replace(".RESET_B(d)", ".RESET_B(1'b1)")
-    with pytest.raises(NetlistError, match="constant"):
-        convert(netlist)
-
-
-def test_nets_that_fold_together_fail():
-    netlist = NETLIST.replace(" wire _001_;", " wire _001_;\n wire \\r_0_ ;")
-    with pytest.raises(NetlistError, match="both become"):
-        convert(netlist)
+@pytest.mark.parametrize("old, new, message", [
+    (" .A(d));", " .A());", "left open"),
+    ("(.Y(_001_),\n    .A(d));", "(.Y(_001_));", "pin A of sg13g2_inv_1 left open"),
+    ("sg13g2_inv_1 _003_", "sg13g2_inv_8 _003_", "not in the kit"),
+    ("endmodule", " assign q = d;\nendmodule", "assign"),
+    (".RESET_B(d)", ".RESET_B(1'b1)", "constant"),
+    (" wire _001_;", " wire _001_;\n wire \\r_0_ ;", "both become"),
+])
+def test_broken_netlist_fails(old, new, message):
+    assert old in NETLIST
+    with pytest.raises(NetlistError, match=message):
+        convert(NETLIST.replace(old, new))
 
 
 def test_truncated_netlist_fails():
