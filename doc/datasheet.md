@@ -13,9 +13,10 @@ VG while the converter sleeps, and a synchronous sequencer wakes it on a
 and a second op-amp as a follower reads the electrode back on VSENSE.
 
 The gain is not held over process and temperature, because the string's
-resistance is a subthreshold current. It is 10 GOhm at tt_37C_1v20, 94 GOhm
-at ss_30C_1v08 and 1.3 GOhm at ff_45C_1v32, and it is measured in the field
-through the test path.
+resistance is a subthreshold current. The transimpedance on transistors is
+10.0 GOhm at tt_37C_1v20, 93.5 GOhm at ss_30C_1v08 and 1.30 GOhm at
+ff_45C_1v32 (model bench at each corner, ``make model-records``,
+doc/model.rst), and it is measured in the field through the test path.
 
 ## Pins
 
