@@ -46,6 +46,7 @@ def emit(prog, measure):
         print(f"{prog}: {error}", file=sys.stderr)
         return 1
 
+    # counts print whole, measured values to six digits
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0

@@ -23,7 +23,7 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from blenaro import MeasurementError
+from blenaro import MeasurementError, command
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sequencer"
@@ -235,14 +235,7 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, required=True,
                         help="folder for the DRC run and the STA log")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.flow_work, args.work)
-    except MeasurementError as error:
-        print(f"blenaro.flow: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return command.emit("blenaro.flow", lambda: measure(args.flow_work, args.work))
 
 
 if __name__ == "__main__":

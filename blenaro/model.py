@@ -103,7 +103,7 @@ def read_array(text):
     substrate = substrate[0].lower()
 
     array = {"units": units, "mim": {}, "wire_to_substrate": 0.0, "wire_to_output": 0.0,
-             "wire_across_unit": 0.0, "wire_other": 0.0, "devices": 0}
+             "wire_across_unit": 0.0, "wire_other": 0.0}
     for words in body:
         kind = words[0][0].lower()
         if kind == "c":
@@ -132,8 +132,6 @@ def read_array(text):
             if tap in array["mim"]:
                 raise MeasurementError(f"two cap_cmim at s{tap}")
             array["mim"][tap] = (size["l"], size["w"])
-        elif kind == "x":
-            array["devices"] += 1
     if 0 not in array["mim"]:
         raise MeasurementError("no Cf (cap_cmim from s0 to VOUT) in the array")
     taps = sorted(tap for tap in array["mim"] if tap > 0)
