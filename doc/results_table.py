@@ -73,7 +73,8 @@ def summary(run):
             f"cell is a schematic: in every converter row here the feedback "
             f"array is its extracted layout (wiring capacitance, each unit's "
             f"fingers merged) and the op-amps, bias and switches are "
-            f"schematics. Rows that miss or were not measured stand in "
+            f"schematics; the model's two rows compare the model with the "
+            f"converter on the generator's schematic array. Rows that miss or were not measured stand in "
             f"signoff/pending with their reasons.")
     return [head, ""] + keep
 
