@@ -184,7 +184,7 @@ value), are made by ``make model-records`` and kept in doc/model.rst.
 ## Sequencer
 
 The sequencer is synthesised and laid out by the kit's stock OpenROAD flow
-(``make flow``): 142 standard cells, 24 of them flip-flops, in a 140 um
+(``make flow`` of 2026-12-25): 142 standard cells, 24 of them flip-flops, in a 140 um
 square block with a 100 um core. The flow bench counts the router's
 violations and the markers of the kit's KLayout DRC on its GDS, and takes the
 worst setup and hold slack from OpenSTA at the slow (1.08 V, 125 C) and fast
@@ -192,12 +192,17 @@ worst setup and hold slack from OpenSTA at the slow (1.08 V, 125 C) and fast
 gives the figures. The supply bench runs the routed netlist on the kit's
 standard-cell transistors, asleep with the clock running, so the powered-down
 current includes the sequencer's own leakage, about 33 nA of it at
-tt_37C_1v20. That is more than the 20 nA that the power-down budget gave the
+tt_37C_1v20 (supply bench of the whole run against its figure before the
+sequencer was added). That is more than the 20 nA that the power-down budget gave the
 sequencer, and the row of 50 nA is met with 8 nA to spare (doc/logic.rst).
 
 ## Rows not met
 
-These rows stand in signoff/pending with their reasons and best figures.
+These rows stand in signoff/pending with their reasons and best figures. The
+figures are on transistors with the extracted array, from the whole run of
+2026-12-25 at the three corners and from ``make crossings`` at the crossings
+(doc/corners.rst); the best figures are from the attempts that
+doc/array_sizing.rst records.
 
 | Row | Where | Figure | Limit | Best figure and reason |
 |---|---|---|---|---|
