@@ -1,5 +1,5 @@
 * sequencer outputs as logic levels through the cells' output resistance
-.param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0
+.param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0 thru_on=1 div_on=0
 vbias bias_src vss {bias_on*vdd}
 rbias bias_src bias_en 2k
 vamp amp_src vss {amp_on*vdd}
@@ -10,3 +10,7 @@ vshort short_src vss {short_on*vdd}
 rshort short_src short 2k
 vtest test_src vss {test_on*vdd}
 rtest test_src test_en 2k
+vthru thru_src vss {thru_on*vdd}
+rthru thru_src thru 2k
+vdiv div_src vss {div_on*vdd}
+rdiv div_src div 2k

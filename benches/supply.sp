@@ -39,6 +39,10 @@ vshort short_src vss pwl(0 {vdd} 3m {vdd} {3m+edge} 0)
 rshort short_src short 2k
 vtest test_src vss pwl(0 0 6m 0 {6m+edge} {vdd})
 rtest test_src test_en 2k
+vthru thru_src vss {vdd}
+rthru thru_src thru 2k
+vdiv div_src vss 0
+rdiv div_src div 2k
 
 .control
 set num_threads=1

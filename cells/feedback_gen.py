@@ -33,7 +33,7 @@ MIM_PF_PER_UM2 = 1.5e-3
 # frequency (below 0.06 Cw alone it would oscillate without the taps)
 CF_OF_CW = 0.0145
 
-# grading capacitors from string node to VOUT, (node, size in units of Cw);
+# grading capacitors from string node to the output end x, (node, size in units of Cw);
 # nodes at 0.29, 0.49 and 0.83 of the string (blenaro.ladder), sized at 0.85
 # of the ladder's network because the slow corner has its MIM at 1.1 of
 # typical and sets the longest wake-up; the VOUT-end tap is cut to 0.75,
@@ -99,7 +99,7 @@ def array_netlist():
            ""]
     for k in range(UNITS):
         out.append(f"xunit{k} {node(k)} {node(k + 1)} feedback_unit")
-    out += ["", "* feedback and grading capacitors, top plate on VOUT"]
+    out += ["", "* feedback and grading capacitors, top plate on the output end"]
     for name, top, bottom, side in capacitors():
         out.append(f"{name} {top} {bottom} cap_cmim w={side}u l={side}u")
     out += [".ends feedback_array", ""]
@@ -107,11 +107,11 @@ def array_netlist():
 
 
 def network_netlist():
-    inner = pins().replace(node(0), "we", 1).replace(node(UNITS), "vout")
+    inner = pins().replace(node(0), "we", 1).replace(node(UNITS), "x")
     out = [GENERATED,
            "* the array with the n-well to substrate junction of every unit; the string's",
            "* wiring comes from the extracted layout of feedback_array",
-           ".subckt feedback_network we vout vss",
+           ".subckt feedback_network we x vss",
            "",
            wrap(f"xarray {inner} vss feedback_array"),
            ""]

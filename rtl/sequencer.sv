@@ -9,11 +9,15 @@ module sequencer #(
   input  logic rst_n,
   input  logic en,
   input  logic test,
+  input  logic [1:0] range_sel,
   output logic bias_en,
   output logic amp_en,
   output logic hold,
   output logic short,
   output logic test_en,
+  output logic thru,
+  output logic div,
+  output logic wide,
   output logic ready
 );
 
@@ -124,6 +128,9 @@ module sequencer #(
       hold    <= 1'b1;
       short   <= 1'b1;
       test_en <= 1'b0;
+      thru    <= 1'b1;
+      div     <= 1'b0;
+      wide    <= 1'b0;
       ready   <= 1'b0;
     end else begin
       state   <= state_next;
