@@ -1,5 +1,10 @@
 * sequencer outputs as logic levels through the cells' output resistance
-.param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0 thru_on=1 div_on=0
+* range in GOhm: 10 is the string through to VOUT, 100 the string behind the
+* 10:1 divider
+.param range=10
+.param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0
+.param div_on={range > 50 ? 1 : 0}
+.param thru_on={1 - div_on}
 vbias bias_src vss {bias_on*vdd}
 rbias bias_src bias_en 2k
 vamp amp_src vss {amp_on*vdd}

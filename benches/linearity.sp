@@ -27,6 +27,8 @@ dc iin $&first $&last $&step
 
 let i_in = $first + $step*vector(length(v(vout)))
 let vout = v(vout) - v(vss)
-wrdata linearity.dat i_in vout
+let we = v(we) - v(vss)
+let vg = v(vg) - v(vss)
+wrdata linearity.dat i_in vout we vg
 .endc
 .end

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from blenaro import MeasurementError, command, wrdata
+from blenaro.operating import check_points
 
 WINDOW_LOW = 0.020
 WINDOW_HIGH = 0.200
@@ -76,10 +77,14 @@ def nonlinearity_pct(current, vout, vg):
 def _options(parser):
     parser.add_argument("--vg", type=float, required=True,
                         help="virtual ground in V")
+    parser.add_argument("--vdd", type=float, required=True,
+                        help="supply in V")
 
 
 def _measure(args):
-    columns = wrdata.read(args.file, ["i_in", "vout"])
+    columns = wrdata.read(args.file, ["i_in", "vout", "we", "vg"])
+    check_points(columns["i_in"], columns["vout"], columns["we"], columns["vg"], args.vdd,
+                 "sweep")
     return {"nonlinearity_pct": nonlinearity_pct(
         columns["i_in"], columns["vout"], args.vg)}
 

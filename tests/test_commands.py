@@ -35,8 +35,21 @@ def linearity_file(tmp_path):
     current = -np.arange(0.0, 25e-12, 1e-12)
     vout = 0.3 + current * -1e10
     vout[10] += 0.002
-    return write(tmp_path / "linearity.dat", ["i-sweep", "i_in", "vout"],
-                 [current, current, vout])
+    we = np.full_like(current, 0.3001)
+    return write(tmp_path / "linearity.dat", ["i-sweep", "i_in", "vout", "we", "vg"],
+                 [current, current, vout, we, np.full_like(current, 0.3)])
+
+
+def range_file(tmp_path):
+    # 100 GOhm range with 0.1 V at zero input, the 10 GOhm range, and test mode 0.5% low
+    current = np.linspace(1e-12, -1.4e-12, 25)
+    vg = np.full_like(current, 0.3)
+    we = vg + 1e-4
+    vout = 0.4 - current * 1e11
+    return write(tmp_path / "range.dat",
+                 ["i-sweep", "i_in", "vout", "we", "vout_10", "we_10", "test", "we_test", "vg"],
+                 [current, current, vout, we, 0.31 - current * 1e10, we,
+                  0.4 - current * 0.995e11, we, vg])
 
 
 def settling_file(tmp_path):
@@ -73,7 +86,7 @@ def loop_file_margin(tmp_path, name, second_pole):
 
 
 COMMANDS = {
-    "blenaro.linearity": (linearity_file, ["--vg", "0.3"]),
+    "blenaro.linearity": (linearity_file, ["--vg", "0.3", "--vdd", "1.2"]),
     "blenaro.settling": (settling_file, ["--vg", "0.3", "--final", "0.35",
                                          "--t-start", "5e-3", "--t-ready", "55e-3"]),
     "blenaro.noise": (noise_file, []),
@@ -84,7 +97,8 @@ COMMANDS = {
 
 
 def test_linearity_command(tmp_path):
-    code, stdout, stderr = run("blenaro.linearity", linearity_file(tmp_path), "--vg", "0.3")
+    code, stdout, stderr = run("blenaro.linearity", linearity_file(tmp_path), "--vg", "0.3",
+                               "--vdd", "1.2")
     assert code == 0, stderr
     result = figures(stdout)
     assert list(result) == ["nonlinearity_pct"]
@@ -184,6 +198,34 @@ def test_unusable_record_prints_nothing(tmp_path):
 def test_missing_option(tmp_path):
     code, stdout, stderr = run("blenaro.linearity", linearity_file(tmp_path))
     assert_failed(code, stdout, stderr, "--vg")
+
+
+def test_range_command(tmp_path):
+    code, stdout, stderr = run("blenaro.ranges", "range", range_file(tmp_path), "--vdd", "1.2",
+                               "--range", "100")
+    assert code == 0, stderr
+    values = figures(stdout)
+    assert values["ratio"] == pytest.approx(10, rel=1e-6)
+    assert values["ratio_error_pct"] == pytest.approx(0, abs=1e-4)
+    assert values["test_slope_error_pct"] == pytest.approx(0.5, rel=1e-4)
+    assert values["window_low_pa"] == pytest.approx(0.8, rel=1e-6)
+    assert values["window_high_pa"] == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_range_command_needs_its_range(tmp_path):
+    code, stdout, stderr = run("blenaro.ranges", "range", range_file(tmp_path), "--vdd", "1.2")
+    assert_failed(code, stdout, stderr, "--range")
+
+
+def test_range_command_refuses_railed_point(tmp_path):
+    path = range_file(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[6] = "1.18000000e+00"
+    lines[5] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, stdout, stderr = run("blenaro.ranges", "range", path, "--vdd", "1.2", "--range", "100")
+    assert_failed(code, stdout, stderr, "within 50 mV of a rail")
 
 
 def test_wakeup_command(tmp_path):
