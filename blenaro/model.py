@@ -3,10 +3,8 @@
 import argparse
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +12,8 @@ import numpy as np
 from blenaro import MeasurementError, command, wrdata
 from blenaro.linearity import nonlinearity_pct
 from blenaro.settling import error_pct, settle_time, transimpedance, value_at
+from blenaro.spice import environment as _environment, head as _head
+from blenaro.spice import require as _require, run as _ngspice
 
 SIGNAL = -5e-12
 TAPS = 3
@@ -43,10 +43,6 @@ cel we vg 20p
 rel we vg 1t
 cout vout vss 2p
 """
-
-
-class SimulationError(MeasurementError):
-    """An ngspice run that failed or printed less than was asked of it."""
 
 
 # netlist reading
@@ -240,38 +236,6 @@ def agreement_pct(model, transistors, vg):
 
 
 # ngspice
-
-def _ngspice(deck, folder):
-    """Run one deck in batch mode; its echoed 'name = value' lines come back as a dict."""
-    log = folder / (deck.stem + ".log")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    trouble = re.search(r"(?im)^.*(\berror\b|timestep too small|aborted|no such vector|cannot open).*$", text)
-    if done.returncode != 0 or trouble:
-        raise SimulationError(f"ngspice failed on {deck}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
-    values = {}
-    for name, number in re.findall(r"(?m)^([a-z_][a-z0-9_]*) = (\S+)\s*$", done.stdout):
-        try:
-            values[name] = float(number)
-        except ValueError:
-            raise SimulationError(f"{deck}: {name} = {number} is not a number") from None
-    return values
-
-
-def _require(values, names, deck):
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        raise SimulationError(f"{deck} printed no {', '.join(missing)}")
-    return [values[name] for name in names]
-
-
-def _head(title, header, netlist=None):
-    lines = [title, f'.include "{header}"']
-    if netlist:
-        lines.append(f'.include "{netlist}"')
-    return "\n".join(lines) + "\n"
-
 
 CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 
@@ -552,13 +516,6 @@ def wakeup_record(folder, osdi, rtl, stop, wiring=None, enable=1e-3, period=1e-3
 
 
 # command line
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; the model bench runs under signoff")
-    return value
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blenaro.model", description=__doc__.splitlines()[0])

@@ -1,0 +1,137 @@
+"""Range change in ready: RANGE 00 to 01 and back, whole converter with the sequencer."""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+from blenaro import MeasurementError, command, wrdata
+from blenaro.operating import check_points
+from blenaro.settling import error_pct, settle_time, value_at
+from blenaro.spice import environment, head, require, run
+from blenaro.wakeup import ready_time
+
+# the 100 GOhm output at the top of its window, where the 10 GOhm output is at
+# the bottom of its own
+TARGET_ABOVE = 0.200
+PROBE = 0.1e-12
+
+# READY stays high until the synchronised request restarts settle
+READY_LOW_AFTER = 10e-3
+
+
+def pick_current(zero_above, probe_above, probe=PROBE, target=TARGET_ABOVE):
+    """Input current that puts the output target above VG, from zero input and one probe.
+
+    The probe current is positive and lowers the output; the output is taken
+    as linear in the current between the two points.
+    """
+    if probe <= 0:
+        raise MeasurementError("the probe current must be positive")
+    gain = (zero_above - probe_above) / probe
+    if gain <= 0:
+        raise MeasurementError(f"the output rises with the probe current ({gain:.3g} Ohm)")
+    return (zero_above - target) / gain
+
+
+def change_figures(t, vout, ready, vg, request, back, final_divided, final_through):
+    """Settling after each request and the error when READY rises again."""
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    if not t[0] < request < back < t[-1]:
+        raise MeasurementError(f"requests at {request:g} and {back:g} s do not lie in the record "
+                               f"({t[0]:g} to {t[-1]:g} s)")
+    before = t <= back
+    to_divided = settle_time(t[before], vout[before], final_divided, vg, request)
+    to_through = settle_time(t, vout, final_through, vg, back)
+
+    figures = {"settle_ms": max(to_divided, to_through) * 1e3,
+               "to_100_ms": to_divided * 1e3,
+               "to_10_ms": to_through * 1e3}
+    for name, start, end, final in (("100", request, back, final_divided),
+                                    ("10", back, t[-1], final_through)):
+        window = (t >= start + READY_LOW_AFTER) & (t <= end)
+        rise = ready_time(t[window], ready[window])
+        figures[f"ready_{name}_ms"] = (rise - start) * 1e3
+        figures[f"ready_error_{name}_pct"] = error_pct(value_at(t, vout, rise), final, vg)
+    return figures
+
+
+CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+
+
+def _levels_deck(folder, name, header, netlist, root, vdd, currents):
+    """Operating points of the converter in ready, at each (range, current)."""
+    lines = [head(f"{name}: converter in ready, settled", header, netlist),
+             f'.include "{root}/benches/controls.inc"\n.include "{root}/benches/converter.inc"\n',
+             "iin 0 we dc 0\n", CONTROL]
+    for index, (range_gohm, current) in enumerate(currents):
+        divided = range_gohm == 100
+        lines.append(f"alter vthru dc = {0 if divided else vdd}\nalter vdiv dc = {vdd if divided else 0}\n"
+                     f"alter iin dc = {current:.9g}\nop\n"
+                     f"let vout_{index} = v(vout) - v(vss)\necho vout_{index} = $&vout_{index}\n"
+                     f"let we_{index} = v(we) - v(vss)\necho we_{index} = $&we_{index}\n"
+                     f"let vg_{index} = v(vg) - v(vss)\necho vg_{index} = $&vg_{index}\n")
+    lines.append(".endc\n.end\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text("".join(lines))
+    values = run(deck, folder)
+    return [require(values, [f"vout_{k}", f"we_{k}", f"vg_{k}"], deck) for k in range(len(currents))]
+
+
+def bench(folder, header, netlist, root, vdd, request, hold):
+    """Pick the current, settle both ranges there, then the transient with the sequencer."""
+    (zero, _, vg_zero), (probe, _, vg_probe) = _levels_deck(
+        folder, "probe", header, netlist, root, vdd, [(100, 0.0), (100, PROBE)])
+    current = pick_current(zero - vg_zero, probe - vg_probe)
+
+    divided, through = _levels_deck(folder, "levels", header, netlist, root, vdd,
+                                    [(100, current), (10, current)])
+    for (vout, we, vg), what in ((divided, "100 GOhm range"), (through, "10 GOhm range")):
+        check_points([current], [vout], [we], [vg], vdd, what)
+    vg = divided[2]
+
+    back = request + hold
+    deck = folder / "rangechange.sp"
+    deck.write_text(
+        head("rangechange: RANGE 00 to 01 and back in ready", header, netlist)
+        + f'.include "{root}/benches/converter.inc"\n'
+        + f"iin 0 we dc {current:.9g}\n"
+        + f'.include "{root}/benches/sequencer.inc"\n'
+        + f".param range_at={request:.9g} range_back={back:.9g}\n"
+        + CONTROL
+        + f"shell ln -sf {root}/build/cosim/sequencer.vvp sequencer.vvp\n"
+        + "save vout ready vss\n"
+        + f"tran 100u {back + hold:.9g} 0 100u\n"
+        + "let vout = v(vout) - v(vss)\nlet ready = v(ready) - v(vss)\n"
+        + "wrdata rangechange.dat vout ready\n.endc\n.end\n")
+    run(deck, folder)
+    record = wrdata.read(folder / "rangechange.dat", ["time", "vout", "ready"])
+    figures = change_figures(record["time"], record["vout"], record["ready"], vg,
+                             request, back, divided[0], through[0])
+    figures["current_pa"] = current * 1e12
+    figures["output_100_mv"] = (divided[0] - vg) * 1e3
+    figures["output_10_mv"] = (through[0] - vg) * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="blenaro.rangechange", description=__doc__.splitlines()[0])
+    parser.add_argument("--request", type=float, default=0.1,
+                        help="time of the request to 01, s, after READY of the wake-up")
+    parser.add_argument("--hold", type=float, default=0.5,
+                        help="time from each request to the next, and to the record's end, s")
+    args = parser.parse_args(argv)
+
+    def measure():
+        return bench(pathlib.Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
+                     environment("SIGNOFF_NETLIST"), pathlib.Path.cwd(),
+                     float(environment("SIGNOFF_VDD")), args.request, args.hold)
+
+    return command.emit("blenaro.rangechange", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
