@@ -43,20 +43,45 @@ module sequencer #(
   // input synchronisers
   logic en_meta, en_sync;
   logic test_meta, test_sync;
+  logic [1:0] range_meta, range_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      en_meta   <= 1'b0;
-      en_sync   <= 1'b0;
-      test_meta <= 1'b0;
-      test_sync <= 1'b0;
+      en_meta    <= 1'b0;
+      en_sync    <= 1'b0;
+      test_meta  <= 1'b0;
+      test_sync  <= 1'b0;
+      range_meta <= 2'b00;
+      range_sync <= 2'b00;
     end else begin
-      en_meta   <= en;
-      en_sync   <= en_meta;
-      test_meta <= test;
-      test_sync <= test_meta;
+      en_meta    <= en;
+      en_sync    <= en_meta;
+      test_meta  <= test;
+      test_sync  <= test_meta;
+      range_meta <= range_sel;
+      range_sync <= range_meta;
     end
   end
+
+  // range switches
+  // The range applies in follow, settle and ready; every other state keeps
+  // 10 GOhm. THRU and DIV go make-before-break: THRU opens only once DIV is
+  // closed, and DIV opens only once THRU is closed, so X is never left
+  // floating. A request that changes during the make cycle (both closed)
+  // simply opens whichever switch its own range does not use. WIDE (with
+  // T wide) moves on the first edge, since THRU or DIV holds X meanwhile.
+  logic awake_next, select_div, select_wide;
+  logic thru_next, div_next, wide_next, switching;
+
+  assign awake_next = en_sync && ((state == FOLLOW) || (state == SETTLE) || (state == READY)
+                                  || ((state == BIAS) && (count == '0)));
+  assign select_div  = awake_next && (range_sync == 2'b01);
+  assign select_wide = awake_next && (range_sync == 2'b10);
+
+  assign thru_next = !(select_div && div);
+  assign div_next  = select_div || !thru;
+  assign wide_next = select_wide;
+  assign switching = (thru_next != thru) || (div_next != div) || (wide_next != wide);
 
   // next state
   always_comb begin
@@ -94,6 +119,11 @@ module sequencer #(
           state_next = FOLLOW;
           count_next = COUNT_WIDTH'(FOLLOW_CYCLES - 1);
           test_next  = test_sync;
+        end else if (switching && (state != FOLLOW)) begin
+          // the loop is closed, so only settle restarts; a new follow
+          // would discharge WE through SHORT
+          state_next = SETTLE;
+          count_next = COUNT_WIDTH'(SETTLE_CYCLES - 1);
         end else if (state == FOLLOW) begin
           if (count == '0) begin
             state_next = SETTLE;
@@ -141,6 +171,9 @@ module sequencer #(
       hold    <= (state_next == SLEEP) || (state_next == BIAS) || (state_next == PARK);
       short   <= (state_next != SETTLE) && (state_next != READY);
       test_en <= test_next;
+      thru    <= thru_next;
+      div     <= div_next;
+      wide    <= wide_next;
       ready   <= (state_next == READY);
     end
   end
