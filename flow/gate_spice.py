@@ -7,10 +7,13 @@ with the given port order and VDD and VSS last, followed by a copy of each
 standard cell it uses, taken unchanged from the kit's SPICE netlist of the
 sg13g2 standard cells (transistors sg13_lv_nmos and sg13_lv_pmos).
 
-Anything it cannot map exactly (a bus, an assign, a constant, a pin left
-open, a cell the kit's netlist lacks) stops it with an error.
+A bus port or wire ([1:0] range_sel) becomes one net a bit, named as its
+bits are written (range_sel[1], range_sel[0]), and --ports names each bit.
+Anything it cannot map exactly (a part select, a concatenation, an assign, a
+constant, a pin left open, a cell the kit's netlist lacks) stops it with an
+error.
 
-    python3 flow/gate_spice.py NETLIST.v OUT.spice --ports "clk rst_n ..."
+    python3 flow/gate_spice.py NETLIST.v OUT.spice --ports "clk range_sel[1] ..."
 """
 
 import argparse
@@ -40,8 +43,16 @@ def _name(token):
     return token[1:] if token.startswith("\\") else token
 
 
+def _number(token):
+    if not token.isdigit():
+        raise NetlistError(f"expected a bit index, found {token!r}")
+    return int(token)
+
+
 def parse_verilog(text):
-    """Returns (module name, ports, {net}, [(cell, instance, {pin: net})])."""
+    """Returns (module name, ports, {net}, [(cell, instance, {pin: net})]).
+
+    Bus ports come back as their bits, most significant first as declared."""
     tokens = _tokens(text)
     position = 0
 
@@ -54,6 +65,11 @@ def parse_verilog(text):
         if expected is not None and token != expected:
             raise NetlistError(f"expected {expected!r}, found {token!r}")
         return token
+
+    def peek():
+        if position >= len(tokens):
+            raise NetlistError("netlist ends early")
+        return tokens[position]
 
     take("module")
     module = _name(take())
@@ -69,6 +85,7 @@ def parse_verilog(text):
     take(";")
 
     nets = set()
+    declared = {}
     directions = {}
     instances = []
     while True:
@@ -76,20 +93,35 @@ def parse_verilog(text):
         if token == "endmodule":
             break
         if token in ("input", "output", "inout", "wire"):
+            bits = None
+            if peek() == "[":
+                take("[")
+                first = _number(take())
+                take(":")
+                last = _number(take())
+                take("]")
+                step = -1 if first > last else 1
+                bits = list(range(first, last + step, step))
             names = []
             while True:
-                item = take()
-                if item == "[":
-                    raise NetlistError("buses are not handled; the flow writes scalar nets")
-                names.append(_name(item))
+                names.append(_name(take()))
                 separator = take()
                 if separator == ";":
                     break
                 if separator != ",":
                     raise NetlistError(f"declaration: unexpected {separator!r}")
-            nets.update(names)
-            if token != "wire":
-                for name in names:
+            for name in names:
+                members = [name] if bits is None else [f"{name}[{bit}]" for bit in bits]
+                if name in declared:
+                    # a port may be declared again as a wire of the same width
+                    if token == "wire" and name in directions and declared[name] == members:
+                        continue
+                    raise NetlistError(f"{name} declared twice")
+                if nets & set(members):
+                    raise NetlistError(f"{name} names a bit of a net already declared")
+                declared[name] = members
+                nets.update(members)
+                if token != "wire":
                     directions[name] = token
             continue
         if token == "assign":
@@ -114,6 +146,13 @@ def parse_verilog(text):
             if "'" in net or net.isdigit():
                 raise NetlistError(f"{instance}: constant {net} on pin {pin}")
             net = _name(net)
+            if peek() == "[":
+                take("[")
+                bit = _number(take())
+                if peek() != "]":
+                    raise NetlistError(f"{instance}: part select of {net} on pin {pin}")
+                take("]")
+                net = f"{net}[{bit}]"
             if net not in nets:
                 raise NetlistError(f"{instance}: undeclared net {net}")
             take(")")
@@ -124,6 +163,7 @@ def parse_verilog(text):
     for port in ports:
         if port not in directions:
             raise NetlistError(f"port {port} has no direction")
+    ports = [bit for port in ports for bit in declared[port]]
     return module, ports, nets, instances
 
 

@@ -90,3 +90,57 @@ def test_broken_netlist_fails(old, new, message):
 def test_truncated_netlist_fails():
     with pytest.raises(NetlistError, match="ends early"):
         convert(NETLIST[:200])
+
+
+BUS_NETLIST = """\
+module top (clk,
+    q,
+    sel);
+ input clk;
+ output q;
+ input [1:0] sel;
+
+ wire \\r[1] ;
+
+ sg13g2_dfrbpq_1 \\r[1]$_DFF_PN0_  (.RESET_B(sel[0]),
+    .D(sel[1]),
+    .Q(\\r[1] ),
+    .CLK(clk));
+ sg13g2_inv_1 _002_ (.Y(q),
+    .A(\\r[1] ));
+endmodule
+"""
+
+
+def test_bus_port_becomes_one_port_a_bit():
+    module, ports, nets, instances = gate_spice.parse_verilog(BUS_NETLIST)
+    assert ports == ["clk", "q", "sel[1]", "sel[0]"]
+    text = gate_spice.write_subckt(module, ports, nets, instances,
+                                   gate_spice.read_kit_cells(KIT),
+                                   ["clk", "sel[1]", "sel[0]", "q"], "top.v")
+    lines = text.splitlines()
+    assert ".subckt top clk sel_1_ sel_0_ q vdd vss" in lines
+    assert "xr_1___dff_pn0_ r_1_ clk sel_1_ sel_0_ vdd vss sg13g2_dfrbpq_1" in lines
+
+
+def test_bus_bits_must_each_be_named_in_the_port_order():
+    with pytest.raises(NetlistError, match="ports given"):
+        convert(BUS_NETLIST, order=("clk", "sel", "q"))
+
+
+def test_ascending_bus_keeps_its_declared_order():
+    netlist = BUS_NETLIST.replace("input [1:0] sel;", "input [0:1] sel;")
+    assert gate_spice.parse_verilog(netlist)[1] == ["clk", "q", "sel[0]", "sel[1]"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".D(sel[1])", ".D(sel[2])", "undeclared net sel\\[2\\]"),
+    (".D(sel[1])", ".D(sel[1:0])", "part select"),
+    (".D(sel[1])", ".D(sel)", "undeclared net sel"),
+    (" wire \\r[1] ;", " wire \\r[1] ;\n wire [1:0] r;", "already declared"),
+    (" output q;", " output q;\n input clk;", "declared twice"),
+])
+def test_broken_bus_fails(old, new, message):
+    assert old in BUS_NETLIST
+    with pytest.raises(NetlistError, match=message):
+        convert(BUS_NETLIST.replace(old, new), order=("clk", "sel[1]", "sel[0]", "q"))
