@@ -141,6 +141,7 @@ model-records: model extracted
 # kit's standard cells for the supply bench; every run starts afresh in
 # build/flow and writes nothing into $(FLOW_HOME). The flow bench
 # (blenaro.flow) measures what this builds.
+FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK = $(CURDIR)/build/flow
 FLOW_RESULTS = build/flow/results/ihp-sg13g2/sequencer/base
 FLOW_CORES ?= 3
@@ -150,7 +151,7 @@ FLOW_INPUTS = $(SEQUENCER) flow/config.mk flow/sequencer.sdc flow/make_tracks.tc
 flow: $(FLOW_RESULTS)/6_final.gds build/flow/sequencer.spice
 
 $(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
-	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD flow in FLOW_HOME ($(FLOW_HOME))" >&2; exit 1; }
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
 	env TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
@@ -159,7 +160,8 @@ $(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
 	@test -s $@ || { echo "the flow wrote no $@" >&2; exit 1; }
 
 # ports in the order of rtl/sequencer.sv; benches/supply.sp instantiates it
-SEQUENCER_PORTS = clk rst_n en test bias_en amp_en hold short test_en ready
+SEQUENCER_PORTS = clk rst_n en test range_sel[1] range_sel[0] bias_en amp_en hold short test_en \
+  thru div wide ready
 
 build/flow/sequencer.spice: $(FLOW_RESULTS)/6_final.gds flow/gate_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }

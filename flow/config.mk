@@ -22,9 +22,12 @@ export DIE_AREA  = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.3
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree too. CTS_ARGS replaces
+# the flow's own arguments, so its two defaults are repeated; the dummy
+# loads that balance the tree are left out, because they leak and a 1 kHz
+# clock needs no balance beyond the hold check
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -sink_clustering_size 8 -distance_between_buffers 100 -dont_use_dummy_load
 
 # tracks on the cells' grid (0.48 um across, 0.42 um up) and a layer
 # adjustment of 0.3

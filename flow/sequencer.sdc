@@ -28,14 +28,14 @@ set_timing_derate -late 1.05
 # register holds its reset value, and the first edge after release loads
 # every register but the synchronisers' first stages with that same value
 # (the state stays SLEEP while the synchronised EN is low); the first
-# stages take EN and TEST, which they are built to take at any moment. A
-# release close to an edge therefore changes nothing, and the recovery and
-# removal checks do not apply. EN and TEST reach only their synchronisers'
-# first stages.
+# stages take EN, TEST and RANGE_SEL, which they are built to take at any
+# moment. A release close to an edge therefore changes nothing, and the
+# recovery and removal checks do not apply. EN, TEST and RANGE_SEL reach
+# only their synchronisers' first stages.
 # Their timing against the clock is irrelevant, but their wiring keeps a
 # bound: 10 ns from the pin to each register, clock latency aside. The
 # input delay of 0 only gives them a clock for that bound.
-set async_inputs [get_ports {rst_n en test}]
+set async_inputs [get_ports {rst_n en test range_sel[*]}]
 set_input_delay 0 -clock clk $async_inputs
 # exception: a bound in place of the clock's period, for the asynchronous
 # inputs above
