@@ -5,14 +5,14 @@ supply: supply current asleep, awake and in test mode
 
 * The synthesised sequencer, the kit's standard cells on transistors (make
 * flow builds it from the routed netlist), on the measured supply. It is
-* kept asleep: reset released at 0.25 ms, EN and TEST low, and the 1 kHz
-* clock running, every input through 2 kOhm from its source. Its sleep
+* kept asleep: reset released at 0.25 ms, EN, TEST and RANGE low, and the
+* 1 kHz clock running, every input through 2 kOhm from its source. Its sleep
 * outputs equal the controls below in the powered-down window but drive
 * nothing: the core's controls come from the sources, so the awake phases
 * start within the 10 ms record, and the sequencer's current stays in them.
 .include ../build/flow/sequencer.spice
-xseq seq_clk seq_rst_n seq_en seq_test seq_bias_en seq_amp_en seq_hold seq_short
-+ seq_test_en seq_ready vdd vss sequencer
+xseq seq_clk seq_rst_n seq_en seq_test seq_range1 seq_range0 seq_bias_en seq_amp_en
++ seq_hold seq_short seq_test_en seq_thru seq_div seq_wide seq_ready vdd vss sequencer
 * clock edges at 0.4 ms and each 0.5 ms after: the powered-down window from
 * 1 to 2 ms holds one whole period. The clock comes from a CMOS driver with
 * 100 ps edges; with 10 ns or 1 us edges ngspice stopped on a timestep too
@@ -27,6 +27,9 @@ ven en_src vss 0
 ren en_src seq_en 2k
 vseqtest seqtest_src vss 0
 rseqtest seqtest_src seq_test 2k
+vrange range_src vss 0
+rrange1 range_src seq_range1 2k
+rrange0 range_src seq_range0 2k
 
 * sleep to 2 ms, awake to 6 ms, test mode to 10 ms
 vbias bias_src vss pwl(0 0 2m 0 {2m+edge} {vdd})
