@@ -64,12 +64,12 @@ module sequencer #(
   end
 
   // range switches
-  // The range applies in follow, settle and ready; every other state keeps
-  // 10 GOhm. THRU and DIV go make-before-break: THRU opens only once DIV is
-  // closed, and DIV opens only once THRU is closed, so X is never left
-  // floating. A request that changes during the make cycle (both closed)
-  // simply opens whichever switch its own range does not use. WIDE (with
-  // T wide) moves on the first edge, since THRU or DIV holds X meanwhile.
+  // Only follow, settle and ready use the requested range. THRU opens only
+  // while DIV is closed and DIV opens only while THRU is closed, one edge
+  // apart, so X is never left open. A request that changes during the make
+  // cycle opens whichever switch its own range does not use. WIDE moves on
+  // the first edge, since THRU or DIV holds X meanwhile. RST_N returns every
+  // switch to 10 GOhm at once.
   logic awake_next, select_div, select_wide;
   logic thru_next, div_next, wide_next, switching;
 
@@ -120,8 +120,8 @@ module sequencer #(
           count_next = COUNT_WIDTH'(FOLLOW_CYCLES - 1);
           test_next  = test_sync;
         end else if (switching && (state != FOLLOW)) begin
-          // the loop is closed, so only settle restarts; a new follow
-          // would discharge WE through SHORT
+          // the loop stays closed, so only settle restarts (a new follow
+          // would discharge WE through SHORT)
           state_next = SETTLE;
           count_next = COUNT_WIDTH'(SETTLE_CYCLES - 1);
         end else if (state == FOLLOW) begin
