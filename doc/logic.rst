@@ -124,7 +124,7 @@ Logic bench
 
 benches/sequencer_tb.sv runs the sequencer at its own counts and at short
 counts, each against a reference model that counts up where the design
-counts down and steps the switches from a table of the rules above. Every
+counts down and steps the switches by the rules above. Every
 output is compared in the middle of every cycle, and an unknown output fails.
 Apart from the model, a check on each design fails when THRU and DIV are
 both open, when THRU opens while DIV was open in the cycle before, and when
@@ -236,7 +236,7 @@ Results
        the core
      - ``make flow FLOW_CORES=2`` (6_report.log)
    * - Flow time
-     - 76 s wall on 2 cores, synthesis to GDS
+     - 66 s wall on 2 cores, synthesis to GDS
      - same run
    * - flow.route_violations
      - 0 (router 0 after 4 iterations, KLayout DRC 0)
