@@ -47,7 +47,7 @@ PLOT_NAME ?= whole run $(shell date -u -r $(PLOT_RUN)/report.json +%Y-%m-%d 2>/d
 
 plots:
 	PYTHONPATH=. python3 doc/plots.py --run $(PLOT_RUN) --name "$(PLOT_NAME)"
-	python3 doc/results_table.py --run $(PLOT_RUN)
+	PYTHONPATH=. python3 doc/results_table.py --run $(PLOT_RUN)
 
 # wake-up at the slow corner with a record long enough to settle; too long
 # for CI, its result is recorded in doc/array_sizing.rst

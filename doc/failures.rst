@@ -299,3 +299,26 @@ trtol 40. The clock source now has 100 ps edges, as a CMOS driver gives;
 ``signoff sim signoff/blenaro.toml supply --corner tt_37C_1v20`` then runs
 the 10 ms record through in 1.5 minutes and reads powerdown_na 42.004
 (doc/logic.rst, The sequencer in the supply bench).
+
+Sequencer's WIDE output floating in the settled deck
+----------------------------------------------------
+
+The wake-up bench's settled loop read a transimpedance of 0.0047 GOhm at
+tt_37C_1v20 once the sequencer gained its range outputs, with VOUT at
+63 mV above VSS and WE 4.5 mV above VG. WIDE drives no part of the core
+yet and carries only 10 fF, so with the co-simulation removed its node had
+no DC path. ngspice reported a singular matrix at node wide, dynamic and
+true gmin stepping both failed, and the operating point it printed was
+that of the failed stepping. The settled deck (benches/settled_deck.sh) now
+holds WIDE low, as in the 10 GOhm ready state, and the same run reads
+9.995 GOhm.
+
+A vector named after a node
+---------------------------
+
+The first range bench wrote its test-mode output 0.3 V above the normal one,
+and its electrode 300 mV off VG. In ngspice the vector of node vout is named
+vout, so ``let vout = ...`` in the plot of the test-mode sweep replaced the
+node's own vector before the test-mode output was read from it. The bench
+(benches/range.sp) now reads every node vector of that plot before it
+defines vectors under node names.

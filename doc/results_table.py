@@ -5,7 +5,8 @@ of the datasheet's characteristics and offsets between their own markers.
 It reads what `signoff run signoff/blenaro.toml` leaves in its run folder
 (spec/table.md, spec/values.csv, report.json and the wakeup bench's logs),
 so each table names the run that made it.
-Run it after a whole run: python3 doc/results_table.py [--run FOLDER]
+Run it after a whole run, from the project's root: PYTHONPATH=. python3
+doc/results_table.py [--run FOLDER]
 """
 
 import argparse
@@ -16,6 +17,9 @@ import sys
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
+
+from blenaro import wrdata
+from blenaro.ranges import slope, window_currents
 
 CORNERS = ["tt_37C_1v20", "ss_30C_1v08", "ff_45C_1v32"]
 README = Path("README.md")
@@ -34,6 +38,7 @@ SOURCES = {
     "flow_violations": "routed sequencer, OpenROAD",
     "setup_slack": "routed sequencer, OpenSTA",
     "hold_slack": "routed sequencer, OpenSTA",
+    "range_change": "transistors, extracted array, sequencer in Icarus",
 }
 
 
@@ -98,7 +103,8 @@ def characteristics(run):
         found = values.get(name, [])
         cells = []
         for corner in CORNERS:
-            at = [record for record in found if record["where"] == corner]
+            # a row with a deck parameter is printed as "CORNER range=100"
+            at = [record for record in found if record["where"].split()[0] == corner]
             cells.append(f"{float(at[0]['value']):.4g}" if at else "")
         if not any(cells) and worst:
             # sampled rows give their statistic or their worst sample
@@ -160,6 +166,37 @@ def model(run):
             "doc/model.rst has the other corners.", ""] + lines
 
 
+def _window(run, corner):
+    """Gain and window currents of the 10 GOhm range, from the linearity bench's sweep."""
+    path = run / "spec" / "linearity" / corner / "linearity.dat"
+    if not path.is_file():
+        raise SystemExit(f"results_table: no {path}")
+    sweep = wrdata.read(path, ["i_in", "vout", "vg"])
+    vg = float(sweep["vg"].mean())
+    currents = window_currents(sweep["i_in"], sweep["vout"], vg)
+    return slope(sweep["i_in"], sweep["vout"], currents) / 1e9, currents
+
+
+def ranges(run):
+    lines = ["| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV | Source |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        gain, (low, high) = _window(run, corner)
+        lines.append(f"| 10 GOhm | {corner} | {gain:.4g} GOhm | {low * 1e12:+.3g} pA | {high * 1e12:+.3g} pA "
+                     "| linearity bench |")
+    for corner in CORNERS:
+        folders = sorted((run / "spec" / "range").glob(f"{corner}_range_100*"))
+        if len(folders) != 1:
+            raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} in {run}")
+        found = _printed(run, "range", folders[0].name, "post.log",
+                         ["gain_gohm", "window_low_pa", "window_high_pa"])
+        lines.append(f"| 100 GOhm | {corner} | {found['gain_gohm']:.4g} GOhm | {found['window_low_pa']:+.3g} pA "
+                     f"| {found['window_high_pa']:+.3g} pA | range bench |")
+    return [f"Each range's slope between the two currents that put its output 20 mV and 200 mV above VG, "
+            f"whole run of {_stamp(run)} (transistors, extracted array). Positive currents flow into WE "
+            "and lower the output.", ""] + lines
+
+
 def _replace(target, name, lines):
     begin, end = markers(name)
     content = target.read_text()
@@ -184,6 +221,7 @@ def main(argv=None):
     _replace(DATASHEET, "characteristics", characteristics(args.run))
     _replace(DATASHEET, "offsets", offsets(args.run))
     _replace(DATASHEET, "model", model(args.run))
+    _replace(DATASHEET, "ranges", ranges(args.run))
     return 0
 
 
