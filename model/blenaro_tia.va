@@ -8,21 +8,22 @@
     I(far, near) <+ ddt(cunit / (units) * V(far, near));
 
 // the wells lumped at a node: junction charge, wiring to substrate and to
-// VOUT, and the well leakage that makes the zero-input error current
+// the string's output end X, and the well leakage that makes the zero-input
+// error current
 `define wells(node, count) \
     I(node, VSS) <+ ddt((count) * (cj0 * phi / (1 - mj) * (pow(1 + V(node, VSS) / phi, 1 - mj) - 1) + cwire * V(node, VSS))); \
-    I(node, VOUT) <+ ddt((count) * cwout * V(node, VOUT)); \
+    I(node, X) <+ ddt((count) * cwout * V(node, X)); \
     I(node, VSS) <+ (count) * (isat * (1 - limexp(-V(node, VSS) / $vt)) + gleak * V(node, VSS));
 
 `define closed(control) (0.5 * (1 + tanh((V(control, VSS) - vlogic) / vedge)))
 
-module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT);
+module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
   inout WE, VOUT, VG, VSS;
-  input AMP_EN, HOLD, SHORT;
-  electrical WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT;
-  electrical x1, x2, tap1, x4, x5, tap2, x7, x8, tap3, x10, x11, pole;
+  input AMP_EN, HOLD, SHORT, THRU, DIV;
+  electrical WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV;
+  electrical x1, x2, tap1, x4, x5, tap2, x7, x8, tap3, x10, x11, X, pole;
 
-  // string: units between WE, the three taps and VOUT
+  // string: units between WE, the three taps and X
   parameter real units1 = 81 from (0:inf);
   parameter real units2 = 56 from (0:inf);
   parameter real units3 = 95 from (0:inf);
@@ -56,6 +57,12 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT);
   parameter real vout_max = 1.1;
   parameter real rout = 1e3 from (0:inf);
 
+  // range divider: r1 from VOUT to X, r2 behind DIV to VG, THRU across r1
+  parameter real r1 = 2.43e6 from (0:inf);
+  parameter real r2 = 270e3 from (0:inf);
+  parameter real ron_thru = 2e3 from (0:inf);
+  parameter real ron_div = 100 from [0:inf);
+
   // switches
   parameter real ron_hold = 20e3 from (0:inf);
   parameter real ron_short = 20e3 from (0:inf);
@@ -83,7 +90,7 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT);
     `section(x8, tap3, s3)
     `section(tap3, x10, s4)
     `section(x10, x11, s4)
-    `section(x11, VOUT, s4)
+    `section(x11, X, s4)
 
     // wells, half of each neighbouring section at a node
     `wells(WE, s1 / 2)
@@ -98,13 +105,18 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT);
     `wells(tap3, (s3 + s4) / 2)
     `wells(x10, s4)
     `wells(x11, s4)
-    `wells(VOUT, s4 / 2)
+    `wells(X, s4 / 2)
 
     // feedback and grading capacitors
-    I(WE, VOUT) <+ ddt(cf * V(WE, VOUT));
-    I(tap1, VOUT) <+ ddt(ct1 * V(tap1, VOUT));
-    I(tap2, VOUT) <+ ddt(ct2 * V(tap2, VOUT));
-    I(tap3, VOUT) <+ ddt(ct3 * V(tap3, VOUT));
+    I(WE, X) <+ ddt(cf * V(WE, X));
+    I(tap1, X) <+ ddt(ct1 * V(tap1, X));
+    I(tap2, X) <+ ddt(ct2 * V(tap2, X));
+    I(tap3, X) <+ ddt(ct3 * V(tap3, X));
+
+    // range divider: THRU joins X to VOUT, DIV returns r2 to VG
+    I(X, VOUT) <+ V(X, VOUT) / r1;
+    I(X, VOUT) <+ `closed(THRU) * V(X, VOUT) / ron_thru;
+    I(X, VG) <+ `closed(DIV) * V(X, VG) / (r2 + ron_div);
 
     // op-amp, VG on the non-inverting input and WE on the inverting one
     I(pole, VG) <+ V(pole, VG) - a0 * (V(VG, WE) + vos);
