@@ -10,7 +10,8 @@ import sys
 import numpy as np
 
 from blenaro import MeasurementError, command, wrdata
-from blenaro.linearity import nonlinearity_pct
+from blenaro.linearity import WINDOW_HIGH, WINDOW_LOW, nonlinearity_pct
+from blenaro.ranges import slope, window_currents
 from blenaro.settling import error_pct, settle_time, transimpedance, value_at
 from blenaro.spice import environment as _environment, head as _head
 from blenaro.spice import require as _require, run as _ngspice
@@ -31,6 +32,17 @@ OUTPUT_RESISTANCE = 1e3
 
 # switch control edge, against vdd/2
 CONTROL_EDGE_V = 0.02
+
+# divider bench: THRU measured at the middle of the output window, DIV and
+# the rhigh unit at VG, the ratio at the top of the window
+THRU_BIAS_V = 0.1
+RATIO_BIAS_V = 0.2
+
+# 100 GOhm record: the probe that finds the slope near zero input, and the
+# sweep's span above VG around the 20 to 200 mV window
+DIVIDED_PROBE = 0.1e-12
+SWEEP_LOW_V = 0.010
+SWEEP_HIGH_V = 0.240
 
 # fixture shared by the model's decks, as in the converter's benches
 FIXTURE = """vvss vss 0 {-vg}
@@ -145,6 +157,65 @@ def read_well(text):
     return match[1], match[2]
 
 
+def _chain(start, stop, edges, ends, ports, used):
+    """Units in one series chain of rhigh from start to stop, or to its open end if stop is None."""
+    count, node = 0, start
+    while True:
+        onward = [index for index in ends.get(node, []) if index not in used]
+        if node != start:
+            if node == stop:
+                return count
+            if node in ports:
+                raise MeasurementError(f"the rhigh chain from {start} meets the port {node}")
+            if not onward and stop is None:
+                return count
+        if len(onward) != 1:
+            raise MeasurementError(f"the rhigh chain from {start} branches or stops at {node}")
+        used.add(onward[0])
+        count += 1
+        first, second = edges[onward[0]]
+        node = second if node == first else first
+
+
+def read_divider(text):
+    """Unit counts of R1 (VOUT to X) and R2 (X to DIV), and the rhigh unit's w and l."""
+    ports, body = _subckt(text, "range_divider")
+    ports = {port.lower() for port in ports}
+    missing = {"x", "vout", "vg", "thru", "thru_n", "div", "vdd", "vss"} - ports
+    if missing:
+        raise MeasurementError(f"the range_divider has no port {', '.join(sorted(missing))}")
+
+    # rhigh units with their ends apart; the dummies are shorted
+    edges, ends, sizes = [], {}, set()
+    for words in body:
+        if len(words) < 5 or words[4].lower() != "rhigh":
+            continue
+        first, second = words[1].lower(), words[2].lower()
+        if first == second:
+            continue
+        size = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+        if "w" not in size or "l" not in size:
+            raise MeasurementError(f"rhigh '{words[0]}' has no w and l")
+        _value(size["w"])
+        _value(size["l"])
+        sizes.add((size["w"], size["l"]))
+        ends.setdefault(first, []).append(len(edges))
+        ends.setdefault(second, []).append(len(edges))
+        edges.append((first, second))
+    if not edges:
+        raise MeasurementError("no rhigh unit in the range_divider")
+    if len(sizes) != 1:
+        raise MeasurementError(f"the range_divider's rhigh units come in {len(sizes)} sizes, not one")
+
+    used = set()
+    r1_units = _chain("vout", "x", edges, ends, ports, used)
+    r2_units = _chain("x", None, edges, ends, ports, used)
+    if len(used) != len(edges):
+        raise MeasurementError(f"{len(edges) - len(used)} rhigh units lie outside R1 and R2")
+    ((width, length),) = sizes
+    return {"r1_units": r1_units, "r2_units": r2_units, "width": width, "length": length}
+
+
 def read_cycles(text):
     """The sequencer's phase lengths in clock cycles, from its parameters."""
     cycles = {}
@@ -225,6 +296,24 @@ def pole_frequency(frequency, magnitude):
     k = below[0]
     share = math.log(magnitude[k - 1] / corner) / math.log(magnitude[k - 1] / magnitude[k])
     return float(gain), float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share)
+
+
+def switch_resistance(conductance, parallel, series=0.0):
+    """On-resistance of a switch from the conductance across it, with a resistor beside it and one in series."""
+    if parallel <= 0 or series < 0:
+        raise MeasurementError("a switch needs a positive resistor beside it and none negative in series")
+    rest = conductance - 1.0 / parallel
+    if rest <= 0:
+        raise MeasurementError(f"the switch path conducts {rest:g} S beside its {parallel:g} Ohm")
+    resistance = 1.0 / rest - series
+    if resistance <= 0:
+        raise MeasurementError(f"the switch comes out at {resistance:g} Ohm behind its {series:g} Ohm")
+    return resistance
+
+
+def divider_ratio(r1, r2, ron_div):
+    """VOUT - VG over X - VG in the 100 GOhm range."""
+    return 1.0 + r1 / (r2 + ron_div)
 
 
 def agreement_pct(model, transistors, vg):
@@ -317,6 +406,46 @@ def blocks_bench(folder, header, netlist, well, mims):
             "vout_min": low, "vout_max": high, "ron": ron}
 
 
+def divider_bench(folder, header, netlist, divider):
+    """One rhigh unit at the divider's size, and the range_divider with THRU closed, with DIV closed, and at its ratio."""
+    size = f"w={divider['width']} l={divider['length']}"
+    pins = "vg {thru} {thru_n} {div} vdd 0"
+    closed_thru = pins.format(thru="on", thru_n="off", div="off")
+    closed_div = pins.format(thru="off", thru_n="on", div="on")
+    deck = folder / "divider.sp"
+    deck.write_text(
+        _head("divider: rhigh unit and the range divider's switches", header, netlist)
+        + "vdd vdd 0 {vdd}\nvon on 0 {vdd}\nvoff off 0 0\nvg vg 0 {vg}\n"
+        # unit
+        + f"xunit unit vg 0 rhigh {size}\nvunit unit vg dc 0 ac 1\n"
+        # THRU closed
+        + f"xthru x_thru vout_thru {closed_thru} range_divider\n"
+        + f"vout_thru vout_thru vg dc {THRU_BIAS_V}\nvx_thru x_thru vout_thru dc 0 ac 1\n"
+        # DIV closed
+        + f"xdiv x_div vout_div {closed_div} range_divider\n"
+        + "vout_div vout_div vg dc 0\nvx_div x_div vg dc 0 ac 1\n"
+        # ratio, X left to the divider
+        + f"xratio x_ratio vout_ratio {closed_div} range_divider\n"
+        + f"vout_ratio vout_ratio vg dc {RATIO_BIAS_V}\n"
+        + CONTROL
+        + "op\nlet ratio = (v(vout_ratio) - v(vg))/(v(x_ratio) - v(vg))\necho ratio_dc = $&ratio\n"
+        + "ac lin 1 1 1\n"
+        + "let g = real(-i(vunit))\necho unit_siemens = $&g\n"
+        + "let g = real(-i(vx_thru))\necho thru_siemens = $&g\n"
+        + "let g = real(-i(vx_div))\necho div_siemens = $&g\n"
+        + ".endc\n.end\n")
+    values = _ngspice(deck, folder)
+    unit, thru, div, ratio = _require(values, ["unit_siemens", "thru_siemens", "div_siemens", "ratio_dc"], deck)
+    if unit <= 0:
+        raise MeasurementError(f"the rhigh unit conducts {unit:g} S")
+    r1 = divider["r1_units"] / unit
+    r2 = divider["r2_units"] / unit
+    return {"r1": r1, "r2": r2,
+            "ron_thru": switch_resistance(thru, r1),
+            "ron_div": switch_resistance(div, r1, r2),
+            "ratio_dc": ratio}
+
+
 def converter_bench(folder, header, netlist, root, array):
     """Whole converter on transistors, settled at SIGNAL and at zero input."""
     deck = folder / "converter.sp"
@@ -340,7 +469,7 @@ def wiring_cards(array):
             "cwout": array["wire_to_output"] / (units - 1)}
 
 
-def parameters(array, unit, blocks, vdd):
+def parameters(array, unit, blocks, divider, vdd):
     """The model's .model parameters from the block figures."""
     i0, vt = unit
     units = array["units"]
@@ -357,6 +486,8 @@ def parameters(array, unit, blocks, vdd):
         "a0": blocks["a0"], "fp": blocks["fp"], "vos": blocks["vos"],
         "vout_min": blocks["vout_min"], "vout_max": blocks["vout_max"],
         "rout": OUTPUT_RESISTANCE,
+        "r1": divider["r1"], "r2": divider["r2"],
+        "ron_thru": divider["ron_thru"], "ron_div": divider["ron_div"],
         "ron_hold": blocks["ron"], "ron_short": blocks["ron"],
         "vlogic": vdd / 2, "vedge": CONTROL_EDGE_V,
     }
@@ -379,11 +510,13 @@ def _corner_lines(header):
 
 def _model_head(title, header, osdi, cards, circuit):
     return (title + "\n" + _corner_lines(header) + FIXTURE + circuit
-            + "ntia we vout vg vss amp_en hold short converter\n" + _model_card(cards)
+            + "ntia we vout vg vss amp_en hold short thru div converter\n" + _model_card(cards)
             + ".control\n" + f"pre_osdi {osdi}\n" + "set num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
 
 
-READY_STATE = "vamp amp_en vss {vdd}\nvhold hold vss 0\nvshort short vss 0\n"
+# ready in the 10 GOhm range (THRU closed) and in the 100 GOhm range (DIV closed)
+READY_STATE = "vamp amp_en vss {vdd}\nvhold hold vss 0\nvshort short vss 0\nvthru thru vss {vdd}\nvdiv div vss 0\n"
+DIVIDED_STATE = "vamp amp_en vss {vdd}\nvhold hold vss 0\nvshort short vss 0\nvthru thru vss 0\nvdiv div vss {vdd}\n"
 
 
 def model_levels(folder, header, osdi, cards):
@@ -408,9 +541,11 @@ def bench(folder, header, netlist, root, osdi, vdd):
     schematic = root / "cells/feedback_array.spice"
     array = read_array(schematic.read_text())
     well = read_well((root / "cells/feedback_network.spice").read_text())
+    divider = read_divider((root / "cells/range_divider.spice").read_text())
     unit = unit_bench(folder, header, root, array["units"])
     blocks = blocks_bench(folder, header, netlist, well, array["mim"])
-    cards = parameters(array, unit, blocks, vdd)
+    resistors = divider_bench(folder, header, netlist, divider)
+    cards = parameters(array, unit, blocks, resistors, vdd)
     (folder / "model_parameters.json").write_text(json.dumps(cards, indent=1) + "\n")
 
     model_signal, model_zero = model_levels(folder, header, osdi, cards)
@@ -422,6 +557,12 @@ def bench(folder, header, netlist, root, osdi, vdd):
         "model_offset_mv": model_zero * 1e3,
         "transistor_offset_mv": zero * 1e3,
         "string_gohm": array["units"] * unit[1] / unit[0] / 1e9,
+        "r1_ohm": resistors["r1"],
+        "r2_ohm": resistors["r2"],
+        "ron_thru_ohm": resistors["ron_thru"],
+        "ron_div_ohm": resistors["ron_div"],
+        "divider_ratio": divider_ratio(resistors["r1"], resistors["r2"], resistors["ron_div"]),
+        "divider_ratio_dc": resistors["ratio_dc"],
     }
 
 
@@ -443,11 +584,11 @@ def _run_folder(path, wiring=None):
     return folder, cards
 
 
-def _sweep(folder, name, title, header, osdi, cards, first, last, points):
+def _sweep(folder, name, title, header, osdi, cards, first, last, points, state=READY_STATE):
     step = (last - first) / points
     deck = folder / f"{name}.sp"
     deck.write_text(
-        _model_head(title, header, osdi, cards, READY_STATE + "iin 0 we dc 0\n")
+        _model_head(title, header, osdi, cards, state + "iin 0 we dc 0\n")
         + f"dc iin {first} {last + step / 2} {step}\n"
         + f"let vout = v(vout) - v(vg)\nwrdata {name}.dat vout\n.endc\n.end\n")
     _ngspice(deck, folder)
@@ -455,20 +596,82 @@ def _sweep(folder, name, title, header, osdi, cards, first, last, points):
     return data["i-sweep"], data["vout"]
 
 
+def sweep_span(zero_above, probe_above, probe):
+    """Currents that put the output SWEEP_LOW_V and SWEEP_HIGH_V above VG, on the line through two points.
+
+    The probe is an input current beside zero input; a positive current
+    lowers the output.
+    """
+    if probe == 0:
+        raise MeasurementError("the probe current is zero")
+    resistance = (zero_above - probe_above) / probe
+    if resistance <= 0:
+        raise MeasurementError(f"the output does not fall with the input current ({resistance:.3g} Ohm)")
+    return (zero_above - SWEEP_LOW_V) / resistance, (zero_above - SWEEP_HIGH_V) / resistance
+
+
+def divided_levels(folder, header, osdi, cards):
+    """Model output above VG in the 100 GOhm range at zero input, and at a probe toward its window."""
+    deck = folder / "divided_zero.sp"
+    deck.write_text(
+        _model_head("divided zero: Verilog-A converter in the 100 GOhm range, zero input", header, osdi, cards,
+                    DIVIDED_STATE + "iin 0 we dc 0\n")
+        + "op\nlet level = v(vout) - v(vg)\necho zero_v = $&level\n.endc\n.end\n")
+    (zero,) = _require(_ngspice(deck, folder), ["zero_v"], deck)
+
+    # the probe moves the output toward the window's middle
+    probe = DIVIDED_PROBE if zero > (WINDOW_LOW + WINDOW_HIGH) / 2 else -DIVIDED_PROBE
+    deck = folder / "divided_probe.sp"
+    deck.write_text(
+        _model_head("divided probe: Verilog-A converter in the 100 GOhm range, probe current", header, osdi, cards,
+                    DIVIDED_STATE + f"iin 0 we dc {probe:.9g}\n")
+        + "op\nlet level = v(vout) - v(vg)\necho probe_v = $&level\n.endc\n.end\n")
+    (level,) = _require(_ngspice(deck, folder), ["probe_v"], deck)
+    return zero, level, probe
+
+
+def divided_record(folder, header, osdi, cards, points=40):
+    """The 100 GOhm range over its own output window, and the 10 GOhm range at the same currents."""
+    zero, level, probe = divided_levels(folder, header, osdi, cards)
+    first, last = sweep_span(zero, level, probe)
+    current, vout = _sweep(folder, "transfer_100", "transfer 100: Verilog-A converter, 100 GOhm range",
+                           header, osdi, cards, first, last, points, DIVIDED_STATE)
+    through_current, through = _sweep(folder, "transfer_100_through",
+                                      "transfer 100 through: Verilog-A converter, 10 GOhm range at the same currents",
+                                      header, osdi, cards, first, last, points)
+    if not np.allclose(current, through_current, rtol=0, atol=1e-18):
+        raise MeasurementError("the two ranges' sweeps did not run at the same currents")
+    currents = window_currents(current, vout, 0.0)
+    gain = slope(current, vout, currents)
+    reference = slope(current, through, currents)
+    return {"range100_nonlinearity_pct": nonlinearity_pct(current, vout, 0.0),
+            "range100_zero_mv": zero * 1e3,
+            "range100_window_low_pa": currents[0] * 1e12,
+            "range100_window_high_pa": currents[1] * 1e12,
+            "range100_gain_gohm": gain / 1e9,
+            "range100_ratio": gain / reference}
+
+
 def transfer_record(folder, osdi, wiring=None, first=-0.1e-12, last=-50e-12, points=200):
-    """The model's transfer curve, and its nonlinearity over outputs 10 to 240 mV above VG as in the linearity bench."""
+    """The model's transfer curves with their nonlinearity over outputs 20 to 200 mV above VG, as in the linearity bench.
+
+    The 10 GOhm curve runs over a fixed span of input current and its window
+    is swept apart; the 100 GOhm curve is swept over its own window, which
+    moves with the zero-input output from corner to corner.
+    """
     folder, cards = _run_folder(folder, wiring)
     header = folder / "header.spice"
     current, vout = _sweep(folder, "transfer", "transfer: Verilog-A converter, output against input current",
                            header, osdi, cards, first, last, points)
     signal, zero = model_levels(folder, header, osdi, cards)
-    resistance = (signal - zero) / -SIGNAL
+    window_first, window_last = sweep_span(zero, signal, SIGNAL)
     window_current, window_vout = _sweep(folder, "window", "window: Verilog-A converter over the linearity window",
-                                         header, osdi, cards, (zero - 0.010) / resistance, (zero - 0.240) / resistance, 40)
+                                         header, osdi, cards, window_first, window_last, 40)
     return {"nonlinearity_pct": nonlinearity_pct(window_current, window_vout, 0.0),
             "output_at_first_mv": float(vout[0]) * 1e3,
             "output_at_last_mv": float(vout[-1]) * 1e3,
-            "zero_mv": zero * 1e3}
+            "zero_mv": zero * 1e3,
+            **divided_record(folder, header, osdi, cards)}
 
 
 def _edges(cycles, enable, period, first_edge):
@@ -492,6 +695,7 @@ def wakeup_record(folder, osdi, rtl, stop, wiring=None, enable=1e-3, period=1e-3
         f"vhold hold vss pwl(0 {{vdd}} {follow} {{vdd}} {follow + edge} 0)\n"
         f"vshort short vss pwl(0 {{vdd}} {settle} {{vdd}} {settle + edge} 0)\n"
         f"vready ready vss pwl(0 0 {ready} 0 {ready + edge} {{vdd}})\n"
+        "vthru thru vss {vdd}\nvdiv div vss 0\n"
         f"iin 0 we dc {SIGNAL}\n")
     deck = folder / "wakeup.sp"
     deck.write_text(

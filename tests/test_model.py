@@ -88,6 +88,47 @@ def test_pole_refuses_a_flat_sweep():
         model.pole_frequency([1, 10, 100], [880, 879, 878])
 
 
+# range divider
+
+def test_switch_resistance_known_answer():
+    assert model.switch_resistance(1 / 2.43e6 + 1 / 3e3, 2.43e6) == pytest.approx(3e3, rel=1e-9)
+    conductance = 1 / 2.43e6 + 1 / (270e3 + 100)
+    assert model.switch_resistance(conductance, 2.43e6, 270e3) == pytest.approx(100, rel=1e-6)
+
+
+def test_switch_resistance_tells_a_doubled_switch_apart():
+    conductance = 1 / 2.43e6 + 1 / (270e3 + 200)
+    assert model.switch_resistance(conductance, 2.43e6, 270e3) == pytest.approx(200, rel=1e-6)
+
+
+@pytest.mark.parametrize("conductance, series", [(1 / 2.43e6, 0.0), (0.0, 0.0), (1 / 2.43e6 + 1 / 270e3, 280e3)])
+def test_switch_resistance_refuses_an_open_or_negative_switch(conductance, series):
+    with pytest.raises(MeasurementError):
+        model.switch_resistance(conductance, 2.43e6, series)
+
+
+def test_divider_ratio():
+    assert model.divider_ratio(9 * 270e3, 270e3, 0.0) == pytest.approx(10.0, rel=1e-12)
+    assert model.divider_ratio(8 * 270e3, 270e3, 0.0) == pytest.approx(9.0, rel=1e-12)
+    assert model.divider_ratio(9 * 270e3, 270e3, 100.0) == pytest.approx(1 + 9 * 270e3 / 270.1e3, rel=1e-12)
+
+
+def test_sweep_span_known_answer():
+    first, last = model.sweep_span(0.108, 0.098, 0.1e-12)
+    assert first == pytest.approx(0.98e-12, rel=1e-9)
+    assert last == pytest.approx(-1.32e-12, rel=1e-9)
+    first, last = model.sweep_span(0.010, 0.060, -5e-12)
+    assert first == pytest.approx(0.0, abs=1e-24)
+    assert last == pytest.approx(-23e-12, rel=1e-9)
+
+
+def test_sweep_span_refuses_a_rising_output():
+    with pytest.raises(MeasurementError):
+        model.sweep_span(0.108, 0.118, 0.1e-12)
+    with pytest.raises(MeasurementError):
+        model.sweep_span(0.108, 0.098, 0.0)
+
+
 # agreement
 
 def test_agreement_against_the_transistors():
@@ -160,6 +201,39 @@ def test_well_reading():
     assert model.read_well((ROOT / "cells/feedback_network.spice").read_text()) == ("7.88u", "7.17u")
     with pytest.raises(MeasurementError):
         model.read_well("xwell0 we vss dnwell w=1u l=1u\n")
+
+
+DIVIDER = (ROOT / "cells/range_divider.spice").read_text()
+
+
+def test_divider_reads_the_schematic():
+    assert model.read_divider(DIVIDER) == {"r1_units": 9, "r2_units": 1, "width": "1.5u", "length": "290u"}
+
+
+def test_divider_counts_a_unit_dropped_from_r1():
+    short = DIVIDER.replace("xr1h r1_7 r1_8 vss rhigh w=1.5u l=290u\n", "").replace("xr1i r1_8 x", "xr1i r1_7 x")
+    assert model.read_divider(short)["r1_units"] == 8
+
+
+def test_divider_counts_two_units_in_r2():
+    double = DIVIDER.replace("xr2 x r2_bottom vss rhigh w=1.5u l=290u",
+                            "xr2a x r2_mid vss rhigh w=1.5u l=290u\nxr2b r2_mid r2_bottom vss rhigh w=1.5u l=290u")
+    assert model.read_divider(double)["r2_units"] == 2
+
+
+@pytest.mark.parametrize("broken", [
+    DIVIDER.replace("xr1e r1_4 r1_5", "xr1e r1_4 r1_9"),
+    DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u", "xr1c r1_2 r1_3 vss rhigh w=3u l=290u"),
+    DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u", "xr1c r1_2 r1_3 vss rhigh"),
+    DIVIDER.replace("xr2 x r2_bottom", "xr2 x vg"),
+    DIVIDER.replace("l=290u", "l=long"),
+    DIVIDER.replace("xr2 x r2_bottom vss rhigh w=1.5u l=290u\n", ""),
+    DIVIDER.replace("xdummy_left vss vss", "xdummy_left r1_3 vss"),
+    DIVIDER.replace(".subckt range_divider x vout", ".subckt range_divider xo vout"),
+])
+def test_divider_refuses_a_broken_netlist(broken):
+    with pytest.raises(MeasurementError):
+        model.read_divider(broken)
 
 
 def test_numbers():
