@@ -115,9 +115,11 @@ build/model/blenaro_tia.osdi: model/blenaro_tia.va
 	$(OPENVAF) $< -o $@
 
 # records too long for CI, on the model with its parameters from the model
-# bench at each corner: the transfer curve with its linearity at every corner,
-# and the slow corner's wake-up to its settled output; recorded in
-# doc/model.rst, failures too. The records add the drawn array's wiring to the
+# bench at each corner: the transfer curves of the 10 and 100 GOhm ranges with
+# their linearity at every corner, the 100 GOhm curve over its own output
+# window, and the slow corner's wake-up to its settled output; recorded in
+# doc/model.rst, failures too. A record that fails does not stop the others,
+# and the target then exits 1. The records add the drawn array's wiring to the
 # bench's parameters. signoff sim exits 1 where a tt-only row is missed at
 # another corner, so the bench's parameters are checked instead
 MODEL_CORNERS = tt_37C_1v20 ss_30C_1v08 ff_45C_1v32
@@ -125,16 +127,18 @@ WIRING = build/extracted/feedback_array_merged.spice
 .PHONY: model-records
 model-records: model extracted
 	@mkdir -p build/model_records
+	status=0; \
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/blenaro.toml model --corner $$corner --out build/model_records/$$corner \
 	    > build/model_records/bench.$$corner.log 2>&1; \
 	  test -s build/model_records/$$corner/spec/model/$$corner/model_parameters.json || exit 1; \
 	  python3 -m blenaro.model transfer build/model_records/$$corner/spec/model/$$corner --wiring $(WIRING) \
-	    > build/model_records/transfer.$$corner.log 2>&1; \
+	    > build/model_records/transfer.$$corner.log 2>&1 || status=1; \
 	done; \
 	python3 -m blenaro.model wakeup build/model_records/ss_30C_1v08/spec/model/ss_30C_1v08 --stop 1.6 --wiring $(WIRING) \
-	  > build/model_records/wakeup.ss_30C_1v08.log 2>&1; \
-	tail -n +1 build/model_records/*.log
+	  > build/model_records/wakeup.ss_30C_1v08.log 2>&1 || status=1; \
+	tail -n +1 build/model_records/*.log; \
+	exit $$status
 
 # the sequencer through the stock OpenROAD flow on ihp-sg13g2 (flow/config.mk),
 # from synthesis to GDS, and its routed netlist as a SPICE subcircuit of the
