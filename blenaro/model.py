@@ -576,6 +576,8 @@ def _run_folder(path, wiring=None):
             raise MeasurementError(f"{folder} has no {name}; run the model bench there first")
     cards = json.loads((folder / "model_parameters.json").read_text())
     if wiring:
+        if not pathlib.Path(wiring).is_file():
+            raise MeasurementError(f"no extracted array at {wiring} (make extracted)")
         drawn = read_array(pathlib.Path(wiring).read_text())
         taps = [sum(cards[f"units{k}"] for k in range(1, index + 1)) for index in range(1, TAPS + 1)]
         if drawn["units"] != sum(cards[f"units{k}"] for k in range(1, TAPS + 2)) or drawn["taps"] != taps:
