@@ -3,23 +3,49 @@ Verilog-A model
 
 model/blenaro_tia.va is a continuous-time model of the converter for
 records too long for the transistors. It holds the feedback string, its wells,
-Cf and the three grading capacitors, the op-amp, and the HOLD and SHORT
-switches. OpenVAF compiles it (``make model``) and ngspice loads it with
-``pre_osdi``. The test path and the readback buffer are not modelled.
+Cf and the three grading capacitors, the range divider with its THRU and DIV
+switches, the op-amp, and the HOLD and SHORT switches. OpenVAF compiles it
+(``make model``) and ngspice loads it with ``pre_osdi``. The test path, the
+readback buffer and the 1 GOhm string are not modelled.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - WE, VOUT, VG, VSS
+     - inout
+     - electrode node, output, virtual ground, ground
+   * - AMP_EN
+     - input
+     - output stage on when high
+   * - HOLD, SHORT
+     - input
+     - WE to VG, and VOUT to WE, closed when high
+   * - THRU, DIV
+     - input
+     - X to VOUT, and R2 to VG, closed when high
+
+The 10 GOhm range has THRU high and DIV low, the 100 GOhm range THRU low and
+DIV high. Every model deck drives both.
 
 Equations
 ---------
 
-The string runs from WE through the three taps to VOUT. Each of the four
-stretches between them is cut into three sections of equal units. A section
-of n units carries
+The string runs from WE through the three taps to its output end X. Each of
+the four stretches between them is cut into three sections of equal units. A
+section of n units carries
 
 .. math:: I = I_0 \left(e^{V/(n V_t)} - 1\right)
 
 with a capacitance of C_unit/n across it, which is the unit law I0 (exp(V/Vt) - 1)
 shared out over n identical units at Vgs = Vbs = 0. Half of the wells of
 each section are placed at either end node. A node with m wells carries
-their junction charge, their wiring to the substrate and to VOUT, and their
+their junction charge, their wiring to the substrate and to X, and their
 leakage:
 
 .. math::
@@ -31,17 +57,30 @@ leakage:
 where V is the node's voltage above the substrate and V_T is the thermal
 voltage at the corner's temperature. The leakage is the converter's
 zero-input error current. A well at a fraction x of the string from WE draws
-its leakage from VOUT through (1 - x) of the string, so the error current
+its leakage from X through (1 - x) of the string, so the error current
 comes out as an output offset, about half of the string's total leakage
 times R, and the first well's leakage flows straight into WE.
 
-Cf joins WE to VOUT and each grading capacitor joins its tap to VOUT. The
-op-amp is a gain A0 with one pole fp and an input offset Vos. Its output
+Cf joins WE to X and each grading capacitor joins its tap to X. R1 joins X
+to VOUT in both ranges. THRU adds a conductance of 1/Ron,thru across R1, and
+DIV returns X to VG through R2 + Ron,div. In the 100 GOhm range X therefore
+follows VOUT as
+
+.. math:: V_{OUT} - V_G = k \left(V_X - V_G\right), \qquad k = 1 + \frac{R_1}{R_2 + R_{on,div}}
+
+so the string works at a tenth of the output, as in the 10 GOhm range at the
+same current. The loop's feedback factor falls by k as well, so an op-amp of
+DC gain A0 gives a transimpedance of k R/(1 + k/A0) against R/(1 + 1/A0)
+through THRU. With A0 near 900 the 100 GOhm range is about 1% short of k
+times the 10 GOhm range.
+
+The op-amp is a gain A0 with one pole fp and an input offset Vos. Its output
 follows VG + A0 (VG + Vos - WE) through the pole, is limited between its
 measured swing by a tanh, and drives VOUT through 1 kOhm while AMP_EN is
 high. The output resistance is kept low, because the one pole carries the
-dynamics. HOLD and SHORT are conductances of 1/Ron that turn on over
-20 mV around VDD/2 of their control voltage.
+dynamics. HOLD, SHORT, THRU and DIV are conductances that turn on over
+20 mV around VDD/2 of their control voltage. The model has no off-state
+leakage in THRU or DIV.
 
 Parameters
 ----------
@@ -83,8 +122,56 @@ the linearity, wake-up and other converter benches simulate the drawn array.
      - the same op-amp as a follower at VG
    * - vout_min, vout_max
      - the op-amp overdriven by 100 mV either way
-   * - Ron
+   * - Ron (ron_hold, ron_short)
      - t_switch closed, 1 mV across
+   * - r1, r2
+     - AC conductance of one kit rhigh unit at VG, at the w and l of the
+       divider's units read from cells/range_divider.spice, times the count
+       of units from vout to x (R1) and from x to the DIV switch (R2); the
+       shorted dummies are not counted
+   * - ron_thru
+     - range_divider with THRU closed and DIV open, X and VOUT 100 mV above
+       VG, AC conductance from X to VOUT less that of R1
+   * - ron_div
+     - range_divider with DIV closed and THRU open at VG, AC conductance from
+       X less that of R1, as a resistance less R2
+
+The bench prints r1_ohm, r2_ohm, ron_thru_ohm, ron_div_ohm, divider_ratio
+(k from those values) and divider_ratio_dc, the ratio of the range_divider
+on its own with DIV closed and VOUT 200 mV above VG, which adds the rhigh
+voltage coefficient and the leakage of the open THRU.
+
+.. list-table:: Divider parameters, ``make model-records`` (signoff sim of the model bench at each corner), 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - R1
+     - R2
+     - Ron,thru
+     - Ron,div
+     - k
+     - k, DC
+   * - tt_37C_1v20
+     - 2.444 MOhm
+     - 271.5 kOhm
+     - 437 Ohm
+     - 57.3 Ohm
+     - 9.9981
+     - 9.9975
+   * - ss_30C_1v08
+     - 3.104 MOhm
+     - 344.9 kOhm
+     - 1173 Ohm
+     - 108.8 Ohm
+     - 9.9972
+     - 9.9971
+   * - ff_45C_1v32
+     - 1.799 MOhm
+     - 199.9 kOhm
+     - 263 Ohm
+     - 40.4 Ohm
+     - 9.9982
+     - 9.9962
 
 The unit law is fitted on AC conductances because a DC sweep of the string
 is spoiled by the solver's tolerance (Design failures, Block sweep of the
@@ -96,7 +183,7 @@ Agreement with the transistors
 The model bench then runs the whole converter on transistors (the benches'
 converter in its ready state, with the schematic array) and the model, both
 settled at -5 pA and at zero input with the same electrode, VG source and pin
-load.
+load, in the 10 GOhm range.
 error_pct is the model's output against the transistors', in % of the
 transistors' output above VG, and gain_gohm is the model's transimpedance
 (output at -5 pA less output at zero, over 5 pA).
@@ -111,7 +198,7 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - Model offset
      - Transistor offset
    * - tt_37C_1v20
-     - 0.0005%
+     - 0.0053%
      - 9.985 GOhm
      - 9.979 GOhm
      - 10.78 mV
@@ -129,7 +216,7 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - 3.77 mV
      - 3.73 mV
 
-At tt_37C_1v20 the model's gain is 0.06% high and its offset 0.03 mV low, so
+At tt_37C_1v20 the model's gain is 0.07% high and its offset 0.03 mV low, so
 the two nearly cancel at -5 pA. With the extracted array in place of the
 schematic the transistors give 9.995 GOhm and 10.82 mV at tt_37C_1v20 (wakeup
 bench of the whole run of 2026-12-25).
@@ -145,12 +232,13 @@ Records
 
 ``make model-records`` runs the model bench at each corner and then, from
 each run's parameters with the extracted array's wiring added, the model's
-transfer curve from -0.1 pA to -50 pA with its nonlinearity, and the wake-up
-at ss_30C_1v08 for 1.6 s. The
-nonlinearity is taken as in the linearity bench, over a second sweep that
-spans outputs 10 to 240 mV above VG, with the fit over 20 to 200 mV.
+transfer curve in the 10 GOhm range from -0.1 pA to -50 pA with its
+nonlinearity, the 100 GOhm curve over its own window, and the wake-up at
+ss_30C_1v08 for 1.6 s. The nonlinearity is taken as in the linearity bench,
+over a second sweep that spans outputs 10 to 240 mV above VG, with the fit
+over 20 to 200 mV. Every record is a simulation of the model.
 
-.. list-table:: Transfer records, ``make model-records``, 2026-12-25
+.. list-table:: Transfer records, 10 GOhm range, ``make model-records``, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -177,6 +265,86 @@ spans outputs 10 to 240 mV above VG, with the fit over 20 to 200 mV.
 The transistors' nonlinearity is the linearity bench of the whole run of
 2026-12-25 on the extracted array. At ss_30C_1v08 the output reaches the
 op-amp's swing near -8 pA, so the model's curve is flat beyond it.
+
+The 100 GOhm curve takes its currents from its own output window at each
+corner. The model's output at zero input and at a probe of 0.1 pA toward the
+window's middle give a line, and 40 points are swept between the currents
+that this line puts 10 mV and 240 mV above VG. The window's edges are the
+currents at 20 and 200 mV on the swept curve, and the gain and the ratio to
+the 10 GOhm range (swept at the same currents) are taken between them, as
+the range bench takes them on the transistors.
+
+.. list-table:: Transfer records, 100 GOhm range, model, ``make model-records``, 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - Output at zero input
+     - Current at 20 mV
+     - Current at 200 mV
+     - Gain
+     - Ratio to 10 GOhm
+     - Nonlinearity
+   * - tt_37C_1v20
+     - 106.4 mV
+     - +0.873 pA
+     - -0.945 pA
+     - 99.01 GOhm
+     - 9.885
+     - 0.052%
+   * - ss_30C_1v08
+     - 497.9 mV
+     - +0.498 pA
+     - +0.311 pA
+     - 961.8 GOhm
+     - 9.873
+     - 0.017%
+   * - ff_45C_1v32
+     - 37.1 mV
+     - +1.338 pA
+     - -12.73 pA
+     - 12.79 GOhm
+     - 9.857
+     - 0.145%
+
+.. list-table:: The same figures on the transistors, range bench (``signoff sim signoff/blenaro.toml range --corner CORNER --at range=100``, extracted array), 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - Current at 20 mV
+     - Current at 200 mV
+     - Gain
+     - Ratio to 10 GOhm
+     - Nonlinearity
+   * - tt_37C_1v20
+     - +0.877 pA
+     - -0.937 pA
+     - 99.24 GOhm
+     - 9.897
+     - 0.014%
+   * - ss_30C_1v08
+     - +0.503 pA
+     - +0.315 pA
+     - 961.1 GOhm
+     - 9.882
+     - 0.194%
+   * - ff_45C_1v32
+     - +1.304 pA
+     - -12.74 pA
+     - 12.82 GOhm
+     - 9.871
+     - 0.080%
+
+The model's ratio lies within 0.15% of the transistors' at every corner.
+Both stand 1.0 to 1.3% below 10, although the divider itself gives 9.997 or
+more, because the loop gain falls by k in this range (Equations). The model's
+A0 is 880 at tt_37C_1v20, 863 at ss_30C_1v08 and 723 at ff_45C_1v32. Both
+nonlinearities lie far below the 2% of range100_linearity, but they do not
+agree in detail. The string spans only about 2 to 20 mV in this window, and
+the model's tanh limit bends the op-amp's gain by as much as the string's own
+curvature there. With the limit widened (vout_min -10 V and vout_max 10.6 V
+in a copy of the tt_37C_1v20 run's model_parameters.json, then
+``python3 -m blenaro.model transfer`` on that folder, 2026-12-25) the model
+gave 0.156% and a ratio of 9.896 at tt_37C_1v20.
 
 The wake-up record drives HOLD, AMP_EN and SHORT at the edges that the
 sequencer gives with EN at 1 ms on a 1 kHz clock (two synchroniser cycles,
