@@ -29,16 +29,19 @@ xsink_en sink_s amp_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xload out pbias load_s vdd sg13_lv_pmos w=16u l=1u ng=4
 xload_en load_s amp_en_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* miller capacitor, 7.5 pF (1.5 fF/um2)
-* in follow the output drives the 20 pF electrode through the short switch, and
-* the second pole gm(sink)/22 pF sits near 0.8 MHz at the slow corner: 2.5 pF put
-* the follow crossover at 0.28 MHz with 31 deg margin, 7.5 pF brings it to 0.15 MHz
-xcc first_out comp cap_cmim w=70.7u l=70.7u
-* nulling resistor, about 50 kOhm, well above 1/gm of the sink: its zero near
-* 0.4 MHz gives back the lag of the loaded second pole (follow 61 deg at the slow
-* corner); kept below 1/gm of the input pair so that the 2 pF readback follower
-* keeps its crossover under the high-frequency poles (92 deg or more)
-xrz comp out vss rppd w=0.5u l=100u
+* miller capacitor, 5.5 pF (1.5 fF/um2)
+* the follow loop sets the lower bound: its second pole gm(sink)/22 pF sits
+* near 0.8 MHz at the slow corner, and 2.5 pF left it 31 deg. 7.5 pF put the
+* converter's crossover at ff with MIM and rhigh at their worst case at the
+* bottom of the loop's phase dip near 1.3 kHz (44.2 deg); 5.5 pF moves it to
+* 1.46 kHz (53.3 deg)
+xcc first_out comp cap_cmim w=60.6u l=60.6u
+* nulling resistor, about 73 kOhm, well above 1/gm of the sink: its zero gives
+* back the lag of the loaded second pole (follow 52.0 deg at ss with the
+* passives best); no longer, because the 2 pF readback follower at ff then
+* crosses over on the gain plateau above the zero (58.8 deg at 140 um, 55.1 deg
+* at 145 um)
+xrz comp out vss rppd w=0.5u l=140u
 
 * first stage held off with the bias
 xfirst_off first_out bias_en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
