@@ -81,33 +81,28 @@ again after its reference unit was moved out of the array's netlist (below),
 and the startup and wakeup benches again after the benches moved to Gear
 integration and a 300 ms wake-up record (doc/failures.rst, Trapezoidal drift
 at the slow corner; Wake-up record ending before the overshoot); the table
-holds those last runs.
+holds those last runs. The four phase margin rows are from the loop and
+buffer benches after the op-amp's compensation was resized (Phase margin at
+the ff crossing, below).
 
-=======================  ===========  ===========  ===========  ===========
-Row (figure)             ss, 1.32 V   ff, 1.08 V   ss, passives ff, passives
-                                                   best         worst
-=======================  ===========  ===========  ===========  ===========
-linearity (%)            1.644        1.384        1.682        1.386
-phase_margin (deg)       103.7        47.9         107.0        **44.2**
-follow_phase_margin      60.2         72.3         51.6         63.1
-test_phase_margin        95.9         67.3         89.6         66.4
-buffer_phase_margin      119.3        130.5        119.1        127.8
-bias_startup (ms)        0.098        0.097        0.098        0.097
-leakage (fA)             not measured 22.14        not measured 22.14
-test_gain (%)            0.024        0.000        0.114        0.004
-wakeup (ms)              **278.6**    10.6         not measured 10.5
-function, READY (%)      0.388        0.016        **9.03**     0.010
-=======================  ===========  ===========  ===========  ===========
+=======================  ============  ============  ============  ============
+Row (figure)             ss, 1.32 V    ff, 1.08 V    ss, passives  ff, passives
+                                                     best          worst
+=======================  ============  ============  ============  ============
+linearity (%)            1.644         1.384         1.682         1.386
+phase_margin (deg)       103.8         58.8          107.0         53.3
+follow_phase_margin      64.5          73.6          52.0          67.4
+test_phase_margin        96.0          72.6          89.7          71.8
+buffer_phase_margin      135.6         86.5          130.6         110.1
+bias_startup (ms)        0.098         0.097         0.098         0.097
+leakage (fA)             not measured  22.14         not measured  22.14
+test_gain (%)            0.024         0.000         0.114         0.004
+wakeup (ms)              **278.6**     10.6          not measured  10.5
+function, READY (%)      0.388         0.016         **9.03**      0.010
+=======================  ============  ============  ============  ============
 
 Figures in bold miss their rows. Each is listed in signoff/pending:
 
-- phase_margin at ff transistors with MIM and resistors at their worst case:
-  44.2 deg against 45 deg (lowest 43.6 deg, crossover 1.3 kHz). At
-  ff_45C_1v32 the margin is 51.3 deg (crossover 1.6 kHz) and at 1.08 V
-  47.9 deg; which of the passives takes the margin at the crossing was not
-  isolated by a run. Not mended
-  here: the margin is set by the Miller compensation and the grading
-  network together, and a change to either moves the slow-corner wake-up.
 - wakeup at ss transistors and 1.32 V: 278.6 ms, the overshoot of the
   slow corner itself (282.4 ms at ss_30C_1v08; doc/array_sizing.rst,
   Slow-corner wake-up attempts), with 0.39% at READY.
@@ -129,3 +124,86 @@ The leakage bench first failed at all four crossings, because its reference
 unit was the array's own feedback_unit subcircuit, which the extracted array
 does not hold. The generator now writes cells/reference_unit.spice, and the
 bench includes it.
+
+Phase margin at the ff crossing
+-------------------------------
+
+In normal mode the converter's loop gain at ff falls through one near 1.3 to
+2 kHz, where the op-amp's dominant pole and the graded string together give
+the loop a dip in phase. With the first compensation (7.5 pF Miller
+capacitor, nulling resistor of rppd 0.5 um by 100 um) the loop crossed over
+at 1.32 kHz at ff_45C_1v32_passives_worst, at the bottom of that dip, with
+44.2 deg against 45 deg. Both passives lower the crossover there: MIM at 1.1
+of typical enlarges the Miller capacitor, and rhigh at its worst case lowers
+the bias current and with it the input pair's gm. A smaller Miller capacitor
+raises the op-amp's gain above its dominant pole by the same ratio, which
+lifts the crossover above the dip and raises the dip itself. It costs follow
+margin at ss with the passives at their best case, where MIM at 0.9 of
+typical shrinks the capacitor further, and a longer nulling resistor gives
+that back. The resistor's length is bounded by the readback follower at
+ff_45C_1v32, whose 2 pF load lets it cross over on the gain plateau above
+the zero (near 7 MHz at 140 um).
+
+Each sizing was run with the loop and buffer benches at the three corners
+(``signoff sim signoff/blenaro.toml loop --corner NAME``, and ``buffer``)
+and at the four crossings with the commands listed under Crossings, the
+op-amp as a schematic and the array extracted. The table gives the lowest of
+the four margins (phase_margin, follow_phase_margin, test_phase_margin and
+buffer_phase_margin) at each corner, and the loop that sets it: n normal,
+f follow, b buffer. MIM is about 1.5 fF/um2 and rppd about 260 Ohm a square
+at typical.
+
+===========  ========  =======  =======  =======  =======  =======  =======  =======
+Miller cap   Rz rppd   tt       ss       ff       ss,      ff,      ss,      ff,
+(um, pF)     (um,                                 1.32 V   1.08 V   best     worst
+             kOhm)
+===========  ========  =======  =======  =======  =======  =======  =======  =======
+70.7, 7.5    100, 52   64.7 f   58.9 f   51.3 n   60.2 f   47.9 n   51.6 f   44.2 n
+63.2, 6.0    100, 52   63.6 f   53.1 f   60.2 n   58.5 f   55.4 n   46.2 f   50.3 n
+63.2, 6.0    130, 68   69.1 f   59.0 f   60.2 n   63.6 f   55.4 n   52.3 f   50.4 n
+60.6, 5.5    130, 68   68.6 f   56.8 f   63.6 n   62.9 f   58.7 n   50.1 f   53.3 n
+60.6, 5.5    140, 73   70.4 f   58.6 f   58.8 b   64.5 f   58.8 n   52.0 f   53.3 n
+60.6, 5.5    145, 75   71.2 f   59.5 f   55.1 b   65.4 f   58.8 n   52.9 f   53.3 n
+===========  ========  =======  =======  =======  =======  =======  =======  =======
+
+The op-amp uses 5.5 pF and 140 um. Its lowest margin is 52.0 deg, the follow
+loop at ss with the passives at their best case. The 145 um resistor gains
+0.9 deg there, but takes the buffer at ff_45C_1v32 from 58.8 to 55.1 deg,
+on a slope of about 0.75 deg per um against 0.2 deg per um for the follow
+loop, so the shorter resistor is kept. Every loop of the chosen sizing, in
+deg, with the normal-mode crossover:
+
+=====================  ======  ======  ======  ======  ======  ======  ======
+Row                    tt      ss      ff      ss,     ff,     ss,     ff,
+                                               1.32 V  1.08 V  best    worst
+=====================  ======  ======  ======  ======  ======  ======  ======
+phase_margin           106.1   103.9   63.6    103.8   58.8    107.0   53.3
+crossover (kHz)        2.06    1.34    1.77    1.68    1.65    2.10    1.46
+follow_phase_margin    70.4    58.6    76.0    64.5    73.6    52.0    67.4
+test_phase_margin      87.5    95.8    69.9    96.0    72.6    89.7    71.8
+buffer_phase_margin    121.9   123.1   58.8    135.6   86.5    130.6   110.1
+=====================  ======  ======  ======  ======  ======  ======  ======
+
+Below the crossover the normal loop's phase dips to 55.9 deg at ff_45C_1v32
+and 51.2 deg at the ff crossing with the passives worst (43.6 deg before).
+
+The compensation carries no DC current and moves no DC figure. Both sizings
+read 3.075 mV of offset at 3 sigma of 30 samples (``signoff sim
+signoff/blenaro.toml offset --corner tt_37C_1v20 --samples 30``), 0.3241 pA
+of input noise (``signoff sim signoff/blenaro.toml noise --corner
+tt_37C_1v20``), and the chosen one 0.098 ms of bias start-up at ss_30C_1v08
+(``startup`` bench). The wake-up moves little, from ``signoff sim
+signoff/blenaro.toml wakeup --corner NAME`` with the 300 ms record on the
+extracted array:
+
+===========  ====================  ====================
+Corner       7.5 pF, 100 um        5.5 pF, 140 um
+===========  ====================  ====================
+tt_37C_1v20  41.60 ms, peak 1.11   41.58 ms, peak 1.09
+ss_30C_1v08  286.2 ms, 0.32% at    280.8 ms, 0.36% at
+             READY                 READY
+ff_45C_1v32  10.02 ms, peak 4.04   10.12 ms, peak 4.16
+===========  ====================  ====================
+
+The slow corner stays out of reach. The ff peak ratio is the release kick of
+SHORT's charge (doc/failures.rst, Output spikes at the control edges).
