@@ -84,7 +84,7 @@ so WE is never left floating and the bias is removed last.
 | Cf and grading capacitors | Cf 0.084 pF across the string; 0.74, 1.68 and 0.66 pF from the nodes after units 81, 137 and 232 to VOUT (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
 | Well capacitance of the string, Cw | 5.93 pF at tt, wells and wiring | doc/array_sizing.rst |
 | Feedback array layout | 239.3 um by 129.9 um, 31,080 um2 | doc/layout.rst |
-| Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 7.5 pF Miller capacitor with about 52 kOhm nulling resistor | cells/miller_opamp.spice |
+| Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 5.5 pF Miller capacitor with about 73 kOhm nulling resistor | cells/miller_opamp.spice |
 | Sequencer | bias 2 cycles, follow 2 cycles, settle 90 cycles at 1 kHz | rtl/sequencer.sv |
 
 ## Electrical characteristics
@@ -209,7 +209,6 @@ doc/array_sizing.rst records.
 | wakeup | ss_30C_1v08 | 282.4 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
 | test_entry | ss_30C_1v08 | 1.96% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
-| phase margin at a crossing | ff transistors, passives worst | 44.2 deg | 45 deg | Set by the Miller compensation and the grading network together; either change moves the slow-corner wake-up (doc/corners.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
 | leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
 
