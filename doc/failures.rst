@@ -91,6 +91,25 @@ above one.
 Both were resized later for the converter loop at the ff crossing (Phase
 margin at the ff crossing, below).
 
+Phase margin at the ff crossing
+-------------------------------
+
+At ff transistors with MIM and resistors at their worst case
+(ff_45C_1v32_passives_worst) the converter loop read 44.2 deg against 45 deg
+in normal mode, crossing over at 1.32 kHz (``signoff sim
+corners/crossings.toml loop --corner ff_45C_1v32_passives_worst``, extracted
+array). The loop's phase dips near 1.3 kHz, where the op-amp's dominant pole
+meets the graded string's lag, and the worst-case passives put the crossover
+at the bottom of that dip: MIM at 1.1 of typical enlarges the Miller
+capacitor, and rhigh at its worst case lowers the bias and the input pair's
+gm. The Miller capacitor is now 5.5 pF and the nulling resistor 140 um of
+rppd (about 73 kOhm), so the crossover there moves to 1.46 kHz with
+53.3 deg, and the lowest margin of the converter, follow and buffer loops
+over the three corners and four crossings is 52.0 deg, the follow loop at
+ss with the passives at their best case. The sizings tried are in
+doc/corners.rst (Phase margin at the ff crossing). The grading network is
+unchanged.
+
 DC figures solved to 30 uV only
 -------------------------------
 
@@ -301,34 +320,3 @@ trtol 40. The clock source now has 100 ps edges, as a CMOS driver gives;
 ``signoff sim signoff/blenaro.toml supply --corner tt_37C_1v20`` then runs
 the 10 ms record through in 1.5 minutes and reads powerdown_na 42.004
 (doc/logic.rst, The sequencer in the supply bench).
-
-Phase margin at the ff crossing
--------------------------------
-
-At ff transistors with MIM and resistors at their worst case
-(ff_45C_1v32_passives_worst) the converter loop read 44.2 deg against 45 deg
-in normal mode, crossing over at 1.32 kHz (``signoff sim
-corners/crossings.toml loop --corner ff_45C_1v32_passives_worst``, extracted
-array). The loop's phase dips near 1.3 kHz, where the op-amp's dominant pole
-meets the graded string's lag, and the worst-case passives put the crossover
-at the bottom of that dip: MIM at 1.1 of typical enlarges the Miller
-capacitor, and rhigh at its worst case lowers the bias and the input pair's
-gm. The Miller capacitor is now 5.5 pF and the nulling resistor 140 um of
-rppd (about 73 kOhm), so the crossover there moves to 1.46 kHz with
-53.3 deg, and the lowest margin of the converter, follow and buffer loops
-over the three corners and four crossings is 52.0 deg, the follow loop at
-ss with the passives at their best case. The sizings tried are in
-doc/corners.rst (Phase margin at the ff crossing). The grading network is
-unchanged.
-
-Settled levels with WIDE floating
----------------------------------
-
-After the sequencer gained its range outputs, the wakeup bench read
-0.0047 GOhm with the settled output 237 mV below VG at tt_37C_1v20 (``signoff sim
-signoff/blenaro.toml wakeup --corner tt_37C_1v20``). benches/settled_deck.sh
-removes the sequencer and its bridges and holds their outputs at the ready
-state, but it left WIDE out, so that net hung on its 10 fF alone. ngspice
-reported a singular matrix at node wide, gmin and source stepping failed,
-and the settled levels came from a transient operating point. The settled
-deck now holds WIDE low, and the same run reads 41.6 ms and 9.995 GOhm.
