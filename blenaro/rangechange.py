@@ -20,9 +20,16 @@ PROBE = 0.1e-12
 # READY stays high until the synchronised request restarts settle
 READY_LOW_AFTER = 10e-3
 
+# each request is held for the longer of READY's return, about 93 ms, and a
+# time in proportion to the string's resistance, read from the 100 GOhm gain:
+# 19 ms of settling at tt_37C_1v20 with 99 GOhm, and about 0.55 R Cw at the
+# slow corner by the ladder estimate
+HOLD_MIN = 0.12
+HOLD_PER_GOHM = 0.6e-3
+
 
 def pick_current(zero_above, probe_above, probe=PROBE, target=TARGET_ABOVE):
-    """Input current that puts the output target above VG, from zero input and one probe.
+    """Input current that puts the output target above VG, and the gain it was read with.
 
     The probe current is positive and lowers the output; the output is taken
     as linear in the current between the two points.
@@ -32,7 +39,12 @@ def pick_current(zero_above, probe_above, probe=PROBE, target=TARGET_ABOVE):
     gain = (zero_above - probe_above) / probe
     if gain <= 0:
         raise MeasurementError(f"the output rises with the probe current ({gain:.3g} Ohm)")
-    return (zero_above - target) / gain
+    return (zero_above - target) / gain, gain
+
+
+def hold_time(gain):
+    """Time from each request to the next, for a 100 GOhm range of this gain in Ohm."""
+    return max(HOLD_MIN, HOLD_PER_GOHM * gain / 1e9)
 
 
 def change_figures(t, vout, ready, vg, request, back, final_divided, final_through):
@@ -43,7 +55,7 @@ def change_figures(t, vout, ready, vg, request, back, final_divided, final_throu
     if not t[0] < request < back < t[-1]:
         raise MeasurementError(f"requests at {request:g} and {back:g} s do not lie in the record "
                                f"({t[0]:g} to {t[-1]:g} s)")
-    before = t <= back
+    before = t < back
     to_divided = settle_time(t[before], vout[before], final_divided, vg, request)
     to_through = settle_time(t, vout, final_through, vg, back)
 
@@ -81,11 +93,12 @@ def _levels_deck(folder, name, header, netlist, root, vdd, currents):
     return [require(values, [f"vout_{k}", f"we_{k}", f"vg_{k}"], deck) for k in range(len(currents))]
 
 
-def bench(folder, header, netlist, root, vdd, request, hold):
+def bench(folder, header, netlist, root, vdd, request):
     """Pick the current, settle both ranges there, then the transient with the sequencer."""
     (zero, _, vg_zero), (probe, _, vg_probe) = _levels_deck(
         folder, "probe", header, netlist, root, vdd, [(100, 0.0), (100, PROBE)])
-    current = pick_current(zero - vg_zero, probe - vg_probe)
+    current, gain = pick_current(zero - vg_zero, probe - vg_probe)
+    hold = hold_time(gain)
 
     divided, through = _levels_deck(folder, "levels", header, netlist, root, vdd,
                                     [(100, current), (10, current)])
@@ -112,6 +125,7 @@ def bench(folder, header, netlist, root, vdd, request, hold):
     figures = change_figures(record["time"], record["vout"], record["ready"], vg,
                              request, back, divided[0], through[0])
     figures["current_pa"] = current * 1e12
+    figures["hold_ms"] = hold * 1e3
     figures["output_100_mv"] = (divided[0] - vg) * 1e3
     figures["output_10_mv"] = (through[0] - vg) * 1e3
     return figures
@@ -121,14 +135,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="blenaro.rangechange", description=__doc__.splitlines()[0])
     parser.add_argument("--request", type=float, default=0.1,
                         help="time of the request to 01, s, after READY of the wake-up")
-    parser.add_argument("--hold", type=float, default=0.5,
-                        help="time from each request to the next, and to the record's end, s")
     args = parser.parse_args(argv)
 
     def measure():
         return bench(pathlib.Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
                      environment("SIGNOFF_NETLIST"), pathlib.Path.cwd(),
-                     float(environment("SIGNOFF_VDD")), args.request, args.hold)
+                     float(environment("SIGNOFF_VDD")), args.request)
 
     return command.emit("blenaro.rangechange", measure)
 
