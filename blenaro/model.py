@@ -158,27 +158,27 @@ def read_well(text):
 
 
 def _chain(start, stop, edges, ends, ports, used):
-    """Units in one series chain of rhigh from start to stop, or to its open end if stop is None."""
-    count, node = 0, start
+    """Indices of the rhigh in one series chain from start to stop, or to its open end if stop is None."""
+    chain, node = [], start
     while True:
         onward = [index for index in ends.get(node, []) if index not in used]
         if node != start:
             if node == stop:
-                return count
+                return chain
             if node in ports:
                 raise MeasurementError(f"the rhigh chain from {start} meets the port {node}")
             if not onward and stop is None:
-                return count
+                return chain
         if len(onward) != 1:
             raise MeasurementError(f"the rhigh chain from {start} branches or stops at {node}")
         used.add(onward[0])
-        count += 1
+        chain.append(onward[0])
         first, second = edges[onward[0]]
         node = second if node == first else first
 
 
 def read_divider(text):
-    """Unit counts of R1 (VOUT to X) and R2 (X to DIV), and the rhigh unit's w and l."""
+    """The (w, l) of each rhigh in R1 (VOUT to X) and in R2 (X to DIV)."""
     ports, body = _subckt(text, "range_divider")
     ports = {port.lower() for port in ports}
     missing = {"x", "vout", "vg", "thru", "thru_n", "div", "vdd", "vss"} - ports
@@ -186,7 +186,7 @@ def read_divider(text):
         raise MeasurementError(f"the range_divider has no port {', '.join(sorted(missing))}")
 
     # rhigh units with their ends apart; the dummies are shorted
-    edges, ends, sizes = [], {}, set()
+    edges, ends, sizes = [], {}, []
     for words in body:
         if len(words) < 5 or words[4].lower() != "rhigh":
             continue
@@ -198,22 +198,19 @@ def read_divider(text):
             raise MeasurementError(f"rhigh '{words[0]}' has no w and l")
         _value(size["w"])
         _value(size["l"])
-        sizes.add((size["w"], size["l"]))
+        sizes.append((size["w"], size["l"]))
         ends.setdefault(first, []).append(len(edges))
         ends.setdefault(second, []).append(len(edges))
         edges.append((first, second))
     if not edges:
         raise MeasurementError("no rhigh unit in the range_divider")
-    if len(sizes) != 1:
-        raise MeasurementError(f"the range_divider's rhigh units come in {len(sizes)} sizes, not one")
 
     used = set()
-    r1_units = _chain("vout", "x", edges, ends, ports, used)
-    r2_units = _chain("x", None, edges, ends, ports, used)
+    r1 = _chain("vout", "x", edges, ends, ports, used)
+    r2 = _chain("x", None, edges, ends, ports, used)
     if len(used) != len(edges):
         raise MeasurementError(f"{len(edges) - len(used)} rhigh units lie outside R1 and R2")
-    ((width, length),) = sizes
-    return {"r1_units": r1_units, "r2_units": r2_units, "width": width, "length": length}
+    return {"r1": [sizes[index] for index in r1], "r2": [sizes[index] for index in r2]}
 
 
 def read_cycles(text):
@@ -407,8 +404,11 @@ def blocks_bench(folder, header, netlist, well, mims):
 
 
 def divider_bench(folder, header, netlist, divider):
-    """One rhigh unit at the divider's size, and the range_divider with THRU closed, with DIV closed, and at its ratio."""
-    size = f"w={divider['width']} l={divider['length']}"
+    """Each rhigh size of the divider, and the range_divider with THRU closed, with DIV closed, and at its ratio."""
+    sizes = sorted(set(divider["r1"] + divider["r2"]))
+    units = "".join(f"xunit{k} unit{k} vg 0 rhigh w={width} l={length}\nvunit{k} unit{k} vg dc 0 ac 1\n"
+                    for k, (width, length) in enumerate(sizes))
+    measures = "".join(f"let g = real(-i(vunit{k}))\necho unit_siemens_{k} = $&g\n" for k in range(len(sizes)))
     pins = "vg {thru} {thru_n} {div} vdd 0"
     closed_thru = pins.format(thru="on", thru_n="off", div="off")
     closed_div = pins.format(thru="off", thru_n="on", div="on")
@@ -416,8 +416,8 @@ def divider_bench(folder, header, netlist, divider):
     deck.write_text(
         _head("divider: rhigh unit and the range divider's switches", header, netlist)
         + "vdd vdd 0 {vdd}\nvon on 0 {vdd}\nvoff off 0 0\nvg vg 0 {vg}\n"
-        # unit
-        + f"xunit unit vg 0 rhigh {size}\nvunit unit vg dc 0 ac 1\n"
+        # one of each rhigh size
+        + units
         # THRU closed
         + f"xthru x_thru vout_thru {closed_thru} range_divider\n"
         + f"vout_thru vout_thru vg dc {THRU_BIAS_V}\nvx_thru x_thru vout_thru dc 0 ac 1\n"
@@ -430,16 +430,18 @@ def divider_bench(folder, header, netlist, divider):
         + CONTROL
         + "op\nlet ratio = (v(vout_ratio) - v(vg))/(v(x_ratio) - v(vg))\necho ratio_dc = $&ratio\n"
         + "ac lin 1 1 1\n"
-        + "let g = real(-i(vunit))\necho unit_siemens = $&g\n"
+        + measures
         + "let g = real(-i(vx_thru))\necho thru_siemens = $&g\n"
         + "let g = real(-i(vx_div))\necho div_siemens = $&g\n"
         + ".endc\n.end\n")
     values = _ngspice(deck, folder)
-    unit, thru, div, ratio = _require(values, ["unit_siemens", "thru_siemens", "div_siemens", "ratio_dc"], deck)
-    if unit <= 0:
-        raise MeasurementError(f"the rhigh unit conducts {unit:g} S")
-    r1 = divider["r1_units"] / unit
-    r2 = divider["r2_units"] / unit
+    thru, div, ratio = _require(values, ["thru_siemens", "div_siemens", "ratio_dc"], deck)
+    conductance = dict(zip(sizes, _require(values, [f"unit_siemens_{k}" for k in range(len(sizes))], deck)))
+    for (width, length), siemens in conductance.items():
+        if siemens <= 0:
+            raise MeasurementError(f"the rhigh of w={width} l={length} conducts {siemens:g} S")
+    r1 = sum(1 / conductance[size] for size in divider["r1"])
+    r2 = sum(1 / conductance[size] for size in divider["r2"])
     return {"r1": r1, "r2": r2,
             "ron_thru": switch_resistance(thru, r1),
             "ron_div": switch_resistance(div, r1, r2),

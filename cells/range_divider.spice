@@ -7,7 +7,11 @@
 * ru 270 kOhm at tt (200 kOhm at the best-case sheet), so the make-before-break
 * cycle, with r1 shorted and div closed, draws (vout - vg)/ru, under 3.2 uA at
 * 0.63 V against the 4 uA output stage; 435 um2 a unit for 0.24% matching
-xr1a vout r1_1 vss rhigh w=1.5u l=290u
+* the trim adds 0.117 ru to r1: the 100 GOhm range runs at a tenth of the
+* 10 GOhm range's loop gain, and with the op-amp's dc gain of 720 to 880 its
+* slope falls 1.0 to 1.3% short of ten times the 10 GOhm slope without it
+xr1t vout r1_0 vss rhigh w=1.5u l=33.9u
+xr1a r1_0 r1_1 vss rhigh w=1.5u l=290u
 xr1b r1_1 r1_2 vss rhigh w=1.5u l=290u
 xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u
 xr1d r1_3 r1_4 vss rhigh w=1.5u l=290u
