@@ -343,3 +343,56 @@ vout, so ``let vout = ...`` in the plot of the test-mode sweep replaced the
 node's own vector before the test-mode output was read from it. The bench
 (benches/range.sp) now reads every node vector of that plot before it
 defines vectors under node names.
+
+Range ratio short by the op-amp's gain
+--------------------------------------
+
+The first 100 GOhm range read 9.897 times the 10 GOhm slope at tt_37C_1v20,
+9.882 at ss_30C_1v08 and 9.871 at ff_45C_1v32, 1.03 to 1.29% under ten
+(``signoff sim signoff/blenaro.toml range --corner CORNER --at range=100``,
+schematic divider, extracted array). The divider alone divides by 9.997 or
+more at every corner (model bench's divider block). The op-amp's DC gain
+is only about 880 at tt_37C_1v20 and 720 at ff_45C_1v32 (the loop gain at
+10 mHz), because its NMOS mirror and output sink run in weak inversion at
+0.15 V and 0.3 V across them, where their output conductance is about
+0.8 S/A. In the 100 GOhm range the feedback factor is a tenth, so the
+range's gain is k R/(1 + k/A0) against R/(1 + 1/A0), and the ratio falls
+short by about 9/A0.
+
+Four op-amps with more gain were tried in scratch copies with the loop
+bench at ff_45C_1v32, the first two with the earlier compensation (7.5 pF,
+100 um of rppd) and the last two with the present one (5.5 pF, 140 um),
+also at the ff crossing with the passives at their worst case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Op-amp
+     - DC gain, tt / ff
+     - Ratio error at ff
+     - Lowest margin
+   * - thick-oxide mirror and sink
+     - 35,000 / 28,000
+     - 0.006%
+     - 28.9 deg normal, 11.3 deg test mode, at ff (before the compensation change)
+   * - thick-oxide mirror, thin sink
+     - 3,350 / 1,200
+     - refused: WE 2.15 mV off VG
+     - 42.6 deg normal at ff (before the compensation change)
+   * - mirror 16/8 um, sink 32/4 um
+     - 1,430 / 1,500
+     - 0.62%
+     - 35.9 deg test mode at the ff crossing
+   * - the same with 3 uA tail and 6 uA output stage
+     - 1,410 / 1,460
+     - 0.59%
+     - 22.9 deg for the readback buffer at ff, 41.1 deg test mode at the ff crossing
+
+Each gain step moves the op-amp's dominant pole (GBW/A0) down into the
+graded string's phase dip near 1 to 2 kHz, so every loop with a 100 pF lead
+loses margin at the fast corner. R1 now carries a trim of 0.117 Ru in the
+same rhigh (1.5 um by 33.9 um) that returns the loop's loss at the mean of
+the three corners. The ratio then reads 10.011 at tt_37C_1v20 and 9.985 at
+ff_45C_1v32 (same bench). The residual follows the op-amp's gain over the
+corners, so a later change of the op-amp's gain must retune the trim; the
+range100_ratio row catches it.

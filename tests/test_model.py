@@ -178,17 +178,14 @@ def test_array_reading():
     assert array["wire_other"] == pytest.approx(0.5e-15)
 
 
-@pytest.mark.parametrize("broken", [
+BROKEN_ARRAYS = [
     ARRAY.replace("X5 s4 s0 cap_cmim l=7.5u w=7.5u\n", ""),
     ARRAY.replace("X7 s4 s2 cap_cmim l=30u w=30u\n", ""),
     ARRAY.replace("s0 s1 s2 s3 s4 vss", "s0 s2 s1 s3 s4 vss"),
     ARRAY.replace("C4 s1 s2 4f", "C4 s1 s2 four"),
     ARRAY.replace("feedback_array", "other_array"),
     ARRAY.replace("X6 s4 s1 cap_cmim l=20u w=20u", "X6 s4 s1 cap_cmim"),
-])
-def test_array_refuses_a_broken_netlist(broken):
-    with pytest.raises(MeasurementError):
-        model.read_array(broken)
+]
 
 
 def test_array_reads_the_generated_schematic():
@@ -233,7 +230,7 @@ def test_divider_keeps_each_size():
     assert model.read_divider(wide)["r1"].count(("3u", "290u")) == 1
 
 
-@pytest.mark.parametrize("broken", [
+BROKEN_DIVIDERS = [
     DIVIDER.replace("xr1e r1_4 r1_5", "xr1e r1_4 r1_9"),
     DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u", "xr1c r1_2 r1_3 vss rhigh"),
     DIVIDER.replace("xr2 x r2_bottom", "xr2 x vg"),
@@ -241,10 +238,15 @@ def test_divider_keeps_each_size():
     DIVIDER.replace("xr2 x r2_bottom vss rhigh w=1.5u l=290u\n", ""),
     DIVIDER.replace("xdummy_left vss vss", "xdummy_left r1_3 vss"),
     DIVIDER.replace(".subckt range_divider x vout", ".subckt range_divider xo vout"),
-])
-def test_divider_refuses_a_broken_netlist(broken):
+]
+
+
+@pytest.mark.parametrize("reader, broken",
+                         [(model.read_array, text) for text in BROKEN_ARRAYS]
+                         + [(model.read_divider, text) for text in BROKEN_DIVIDERS])
+def test_reader_refuses_a_broken_netlist(reader, broken):
     with pytest.raises(MeasurementError):
-        model.read_divider(broken)
+        reader(broken)
 
 
 def test_numbers():

@@ -3,34 +3,46 @@
 Blenaro is a picoampere transimpedance front end for the working electrode
 of an implantable potentiostat, on IHP SG13G2. It turns the electrode
 current into a voltage above a 0.3 V virtual ground with about 10 GOhm of
-gain at the typical corner. The feedback element is a string of 280
-off-state sg13_lv_pmos units, each in its own n-well with gate and well tied
-to its input-side node. A small cap_cmim across the string closes the loop
-at high frequency, and three cap_cmim grading capacitors from string taps to
-the output carry the wells' charge, so the string settles in about half its
-R Cw. The array is drawn in Magic, and every converter bench simulates its
-extracted netlist (wiring capacitance only, each unit's fingers merged into
-one device; doc/layout.rst). A two-stage Miller op-amp
-with a thick-oxide PMOS input pair holds the electrode at the virtual
-ground, a beta-multiplier biases it, T-switches hold and precharge the
-electrode while the converter sleeps, and a SystemVerilog sequencer runs the
-wake-up on a 1 kHz clock. A test path joins a bench current to the
-electrode, and a second op-amp as a follower reads the electrode back.
+gain at the typical corner, or 100 GOhm in its second range. The feedback
+element is a string of 280 off-state sg13_lv_pmos units, each in its own
+n-well with gate and well tied to its input-side node. A small cap_cmim
+across the string closes the loop at high frequency, and three cap_cmim
+grading capacitors from string taps to the string's output end X carry the
+wells' charge, so the string settles in about half its R Cw. X joins VOUT
+through a transmission gate (THRU) in the 10 GOhm range; in the 100 GOhm
+range THRU opens and X hangs on a 10:1 rhigh divider from VOUT (R1 from VOUT
+to X, R2 from X to VG through DIV), a T-network that leaves the string, its
+wells and its capacitors as they are. The array is drawn in Magic, and every
+converter bench simulates its extracted netlist (wiring capacitance only,
+each unit's fingers merged into one device; doc/layout.rst). A two-stage
+Miller op-amp with a thick-oxide PMOS input pair holds the electrode at the
+virtual ground, a beta-multiplier biases it, T-switches hold and precharge
+the electrode while the converter sleeps, and a SystemVerilog sequencer runs
+the wake-up and the range changes on a 1 kHz clock. A test path joins a
+bench current to the electrode, and a second op-amp as a follower reads the
+electrode back.
 
 ```
                  +------------ Cf (cap_cmim, 0.084 pF) --------+
-                 +--- 280 units in wells; taps 81, 137, 232 ---+
-  electrode      +--------------[T short]----------------------+
- 20 pF || 1 TOhm-+-- WE --(-) miller_opamp (converter) --------+-- VOUT
+                 +--- 280 units in wells; taps 81, 137, 232 ---+ X
+                 |                                             +--[THRU]------------+
+                 |                                             +--R1 (9.117 Ru)-----+
+                 |                                             +--R2 (Ru)--[DIV]-- VG
+  electrode      +--------------[T short]---------------------------------------------+
+ 20 pF || 1 TOhm-+-- WE --(-) miller_opamp (converter) -------------------------------+-- VOUT
                  |      VG (+)    | BIAS_EN, AMP_EN
   TEST_IN -[clamp to VG]-[T test]-+                 beta_bias
   VG ----------------[T hold]-----+
                  +--[T sense]--(+) miller_opamp (follower) --> VSENSE
-  EN, TEST, CLK, RST_N --> sequencer --> BIAS_EN, AMP_EN, HOLD, SHORT, TEST_EN, READY
+  EN, TEST, RANGE[1:0], CLK, RST_N --> sequencer --> BIAS_EN, AMP_EN, HOLD, SHORT,
+                                                     TEST_EN, THRU, DIV, WIDE, READY
 ```
 
 The grading capacitors (cap_cmim, 0.74, 1.68 and 0.66 pF) join the string
-after units 81, 137 and 232 to VOUT.
+after units 81, 137 and 232 to X. R1 and R2 are matched rhigh units of
+271.5 kOhm (Ru) with a dummy at each end; R1 carries a trim of 0.117 Ru for
+the tenfold lower loop gain of the 100 GOhm range. WIDE, the switch of the
+1 GOhm range, drives nothing yet.
 
 ## Results
 
@@ -77,6 +89,13 @@ gain_gohm):
 
     make cosim extracted && signoff sim signoff/blenaro.toml wakeup --corner tt_37C_1v20
 
+The 100 GOhm range's DC rows (the range against the 10 GOhm range and in
+test mode over its output window, and its linearity) and a range change in
+ready with the sequencer:
+
+    signoff sim signoff/blenaro.toml range --corner tt_37C_1v20 --at range=100
+    make cosim extracted && signoff sim signoff/blenaro.toml rangechange --corner tt_37C_1v20
+
 `make extracted` draws the feedback array (`make layout`), extracts it with
 `signoff extract` and merges each unit's fingers (layout/merge_fingers.py).
 `make model` compiles the Verilog-A model of the converter with OpenVAF; the
@@ -86,8 +105,8 @@ Runs too long for CI, whose results are recorded in the docs: `make
 wakeup-long` (the slow corner's wake-up over 1.6 s), `make wakeup-samples`
 (30 mismatch samples at tt and ff), `make crossings` (the crossings of
 the specification's ranges; doc/corners.rst) and `make model-records` (the
-model's transfer curve at each corner and its slow-corner wake-up;
-doc/model.rst).
+model's transfer curves of both ranges at each corner and its slow-corner
+wake-up; doc/model.rst).
 
 The sequencer through the stock OpenROAD flow on ihp-sg13g2, to GDS and to
 a SPICE netlist of the kit's standard cells for the supply bench (work
@@ -115,7 +134,7 @@ built yet.
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: feedback_array, feedback_network and reference_unit (generated by cells/feedback_gen.py), miller_opamp, beta_bias, t_switch, blenaro_core |
+| cells/ | one block a file: feedback_array, feedback_network and reference_unit (generated by cells/feedback_gen.py), miller_opamp, beta_bias, t_switch, range_divider, blenaro_core |
 | layout/ | the feedback array's Magic script and the finger merge of its extraction |
 | corners/ | configurations of runs outside CI: the crossings and the mismatch samples' wake-up |
 | model/blenaro_tia.va | the Verilog-A model of the converter |

@@ -3,10 +3,12 @@
 Blenaro is a duty-cycled picoampere transimpedance front end for the working
 electrode of an implantable potentiostat, on IHP SG13G2. It holds the
 electrode at a 0.3 V virtual ground and gives an output of VG minus the
-electrode current times about 10 GOhm at the typical corner. The feedback
-element is a string of 280 off-state sg13_lv_pmos units, each in its own
-n-well, with a small cap_cmim across it and three grading capacitors from
-string taps to the output. A two-stage Miller op-amp closes the loop, a
+electrode current times about 10 GOhm at the typical corner, or 100 GOhm
+in its second range. The feedback element is a string of 280 off-state
+sg13_lv_pmos units, each in its own n-well, with a small cap_cmim across it
+and three grading capacitors from string taps to the string's output end.
+That end joins VOUT through a transmission gate (THRU) in the 10 GOhm range,
+and hangs on a 10:1 divider of rhigh from VOUT in the 100 GOhm range. A two-stage Miller op-amp closes the loop, a
 beta-multiplier biases it, T-switches hold the electrode and the output at
 VG while the converter sleeps, and a synchronous sequencer wakes it on a
 1 kHz clock. A test path joins a bench current on TEST_IN to the electrode,
@@ -32,6 +34,7 @@ doc/model.rst), and it is measured in the field through the test path.
 | RST_N | input | asynchronous reset, low active, puts the converter to sleep |
 | EN | input | asynchronous enable, starts the wake-up |
 | TEST | input | asynchronous test-mode request |
+| RANGE[1:0] | input | asynchronous range request: 00 10 GOhm (also after reset), 01 100 GOhm, 10 1 GOhm (not built, reads as 10 GOhm in the core), 11 read as 00 |
 | READY | output | the output has settled |
 
 ## Operating conditions
@@ -69,6 +72,24 @@ In follow the op-amp is a unity follower through SHORT and charges the
 electrode to VG plus its own offset, so that release does not send the
 offset to the output multiplied by the electrode over Cf.
 
+Ranges are requested on RANGE, which passes through a two-stage
+synchroniser like EN and TEST. The range applies from the start of follow,
+and sleep, bias, stop and park keep the 10 GOhm configuration (THRU closed,
+DIV open). A change of range in settle or ready restarts settle with READY
+low and no new follow, because the loop is closed and WE already sits at VG
+plus the offset, and READY rises 90 cycles after the last switch moved. In
+follow the new range applies at once. Between 10 and 100 GOhm the switches
+move make-before-break one cycle apart: DIV closes a cycle before THRU opens,
+and THRU closes a cycle before DIV opens, so the string's output end is
+never left open. WIDE, the switch of the 1 GOhm range, is an output of the
+sequencer that drives nothing yet (doc/logic.rst has the sequence for every
+range and state).
+
+| Range | RANGE | THRU | DIV | Transimpedance at tt_37C_1v20 |
+|---|---|---|---|---|
+| 10 GOhm | 00 or 11 | closed | open | 10.0 GOhm |
+| 100 GOhm | 01 | open | closed | 100 GOhm |
+
 Test mode is requested on TEST. Any change of TEST returns the sequence to
 the start of follow with READY low, TEST_EN closes the test switch, opens
 the TEST_IN clamp and connects the readback buffer, and READY rises again
@@ -81,7 +102,8 @@ so WE is never left floating and the bias is removed last.
 |---|---|---|
 | Feedback array | 280 units, sg13_lv_pmos W = 69 um (12 x 5.75 um), L = 0.2 um | doc/array_sizing.rst |
 | Array resistance | 10.02 GOhm tt, 95.9 GOhm ss, 1.30 GOhm ff | unit bench, doc/array_sizing.rst |
-| Cf and grading capacitors | Cf 0.084 pF across the string; 0.74, 1.68 and 0.66 pF from the nodes after units 81, 137 and 232 to VOUT (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
+| Cf and grading capacitors | Cf 0.084 pF across the string; 0.74, 1.68 and 0.66 pF from the nodes after units 81, 137 and 232 to the string's output end (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
+| Range divider | R1 nine rhigh units of 1.5 by 290 um (Ru 271.5 kOhm at tt) and a trim of 0.117 Ru from VOUT to the string's end, R2 one unit to DIV, a dummy unit at each end; DIV 20/0.13 um (57 Ohm at tt, 109 Ohm at ss), THRU 4/0.13 um NMOS with 8/0.13 um PMOS | cells/range_divider.spice, doc/failures.rst (Range ratio short by the op-amp's gain) |
 | Well capacitance of the string, Cw | 5.93 pF at tt, wells and wiring | doc/array_sizing.rst |
 | Feedback array layout | 239.3 um by 129.9 um, 31,080 um2 | doc/layout.rst |
 | Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 5.5 pF Miller capacitor with about 73 kOhm nulling resistor | cells/miller_opamp.spice |
@@ -148,6 +170,19 @@ Settled converter at zero input, wakeup bench of the whole run of 2026-12-25 (tr
 
 <!-- end of offsets -->
 
+### Ranges
+
+Each range's window is the span of input current that puts its output 20 to
+200 mV above VG. In the 100 GOhm range the zero-input output is ten times
+that of the 10 GOhm range, so at ss_30C_1v08 the window lies at positive
+currents (into WE), and negative currents reach the op-amp's swing after
+about -0.13 pA. The two windows meet where the 100 GOhm output is 200 mV
+above VG and the 10 GOhm output 20 mV, and the range_change row is taken
+at that current at each corner.
+
+<!-- ranges: generated by doc/results_table.py; do not edit -->
+<!-- end of ranges -->
+
 ### Test mode
 
 The largest test lead is 1 nF behind 1 kOhm on TEST_IN. The loop bench
@@ -178,8 +213,11 @@ Model bench of the whole run of 2026-12-25: the model against the whole converte
 <!-- end of model -->
 
 The model's records, too long for CI (its transfer curve from -0.1 to -50 pA
-with its linearity at each corner, and the slow corner's wake-up to its final
-value), are made by ``make model-records`` and kept in doc/model.rst.
+with its linearity at each corner, the 100 GOhm curve over its own window,
+and the slow corner's wake-up to its final value), are made by ``make
+model-records`` and kept in doc/model.rst. The model carries the range
+divider, THRU and DIV, with R1, R2 and both switches' resistance from block
+simulations at the corner.
 
 ## Sequencer
 
