@@ -13,6 +13,7 @@ class LoopFigures:
     crossover_hz: float
     phase_margin_deg: float
     lowest_phase_margin_deg: float
+    low_frequency_gain: float
 
 
 def phase_deg(loop_gain):
@@ -27,7 +28,9 @@ def loop_figures(f, loop_gain):
     lag is a negative phase. The phase is unwrapped from the low-frequency
     end. The crossover is the first fall of |T| through 1, interpolated in
     log f. The lowest margin is taken from the first sample up to crossover,
-    and goes negative for a conditionally stable loop.
+    and goes negative for a conditionally stable loop. |T| at the first
+    sample is the op-amp's DC gain times the loop's DC feedback factor when
+    the record starts below every pole.
     """
     f = np.asarray(f, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -67,7 +70,7 @@ def loop_figures(f, loop_gain):
 
     lowest = 180.0 + float(np.min(phase[:after]))
     return LoopFigures(float(np.exp(log_crossover)), float(margin),
-                       min(lowest, float(margin)))
+                       min(lowest, float(margin)), float(magnitude[0]))
 
 
 def crossover_hz(f, loop_gain):
@@ -102,6 +105,7 @@ def _measure(args):
         f"{prefix}phase_margin_deg": worst.phase_margin_deg,
         f"{prefix}lowest_phase_margin_deg": lowest,
         f"{prefix}crossover_hz": worst.crossover_hz,
+        f"{prefix}low_frequency_gain": worst.low_frequency_gain,
     }
 
 

@@ -133,8 +133,9 @@ def test_loop_command(tmp_path):
     assert code == 0, stderr
     result = figures(stdout)
     assert list(result) == ["follow_phase_margin_deg", "follow_lowest_phase_margin_deg",
-                            "follow_crossover_hz"]
+                            "follow_crossover_hz", "follow_low_frequency_gain"]
     assert 51 < result["follow_phase_margin_deg"] < 53
+    assert result["follow_low_frequency_gain"] == pytest.approx(1e4, rel=1e-4)
     assert result["follow_crossover_hz"] == pytest.approx(7.86e4, rel=0.01)
 
 
@@ -142,7 +143,7 @@ def test_loop_command_without_prefix(tmp_path):
     code, stdout, stderr = run("blenaro.loop", loop_file(tmp_path))
     assert code == 0, stderr
     assert list(figures(stdout)) == ["phase_margin_deg", "lowest_phase_margin_deg",
-                                     "crossover_hz"]
+                                     "crossover_hz", "low_frequency_gain"]
 
 
 def assert_failed(code, stdout, stderr, text):
