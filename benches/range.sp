@@ -2,10 +2,16 @@ range: DC sweeps of a range over its output window, against the 10 GOhm range an
 
 .include controls.inc
 .include converter.inc
-iin 0 we dc 0
 
-* bench current source behind its lead
-itest 0 test_lead dc 0
+* bench currents from G sources of 1 pA per volt of their control sources:
+* ngspice's DC sweep runs on past its end by up to 2.2e-13 in the swept unit,
+* which in amperes would be 0.2 pA, so the sweeps are in picoamperes
+vin in_pa 0 dc 0
+gin 0 we in_pa 0 1p
+
+* the bench's test current behind its lead
+vtest_pa test_pa 0 dc 0
+gtest 0 test_lead test_pa 0 1p
 rtest_lead test_lead test_in 1k
 ctest_lead test_lead vss 100p
 
@@ -17,8 +23,13 @@ rrange range_node 0 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the first point of each sweep is a cold operating point, which at
+* ss_30C_1v08 needs more than the default 100 iterations; reset restores the
+* deck's options, so the limit is set again after each
+option itl1=1000
 
 * probe toward the window from the zero-input output: 10 pA over the range
+* in GOhm, in picoamperes as every current of the control block below;
 * moves the output 13 to 96 mV at the three corners, and the 100 GOhm
 * range's zero-input output lies above the window at ss_30C_1v08
 op
@@ -28,13 +39,13 @@ let zero = v(vout)
 let above = v(vout) - v(vg)
 set zero = $&zero
 set above = $&above
-let probe = 10p/v(range_node)
+let probe = 10/v(range_node)
 if above > 0.110
   let probe = -probe
 end
 set probe = $&probe
 let drive = -probe
-alter iin dc = $&drive
+alter vin dc = $&drive
 op
 let gain = (v(vout) - $zero)/$probe
 let first = ($above - 0.010)/gain
@@ -45,28 +56,28 @@ set last = $&last
 set step = $&step
 
 * the range
-let thru_level = @vthru[dc]
-let div_level = @vdiv[dc]
-set thru_level = $&thru_level
-set div_level = $&div_level
-dc iin $first $last $step
+let range_value = v(range_node)
+set range_value = $&range_value
+dc vin $first $last $step
 set range_run = $curplot
 
-* the 10 GOhm range at the same currents
-alter vthru dc = $supply
-alter vdiv dc = 0
-dc iin $first $last $step
+* the 10 GOhm range at the same currents, and then test mode in the range
+* with the bench current through TEST_IN; each starts from a circuit parsed
+* afresh, because from the last point of the sweep before it the solver
+* found no operating point at ss_30C_1v08
+alterparam range=10
+reset
+option itl1=1000
+dc vin $first $last $step
 set reference_run = $curplot
-
-* test mode in the range, the bench current through TEST_IN
-alter vthru dc = $thru_level
-alter vdiv dc = $div_level
-alter iin dc = 0
-alter vtest dc = $supply
-dc itest $first $last $step
+alterparam range=$range_value
+alterparam test_on=1
+reset
+option itl1=1000
+dc vtest_pa $first $last $step
 
 * node vectors first: a vector named vout is the node's own vector
-let i_in = $first + $step*vector(length(v(vout)))
+let i_in = ($first + $step*vector(length(v(vout))))*1e-12
 let test = v(vout) - v(vss)
 let we_test = v(we) - v(vss)
 let vg = v(vg) - v(vss)

@@ -23,9 +23,11 @@ READY_LOW_AFTER = 10e-3
 # each request is held for the longer of READY's return, about 93 ms, and a
 # time in proportion to the string's resistance, read from the 100 GOhm gain:
 # 19 ms of settling at tt_37C_1v20 with 99 GOhm, and about 0.55 R Cw at the
-# slow corner by the ladder estimate
+# slow corner by the ladder estimate; the first request waits as long after
+# EN, so that the wake-up has settled (282 ms at ss_30C_1v08)
 HOLD_MIN = 0.12
 HOLD_PER_GOHM = 0.6e-3
+ENABLE = 1e-3
 
 
 def pick_current(zero_above, probe_above, probe=PROBE, target=TARGET_ABOVE):
@@ -48,20 +50,29 @@ def hold_time(gain):
 
 
 def change_figures(t, vout, ready, vg, request, back, final_divided, final_through):
-    """Settling after each request and the error when READY rises again."""
+    """Settling after each request and the error when READY rises again.
+
+    The output must lie within 1% of its 10 GOhm level at the first request,
+    or the first figure would hold the rest of the wake-up.
+    """
     t = np.asarray(t, dtype=float)
     vout = np.asarray(vout, dtype=float)
     ready = np.asarray(ready, dtype=float)
     if not t[0] < request < back < t[-1]:
         raise MeasurementError(f"requests at {request:g} and {back:g} s do not lie in the record "
                                f"({t[0]:g} to {t[-1]:g} s)")
+    start = error_pct(value_at(t, vout, request), final_through, vg)
+    if start > 1.0:
+        raise MeasurementError(f"the output is {start:.3g}% off its 10 GOhm level at the request: "
+                               "the wake-up had not settled")
     before = t < back
     to_divided = settle_time(t[before], vout[before], final_divided, vg, request)
     to_through = settle_time(t, vout, final_through, vg, back)
 
     figures = {"settle_ms": max(to_divided, to_through) * 1e3,
                "to_100_ms": to_divided * 1e3,
-               "to_10_ms": to_through * 1e3}
+               "to_10_ms": to_through * 1e3,
+               "start_error_pct": start}
     for name, start, end, final in (("100", request, back, final_divided),
                                     ("10", back, t[-1], final_through)):
         window = (t >= start + READY_LOW_AFTER) & (t <= end)
@@ -72,33 +83,58 @@ def change_figures(t, vout, ready, vg, request, back, final_divided, final_throu
 
 
 CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+# a cold operating point in the 100 GOhm range at ss_30C_1v08 is not found
+# at every current (doc/failures.rst, No operating point for the range
+# bench's reference at the slow corner), so each level is reached by a DC
+# sweep from zero input, whose cold point converges, in steps in picoamperes
+SWEEP_STEPS = 20
+COLD_OP = "option itl1=1000\n"
 
 
 def _levels_deck(folder, name, header, netlist, root, vdd, currents):
     """Operating points of the converter in ready, at each (range, current)."""
     lines = [head(f"{name}: converter in ready, settled", header, netlist),
              f'.include "{root}/benches/controls.inc"\n.include "{root}/benches/converter.inc"\n',
-             "iin 0 we dc 0\n", CONTROL]
+             "* the bench current from a G source of 1 pA per volt\n"
+             "vin in_pa 0 dc 0\ngin 0 we in_pa 0 1p\n", CONTROL, COLD_OP]
     for index, (range_gohm, current) in enumerate(currents):
         divided = range_gohm == 100
-        lines.append(f"alter vthru dc = {0 if divided else vdd}\nalter vdiv dc = {vdd if divided else 0}\n"
-                     f"alter iin dc = {current:.9g}\nop\n"
-                     f"let vout_{index} = v(vout) - v(vss)\necho vout_{index} = $&vout_{index}\n"
-                     f"let we_{index} = v(we) - v(vss)\necho we_{index} = $&we_{index}\n"
-                     f"let vg_{index} = v(vg) - v(vss)\necho vg_{index} = $&vg_{index}\n")
+        picoamperes = current * 1e12
+        lines.append(f"alter vthru dc = {0 if divided else vdd}\nalter vdiv dc = {vdd if divided else 0}\n")
+        if picoamperes == 0:
+            lines.append("alter vin dc = 0\nop\n")
+            node = "v({})"
+        else:
+            lines.append(f"dc vin 0 {picoamperes:.9g} {picoamperes / SWEEP_STEPS:.9g}\n"
+                         "let last = length(v(vout)) - 1\n")
+            node = "v({})[last]"
+        for vector, net in ((f"in_{index}", "in_pa"), (f"vout_{index}", "vout"),
+                            (f"we_{index}", "we"), (f"vg_{index}", "vg")):
+            if net == "in_pa":
+                value = node.format(net)
+            else:
+                value = f"{node.format(net)} - {node.format('vss')}"
+            lines.append(f"let {vector} = {value}\necho {vector} = $&{vector}\n")
     lines.append(".endc\n.end\n")
     deck = folder / f"{name}.sp"
     deck.write_text("".join(lines))
     values = run(deck, folder)
-    return [require(values, [f"vout_{k}", f"we_{k}", f"vg_{k}"], deck) for k in range(len(currents))]
+    levels = []
+    for k, (_, current) in enumerate(currents):
+        swept, vout, we, vg = require(values, [f"in_{k}", f"vout_{k}", f"we_{k}", f"vg_{k}"], deck)
+        if abs(swept - current * 1e12) > 1e-6 * max(1.0, abs(current * 1e12)):
+            raise MeasurementError(f"{deck}: the sweep ended at {swept:g} pA, not at {current * 1e12:g} pA")
+        levels.append((vout, we, vg))
+    return levels
 
 
-def bench(folder, header, netlist, root, vdd, request):
+def bench(folder, header, netlist, root, vdd):
     """Pick the current, settle both ranges there, then the transient with the sequencer."""
     (zero, _, vg_zero), (probe, _, vg_probe) = _levels_deck(
         folder, "probe", header, netlist, root, vdd, [(100, 0.0), (100, PROBE)])
     current, gain = pick_current(zero - vg_zero, probe - vg_probe)
     hold = hold_time(gain)
+    request = ENABLE + hold
 
     divided, through = _levels_deck(folder, "levels", header, netlist, root, vdd,
                                     [(100, current), (10, current)])
@@ -113,7 +149,7 @@ def bench(folder, header, netlist, root, vdd, request):
         + f'.include "{root}/benches/converter.inc"\n'
         + f"iin 0 we dc {current:.9g}\n"
         + f'.include "{root}/benches/sequencer.inc"\n'
-        + f".param range_at={request:.9g} range_back={back:.9g}\n"
+        + f".param enable_at={ENABLE:.9g} range_at={request:.9g} range_back={back:.9g}\n"
         + CONTROL
         + f"shell ln -sf {root}/build/cosim/sequencer.vvp sequencer.vvp\n"
         + "save vout ready vss\n"
@@ -133,14 +169,12 @@ def bench(folder, header, netlist, root, vdd, request):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blenaro.rangechange", description=__doc__.splitlines()[0])
-    parser.add_argument("--request", type=float, default=0.1,
-                        help="time of the request to 01, s, after READY of the wake-up")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     def measure():
         return bench(pathlib.Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
                      environment("SIGNOFF_NETLIST"), pathlib.Path.cwd(),
-                     float(environment("SIGNOFF_VDD")), args.request)
+                     float(environment("SIGNOFF_VDD")))
 
     return command.emit("blenaro.rangechange", measure)
 

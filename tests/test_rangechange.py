@@ -75,3 +75,10 @@ def test_change_figures_requests_outside_the_record():
     t, vout, ready, divided, through = record(8e-3, 3e-3)
     with pytest.raises(MeasurementError, match="do not lie in the record"):
         change_figures(t, vout, ready, VG, 0.1, 0.6, divided, through)
+
+
+def test_change_figures_refuse_an_unsettled_start():
+    t, vout, ready, divided, through = record(8e-3, 3e-3)
+    vout = np.where(t <= 0.1, vout + 0.001, vout)
+    with pytest.raises(MeasurementError, match="wake-up had not settled"):
+        change_figures(t, vout, ready, VG, 0.1, 0.3, divided, through)
