@@ -3,23 +3,25 @@
 * (100 GOhm range), so vout moves ten times as far as x
 .subckt range_divider x vout vg thru thru_n div vdd vss
 
-* r1 = 9 ru from vout to x, r2 = ru from x to the div switch
+* r1 = 9 units from vout to x, r2 = ru from x to the div switch
 * ru 270 kOhm at tt (200 kOhm at the best-case sheet), so the make-before-break
 * cycle, with r1 shorted and div closed, draws (vout - vg)/ru, under 3.2 uA at
 * 0.63 V against the 4 uA output stage; 435 um2 a unit for 0.24% matching
-* the trim adds 0.117 ru to r1: the 100 GOhm range runs at a tenth of the
-* 10 GOhm range's loop gain, and with the op-amp's dc gain of 720 to 880 its
-* slope falls 1.0 to 1.3% short of ten times the 10 GOhm slope without it
-xr1t vout r1_0 vss rhigh w=1.5u l=33.9u
-xr1a r1_0 r1_1 vss rhigh w=1.5u l=290u
-xr1b r1_1 r1_2 vss rhigh w=1.5u l=290u
-xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u
-xr1d r1_3 r1_4 vss rhigh w=1.5u l=290u
-xr1e r1_4 r1_5 vss rhigh w=1.5u l=290u
-xr1f r1_5 r1_6 vss rhigh w=1.5u l=290u
-xr1g r1_6 r1_7 vss rhigh w=1.5u l=290u
-xr1h r1_7 r1_8 vss rhigh w=1.5u l=290u
-xr1i r1_8 x vss rhigh w=1.5u l=290u
+* each r1 unit is 293.77 um, 1.3% longer than r2's 290 um, so r1 = 9.117 ru:
+* the 100 GOhm range runs at a tenth of the 10 GOhm range's loop gain, and
+* with the op-amp's dc gain of 720 to 880 its slope falls 1.0 to 1.3% short
+* of ten times the 10 GOhm slope without the extra 0.117 ru; spread over the
+* nine units rather than drawn as a short tenth unit, whose end resistances
+* stalled the slow corner's transient at each range change
+xr1a vout r1_1 vss rhigh w=1.5u l=293.77u
+xr1b r1_1 r1_2 vss rhigh w=1.5u l=293.77u
+xr1c r1_2 r1_3 vss rhigh w=1.5u l=293.77u
+xr1d r1_3 r1_4 vss rhigh w=1.5u l=293.77u
+xr1e r1_4 r1_5 vss rhigh w=1.5u l=293.77u
+xr1f r1_5 r1_6 vss rhigh w=1.5u l=293.77u
+xr1g r1_6 r1_7 vss rhigh w=1.5u l=293.77u
+xr1h r1_7 r1_8 vss rhigh w=1.5u l=293.77u
+xr1i r1_8 x vss rhigh w=1.5u l=293.77u
 xr2 x r2_bottom vss rhigh w=1.5u l=290u
 
 * dummies at both ends of the row

@@ -204,19 +204,18 @@ DIVIDER = (ROOT / "cells/range_divider.spice").read_text()
 
 
 UNIT = ("1.5u", "290u")
+R1_UNIT = ("1.5u", "293.77u")
 
 
 def test_divider_reads_the_schematic():
     divider = model.read_divider(DIVIDER)
-    assert divider["r1"].count(UNIT) == 9
-    assert divider["r1"].count(("1.5u", "33.9u")) == 1
-    assert len(divider["r1"]) == 10
+    assert divider["r1"] == [R1_UNIT] * 9
     assert divider["r2"] == [UNIT]
 
 
 def test_divider_counts_a_unit_dropped_from_r1():
-    short = DIVIDER.replace("xr1h r1_7 r1_8 vss rhigh w=1.5u l=290u\n", "").replace("xr1i r1_8 x", "xr1i r1_7 x")
-    assert model.read_divider(short)["r1"].count(UNIT) == 8
+    short = DIVIDER.replace("xr1h r1_7 r1_8 vss rhigh w=1.5u l=293.77u\n", "").replace("xr1i r1_8 x", "xr1i r1_7 x")
+    assert model.read_divider(short)["r1"] == [R1_UNIT] * 8
 
 
 def test_divider_counts_two_units_in_r2():
@@ -226,13 +225,13 @@ def test_divider_counts_two_units_in_r2():
 
 
 def test_divider_keeps_each_size():
-    wide = DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u", "xr1c r1_2 r1_3 vss rhigh w=3u l=290u")
-    assert model.read_divider(wide)["r1"].count(("3u", "290u")) == 1
+    wide = DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=293.77u", "xr1c r1_2 r1_3 vss rhigh w=3u l=293.77u")
+    assert model.read_divider(wide)["r1"].count(("3u", "293.77u")) == 1
 
 
 BROKEN_DIVIDERS = [
     DIVIDER.replace("xr1e r1_4 r1_5", "xr1e r1_4 r1_9"),
-    DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=290u", "xr1c r1_2 r1_3 vss rhigh"),
+    DIVIDER.replace("xr1c r1_2 r1_3 vss rhigh w=1.5u l=293.77u", "xr1c r1_2 r1_3 vss rhigh"),
     DIVIDER.replace("xr2 x r2_bottom", "xr2 x vg"),
     DIVIDER.replace("l=290u", "l=long"),
     DIVIDER.replace("xr2 x r2_bottom vss rhigh w=1.5u l=290u\n", ""),
