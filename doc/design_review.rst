@@ -8,7 +8,11 @@ architecture. Rows C1 to C8 are from the review of the changed plan (thick
 oxide on the electrode node, measured array unit), made by one reader with
 only the specification and the plan. Row T1 is a case from a further reading
 of the plan's modes and sequence. Rows R11 to R15 are from the review of
-the graded feedback string. Each row gives the failing case, its
+the graded feedback string, rows R16 to R19 from the review of the ranges,
+and rows V1 to V4 from the review of the 100 GOhm range as built (the
+divider's trim for the op-amp's gain, the compensation change, the range
+change bench and the sequencer's range logic), made by one reader with only
+the specification and the plan. Each row gives the failing case, its
 severity, the fix or the reason for none, and the run or test that covers
 it. A run named here is ``signoff sim signoff/blenaro.toml BENCH --corner
 CORNER``, or the whole ``signoff run signoff/blenaro.toml``; "open" means the
@@ -237,3 +241,87 @@ row still stands in signoff/pending.
        signoff makes. The item stands in signoff/pending (own_rule_script)
        with this reason.
      - signoff/pending; drc in signoff/feedback_array.toml
+   * - R16
+     - Fixed row currents at ss_30C_1v08: the 100 GOhm output at zero input
+       sits 0.51 V above VG with about 0.63 V of swing, so the plan's fixed
+       currents rail the output, and at ff a slope over 1 mV is spoiled by
+       the solver.
+     - blocks four range rows at ss
+     - Every range bench takes its currents at each corner from the output
+       window: the range bench sweeps the range from 10 to 240 mV above VG
+       and picks the currents at 20 and 200 mV (blenaro/ranges.py), and
+       the range change bench picks the current that puts the 100 GOhm
+       output 200 mV above VG (blenaro/rangechange.py). Every DC point is
+       refused within 50 mV of a rail or with WE more than 1 mV off VG
+       (blenaro/operating.py), in the linearity bench too. At ss_30C_1v08
+       the 100 GOhm window lies at +0.50 to +0.32 pA.
+     - range, rangegain, linearity and rangechange at every corner;
+       tests/test_ranges.py, tests/test_rangechange.py
+   * - R17
+     - A wide unit typed with the 10 GOhm unit's finger count keeps its
+       total width, so no row catches that fault.
+     - a planted fault that no row catches
+     - The wide string is not built yet. Open: range_1g_string in
+       signoff/pending, with its fault (the wide unit's total width typed
+       as 69 um, aimed at range1_gain_typ).
+     - open
+   * - R18
+     - The range logic adds 8 to 11 nA asleep at 0.23 nA a cell, against 8 nA
+       left under the powered-down row.
+     - blocks supply_powerdown
+     - The supply bench ran on the routed sequencer with the range logic
+       before the analog blocks: 52.6 nA with the first cut (189 cells). The
+       sequencer was resynthesised with a binary state, no port buffers
+       and a clock tree of sg13g2_buf_1 (169 cells, 27 flip-flops), which
+       reads 44.9 nA (doc/logic.rst, Leakage of the range logic).
+     - supply at tt_37C_1v20 with the routed sequencer
+   * - R19
+     - The wide string floats while switched out, so its wells pull its
+       nodes below VG and switching it in rails the output.
+     - triples the 1 GOhm wake-up
+     - The wide string is not built yet; WIDE is a sequencer output that
+       drives nothing. Open: range_1g_string in signoff/pending.
+     - open
+   * - V1
+     - The two windows meet in a band only a fraction of a millivolt wide,
+       and at tt_37C_1v20 the current that puts the 100 GOhm output 200 mV
+       above VG gives 19.98 mV in the 10 GOhm range, just under its window.
+     - the range change row cannot be taken inside both windows as written
+     - The row is defined at the current that puts the 100 GOhm output
+       200 mV above VG, and the bench prints both outputs (output_100_mv,
+       output_10_mv); 1% is of each range's output above VG, so the return
+       to 10 GOhm settles to about 0.2 mV.
+     - rangechange at every corner
+   * - V2
+     - At ss_30C_1v08 a request 100 ms after EN comes before the wake-up has
+       settled (282 ms), so the first figure would hold the wake-up's tail,
+       and the return request would come before the first change settles.
+     - the slow corner's figure would not be the range change's own
+     - The first request waits as long after EN as each request is held,
+       in proportion to the 100 GOhm gain (0.58 s at ss_30C_1v08, 0.12 s
+       at tt and ff), and the bench refuses a record whose output is more
+       than 1% off its 10 GOhm level at the request (start_error_pct).
+     - rangechange at every corner; tests/test_rangechange.py
+   * - V3
+     - The reason recorded for the margin lost with more op-amp gain had the
+       dominant pole on the wrong side: it lies near the crossover at ff
+       (about 1.1 kHz against 2 kHz), and more gain moves it further below.
+       The gain is then bounded on both sides, by the ratio row from below
+       and by the margin from above, and no figure recorded it.
+     - a later change of the op-amp's gain breaks one row or the other
+     - The failure note now gives the pole's place (doc/failures.rst,
+       Range ratio short by the op-amp's gain), and the loop bench prints
+       low_frequency_gain at every corner.
+     - loop at every corner; range at every corner
+   * - V4
+     - The ratio is now partly a loop error, and a model without the
+       op-amp's gain would read the divider's 10.115.
+     - calibration taken from the model would be 1% off
+     - None needed in the model: it carries A0 and the electrode's 1 TOhm
+       from the model bench, and its 100 GOhm ratio reads 9.9995, 9.987
+       and 9.971 at tt, ss and ff (make model-records) against the
+       transistors' 10.011 and 9.985 at tt and ff. No row judges the
+       model in the 100 GOhm range yet. The datasheet states that one
+       test-mode point calibrates both ranges to within the ratio's
+       spread over the corners.
+     - model bench; make model-records

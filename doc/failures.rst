@@ -388,11 +388,77 @@ also at the ff crossing with the passives at their worst case:
      - 0.59%
      - 22.9 deg for the readback buffer at ff, 41.1 deg test mode at the ff crossing
 
-Each gain step moves the op-amp's dominant pole (GBW/A0) down into the
-graded string's phase dip near 1 to 2 kHz, so every loop with a 100 pF lead
-loses margin at the fast corner. R1 now carries a trim of 0.117 Ru in the
-same rhigh (1.5 um by 33.9 um) that returns the loop's loss at the mean of
-the three corners. The ratio then reads 10.011 at tt_37C_1v20 and 9.985 at
-ff_45C_1v32 (same bench). The residual follows the op-amp's gain over the
+The margin at the fast corner relies on the op-amp's dominant pole, GBW/A0,
+lying near the loop's crossover: about 1.1 kHz at ff_45C_1v32 with the
+5.5 pF Miller capacitor, against a crossover near 2 kHz, where it costs about
+64 degrees of phase. Each gain step moves it further below the crossover
+toward the whole 90 degrees, so every loop loses margin at the fast corner.
+The loop bench prints low_frequency_gain (|T| at 10 mHz, the DC gain times
+the DC feedback factor) at each corner for this reason. R1 now carries a trim of 0.117 Ru
+that returns the loop's loss at the mean of the three corners, first as a
+tenth unit of the same rhigh (1.5 um by 33.9 um). The ratio then read
+10.011 at tt_37C_1v20 and 9.985 at ff_45C_1v32 (same bench). The trim is now
+spread over R1's nine units, each 293.77 um against R2's 290 um (Slow-corner
+transient stalled at the range change, below). The residual follows the op-amp's gain over the
 corners, so a later change of the op-amp's gain must retune the trim; the
 range100_ratio row catches it.
+
+No operating point for the range bench's reference at the slow corner
+---------------------------------------------------------------------
+
+Seen: with the trim in R1 and the 5.5 pF compensation, the range bench at
+ss_30C_1v08 in the 100 GOhm range stopped at the first point of the 10 GOhm
+reference sweep (+0.50 pA): gmin and source stepping failed and the
+transient operating point named the first well's junction of the string.
+The same bench ran at tt_37C_1v20. Operating points taken one by one at
++0.1 to +0.5 pA in the 10 GOhm range showed the cause: each cold operating
+point needed more than ngspice's default 100 iterations at some currents
+and not at others, because at ss the string is about 97 GOhm (the
+10 GOhm range's slope there) and the 100 GOhm range's about 970 GOhm. The
+range change bench's operating points stopped the same way.
+
+A second fault showed in the same run: the sweeps ran 78 points instead of
+41. ngspice ends a DC sweep only when it passes its end by more than about
+2.2e-13 in the swept unit, which in amperes is 0.2 pA, as wide as the
+window itself at ss. The range bench's sweep ran on to 453 mV above VG,
+close to the 50 mV refusal at the rail.
+
+Fix: the range bench and the range change bench's operating points allow
+1000 iterations to a cold operating point (option itl1, set again after each
+reset, since reset restores the deck's options); an iteration limit does not
+change a converged answer. The range bench's currents come from G sources of
+1 pA per volt, and its sweeps run in picoamperes, so they end where asked.
+Then ``signoff sim signoff/blenaro.toml range --corner ss_30C_1v08 --at
+range=100`` read a ratio of 10.002 (0.023%), 0.41% nonlinearity and a 0.034%
+test-mode slope error over +0.50 to +0.32 pA, and at tt_37C_1v20 a ratio of
+10.012 (0.12%). The 10 GOhm linearity bench still sweeps in amperes: at ss
+its sweep runs about 21 mV past its 240 mV end, and its figure is taken from
+its window (20 to 200 mV above VG) within the data, so that overrun does not
+enter it.
+
+Slow-corner transient stalled at the range change
+-------------------------------------------------
+
+Seen: with R1's trim drawn as a tenth rhigh unit of 1.5 um by 33.9 um, the
+range change bench at ss_30C_1v08 stopped at the clock edge where READY
+falls and DIV closes: the time step fell to 1e-16 s, with the trouble on the
+branch current of an R1 unit's end resistance in the r3_cmc model and a
+singular matrix reported at an R1 node. It stopped so with the request at
+0.583 s and, in a scratch copy, at 0.150 s; 100 iterations a time point
+(option itl4) did not help. In scratch copies with the request at 0.150 s,
+the record ran to its end with the trapezoidal rule (which drifts at this
+corner, Trapezoidal drift at the slow corner), with abstol raised to 1e-14 A
+(looser than the benches allow), and with the trim unit taken out; with the
+trim unit in, Gear integration and abstol 1e-15 A, it stopped every time.
+In the make-before-break cycle THRU shorts R1, so each R1 unit carries tens
+of picoamperes through end resistances of 53 Ohm, and the short unit's end
+resistances stand in a larger share of its own resistance than in the long
+units; no run separated which of these the solver could not meet.
+
+Fix: the trim is spread over R1's nine units, each 293.77 um long against
+R2's 290 um, so R1 is still 9.117 Ru, of one width and nine equal units,
+and the divider row stays ten units with a dummy at each end. In a scratch
+copy with the request at 0.150 s the record then ran past both changes.
+The range bench at ss_30C_1v08 in the 100 GOhm range read a ratio of
+9.988 (0.12%) with the new units (``signoff sim signoff/blenaro.toml range
+--corner ss_30C_1v08 --at range=100``).

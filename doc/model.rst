@@ -152,26 +152,29 @@ voltage coefficient and the leakage of the open THRU.
      - k
      - k, DC
    * - tt_37C_1v20
-     - 2.444 MOhm
+     - 2.476 MOhm
      - 271.5 kOhm
      - 437 Ohm
-     - 57.3 Ohm
-     - 9.9981
-     - 9.9975
+     - 57.4 Ohm
+     - 10.115
+     - 10.114
    * - ss_30C_1v08
-     - 3.104 MOhm
+     - 3.145 MOhm
      - 344.9 kOhm
      - 1173 Ohm
-     - 108.8 Ohm
-     - 9.9972
-     - 9.9971
+     - 108.4 Ohm
+     - 10.114
+     - 10.114
    * - ff_45C_1v32
-     - 1.799 MOhm
+     - 1.823 MOhm
      - 199.9 kOhm
      - 263 Ohm
      - 40.4 Ohm
-     - 9.9982
-     - 9.9962
+     - 10.115
+     - 10.113
+
+R1 holds 9.117 Ru, so k stands 1.15% above 10 and
+returns the loop's loss of k/A0 (Equations).
 
 The unit law is fitted on AC conductances because a DC sweep of the string
 is spoiled by the solver's tolerance (Design failures, Block sweep of the
@@ -198,17 +201,17 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - Model offset
      - Transistor offset
    * - tt_37C_1v20
-     - 0.0053%
-     - 9.985 GOhm
+     - 0.0059%
+     - 9.986 GOhm
      - 9.979 GOhm
      - 10.78 mV
      - 10.81 mV
    * - ss_30C_1v08
-     - 0.23%
+     - 0.40%
      - 93.8 GOhm
-     - 93.5 GOhm
+     - 93.3 GOhm
      - 50.4 mV
-     - 50.8 mV
+     - 50.7 mV
    * - ff_45C_1v32
      - 0.38%
      - 1.299 GOhm
@@ -285,26 +288,26 @@ the range bench takes them on the transistors.
      - Ratio to 10 GOhm
      - Nonlinearity
    * - tt_37C_1v20
-     - 106.4 mV
-     - +0.873 pA
-     - -0.945 pA
-     - 99.01 GOhm
-     - 9.885
-     - 0.052%
+     - 107.7 mV
+     - +0.875 pA
+     - -0.922 pA
+     - 100.16 GOhm
+     - 9.9992
+     - 0.056%
    * - ss_30C_1v08
-     - 497.9 mV
+     - 503.6 mV
      - +0.498 pA
-     - +0.311 pA
-     - 961.8 GOhm
-     - 9.873
-     - 0.017%
+     - +0.313 pA
+     - 972.9 GOhm
+     - 9.987
+     - 0.021%
    * - ff_45C_1v32
-     - 37.1 mV
-     - +1.338 pA
-     - -12.73 pA
-     - 12.79 GOhm
-     - 9.857
-     - 0.145%
+     - 37.5 mV
+     - +1.356 pA
+     - -12.55 pA
+     - 12.94 GOhm
+     - 9.971
+     - 0.150%
 
 .. list-table:: The same figures on the transistors, range bench (``signoff sim signoff/blenaro.toml range --corner CORNER --at range=100``, extracted array), 2026-12-25
    :header-rows: 1
@@ -360,7 +363,7 @@ point at -5 pA.
      - Error at READY
      - Final output above VG
    * - model, ``make model-records``, 2026-12-25
-     - 246.9 ms
+     - 247.1 ms
      - 1.31%
      - 519.5 mV
    * - transistors, extracted array, wakeup bench of the whole run of

@@ -103,7 +103,7 @@ so WE is never left floating and the bias is removed last.
 | Feedback array | 280 units, sg13_lv_pmos W = 69 um (12 x 5.75 um), L = 0.2 um | doc/array_sizing.rst |
 | Array resistance | 10.02 GOhm tt, 95.9 GOhm ss, 1.30 GOhm ff | unit bench, doc/array_sizing.rst |
 | Cf and grading capacitors | Cf 0.084 pF across the string; 0.74, 1.68 and 0.66 pF from the nodes after units 81, 137 and 232 to the string's output end (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
-| Range divider | R1 nine rhigh units of 1.5 by 290 um (Ru 271.5 kOhm at tt) and a trim of 0.117 Ru from VOUT to the string's end, R2 one unit to DIV, a dummy unit at each end; DIV 20/0.13 um (57 Ohm at tt, 109 Ohm at ss), THRU 4/0.13 um NMOS with 8/0.13 um PMOS | cells/range_divider.spice, doc/failures.rst (Range ratio short by the op-amp's gain) |
+| Range divider | R1 nine rhigh units of 1.5 by 293.77 um from VOUT to the string's end, 9.117 Ru in all, R2 one unit of 1.5 by 290 um (Ru, 271.5 kOhm at tt) to DIV, a dummy unit at each end; DIV 20/0.13 um (57 Ohm at tt, 109 Ohm at ss), THRU 4/0.13 um NMOS with 8/0.13 um PMOS | cells/range_divider.spice, doc/failures.rst (Range ratio short by the op-amp's gain) |
 | Well capacitance of the string, Cw | 5.93 pF at tt, wells and wiring | doc/array_sizing.rst |
 | Feedback array layout | 239.3 um by 129.9 um, 31,080 um2 | doc/layout.rst |
 | Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 5.5 pF Miller capacitor with about 73 kOhm nulling resistor | cells/miller_opamp.spice |
@@ -222,17 +222,21 @@ simulations at the corner.
 ## Sequencer
 
 The sequencer is synthesised and laid out by the kit's stock OpenROAD flow
-(``make flow`` of 2026-12-25): 142 standard cells, 24 of them flip-flops, in a 140 um
-square block with a 100 um core. The flow bench counts the router's
-violations and the markers of the kit's KLayout DRC on its GDS, and takes the
-worst setup and hold slack from OpenSTA at the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners with 5% derates; the characteristics table
-gives the figures. The supply bench runs the routed netlist on the kit's
-standard-cell transistors, asleep with the clock running, so the powered-down
-current includes the sequencer's own leakage, about 33 nA of it at
-tt_37C_1v20 (supply bench of the whole run against its figure before the
-sequencer was added). That is more than the 20 nA that the power-down budget gave the
-sequencer, and the row of 50 nA is met with 8 nA to spare (doc/logic.rst).
+(``make flow``): 169 standard cells, 27 of them flip-flops, in a 140 um
+square block with a 100 um core, after the range logic was added and the
+flow set for fewer cells (doc/logic.rst, Leakage of the range logic). The
+flow bench counts the router's violations and the markers of the kit's
+KLayout DRC on its GDS, and takes the worst setup and hold slack from OpenSTA
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5%
+derates; the characteristics table gives the figures. The supply bench runs
+the routed netlist on the kit's standard-cell transistors, asleep with the
+clock running, so the powered-down current includes the sequencer's own
+leakage. Before the range logic that share was about 33 nA at tt_37C_1v20
+(supply bench of an earlier whole run against its figure before the
+sequencer was added), more than the 20 nA that the power-down budget gave the
+sequencer; with the range logic the row reads 44.9 nA against its 50 nA
+(``signoff sim signoff/blenaro.toml supply --corner tt_37C_1v20`` on the
+routed sequencer, doc/logic.rst).
 
 ## Rows not met
 
