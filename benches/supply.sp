@@ -21,7 +21,10 @@ xseq seq_clk seq_rst_n seq_en seq_test seq_range1 seq_range0 seq_bias_en seq_amp
 .param clk_edge=100p
 vclk clk_src vss pulse(0 {vdd} 0.4m {clk_edge} {clk_edge} {0.5m-clk_edge} 1m)
 rclk clk_src seq_clk 2k
-vrst rst_src vss pwl(0 0 0.25m 0 {0.25m+edge} {vdd})
+* reset rises with the clock's 100 ps edge: with 10 ns ngspice stopped on a
+* timestep too small as it crossed the reset buffer's threshold, as the clock
+* did
+vrst rst_src vss pwl(0 0 0.25m 0 {0.25m+clk_edge} {vdd})
 rrst rst_src seq_rst_n 2k
 ven en_src vss 0
 ren en_src seq_en 2k

@@ -105,9 +105,12 @@ def _levels_deck(folder, name, header, netlist, root, vdd, currents):
             lines.append("alter vin dc = 0\nop\n")
             node = "v({})"
         else:
-            lines.append(f"dc vin 0 {picoamperes:.9g} {picoamperes / SWEEP_STEPS:.9g}\n"
-                         "let last = length(v(vout)) - 1\n")
-            node = "v({})[last]"
+            # the sweep's end lies half a step past the current, so that
+            # rounding cannot drop the point at the current, which is then
+            # the point after SWEEP_STEPS steps
+            step = picoamperes / SWEEP_STEPS
+            lines.append(f"dc vin 0 {picoamperes + step / 2:.9g} {step:.9g}\n")
+            node = f"v({{}})[{SWEEP_STEPS}]"
         for vector, net in ((f"in_{index}", "in_pa"), (f"vout_{index}", "vout"),
                             (f"we_{index}", "we"), (f"vg_{index}", "vg")):
             if net == "in_pa":
@@ -122,8 +125,9 @@ def _levels_deck(folder, name, header, netlist, root, vdd, currents):
     levels = []
     for k, (_, current) in enumerate(currents):
         swept, vout, we, vg = require(values, [f"in_{k}", f"vout_{k}", f"we_{k}", f"vg_{k}"], deck)
-        if abs(swept - current * 1e12) > 1e-6 * max(1.0, abs(current * 1e12)):
-            raise MeasurementError(f"{deck}: the sweep ended at {swept:g} pA, not at {current * 1e12:g} pA")
+        # echo prints six significant digits
+        if abs(swept - current * 1e12) > 2e-5 * max(1.0, abs(current * 1e12)):
+            raise MeasurementError(f"{deck}: the sweep stood at {swept:g} pA after {SWEEP_STEPS} steps, not at {current * 1e12:g} pA")
         levels.append((vout, we, vg))
     return levels
 

@@ -462,3 +462,33 @@ copy with the request at 0.150 s the record then ran past both changes.
 The range bench at ss_30C_1v08 in the 100 GOhm range read a ratio of
 9.988 (0.12%) with the new units (``signoff sim signoff/blenaro.toml range
 --corner ss_30C_1v08 --at range=100``).
+
+Solver stops in the whole run after the divider landed
+------------------------------------------------------
+
+Seen: the whole run (``.ci/run`` from a clean clone) stopped three benches
+that had run before the range divider was in the core:
+
+- the supply bench at tt_37C_1v20 on a timestep too small 3 ns into the
+  reset edge (10 ns through 2 kOhm), with the trouble at the first well's
+  junction of the string, as the clock had stopped at its input buffer's
+  threshold (Sequencer on transistors with a slow clock edge);
+- the offset bench's sample 12 at tt_37C_1v20, where ngspice's first direct
+  Newton iterations left a NaN at the thermal node of an rhigh unit of R1
+  (reported as a singular matrix at R1's nodes) and no stepping recovered;
+  with R1's nine units as ideal 275 kOhm resistors in a scratch copy the
+  same sample found its point (-0.3805 mV);
+- the range change bench at ff_45C_1v32, whose levels deck swept to the
+  current in 20 steps: ngspice's sweep ended one step short (-11.93 pA
+  for -12.56 pA), and the bench refused the level, as it should.
+
+Fix: reset rises with the clock's 100 ps edge, and the supply bench reads
+44.876 nA powered down and 10.952 uA active (``signoff sim
+signoff/blenaro.toml supply --corner tt_37C_1v20`` on the routed
+sequencer), the powered-down figure that the logic record gives for the
+routed sequencer with the range logic (Leakage of the range logic). The offset
+bench goes straight to gmin stepping (option noopiter), which found the
+same sample's point (-0.3805 mV); the option changes the path to the
+operating point, not the point. The levels deck sweeps half a step past
+the current and reads the point after 20 steps, which it checks against
+the current.
