@@ -294,7 +294,8 @@ row still stands in signoff/pending.
      - rangechange at every corner
    * - V2
      - At ss_30C_1v08 a request 100 ms after EN comes before the wake-up has
-       settled (282 ms), so the first figure would hold the wake-up's tail,
+       settled (275 ms in the whole run of 2026-12-25), so the first figure
+       would hold the wake-up's tail,
        and the return request would come before the first change settles.
      - the slow corner's figure would not be the range change's own
      - The first request waits as long after EN as each request is held,
@@ -318,9 +319,9 @@ row still stands in signoff/pending.
        op-amp's gain would read the divider's 10.115.
      - calibration taken from the model would be 1% off
      - None needed in the model: it carries A0 and the electrode's 1 TOhm
-       from the model bench, and its 100 GOhm ratio reads 9.9995, 9.987
+       from the model bench, and its 100 GOhm ratio reads 9.9992, 9.987
        and 9.971 at tt, ss and ff (make model-records) against the
-       transistors' 10.011 and 9.985 at tt and ff. No row judges the
+       transistors' 10.011, 9.988 and 9.985 (whole run of 2026-12-25). No row judges the
        model in the 100 GOhm range yet. The datasheet states that one
        test-mode point calibrates both ranges to within the ratio's
        spread over the corners.

@@ -251,17 +251,17 @@ over 20 to 200 mV. Every record is a simulation of the model.
      - Output at -50 pA
    * - tt_37C_1v20
      - 1.47%
-     - 1.45%
+     - 1.44%
      - 11.8 mV
      - 498.6 mV
    * - ss_30C_1v08
      - 1.66%
-     - 1.63%
+     - 1.61%
      - 60.1 mV
      - 779.8 mV, at the op-amp's swing
    * - ff_45C_1v32
      - 1.39%
-     - 1.38%
+     - 1.39%
      - 3.9 mV
      - 68.8 mV
 
@@ -309,7 +309,7 @@ the range bench takes them on the transistors.
      - 9.971
      - 0.150%
 
-.. list-table:: The same figures on the transistors, range bench (``signoff sim signoff/blenaro.toml range --corner CORNER --at range=100``, extracted array), 2026-12-25
+.. list-table:: The same figures on the transistors, range bench of the whole run of 2026-12-25 (extracted array)
    :header-rows: 1
 
    * - Corner
@@ -319,35 +319,36 @@ the range bench takes them on the transistors.
      - Ratio to 10 GOhm
      - Nonlinearity
    * - tt_37C_1v20
-     - +0.877 pA
-     - -0.937 pA
-     - 99.24 GOhm
-     - 9.897
-     - 0.014%
+     - +0.879 pA
+     - -0.914 pA
+     - 100.37 GOhm
+     - 10.011
+     - 0.020%
    * - ss_30C_1v08
      - +0.503 pA
-     - +0.315 pA
-     - 961.1 GOhm
-     - 9.882
-     - 0.194%
+     - +0.318 pA
+     - 971.7 GOhm
+     - 9.988
+     - 0.279%
    * - ff_45C_1v32
-     - +1.304 pA
-     - -12.74 pA
-     - 12.82 GOhm
-     - 9.871
-     - 0.080%
+     - +1.322 pA
+     - -12.56 pA
+     - 12.96 GOhm
+     - 9.985
+     - 0.077%
 
-The model's ratio lies within 0.15% of the transistors' at every corner.
-Both stand 1.0 to 1.3% below 10, although the divider itself gives 9.997 or
-more, because the loop gain falls by k in this range (Equations). The model's
-A0 is 880 at tt_37C_1v20, 863 at ss_30C_1v08 and 723 at ff_45C_1v32. Both
-nonlinearities lie far below the 2% of range100_linearity, but they do not
-agree in detail. The string spans only about 2 to 20 mV in this window, and
-the model's tanh limit bends the op-amp's gain by as much as the string's own
-curvature there. With the limit widened (vout_min -10 V and vout_max 10.6 V
-in a copy of the tt_37C_1v20 run's model_parameters.json, then
-``python3 -m blenaro.model transfer`` on that folder, 2026-12-25) the model
-gave 0.156% and a ratio of 9.896 at tt_37C_1v20.
+The model's ratio lies within 0.15% of the transistors' at every corner,
+and both lie within 0.3% of 10: the divider gives k = 10.115, and the loop
+gain falls by k in this range (Equations), which takes k/A0, 1.1 to 1.4%,
+back off. The model's A0 is 880 at tt_37C_1v20, 863 at ss_30C_1v08 and 723
+at ff_45C_1v32. Both nonlinearities lie far below the 2% of
+range100_linearity, but they do not agree in detail. The string spans only
+about 2 to 20 mV in this window, and the model's tanh limit bends the
+op-amp's gain by as much as the string's own curvature there. With the limit
+widened (vout_min -10 V and vout_max 10.6 V in a copy of the tt_37C_1v20
+run's model_parameters.json, then ``python3 -m blenaro.model transfer`` on
+that folder, 2026-12-25, with the divider before its trim) the model gave
+0.156% and a ratio of 9.896 at tt_37C_1v20.
 
 The wake-up record drives HOLD, AMP_EN and SHORT at the edges that the
 sequencer gives with EN at 1 ms on a 1 kHz clock (two synchroniser cycles,
@@ -367,15 +368,16 @@ point at -5 pA.
      - 1.31%
      - 519.5 mV
    * - transistors, extracted array, wakeup bench of the whole run of
-       2026-12-25 and ``make wakeup-long`` (1.6 s)
-     - 282.4 ms
-     - 0.35%
+       2026-12-25 (300 ms record); final output from ``make wakeup-long``
+       (1.6 s) with the earlier compensation
+     - 275.2 ms
+     - 0.41%
      - 518.1 mV
 
 Both miss the 100 ms row at the slow corner, and their final outputs agree
 within 0.3%. Without the drawn wiring (mostly 4.6 fF across each unit) the
 model settles in 196.4 ms with 1.98% at READY, so the wiring must be in the
-record. The model settles 35 ms sooner and stands further from its
+record. The model settles 28 ms sooner and stands further from its
 final value at READY. It has no charge injection from SHORT's release, which
 the transistors put onto WE at about 10 mV per fC, and its op-amp has one
 pole where the transistors' has two and a zero. No run has separated the two

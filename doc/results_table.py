@@ -1,10 +1,11 @@
 """Writes the results tables into README.md and doc/datasheet.md.
 
 Generator of the text between the 'results table' markers in both files, and
-of the datasheet's characteristics and offsets between their own markers.
-It reads what `signoff run signoff/blenaro.toml` leaves in its run folder
-(spec/table.md, spec/values.csv, report.json and the wakeup bench's logs),
-so each table names the run that made it.
+of the datasheet's characteristics, offsets, model and ranges between their
+own markers. It reads what `signoff run signoff/blenaro.toml` leaves in its
+run folder (spec/table.md, spec/values.csv, report.json, the wakeup and
+model benches' logs and the linearity and range benches' sweeps), so each
+table names the run that made it.
 Run it after a whole run, from the project's root: PYTHONPATH=. python3
 doc/results_table.py [--run FOLDER]
 """
@@ -19,7 +20,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from blenaro import wrdata
-from blenaro.ranges import slope, window_currents
+from blenaro.ranges import slope, value_at, window_currents
 
 CORNERS = ["tt_37C_1v20", "ss_30C_1v08", "ff_45C_1v32"]
 README = Path("README.md")
@@ -166,35 +167,47 @@ def model(run):
             "doc/model.rst has the other corners.", ""] + lines
 
 
-def _window(run, corner):
-    """Gain and window currents of the 10 GOhm range, from the linearity bench's sweep."""
-    path = run / "spec" / "linearity" / corner / "linearity.dat"
+# the output stage keeps its gain to about 150 mV below VDD (Blenaro
+# architecture, Ranges: 100 GOhm, offset and swing), and the same headroom is
+# taken above VSS; the span extends the window's line to those two levels,
+# so it is an estimate from the window, not a simulated point
+HEADROOM = 0.150
+SUPPLY = {"tt_37C_1v20": 1.20, "ss_30C_1v08": 1.08, "ff_45C_1v32": 1.32}
+
+
+def _range_row(path, label, corner, source):
+    """Gain, window and linear span of one range at one corner, from its DC sweep."""
     if not path.is_file():
         raise SystemExit(f"results_table: no {path}")
     sweep = wrdata.read(path, ["i_in", "vout", "vg"])
     vg = float(sweep["vg"].mean())
-    currents = window_currents(sweep["i_in"], sweep["vout"], vg)
-    return slope(sweep["i_in"], sweep["vout"], currents) / 1e9, currents
+    low, high = window_currents(sweep["i_in"], sweep["vout"], vg)
+    gain = slope(sweep["i_in"], sweep["vout"], (low, high))
+    v_low = float(value_at(sweep["i_in"], sweep["vout"], [low])[0])
+    into_we = low - (HEADROOM - v_low) / gain
+    out_of_we = low - (SUPPLY[corner] - HEADROOM - v_low) / gain
+    return (f"| {label} | {corner} | {gain / 1e9:.4g} GOhm | {low * 1e12:+.3g} pA | {high * 1e12:+.3g} pA "
+            f"| {into_we * 1e12:+.3g} to {out_of_we * 1e12:+.3g} pA | {source} |")
 
 
 def ranges(run):
-    lines = ["| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV | Source |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV "
+             "| Span, linear estimate | Source |",
+             "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        gain, (low, high) = _window(run, corner)
-        lines.append(f"| 10 GOhm | {corner} | {gain:.4g} GOhm | {low * 1e12:+.3g} pA | {high * 1e12:+.3g} pA "
-                     "| linearity bench |")
+        lines.append(_range_row(run / "spec" / "linearity" / corner / "linearity.dat",
+                                "10 GOhm", corner, "linearity bench"))
     for corner in CORNERS:
         folders = sorted((run / "spec" / "range").glob(f"{corner}_range_100*"))
         if len(folders) != 1:
             raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} in {run}")
-        found = _printed(run, "range", folders[0].name, "post.log",
-                         ["gain_gohm", "window_low_pa", "window_high_pa"])
-        lines.append(f"| 100 GOhm | {corner} | {found['gain_gohm']:.4g} GOhm | {found['window_low_pa']:+.3g} pA "
-                     f"| {found['window_high_pa']:+.3g} pA | range bench |")
+        lines.append(_range_row(folders[0] / "range.dat", "100 GOhm", corner, "range bench"))
     return [f"Each range's slope between the two currents that put its output 20 mV and 200 mV above VG, "
             f"whole run of {_stamp(run)} (transistors, extracted array). Positive currents flow into WE "
-            "and lower the output.", ""] + lines
+            "and lower the output. The span extends the window's line to 150 mV from either rail, "
+            "where the output stage still keeps its gain at the top; it is an estimate, not a "
+            "simulated point, and its ends are the currents that put the output 150 mV above VSS "
+            "and 150 mV below VDD.", ""] + lines
 
 
 def _replace(target, name, lines):

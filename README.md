@@ -53,28 +53,34 @@ From the whole run `signoff run signoff/blenaro.toml` of 2026-12-25, verdict OPE
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9964 | GOhm | tt_37C_1v20 | met on the schematic |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.35009 | % | ss_30C_1v08 | met on the schematic |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6256 | % | ss_30C_1v08 | met on the schematic |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 282.44 | ms | ss_30C_1v08 | missed on the schematic |
-| Phase margin of the converter loop with the electrode load | at least 45 | 51.261 | deg | ff_45C_1v32 | met on the schematic |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9962 | GOhm | tt_37C_1v20 | met on the schematic |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.41271 | % | ss_30C_1v08 | met on the schematic |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6094 | % | ss_30C_1v08 | met on the schematic |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 275.15 | ms | ss_30C_1v08 | missed on the schematic |
+| Phase margin of the converter loop with the electrode load | at least 45 | 63.522 | deg | ff_45C_1v32 | met on the schematic |
 | Leakage into the input node, no signal, test path off | at most 50 | 22.14 | fA | ff_45C_1v32 | met on the schematic |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.1425 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.015315 | % | tt_37C_1v20 | met on the schematic |
-| Supply current, active | at most 20 | 10.949 | uA | tt_37C_1v20 | met on the schematic |
-| Supply current, powered down | at most 50 | 42.004 | nA | tt_37C_1v20 | met on the schematic |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.0752 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.068822 | % | ss_30C_1v08 | met on the schematic |
+| Supply current, active | at most 20 | 10.952 | uA | tt_37C_1v20 | met on the schematic |
+| Supply current, powered down | at most 50 | 44.876 | nA | tt_37C_1v20 | met on the schematic |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
-| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.898 | deg | ss_30C_1v08 | met on the schematic |
-| Phase margin of the readback buffer with its pin load | at least 45 | 110.1 | deg | ss_30C_1v08 | met on the schematic |
+| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.068 | deg | ss_30C_1v08 | met on the schematic |
+| Phase margin of the readback buffer with its pin load | at least 45 | 58.847 | deg | ff_45C_1v32 | met on the schematic |
 | Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097829 | ms | ss_30C_1v08 | met on the schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.00049419 | % | tt_37C_1v20 | met on the schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0059306 | % | tt_37C_1v20 | met on the schematic |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  | tt_37C_1v20 | met |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.7259 | ns | tt_37C_1v20 | met |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1393 | ns | tt_37C_1v20 | met |
-| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 64.503 | deg | ff_45C_1v32 | met on the schematic |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9631 | % | ss_30C_1v08 | missed on the schematic |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049913 | % | tt_37C_1v20 sample 6 | met on the schematic |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.6054 | ns | tt_37C_1v20 | met |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1335 | ns | tt_37C_1v20 | met |
+| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 69.926 | deg | ff_45C_1v32 | met on the schematic |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9153 | % | ss_30C_1v08 | missed on the schematic |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049365 | % | tt_37C_1v20 sample 8 | met on the schematic |
+| Transimpedance between 0 and -1 pA in the 100 GOhm range | at least 90, at most 110 | 100.36 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
+| Slope of the 100 GOhm range over that of the 10 GOhm range against 10, at the two currents that put the 100 GOhm output 20 and 200 mV above VG | at most 1 | 0.15474 | % | ff_45C_1v32 range=100 | met on the schematic |
+| Deviation from the best-fit line in the 100 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 0.27932 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Phase margin of the converter loop in the 100 GOhm range, the lower of normal mode and test mode with a 1 nF lead | at least 45 | 71.353 | deg | ff_45C_1v32 range=100 | met on the schematic |
+| Test-mode slope against the normal-mode slope in the 100 GOhm range, at the two currents that span its output window | at most 1 | 0.030906 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Output within 1% of its settled value after RANGE goes 00 to 01 and back in ready, from the request, at the current that puts the 100 GOhm output 200 mV above VG | at most 100 | 188.96 | ms | ss_30C_1v08 | missed on the schematic |
 | Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9855 | GOhm | tt_37C_1v20 | met on the schematic |
 
 <!-- end of results table -->

@@ -125,27 +125,33 @@ Values at each corner from the whole run `signoff run signoff/blenaro.toml` of 2
 | Parameter | Limit | tt_37C_1v20 | ss_30C_1v08 | ff_45C_1v32 | Unit | Source |
 |---|---|---|---|---|---|---|
 | Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.996 |  |  | GOhm | transistors, extracted array |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.01558 | 0.3501 | 0.01485 | % | transistors, extracted array |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.449 | 1.626 | 1.384 | % | transistors, extracted array |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 41.51 | 282.4 | 10.03 | ms | transistors, extracted array |
-| Phase margin of the converter loop with the electrode load | at least 45 | 107.1 | 103.9 | 51.26 | deg | transistors, extracted array |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.01684 | 0.4127 | 0.01402 | % | transistors, extracted array |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.436 | 1.609 | 1.386 | % | transistors, extracted array |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 41.53 | 275.1 | 10.13 | ms | transistors, extracted array |
+| Phase margin of the converter loop with the electrode load | at least 45 | 106.1 | 103.9 | 63.52 | deg | transistors, extracted array |
 | Leakage into the input node, no signal, test path off | at most 50 |  |  | 22.14 | fA | transistors, extracted array |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.1425 (3sigma of 30 samples) |  |  | mV | transistors, extracted array |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.01532 | 0.005811 | 0.003592 | % | transistors, extracted array |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.0752 (3sigma of 30 samples) |  |  | mV | transistors, extracted array |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.001998 | 0.06882 | 0.0005131 | % | transistors, extracted array |
 | Supply current, active | at most 20 | 10.95 |  |  | uA | transistors, extracted array |
-| Supply current, powered down | at most 50 | 42 |  |  | nA | transistors, extracted array, routed sequencer on the kit's cells |
+| Supply current, powered down | at most 50 | 44.88 |  |  | nA | transistors, extracted array, routed sequencer on the kit's cells |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 |  |  | pA | transistors, extracted array |
-| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 64.71 | 58.9 | 69.46 | deg | transistors, extracted array |
-| Phase margin of the readback buffer with its pin load | at least 45 | 123.9 | 110.1 | 129.4 | deg | transistors, schematic |
+| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 70.1 | 58.07 | 75.68 | deg | transistors, extracted array |
+| Phase margin of the readback buffer with its pin load | at least 45 | 121.9 | 123.1 | 58.85 | deg | transistors, schematic |
 | Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.09757 | 0.09783 | 0.09732 | ms | transistors, schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0004942 |  |  | % | model against transistors, schematic array |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.005931 |  |  | % | model against transistors, schematic array |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  |  |  | RTL in Icarus |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  |  |  | routed sequencer, OpenROAD |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.726 |  |  | ns | routed sequencer, OpenSTA |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1393 |  |  | ns | routed sequencer, OpenSTA |
-| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 83.27 | 95.73 | 64.5 | deg | transistors, extracted array |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.0249 | 1.963 | 0.00861 | % | transistors, extracted array |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049913 (sample 6) |  |  | % | transistors, extracted array |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.605 |  |  | ns | routed sequencer, OpenSTA |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1335 |  |  | ns | routed sequencer, OpenSTA |
+| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 87.47 | 95.85 | 69.93 | deg | transistors, extracted array |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.01821 | 1.915 | 0.008776 | % | transistors, extracted array |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.02855 |  |  | % | transistors, extracted array |
+| Transimpedance between 0 and -1 pA in the 100 GOhm range | at least 90, at most 110 | 100.4 |  |  | GOhm | transistors, extracted array |
+| Slope of the 100 GOhm range over that of the 10 GOhm range against 10, at the two currents that put the 100 GOhm output 20 and 200 mV above VG | at most 1 | 0.1084 | 0.118 | 0.1547 | % | transistors, extracted array |
+| Deviation from the best-fit line in the 100 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 0.02035 | 0.2793 | 0.07732 | % | transistors, extracted array |
+| Phase margin of the converter loop in the 100 GOhm range, the lower of normal mode and test mode with a 1 nF lead | at least 45 | 72.3 | 74.2 | 71.35 | deg | transistors, extracted array |
+| Test-mode slope against the normal-mode slope in the 100 GOhm range, at the two currents that span its output window | at most 1 | 0.006747 | 0.03091 | 0.004627 | % | transistors, extracted array |
+| Output within 1% of its settled value after RANGE goes 00 to 01 and back in ready, from the request, at the current that puts the 100 GOhm output 200 mV above VG | at most 100 | 19.58 | 189 | 7.45 | ms | transistors, extracted array, sequencer in Icarus |
 | Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.985 |  |  | GOhm | model, parameters from block simulations |
 
 <!-- end of characteristics -->
@@ -165,7 +171,7 @@ Settled converter at zero input, wakeup bench of the whole run of 2026-12-25 (tr
 | Corner | Output offset above VG | Input offset |
 |---|---|---|
 | tt_37C_1v20 | 10.82 mV | 0.411 mV |
-| ss_30C_1v08 | 50.83 mV | 0.565 mV |
+| ss_30C_1v08 | 50.87 mV | 0.565 mV |
 | ff_45C_1v32 | 3.73 mV | 0.324 mV |
 
 <!-- end of offsets -->
@@ -181,6 +187,18 @@ above VG and the 10 GOhm output 20 mV, and the range_change row is taken
 at that current at each corner.
 
 <!-- ranges: generated by doc/results_table.py; do not edit -->
+
+Each range's slope between the two currents that put its output 20 mV and 200 mV above VG, whole run of 2026-12-25 (transistors, extracted array). Positive currents flow into WE and lower the output. The span extends the window's line to 150 mV from either rail, where the output stage still keeps its gain at the top; it is an estimate, not a simulated point, and its ends are the currents that put the output 150 mV above VSS and 150 mV below VDD.
+
+| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV | Span, linear estimate | Source |
+|---|---|---|---|---|---|---|
+| 10 GOhm | tt_37C_1v20 | 9.903 GOhm | -0.916 pA | -19.1 pA | +16.3 to -74.6 pA | linearity bench |
+| 10 GOhm | ss_30C_1v08 | 96.02 GOhm | +0.318 pA | -1.56 pA | +2.09 to -6.03 pA | linearity bench |
+| 10 GOhm | ff_45C_1v32 | 1.283 GOhm | -12.5 pA | -153 pA | +120 to -675 pA | linearity bench |
+| 100 GOhm | tt_37C_1v20 | 100.4 GOhm | +0.879 pA | -0.914 pA | +2.57 to -6.39 pA | range bench |
+| 100 GOhm | ss_30C_1v08 | 971.7 GOhm | +0.503 pA | +0.318 pA | +0.678 to -0.125 pA | range bench |
+| 100 GOhm | ff_45C_1v32 | 12.96 GOhm | +1.32 pA | -12.6 pA | +14.4 to -64.2 pA | range bench |
+
 <!-- end of ranges -->
 
 ### Test mode
@@ -208,7 +226,7 @@ Model bench of the whole run of 2026-12-25: the model against the whole converte
 
 | Corner | Agreement at -5 pA | Model gain | Transistor gain | Model offset | Transistor offset |
 |---|---|---|---|---|---|
-| tt_37C_1v20 | 0.000494% | 9.985 GOhm | 9.979 GOhm | 10.78 mV | 10.81 mV |
+| tt_37C_1v20 | 0.00593% | 9.985 GOhm | 9.979 GOhm | 10.78 mV | 10.81 mV |
 
 <!-- end of model -->
 
@@ -235,8 +253,8 @@ leakage. Before the range logic that share was about 33 nA at tt_37C_1v20
 (supply bench of an earlier whole run against its figure before the
 sequencer was added), more than the 20 nA that the power-down budget gave the
 sequencer; with the range logic the row reads 44.9 nA against its 50 nA
-(``signoff sim signoff/blenaro.toml supply --corner tt_37C_1v20`` on the
-routed sequencer, doc/logic.rst).
+(whole run of 2026-12-25, on the routed sequencer; doc/logic.rst records
+the flow settings that brought it under the limit).
 
 ## Rows not met
 
@@ -248,8 +266,9 @@ doc/array_sizing.rst records.
 
 | Row | Where | Figure | Limit | Best figure and reason |
 |---|---|---|---|---|
-| wakeup | ss_30C_1v08 | 282.4 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
-| test_entry | ss_30C_1v08 | 1.96% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
+| wakeup | ss_30C_1v08 | 275.2 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
+| test_entry | ss_30C_1v08 | 1.92% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
+| range_change | ss_30C_1v08 | 189.0 ms | 100 ms | The range change is a partial wake-up of the graded string, whose R Cw at the slow corner is 9.6 times typical; the return to 10 GOhm takes 129.6 ms, and READY rises 93.8 ms after the request with the output 6.6% off (``signoff sim signoff/blenaro.toml rangechange --corner ss_30C_1v08``). Met at tt_37C_1v20 and ff_45C_1v32. |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
 | leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
@@ -282,28 +301,34 @@ From the whole run `signoff run signoff/blenaro.toml` of 2026-12-25, verdict OPE
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9964 | GOhm | tt_37C_1v20 | met on the schematic |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.35009 | % | ss_30C_1v08 | met on the schematic |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6256 | % | ss_30C_1v08 | met on the schematic |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 282.44 | ms | ss_30C_1v08 | missed on the schematic |
-| Phase margin of the converter loop with the electrode load | at least 45 | 51.261 | deg | ff_45C_1v32 | met on the schematic |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9962 | GOhm | tt_37C_1v20 | met on the schematic |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.41271 | % | ss_30C_1v08 | met on the schematic |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6094 | % | ss_30C_1v08 | met on the schematic |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 275.15 | ms | ss_30C_1v08 | missed on the schematic |
+| Phase margin of the converter loop with the electrode load | at least 45 | 63.522 | deg | ff_45C_1v32 | met on the schematic |
 | Leakage into the input node, no signal, test path off | at most 50 | 22.14 | fA | ff_45C_1v32 | met on the schematic |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.1425 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.015315 | % | tt_37C_1v20 | met on the schematic |
-| Supply current, active | at most 20 | 10.949 | uA | tt_37C_1v20 | met on the schematic |
-| Supply current, powered down | at most 50 | 42.004 | nA | tt_37C_1v20 | met on the schematic |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.0752 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.068822 | % | ss_30C_1v08 | met on the schematic |
+| Supply current, active | at most 20 | 10.952 | uA | tt_37C_1v20 | met on the schematic |
+| Supply current, powered down | at most 50 | 44.876 | nA | tt_37C_1v20 | met on the schematic |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
-| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.898 | deg | ss_30C_1v08 | met on the schematic |
-| Phase margin of the readback buffer with its pin load | at least 45 | 110.1 | deg | ss_30C_1v08 | met on the schematic |
+| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.068 | deg | ss_30C_1v08 | met on the schematic |
+| Phase margin of the readback buffer with its pin load | at least 45 | 58.847 | deg | ff_45C_1v32 | met on the schematic |
 | Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097829 | ms | ss_30C_1v08 | met on the schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.00049419 | % | tt_37C_1v20 | met on the schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0059306 | % | tt_37C_1v20 | met on the schematic |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  | tt_37C_1v20 | met |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.7259 | ns | tt_37C_1v20 | met |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1393 | ns | tt_37C_1v20 | met |
-| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 64.503 | deg | ff_45C_1v32 | met on the schematic |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9631 | % | ss_30C_1v08 | missed on the schematic |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049913 | % | tt_37C_1v20 sample 6 | met on the schematic |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.6054 | ns | tt_37C_1v20 | met |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1335 | ns | tt_37C_1v20 | met |
+| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 69.926 | deg | ff_45C_1v32 | met on the schematic |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9153 | % | ss_30C_1v08 | missed on the schematic |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049365 | % | tt_37C_1v20 sample 8 | met on the schematic |
+| Transimpedance between 0 and -1 pA in the 100 GOhm range | at least 90, at most 110 | 100.36 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
+| Slope of the 100 GOhm range over that of the 10 GOhm range against 10, at the two currents that put the 100 GOhm output 20 and 200 mV above VG | at most 1 | 0.15474 | % | ff_45C_1v32 range=100 | met on the schematic |
+| Deviation from the best-fit line in the 100 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 0.27932 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Phase margin of the converter loop in the 100 GOhm range, the lower of normal mode and test mode with a 1 nF lead | at least 45 | 71.353 | deg | ff_45C_1v32 range=100 | met on the schematic |
+| Test-mode slope against the normal-mode slope in the 100 GOhm range, at the two currents that span its output window | at most 1 | 0.030906 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Output within 1% of its settled value after RANGE goes 00 to 01 and back in ready, from the request, at the current that puts the 100 GOhm output 200 mV above VG | at most 100 | 188.96 | ms | ss_30C_1v08 | missed on the schematic |
 | Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9855 | GOhm | tt_37C_1v20 | met on the schematic |
 
 <!-- end of results table -->
