@@ -33,8 +33,6 @@ option itl1=1000
 * moves the output 13 to 96 mV at the three corners, and the 100 GOhm
 * range's zero-input output lies above the window at ss_30C_1v08
 op
-let supply = v(vdd_source) - v(vss)
-set supply = $&supply
 let zero = v(vout)
 let above = v(vout) - v(vg)
 set zero = $&zero

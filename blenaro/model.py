@@ -14,7 +14,7 @@ from blenaro.linearity import WINDOW_HIGH, WINDOW_LOW, nonlinearity_pct
 from blenaro.ranges import slope, window_currents
 from blenaro.settling import error_pct, settle_time, transimpedance, value_at
 from blenaro.spice import environment as _environment, head as _head
-from blenaro.spice import require as _require, run as _ngspice
+from blenaro.spice import CONTROL, require as _require, run as _ngspice
 
 SIGNAL = -5e-12
 TAPS = 3
@@ -323,7 +323,6 @@ def agreement_pct(model, transistors, vg):
 
 # ngspice
 
-CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 
 
 def unit_bench(folder, header, root, units):

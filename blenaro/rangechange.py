@@ -9,7 +9,7 @@ import numpy as np
 from blenaro import MeasurementError, command, wrdata
 from blenaro.operating import check_points
 from blenaro.settling import error_pct, settle_time, value_at
-from blenaro.spice import environment, head, require, run
+from blenaro.spice import CONTROL, environment, head, require, run
 from blenaro.wakeup import ready_time
 
 # the 100 GOhm output at the top of its window, where the 10 GOhm output is at
@@ -24,7 +24,8 @@ READY_LOW_AFTER = 10e-3
 # time in proportion to the string's resistance, read from the 100 GOhm gain:
 # 19 ms of settling at tt_37C_1v20 with 99 GOhm, and about 0.55 R Cw at the
 # slow corner by the ladder estimate; the first request waits as long after
-# EN, so that the wake-up has settled (282 ms at ss_30C_1v08)
+# EN, so that the wake-up has settled (275 ms at ss_30C_1v08 in the whole
+# run of 2026-12-25)
 HOLD_MIN = 0.12
 HOLD_PER_GOHM = 0.6e-3
 ENABLE = 1e-3
@@ -82,7 +83,6 @@ def change_figures(t, vout, ready, vg, request, back, final_divided, final_throu
     return figures
 
 
-CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 # a cold operating point in the 100 GOhm range at ss_30C_1v08 is not found
 # at every current (doc/failures.rst, No operating point for the range
 # bench's reference at the slow corner), so each level is reached by a DC
@@ -111,13 +111,10 @@ def _levels_deck(folder, name, header, netlist, root, vdd, currents):
             step = picoamperes / SWEEP_STEPS
             lines.append(f"dc vin 0 {picoamperes + step / 2:.9g} {step:.9g}\n")
             node = f"v({{}})[{SWEEP_STEPS}]"
-        for vector, net in ((f"in_{index}", "in_pa"), (f"vout_{index}", "vout"),
-                            (f"we_{index}", "we"), (f"vg_{index}", "vg")):
-            if net == "in_pa":
-                value = node.format(net)
-            else:
-                value = f"{node.format(net)} - {node.format('vss')}"
-            lines.append(f"let {vector} = {value}\necho {vector} = $&{vector}\n")
+        values = [("in", node.format("in_pa"))] + [
+            (net, f"{node.format(net)} - {node.format('vss')}") for net in ("vout", "we", "vg")]
+        for net, value in values:
+            lines.append(f"let {net}_{index} = {value}\necho {net}_{index} = $&{net}_{index}\n")
     lines.append(".endc\n.end\n")
     deck = folder / f"{name}.sp"
     deck.write_text("".join(lines))

@@ -8,6 +8,11 @@ import subprocess
 from blenaro import MeasurementError
 
 
+# the control block's start in every deck that a command bench writes: one
+# thread, and wrdata files in the form that blenaro.wrdata reads
+CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+
+
 class SimulationError(MeasurementError):
     """An ngspice run that failed or printed less than was asked of it."""
 

@@ -172,10 +172,15 @@ def model(run):
 # taken above VSS; the span extends the window's line to those two levels,
 # so it is an estimate from the window, not a simulated point
 HEADROOM = 0.150
-SUPPLY = {"tt_37C_1v20": 1.20, "ss_30C_1v08": 1.08, "ff_45C_1v32": 1.32}
 
 
-def _range_row(path, label, corner, source):
+def _supplies():
+    """Each corner's supply, from the corners of the configuration."""
+    return {corner["name"]: float(corner["vdd"])
+            for path in CONFIGURATION for corner in tomllib.loads(path.read_text()).get("corner", [])}
+
+
+def _range_row(path, label, corner, source, vdd):
     """Gain, window and linear span of one range at one corner, from its DC sweep."""
     if not path.is_file():
         raise SystemExit(f"results_table: no {path}")
@@ -185,23 +190,24 @@ def _range_row(path, label, corner, source):
     gain = slope(sweep["i_in"], sweep["vout"], (low, high))
     v_low = float(value_at(sweep["i_in"], sweep["vout"], [low])[0])
     into_we = low - (HEADROOM - v_low) / gain
-    out_of_we = low - (SUPPLY[corner] - HEADROOM - v_low) / gain
+    out_of_we = low - (vdd - HEADROOM - v_low) / gain
     return (f"| {label} | {corner} | {gain / 1e9:.4g} GOhm | {low * 1e12:+.3g} pA | {high * 1e12:+.3g} pA "
             f"| {into_we * 1e12:+.3g} to {out_of_we * 1e12:+.3g} pA | {source} |")
 
 
 def ranges(run):
+    supply = _supplies()
     lines = ["| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV "
              "| Span, linear estimate | Source |",
              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         lines.append(_range_row(run / "spec" / "linearity" / corner / "linearity.dat",
-                                "10 GOhm", corner, "linearity bench"))
+                                "10 GOhm", corner, "linearity bench", supply[corner]))
     for corner in CORNERS:
         folders = sorted((run / "spec" / "range").glob(f"{corner}_range_100*"))
         if len(folders) != 1:
             raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} in {run}")
-        lines.append(_range_row(folders[0] / "range.dat", "100 GOhm", corner, "range bench"))
+        lines.append(_range_row(folders[0] / "range.dat", "100 GOhm", corner, "range bench", supply[corner]))
     return [f"Each range's slope between the two currents that put its output 20 mV and 200 mV above VG, "
             f"whole run of {_stamp(run)} (transistors, extracted array). Positive currents flow into WE "
             "and lower the output. The span extends the window's line to 150 mV from either rail, "
