@@ -429,7 +429,7 @@ reset, since reset restores the deck's options); an iteration limit does not
 change a converged answer. The range bench's currents come from G sources of
 1 pA per volt, and its sweeps run in picoamperes, so they end where asked.
 Then ``signoff sim signoff/blenaro.toml range --corner ss_30C_1v08 --at
-range=100`` read a ratio of 10.002 (0.023%), 0.41% nonlinearity and a 0.034%
+range=100`` (extracted array, trim as a tenth unit) read a ratio of 10.002 (0.023%), 0.41% nonlinearity and a 0.034%
 test-mode slope error over +0.50 to +0.32 pA, and at tt_37C_1v20 a ratio of
 10.012 (0.12%). The 10 GOhm linearity bench still sweeps in amperes: at ss
 its sweep runs about 21 mV past its 240 mV end, and its figure is taken from
@@ -461,7 +461,7 @@ and the divider row stays ten units with a dummy at each end. In a scratch
 copy with the request at 0.150 s the record then ran past both changes.
 The range bench at ss_30C_1v08 in the 100 GOhm range read a ratio of
 9.988 (0.12%) with the new units (``signoff sim signoff/blenaro.toml range
---corner ss_30C_1v08 --at range=100``).
+--corner ss_30C_1v08 --at range=100``, extracted array).
 
 Solver stops in the whole run after the divider landed
 ------------------------------------------------------
@@ -476,8 +476,9 @@ that had run before the range divider was in the core:
 - the offset bench's sample 12 at tt_37C_1v20, where ngspice's first direct
   Newton iterations left a NaN at the thermal node of an rhigh unit of R1
   (reported as a singular matrix at R1's nodes) and no stepping recovered;
-  with R1's nine units as ideal 275 kOhm resistors in a scratch copy the
-  same sample found its point (-0.3805 mV);
+  with R1's nine units as ideal 275 kOhm resistors in a scratch copy of
+  that run's deck (extracted array) the same sample found its point
+  (-0.3805 mV);
 - the range change bench at ff_45C_1v32, whose levels deck swept to the
   current in 20 steps: ngspice's sweep ended one step short (-11.93 pA
   for -12.56 pA), and the bench refused the level, as it should.
@@ -485,10 +486,10 @@ that had run before the range divider was in the core:
 Fix: reset rises with the clock's 100 ps edge, and the supply bench reads
 44.876 nA powered down and 10.952 uA active (``signoff sim
 signoff/blenaro.toml supply --corner tt_37C_1v20`` on the routed
-sequencer), the powered-down figure that the logic record gives for the
+sequencer and the extracted array), the powered-down figure that the logic record gives for the
 routed sequencer with the range logic (Leakage of the range logic). The offset
 bench goes straight to gmin stepping (option noopiter), which found the
-same sample's point (-0.3805 mV); the option changes the path to the
+same sample's point (-0.3805 mV, scratch copy of that run's deck); the option changes the path to the
 operating point, not the point. The levels deck sweeps half a step past
 the current and reads the point after 20 steps, which it checks against
 the current.

@@ -40,7 +40,8 @@ electrode back.
 
 The grading capacitors (cap_cmim, 0.74, 1.68 and 0.66 pF) join the string
 after units 81, 137 and 232 to X. R1 and R2 are rhigh units of one width
-with a dummy at each end: R2 is one unit of 271.5 kOhm (Ru), R1 nine units
+with a dummy at each end: R2 is one unit of 271.5 kOhm (Ru, at tt_37C_1v20 from the model bench's
+block simulation, ``make model-records``), R1 nine units
 each 1.3% longer, 9.117 Ru in all, for the tenfold lower loop gain of the
 100 GOhm range. WIDE, the switch of the
 1 GOhm range, drives nothing yet.

@@ -253,7 +253,7 @@ leakage. Before the range logic that share was about 33 nA at tt_37C_1v20
 (supply bench of an earlier whole run against its figure before the
 sequencer was added), more than the 20 nA that the power-down budget gave the
 sequencer; with the range logic the row reads 44.9 nA against its 50 nA
-(whole run of 2026-12-25, on the routed sequencer; doc/logic.rst records
+(whole run of 2026-12-25, extracted array and routed sequencer; doc/logic.rst records
 the flow settings that brought it under the limit).
 
 ## Rows not met
@@ -268,7 +268,7 @@ doc/array_sizing.rst records.
 |---|---|---|---|---|
 | wakeup | ss_30C_1v08 | 275.2 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
 | test_entry | ss_30C_1v08 | 1.92% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
-| range_change | ss_30C_1v08 | 189.0 ms | 100 ms | The range change is a partial wake-up of the graded string, whose R Cw at the slow corner is 9.6 times typical; the return to 10 GOhm takes 129.6 ms, and READY rises 93.8 ms after the request with the output 6.6% off (``signoff sim signoff/blenaro.toml rangechange --corner ss_30C_1v08``). Met at tt_37C_1v20 and ff_45C_1v32. |
+| range_change | ss_30C_1v08 | 189.0 ms | 100 ms | The range change is a partial wake-up of the graded string, whose R Cw at the slow corner is 9.6 times typical; the return to 10 GOhm takes 129.6 ms, and READY rises 93.8 ms after the request with the output 6.6% off (``signoff sim signoff/blenaro.toml rangechange --corner ss_30C_1v08``, extracted array; the whole run of 2026-12-25 reads the same 188.96 ms). Met at tt_37C_1v20 and ff_45C_1v32. |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
 | leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
