@@ -1,10 +1,5 @@
 * sequencer outputs as logic levels through the cells' output resistance
-* range in GOhm: 10 is the string through to VOUT, 100 the string behind the
-* 10:1 divider
-.param range=10
 .param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0
-.param div_on={range > 50 ? 1 : 0}
-.param thru_on={1 - div_on}
 vbias bias_src vss {bias_on*vdd}
 rbias bias_src bias_en 2k
 vamp amp_src vss {amp_on*vdd}
@@ -15,7 +10,3 @@ vshort short_src vss {short_on*vdd}
 rshort short_src short 2k
 vtest test_src vss {test_on*vdd}
 rtest test_src test_en 2k
-vthru thru_src vss {thru_on*vdd}
-rthru thru_src thru 2k
-vdiv div_src vss {div_on*vdd}
-rdiv div_src div 2k

@@ -2,28 +2,19 @@ loop: converter loop gain in normal, follow and test mode, broken at the op-amp 
 
 .include fixture.inc
 
-* range in GOhm, as in controls.inc
-.param range=10
-.param div_on={range > 50 ? 1 : 0}
-vthru thru vss {(1 - div_on)*vdd}
-vdiv div vss {div_on*vdd}
-
 * the converter loop built from its blocks, with the break after the op-amp
 von on vss {vdd}
 voff off vss 0
 vshort short_ctl vss 0
 vtest test_ctl vss 0
-xbias vdd vss on off ibias ibias_spare beta_bias
+xbias vdd vss on off ibias ibias_spare ibias_x10 beta_bias
 xamp vg we amp_out vdd vss ibias on off on off miller_opamp
-xfeedback we x vss feedback_network
-* thru_n is low exactly where div is high, so div drives both
-xrange x vout vg thru div div vdd vss range_divider
+xfeedback we vout vss feedback_network
 xhold we vg vg off vdd vss t_switch
 xshort we vout vg short_ctl vdd vss t_switch
 xtest we test_in vg test_ctl vdd vss t_switch
 cwire_we we vss 20f
-cwire_vout vout vss 20f
-cwire_x x vss 10f
+cwire_vout vout vss 30f
 
 * test lead: a bench current source (at zero here) behind 1 kOhm and 100 pF,
 * later 1 nF, with the core's TEST_IN clamp to VG while the test path is open

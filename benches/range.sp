@@ -1,7 +1,10 @@
-range: DC sweeps of a range over its output window, against the 10 GOhm range and in test mode
+range: DC sweeps over a range's output window, in normal and in test mode
 
 .include controls.inc
 .include converter.inc
+
+* range in GOhm: 10 reads VOUT, 100 reads VOUT_X10
+.param range=10
 
 * bench currents from G sources of 1 pA per volt of their control sources:
 * ngspice's DC sweep runs on past its end by up to 2.2e-13 in the swept unit,
@@ -31,21 +34,28 @@ option itl1=1000
 * probe toward the window from the zero-input output: 10 pA over the range
 * in GOhm, in picoamperes as every current of the control block below;
 * moves the output 13 to 96 mV at the three corners, and the 100 GOhm
-* range's zero-input output lies above the window at ss_30C_1v08
+* output's zero-input level lies above the window at ss_30C_1v08
 op
-let zero = v(vout)
-let above = v(vout) - v(vg)
-set zero = $&zero
-set above = $&above
-let probe = 10/v(range_node)
-if above > 0.110
+let range_value = v(range_node)
+set range_value = $&range_value
+let zero = v(vout) - v(vg)
+if range_value > 50
+  let zero = v(vout_x10) - v(vg)
+end
+set above = $&zero
+let probe = 10/range_value
+if zero > 0.110
   let probe = -probe
 end
 set probe = $&probe
 let drive = -probe
 alter vin dc = $&drive
 op
-let gain = (v(vout) - $zero)/$probe
+let moved = v(vout) - v(vg)
+if range_value > 50
+  let moved = v(vout_x10) - v(vg)
+end
+let gain = (moved - $above)/$probe
 let first = ($above - 0.010)/gain
 let last = ($above - 0.240)/gain
 let step = (last - first)/40
@@ -53,22 +63,13 @@ set first = $&first
 set last = $&last
 set step = $&step
 
-* the range
-let range_value = v(range_node)
-set range_value = $&range_value
+* normal mode
 dc vin $first $last $step
-set range_run = $curplot
+set normal_run = $curplot
 
-* the 10 GOhm range at the same currents, and then test mode in the range
-* with the bench current through TEST_IN; each starts from a circuit parsed
+* test mode with the bench current through TEST_IN, from a circuit parsed
 * afresh, because from the last point of the sweep before it the solver
 * found no operating point at ss_30C_1v08
-alterparam range=10
-reset
-option itl1=1000
-dc vin $first $last $step
-set reference_run = $curplot
-alterparam range=$range_value
 alterparam test_on=1
 reset
 option itl1=1000
@@ -77,12 +78,12 @@ dc vtest_pa $first $last $step
 * node vectors first: a vector named vout is the node's own vector
 let i_in = ($first + $step*vector(length(v(vout))))*1e-12
 let test = v(vout) - v(vss)
+let test_x10 = v(vout_x10) - v(vss)
 let we_test = v(we) - v(vss)
 let vg = v(vg) - v(vss)
-let vout = {$range_run}.v(vout) - {$range_run}.v(vss)
-let we = {$range_run}.v(we) - {$range_run}.v(vss)
-let vout_10 = {$reference_run}.v(vout) - {$reference_run}.v(vss)
-let we_10 = {$reference_run}.v(we) - {$reference_run}.v(vss)
-wrdata range.dat i_in vout we vout_10 we_10 test we_test vg
+let vout = {$normal_run}.v(vout) - {$normal_run}.v(vss)
+let vout_x10 = {$normal_run}.v(vout_x10) - {$normal_run}.v(vss)
+let we = {$normal_run}.v(we) - {$normal_run}.v(vss)
+wrdata range.dat i_in vout vout_x10 we test test_x10 we_test vg
 .endc
 .end

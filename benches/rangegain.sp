@@ -4,6 +4,9 @@ rangegain: transimpedance of a range between two input currents
 .include converter.inc
 iin 0 we dc 0
 
+* range in GOhm: 10 reads VOUT, 100 reads VOUT_X10
+.param range=10
+
 * the two currents: 0 and -1 pA in the 100 GOhm range
 .param low=0 high=-1p
 vlow low_node 0 {low}
@@ -15,14 +18,15 @@ rhigh_current high_node 0 1
 set num_threads=1
 let low = @vlow[dc]
 let high = @vhigh[dc]
-echo i_in vout we vg > rangegain.dat
+echo i_in vout vout_x10 we vg > rangegain.dat
 foreach level $&low $&high
   alter iin dc = $level
   op
   let vout = v(vout) - v(vss)
+  let vout_x10 = v(vout_x10) - v(vss)
   let we = v(we) - v(vss)
   let vg = v(vg) - v(vss)
-  echo $level $&vout $&we $&vg >> rangegain.dat
+  echo $level $&vout $&vout_x10 $&we $&vg >> rangegain.dat
 end
 .endc
 .end

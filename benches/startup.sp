@@ -18,13 +18,17 @@ ben_n en_n_src 0 v = v(vdd) - v(en)
 ren_n en_n_src en_n 2k
 cen_n en_n 0 5f
 
-* bias with both op-amps as its loads, running as followers on their pin loads
-xbias vdd 0 en en_n ibias1_pin ibias2 beta_bias
+* bias with its three loads: both op-amps as followers and x10_amp at its gain
+* of ten, each on its pin load
+xbias vdd 0 en en_n ibias1_pin ibias2 ibias3 beta_bias
 vmeas ibias1_pin ibias1 0
 xamp vg out1 out1 vdd 0 ibias1 en en_n en en_n miller_opamp
 xbuffer vg out2 out2 vdd 0 ibias2 en en_n en en_n miller_opamp
 cout1 out1 0 2p
 cout2 out2 0 2p
+xx10 vg x10_feedback out3 vdd 0 vg ibias3 en en_n x10_amp
+xdivider out3 x10_feedback vg 0 range_divider
+cout3 out3 0 2p
 
 .control
 set num_threads=1

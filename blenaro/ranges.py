@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from blenaro import MeasurementError, command, wrdata
-from blenaro.linearity import WINDOW_HIGH, WINDOW_LOW
+from blenaro.linearity import WINDOW_HIGH, WINDOW_LOW, nonlinearity_pct
 from blenaro.operating import check_points
 
 # a current within this of a sweep point is that point
@@ -65,47 +65,60 @@ def slope(current, vout, currents):
     return (v_high - v_low) / (low - high)
 
 
-def range_figures(columns, vdd, nominal_ratio):
-    """A range against the 10 GOhm range, and against itself in test mode.
+def range_figures(columns, vdd, output, reference=None, nominal_ratio=None):
+    """A range's linearity, its output against another output, and test mode.
 
-    Both comparisons take the two currents at which the range's own output
-    is 20 mV and 200 mV above VG, so that each slope spans its window.
+    Every comparison takes the two currents at which the range's own output
+    is 20 mV and 200 mV above VG, so that each slope spans its window. The
+    reference, where given, is read at the same currents in the same sweep,
+    and the ratio of the two slopes is held to the nominal ratio.
     """
     current = columns["i_in"]
-    for output, electrode, what in (("vout", "we", "the range"),
-                                    ("vout_10", "we_10", "the 10 GOhm range"),
-                                    ("test", "we_test", "test mode")):
-        check_points(current, columns[output], columns[electrode], columns["vg"], vdd, what)
-    currents = window_currents(current, columns["vout"], float(np.mean(columns["vg"])))
-    gain = slope(current, columns["vout"], currents)
-    narrow = slope(current, columns["vout_10"], currents)
-    test = slope(current, columns["test"], currents)
-    if narrow <= 0 or gain <= 0:
-        raise MeasurementError("a range shows no transimpedance")
-    ratio = gain / narrow
-    return {"gain_gohm": gain / 1e9,
-            "reference_gain_gohm": narrow / 1e9,
-            "ratio": ratio,
-            "ratio_error_pct": 100.0 * abs(ratio / nominal_ratio - 1.0),
-            "test_gain_gohm": test / 1e9,
-            "test_slope_error_pct": 100.0 * abs(test / gain - 1.0),
-            "window_low_pa": currents[0] * 1e12,
-            "window_high_pa": currents[1] * 1e12}
+    test = f"test{output[len('vout'):]}"
+    checked = [(output, "we", output), (test, "we_test", f"{output} in test mode")]
+    if reference is not None:
+        checked.append((reference, "we", reference))
+    for name, electrode, what in checked:
+        check_points(current, columns[name], columns[electrode], columns["vg"], vdd, what)
+    currents = window_currents(current, columns[output], float(np.mean(columns["vg"])))
+    gain = slope(current, columns[output], currents)
+    test_gain = slope(current, columns[test], currents)
+    if gain <= 0:
+        raise MeasurementError("the range shows no transimpedance")
+    figures = {"gain_gohm": gain / 1e9,
+               "nonlinearity_pct": nonlinearity_pct(current, columns[output],
+                                                    float(np.mean(columns["vg"]))),
+               "test_gain_gohm": test_gain / 1e9,
+               "test_slope_error_pct": 100.0 * abs(test_gain / gain - 1.0),
+               "window_low_pa": currents[0] * 1e12,
+               "window_high_pa": currents[1] * 1e12}
+    if reference is not None:
+        base = slope(current, columns[reference], currents)
+        if base <= 0:
+            raise MeasurementError(f"{reference} shows no transimpedance")
+        ratio = gain / base
+        figures.update({"reference_gain_gohm": base / 1e9,
+                        "ratio": ratio,
+                        "ratio_error_pct": 100.0 * abs(ratio / nominal_ratio - 1.0)})
+    return figures
 
 
-def gain_figures(columns, vdd):
+def gain_figures(columns, vdd, output="vout"):
     """Transimpedance between the first and last point of a two-point record."""
     current = columns["i_in"]
     if current.size != 2:
         raise MeasurementError(f"{current.size} points, two expected")
-    check_points(current, columns["vout"], columns["we"], columns["vg"], vdd, "gain points")
-    return {"gain_gohm": slope(current, columns["vout"], (current[0], current[1])) / 1e9}
+    check_points(current, columns[output], columns["we"], columns["vg"], vdd, "gain points")
+    return {"gain_gohm": slope(current, columns[output], (current[0], current[1])) / 1e9}
 
 
 COLUMNS = {
-    "range": ["i_in", "vout", "we", "vout_10", "we_10", "test", "we_test", "vg"],
-    "gain": ["i_in", "vout", "we", "vg"],
+    "range": ["i_in", "vout", "vout_x10", "we", "test", "test_x10", "we_test", "vg"],
+    "gain": ["i_in", "vout", "vout_x10", "we", "vg"],
 }
+
+# the output that carries each range, and the output it is held against
+OUTPUTS = {10.0: ("vout", None, None), 100.0: ("vout_x10", "vout", 10.0)}
 
 
 def main(argv=None):
@@ -113,17 +126,18 @@ def main(argv=None):
     parser.add_argument("figure", choices=sorted(COLUMNS))
     parser.add_argument("file", help="ngspice wrdata file")
     parser.add_argument("--vdd", type=float, required=True, help="supply in V")
-    parser.add_argument("--range", type=float, dest="range_gohm",
-                        help="the range simulated, in GOhm (range figures)")
+    parser.add_argument("--range", type=float, dest="range_gohm", required=True,
+                        help="the range simulated, in GOhm")
     args = parser.parse_args(argv)
 
     def measure():
+        if args.range_gohm not in OUTPUTS:
+            raise MeasurementError(f"no output carries a {args.range_gohm:g} GOhm range")
+        output, reference, ratio = OUTPUTS[args.range_gohm]
         columns = wrdata.read(args.file, COLUMNS[args.figure])
         if args.figure == "gain":
-            return gain_figures(columns, args.vdd)
-        if args.range_gohm is None:
-            raise MeasurementError("the range figures need --range")
-        return range_figures(columns, args.vdd, args.range_gohm / 10.0)
+            return gain_figures(columns, args.vdd, output)
+        return range_figures(columns, args.vdd, output, reference, ratio)
 
     return command.emit("blenaro.ranges", measure)
 

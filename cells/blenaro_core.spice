@@ -1,10 +1,10 @@
-* converter core: feedback network, range divider, converter and readback op-amps,
-* bias, switches
+* converter core: feedback network, converter and readback op-amps, ten-times
+* output, bias, switches
 * junction areas: the kit's MOS subcircuits compute as, ad, ps and pd from w,
 * l and the finger count when they are not given, as here; wiring on the long
 * nets is estimated below until the blocks are drawn
-.subckt blenaro_core vdd vss vg we vout test_in vsense bias_en amp_en hold short test_en
-+ thru div
+.subckt blenaro_core vdd vss vg we vout vout_x10 test_in vsense bias_en amp_en hold short
++ test_en
 
 * control drivers, both polarities
 xbias_n bias_n bias_en vdd vss driver
@@ -17,20 +17,17 @@ xshort_n short_n short vdd vss driver
 xshort_p short_p short_n vdd vss driver
 xtest_n test_n test_en vdd vss driver
 xtest_p test_p test_n vdd vss driver
-xthru_n thru_n thru vdd vss driver
-xthru_p thru_p thru_n vdd vss driver
-xdiv_n div_n div vdd vss driver
-xdiv_p div_p div_n vdd vss driver
 
 * bias
-xbias vdd vss bias_p bias_n ibias_tia ibias_buffer beta_bias
+xbias vdd vss bias_p bias_n ibias_tia ibias_buffer ibias_x10 beta_bias
 
 * converter
 xtia vg we vout vdd vss ibias_tia bias_p bias_n amp_p amp_n miller_opamp
-xfeedback we x vss feedback_network
+xfeedback we vout vss feedback_network
 
-* range: x through to vout, or on the 10:1 divider from vout
-xrange x vout vg thru_p thru_n div_p vdd vss range_divider
+* ten-times output, outside the loop
+xx10 vout x10_feedback vout_x10 vdd vss vg ibias_x10 bias_p bias_n x10_amp
+xdivider vout_x10 x10_feedback vg vss range_divider
 
 * switches on the electrode node
 xhold we vg vg hold_p vdd vss t_switch
@@ -47,8 +44,9 @@ xsense_park sense_in test_n vg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * estimated wiring until drawn
 cwire_we we vss 20f
-cwire_vout vout vss 20f
-cwire_x x vss 10f
+cwire_vout vout vss 30f
+cwire_x10 vout_x10 vss 20f
+cwire_x10_feedback x10_feedback vss 5f
 cwire_vg vg vss 20f
 cwire_sense sense_in vss 5f
 .ends blenaro_core

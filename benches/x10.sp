@@ -1,0 +1,52 @@
+x10: loop gain of x10_amp at its gain of ten, with range_divider and the VOUT_X10 pin load
+
+* supply and virtual ground through their source impedance
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 1
+vvg vg_source 0 {vg}
+rvg vg_source vg 1k
+cvg vg 0 100p
+
+* vout held 50 mV above vg, the middle of the input span
+vin vout vg dc 0.05
+
+* the amplifier as in the core, break after its output
+von on 0 {vdd}
+voff off 0 0
+xbias vdd 0 on off ibias_tia ibias_buffer ibias beta_bias
+xx10 vout x10_feedback x10_amp_out vdd 0 vg ibias on off x10_amp
+xdivider vout_x10 x10_feedback vg 0 range_divider
+cwire_x10 vout_x10 0 20f
+cwire_x10_feedback x10_feedback 0 5f
+
+* VOUT_X10 pin load
+cload vout_x10 0 2p
+
+* double injection at the break
+vinject vout_x10 x10_amp_out dc 0 ac 0
+iinject 0 vout_x10 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let out_above = v(vout_x10) - v(vg)
+let in_above = v(vout) - v(vg)
+let closed_gain = out_above/in_above
+echo closed_gain = $&closed_gain
+alter vinject acmag = 1
+alter iinject acmag = 0
+ac dec 20 10m 1g
+set voltage_run = $curplot
+let tv = -v(x10_amp_out)/v(vout_x10)
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 20 10m 1g
+let ti = i(vinject)/(1 - i(vinject))
+let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata x10.dat loop_re loop_im
+.endc
+.end
