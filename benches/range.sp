@@ -39,11 +39,11 @@ op
 let range_value = v(range_node)
 set range_value = $&range_value
 let zero = v(vout) - v(vg)
-if range_value > 50
+if $range_value > 50
   let zero = v(vout_x10) - v(vg)
 end
 set above = $&zero
-let probe = 10/range_value
+let probe = 10/$range_value
 if zero > 0.110
   let probe = -probe
 end
@@ -52,7 +52,7 @@ let drive = -probe
 alter vin dc = $&drive
 op
 let moved = v(vout) - v(vg)
-if range_value > 50
+if $range_value > 50
   let moved = v(vout_x10) - v(vg)
 end
 let gain = (moved - $above)/$probe

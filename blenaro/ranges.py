@@ -126,11 +126,13 @@ def main(argv=None):
     parser.add_argument("figure", choices=sorted(COLUMNS))
     parser.add_argument("file", help="ngspice wrdata file")
     parser.add_argument("--vdd", type=float, required=True, help="supply in V")
-    parser.add_argument("--range", type=float, dest="range_gohm", required=True,
+    parser.add_argument("--range", type=float, dest="range_gohm",
                         help="the range simulated, in GOhm")
     args = parser.parse_args(argv)
 
     def measure():
+        if args.range_gohm is None:
+            raise MeasurementError("the figures need --range")
         if args.range_gohm not in OUTPUTS:
             raise MeasurementError(f"no output carries a {args.range_gohm:g} GOhm range")
         output, reference, ratio = OUTPUTS[args.range_gohm]

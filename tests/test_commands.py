@@ -41,14 +41,14 @@ def linearity_file(tmp_path):
 
 
 def range_file(tmp_path):
-    # 100 GOhm range with 0.1 V at zero input, the 10 GOhm range, and test mode 0.5% low
+    # VOUT_X10 with 0.1 V at zero input, VOUT, and VOUT_X10 in test mode 0.5% low
     current = np.linspace(1e-12, -1.4e-12, 25)
     vg = np.full_like(current, 0.3)
     we = vg + 1e-4
-    vout = 0.4 - current * 1e11
+    vout = 0.31 - current * 1e10
     return write(tmp_path / "range.dat",
-                 ["i-sweep", "i_in", "vout", "we", "vout_10", "we_10", "test", "we_test", "vg"],
-                 [current, current, vout, we, 0.31 - current * 1e10, we,
+                 ["i-sweep", "i_in", "vout", "vout_x10", "we", "test", "test_x10", "we_test", "vg"],
+                 [current, current, vout, 0.4 - current * 1e11, we, vout,
                   0.4 - current * 0.995e11, we, vg])
 
 
@@ -218,11 +218,17 @@ def test_range_command_needs_its_range(tmp_path):
     assert_failed(code, stdout, stderr, "--range")
 
 
+def test_range_command_refuses_an_unknown_range(tmp_path):
+    code, stdout, stderr = run("blenaro.ranges", "range", range_file(tmp_path), "--vdd", "1.2",
+                               "--range", "1000")
+    assert_failed(code, stdout, stderr, "no output carries a 1000 GOhm range")
+
+
 def test_range_command_refuses_railed_point(tmp_path):
     path = range_file(tmp_path)
     lines = path.read_text().splitlines()
     fields = lines[5].split()
-    fields[6] = "1.18000000e+00"
+    fields[3] = "1.18000000e+00"
     lines[5] = " " + " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     code, stdout, stderr = run("blenaro.ranges", "range", path, "--vdd", "1.2", "--range", "100")

@@ -9,11 +9,15 @@ VG = 0.3
 VDD = 1.2
 
 
-def columns(current, vout, vout_10, test, we_offset=1e-4):
+def columns(current, vout_x10, vout, test_x10, we_offset=1e-4):
     vg = np.full_like(current, VG)
     we = vg + we_offset
-    return {"i_in": current, "vout": vout, "we": we, "vout_10": vout_10, "we_10": we,
-            "test": test, "we_test": we, "vg": vg}
+    return {"i_in": current, "vout": vout, "vout_x10": vout_x10, "we": we,
+            "test": vout.copy(), "test_x10": test_x10, "we_test": we.copy(), "vg": vg}
+
+
+def x10_figures(record):
+    return range_figures(record, VDD, "vout_x10", "vout", 10.0)
 
 
 def straight(current, above_at_zero, gain):
@@ -75,7 +79,7 @@ def test_range_ratio_catches_a_factor_of_two(factor):
     record = columns(current, straight(current, 0.05, 1e11 * factor),
                      straight(current, 0.01, 1e10), straight(current, 0.05, 1e11 * factor))
 
-    figures = range_figures(record, VDD, 10.0)
+    figures = x10_figures(record)
 
     assert figures["ratio"] == pytest.approx(10 * factor, rel=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(100 * abs(factor - 1), abs=1e-6)
@@ -88,7 +92,7 @@ def test_range_figures_take_the_window_of_the_range():
     vout = straight(current, 0.1, 1e11) + 2e21 * current ** 2
     record = columns(current, vout, straight(current, 0.01, 1e10), vout * 1.0)
 
-    figures = range_figures(record, VDD, 10.0)
+    figures = x10_figures(record)
 
     low, high = figures["window_low_pa"] * 1e-12, figures["window_high_pa"] * 1e-12
     expected = ((VG + 0.2) - (VG + 0.02)) / (low - high) / 1e10
@@ -100,17 +104,50 @@ def test_test_mode_error_in_both_directions():
     for scale in (0.99, 1.01):
         record = columns(current, straight(current, 0.1, 1e11), straight(current, 0.01, 1e10),
                          straight(current, 0.1, 1e11 * scale))
-        assert range_figures(record, VDD, 10.0)["test_slope_error_pct"] == pytest.approx(1.0, rel=1e-6)
+        assert x10_figures(record)["test_slope_error_pct"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_range_figures_refuse_electrode_off_ground():
     current = np.linspace(1e-12, -1.4e-12, 25)
     record = columns(current, straight(current, 0.1, 1e11), straight(current, 0.01, 1e10),
                      straight(current, 0.1, 1e11))
-    record["we_10"] = record["we_10"].copy()
-    record["we_10"][7] = VG + 1.5e-3
-    with pytest.raises(MeasurementError, match="the 10 GOhm range: point 7 .* off VG"):
-        range_figures(record, VDD, 10.0)
+    record["we_test"][7] = VG + 1.5e-3
+    with pytest.raises(MeasurementError, match="vout_x10 in test mode: point 7 .* off VG"):
+        x10_figures(record)
+
+
+def test_range_figures_refuse_the_reference_on_a_rail():
+    # VOUT_X10 inside its window while VOUT sits on the rail: no closed-loop point
+    current = np.linspace(1e-12, -1.4e-12, 25)
+    record = columns(current, straight(current, 0.1, 1e11), straight(current, 0.01, 1e10),
+                     straight(current, 0.1, 1e11))
+    record["vout"][3] = VDD - 0.01
+    with pytest.raises(MeasurementError, match="vout: point 3 .* within 50 mV of a rail"):
+        x10_figures(record)
+
+
+def test_ten_gohm_range_has_no_ratio():
+    current = np.linspace(10e-12, -25e-12, 36)
+    vout = straight(current, 0.05, 1e10)
+    record = columns(current, vout * 1.0, vout, vout * 1.0)
+    record["test"] = straight(current, 0.05, 1.02e10)
+
+    figures = range_figures(record, VDD, "vout")
+
+    assert "ratio" not in figures
+    assert figures["gain_gohm"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["test_slope_error_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_range_linearity_of_a_bent_output():
+    current = np.linspace(1e-12, -3.5e-12, 91)
+    bent = straight(current, 0.05, 1e11) + 1e22 * current ** 2
+    figures = x10_figures(columns(current, bent, straight(current, 0.005, 1e10), bent))
+    straight_figures = x10_figures(columns(current, straight(current, 0.05, 1e11),
+                                           straight(current, 0.005, 1e10),
+                                           straight(current, 0.05, 1e11)))
+    assert figures["nonlinearity_pct"] > 1.0
+    assert straight_figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("rail", [0.03, VDD - 0.03])
@@ -135,9 +172,11 @@ def test_check_points_refuse_a_missing_number():
 
 def test_gain_between_two_points():
     current = np.array([0.0, -1e-12])
-    record = {"i_in": current, "vout": np.array([0.407, 0.506]),
+    record = {"i_in": current, "vout": np.array([0.3107, 0.3206]),
+              "vout_x10": np.array([0.407, 0.506]),
               "we": np.full(2, VG + 3e-4), "vg": np.full(2, VG)}
-    assert gain_figures(record, VDD)["gain_gohm"] == pytest.approx(99.0, rel=1e-9)
+    assert gain_figures(record, VDD, "vout_x10")["gain_gohm"] == pytest.approx(99.0, rel=1e-9)
+    assert gain_figures(record, VDD)["gain_gohm"] == pytest.approx(9.9, rel=1e-9)
 
 
 def test_gain_needs_two_points():
