@@ -12,7 +12,12 @@ the graded feedback string, rows R16 to R19 from the review of the ranges,
 and rows V1 to V4 from the review of the 100 GOhm range as built (the
 divider's trim for the op-amp's gain, the compensation change, the range
 change bench and the sequencer's range logic), made by one reader with only
-the specification and the plan. Each row gives the failing case, its
+the specification and the plan. Rows L1 to L3 are from the review of the
+landed T-network, and rows R20 to R23 from the review of the plan that
+replaced it with the ten-times output and added the overload hold, made by
+one reader with only the specification and the plan. The T-network and its
+range change bench are gone, so the rows on them (V1, V2, V4) are closed by
+L1. Each row gives the failing case, its
 severity, the fix or the reason for none, and the run or test that covers
 it. A run named here is ``signoff sim signoff/blenaro.toml BENCH --corner
 CORNER``, or the whole ``signoff run signoff/blenaro.toml``; "open" means the
@@ -291,7 +296,8 @@ row still stands in signoff/pending.
        200 mV above VG, and the bench prints both outputs (output_100_mv,
        output_10_mv); 1% is of each range's output above VG, so the return
        to 10 GOhm settles to about 0.2 mV.
-     - rangechange at every corner
+     - withdrawn with the T-network (L1); the range change row now covers
+       RANGE 00 to 10
    * - V2
      - At ss_30C_1v08 a request 100 ms after EN comes before the wake-up has
        settled (275 ms in the whole run of 2026-12-25), so the first figure
@@ -302,7 +308,7 @@ row still stands in signoff/pending.
        in proportion to the 100 GOhm gain (0.58 s at ss_30C_1v08, 0.12 s
        at tt and ff), and the bench refuses a record whose output is more
        than 1% off its 10 GOhm level at the request (start_error_pct).
-     - rangechange at every corner; tests/test_rangechange.py
+     - withdrawn with the T-network (L1)
    * - V3
      - The reason recorded for the margin lost with more op-amp gain had the
        dominant pole on the wrong side: it lies near the crossover at ff
@@ -313,7 +319,9 @@ row still stands in signoff/pending.
      - The failure note now gives the pole's place (doc/failures.rst,
        Range ratio short by the op-amp's gain), and the loop bench prints
        low_frequency_gain at every corner.
-     - loop at every corner; range at every corner
+     - the trade went with the T-network (L1): the converter's loop no
+       longer carries a range, and VOUT_X10's ratio rests on x10_amp's own
+       gain (x10 at every corner)
    * - V4
      - The ratio is now partly a loop error, and a model without the
        op-amp's gain would read the divider's 10.115.
@@ -325,4 +333,70 @@ row still stands in signoff/pending.
        model in the 100 GOhm range yet. The datasheet states that one
        test-mode point calibrates both ranges to within the ratio's
        spread over the corners.
-     - model bench; make model-records
+     - withdrawn with the T-network (L1); the model's VOUT_X10 carries
+       x10_amp's gain from its block simulation (model bench)
+   * - L1
+     - RANGE 00 to 01 at ss_30C_1v08 and +0.318 pA in the T-network. The
+       DIV make cycle loads VOUT with (VOUT - VG)/Ru and moves X by 4.6 mV,
+       THRU's opening steps X from 20 to 6.8 mV, the grading capacitors
+       carry the step onto the taps, and the string recovers at its own
+       pace: 189 ms to within 1%, and READY rises 93.8 ms after the request
+       with the output 6.6% off.
+     - range change row and the meaning of READY, at ss
+     - The 100 GOhm reading moved outside the loop: x10_amp on VOUT, with
+       range_divider as its feedback, gives VOUT_X10. No switch, no
+       settling and no READY cycle; THRU, DIV and their make-before-break
+       logic were removed, and the string's output end is wired to VOUT.
+     - range100 rows on VOUT_X10 at every corner; x10 at every corner
+   * - L2
+     - Overload inside the loop. At tt_37C_1v20, -5 pA then -500 pA for
+       10 ms: VOUT rails within 0.5 ms, WE ends 179 mV below VG, READY stays
+       high, and VOUT is back within 1% 90 ms after. In the T-network's
+       range -50 pA pulled WE 18.7 mV.
+     - the electrode's potential, and a railed output handed over as valid
+     - The overload comparator, the hold through HOLD and a VOUT park, OVER
+       and the gating of READY are planned. With the 100 GOhm reading
+       outside the loop, that range no longer saturates at a tenth of the
+       current. Open: overload_hold in signoff/pending.
+     - open
+   * - L3
+     - The lock's wake-up row listed its three attempts as text, and
+       signoff reads each out_of_reach entry as a record file ("there is no
+       file").
+     - the row could not stand out of reach at a release
+     - The lock names doc/records/wakeup_attempt_1.rst to _3.rst, written
+       from the array sizing record (Slow-corner wake-up attempts), one
+       attempt a file.
+     - signoff lock; signoff run (out_of_reach read)
+   * - R20
+     - Holding an overload by closing SHORT shares the 2.1 pF on VOUT into
+       the 20.4 pF on WE in tens of nanoseconds, with VOUT 0.58 to 0.82 V
+       above WE at the trip: WE steps 54 to 77 mV, again at every retry.
+     - overload_we fails five to eight times over
+     - The hold closes HOLD, forces AMP_EN low and closes a VOUT park to
+       VG, never SHORT. Not built yet.
+     - open (overload_hold in signoff/pending)
+   * - R21
+     - A high trip at VDD - 0.2 V with 30 mV of tolerance trips on every
+       slow-corner wake-up, whose output settles 0.518 V above VG at
+       -5 pA and peaks at about 0.83 to 0.85 V.
+     - false overloads at the function current at ss
+     - Trips at VDD - 0.17 V and VG - 0.12 V, within 20 mV. Not built yet.
+     - open (overload_hold in signoff/pending)
+   * - R22
+     - READY and OVER taken through the synchroniser move two to three
+       clocks after the hold, while VOUT already sits at VG with READY
+       high.
+     - READY breaks its own definition
+     - READY is the ready register AND NOT the latch, OVER the overload
+       register OR the latch. Not built yet.
+     - open (overload_hold in signoff/pending)
+   * - R23
+     - The overload logic adds about three flip-flops and 8 to 12 cells,
+       1.7 to 3 nA asleep, against the 5.1 nA left under the powered-down
+       row.
+     - supply_powerdown margin
+     - The sequencer without THRU and DIV was resynthesised and the supply
+       bench run on it first, to record the cells and current that the
+       change frees (doc/logic.rst). The overload logic is not built yet.
+     - open (overload_hold in signoff/pending)

@@ -493,3 +493,24 @@ same sample's point (-0.3805 mV, scratch copy of that run's deck); the option ch
 operating point, not the point. The levels deck sweeps half a step past
 the current and reads the point after 20 steps, which it checks against
 the current.
+
+Range change through the string's output end
+--------------------------------------------
+
+Seen: in the T-network's 100 GOhm range, where the string's output end X
+hung on a 10:1 divider from VOUT, RANGE 00 to 01 at ss_30C_1v08 and
++0.318 pA settled within 1% only 189.0 ms after the request, and READY rose
+93.8 ms after it with the output 6.6% off (whole run of 2026-12-25, extracted
+array). A run at that corner that recorded X and the string's taps showed
+the cause: the DIV make cycle loaded VOUT with (VOUT - VG)/Ru and moved X by
+4.6 mV, THRU's opening then stepped X from 20 to 6.8 mV, and the grading
+capacitors carried that step onto the taps (unit 137 from -2.3 to -10 mV),
+which then recovered at the string's own pace. Inside the loop the range
+also ran the op-amp into its rail at a tenth of the current.
+
+Fix: the 100 GOhm reading is taken outside the loop. x10_amp amplifies
+VOUT's excursion from VG ten times onto VOUT_X10, with range_divider as its
+feedback, so the string, its switches and the loop are those of the 10 GOhm
+range at every request, and the 100 GOhm reading needs no switch and no
+settling. THRU, DIV, their make-before-break logic, the divider's trim for
+the loop gain and the range change bench went with the T-network.
