@@ -39,7 +39,7 @@ SOURCES = {
     "flow_violations": "routed sequencer, OpenROAD",
     "setup_slack": "routed sequencer, OpenSTA",
     "hold_slack": "routed sequencer, OpenSTA",
-    "range_change": "transistors, extracted array, sequencer in Icarus",
+    "range100_phase_margin": "transistors, schematic",
 }
 
 
@@ -78,7 +78,7 @@ def summary(run):
             f"'on the schematic' is the sign-off's word for a run in which any "
             f"cell is a schematic: in every converter row here the feedback "
             f"array is its extracted layout (wiring capacitance, each unit's "
-            f"fingers merged) and the op-amps, bias and switches are "
+            f"fingers merged) and the op-amps, x10_amp, its divider, the bias and the switches are "
             f"schematics; the model's two rows compare the model with the "
             f"converter on the generator's schematic array. Rows that miss or were not measured stand in "
             f"signoff/pending with their reasons.")
@@ -180,35 +180,35 @@ def _supplies():
             for path in CONFIGURATION for corner in tomllib.loads(path.read_text()).get("corner", [])}
 
 
-def _range_row(path, label, corner, source, vdd):
-    """Gain, window and linear span of one range at one corner, from its DC sweep."""
+def _range_row(path, output, label, corner, source, vdd):
+    """Gain, window and linear span of one output at one corner, from its DC sweep."""
     if not path.is_file():
         raise SystemExit(f"results_table: no {path}")
-    sweep = wrdata.read(path, ["i_in", "vout", "vg"])
+    sweep = wrdata.read(path, ["i_in", output, "vg"])
     vg = float(sweep["vg"].mean())
-    low, high = window_currents(sweep["i_in"], sweep["vout"], vg)
-    gain = slope(sweep["i_in"], sweep["vout"], (low, high))
-    v_low = float(value_at(sweep["i_in"], sweep["vout"], [low])[0])
+    low, high = window_currents(sweep["i_in"], sweep[output], vg)
+    gain = slope(sweep["i_in"], sweep[output], (low, high))
+    v_low = float(value_at(sweep["i_in"], sweep[output], [low])[0])
     into_we = low - (HEADROOM - v_low) / gain
     out_of_we = low - (vdd - HEADROOM - v_low) / gain
-    return (f"| {label} | {corner} | {gain / 1e9:.4g} GOhm | {low * 1e12:+.3g} pA | {high * 1e12:+.3g} pA "
+    return (f"| {corner} | {label} | {gain / 1e9:.4g} GOhm | {low * 1e12:+.3g} pA | {high * 1e12:+.3g} pA "
             f"| {into_we * 1e12:+.3g} to {out_of_we * 1e12:+.3g} pA | {source} |")
 
 
 def ranges(run):
     supply = _supplies()
-    lines = ["| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV "
+    lines = ["| Corner | Output | Gain in the window | Current at 20 mV | Current at 200 mV "
              "| Span, linear estimate | Source |",
              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        lines.append(_range_row(run / "spec" / "linearity" / corner / "linearity.dat",
-                                "10 GOhm", corner, "linearity bench", supply[corner]))
-    for corner in CORNERS:
+        lines.append(_range_row(run / "spec" / "linearity" / corner / "linearity.dat", "vout",
+                                "VOUT, 10 GOhm", corner, "linearity bench", supply[corner]))
         folders = sorted((run / "spec" / "range").glob(f"{corner}_range_100*"))
         if len(folders) != 1:
             raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} in {run}")
-        lines.append(_range_row(folders[0] / "range.dat", "100 GOhm", corner, "range bench", supply[corner]))
-    return [f"Each range's slope between the two currents that put its output 20 mV and 200 mV above VG, "
+        lines.append(_range_row(folders[0] / "range.dat", "vout_x10", "VOUT_X10, 100 GOhm", corner,
+                                "range bench", supply[corner]))
+    return [f"Each output's slope between the two currents that put it 20 mV and 200 mV above VG, "
             f"whole run of {_stamp(run)} (transistors, extracted array). Positive currents flow into WE "
             "and lower the output. The span extends the window's line to 150 mV from either rail, "
             "where the output stage still keeps its gain at the top; it is an estimate, not a "

@@ -3,48 +3,44 @@
 Blenaro is a picoampere transimpedance front end for the working electrode
 of an implantable potentiostat, on IHP SG13G2. It turns the electrode
 current into a voltage above a 0.3 V virtual ground with about 10 GOhm of
-gain at the typical corner, or 100 GOhm in its second range. The feedback
-element is a string of 280 off-state sg13_lv_pmos units, each in its own
-n-well with gate and well tied to its input-side node. A small cap_cmim
-across the string closes the loop at high frequency, and three cap_cmim
-grading capacitors from string taps to the string's output end X carry the
-wells' charge, so the string settles in about half its R Cw. X joins VOUT
-through a transmission gate (THRU) in the 10 GOhm range; in the 100 GOhm
-range THRU opens and X hangs on a 10:1 rhigh divider from VOUT (R1 from VOUT
-to X, R2 from X to VG through DIV), a T-network that leaves the string, its
-wells and its capacitors as they are. The array is drawn in Magic, and every
-converter bench simulates its extracted netlist (wiring capacitance only,
-each unit's fingers merged into one device; doc/layout.rst). A two-stage
-Miller op-amp with a thick-oxide PMOS input pair holds the electrode at the
-virtual ground, a beta-multiplier biases it, T-switches hold and precharge
-the electrode while the converter sleeps, and a SystemVerilog sequencer runs
-the wake-up and the range changes on a 1 kHz clock. A test path joins a
+gain at the typical corner on VOUT, and gives ten times VOUT's excursion,
+about 100 GOhm, on VOUT_X10. The feedback element is a string of 280
+off-state sg13_lv_pmos units, each in its own n-well with gate and well tied
+to its input-side node. A small cap_cmim across the string closes the loop
+at high frequency, and three cap_cmim grading capacitors from string taps
+to VOUT carry the wells' charge, so the string settles in about half its
+R Cw. The array is drawn in Magic, and every converter bench simulates its
+extracted netlist (wiring capacitance only, each unit's fingers merged into
+one device; doc/layout.rst). A two-stage Miller op-amp with a thick-oxide
+PMOS input pair holds the electrode at the virtual ground, a beta-multiplier
+biases it, T-switches hold and precharge the electrode while the converter
+sleeps, and a SystemVerilog sequencer runs the wake-up on a 1 kHz clock.
+Outside the loop, x10_amp (a two-stage amplifier with a thin-oxide input
+pair) amplifies VOUT's excursion from VG ten times through range_divider, so
+the 100 GOhm reading needs no switch and no settling. A test path joins a
 bench current to the electrode, and a second op-amp as a follower reads the
 electrode back.
 
 ```
-                 +------------ Cf (cap_cmim, 0.084 pF) --------+
-                 +--- 280 units in wells; taps 81, 137, 232 ---+ X
-                 |                                             +--[THRU]------------+
-                 |                                             +--R1 (9.117 Ru)-----+
-                 |                                             +--R2 (Ru)--[DIV]-- VG
-  electrode      +--------------[T short]---------------------------------------------+
- 20 pF || 1 TOhm-+-- WE --(-) miller_opamp (converter) -------------------------------+-- VOUT
-                 |      VG (+)    | BIAS_EN, AMP_EN
-  TEST_IN -[clamp to VG]-[T test]-+                 beta_bias
-  VG ----------------[T hold]-----+
-                 +--[T sense]--(+) miller_opamp (follower) --> VSENSE
+                 +------------ Cf (cap_cmim, 0.084 pF) ------------+
+                 +--- 280 units in wells; taps 81, 137, 232 -------+
+                 |   grading capacitors from the taps to VOUT      |
+  electrode      +--------------[T short]--------------------------+
+ 20 pF || 1 TOhm-+-- WE --(-) miller_opamp (converter) ------------+-- VOUT ---+
+                 |      VG (+)    | BIAS_EN, AMP_EN                            |
+  TEST_IN -[clamp to VG]-[T test]-+                 beta_bias                  +--(+) x10_amp --+-- VOUT_X10
+  VG ----------------[T hold]-----+                                               (-)--+        |
+                 +--[T sense]--(+) miller_opamp (follower) --> VSENSE                   +- R1 9 Ru
+                                                                                        +- R2 Ru to VG
   EN, TEST, RANGE[1:0], CLK, RST_N --> sequencer --> BIAS_EN, AMP_EN, HOLD, SHORT,
-                                                     TEST_EN, THRU, DIV, WIDE, READY
+                                                     TEST_EN, WIDE, READY
 ```
 
 The grading capacitors (cap_cmim, 0.74, 1.68 and 0.66 pF) join the string
-after units 81, 137 and 232 to X. R1 and R2 are rhigh units of one width
-with a dummy at each end: R2 is one unit of 271.5 kOhm (Ru, at tt_37C_1v20 from the model bench's
-block simulation, ``make model-records``), R1 nine units
-each 1.3% longer, 9.117 Ru in all, for the tenfold lower loop gain of the
-100 GOhm range. WIDE, the switch of the
-1 GOhm range, drives nothing yet.
+after units 81, 137 and 232 to VOUT. R1 and R2 of range_divider are rhigh
+units of 1.5 by 290 um (Ru, about 270 kOhm at tt) in one row with a dummy at
+each end, nine for R1 and one for R2. WIDE, the switch of the 1 GOhm range,
+drives nothing yet.
 
 ## Results
 
@@ -97,12 +93,11 @@ gain_gohm):
 
     make cosim extracted && signoff sim signoff/blenaro.toml wakeup --corner tt_37C_1v20
 
-The 100 GOhm range's DC rows (the range against the 10 GOhm range and in
-test mode over its output window, and its linearity) and a range change in
-ready with the sequencer:
+The 100 GOhm reading's DC rows (VOUT_X10 against VOUT and in test mode over
+VOUT_X10's window, and its linearity) and x10_amp's loop with its pin load:
 
     signoff sim signoff/blenaro.toml range --corner tt_37C_1v20 --at range=100
-    make cosim extracted && signoff sim signoff/blenaro.toml rangechange --corner tt_37C_1v20
+    signoff sim signoff/blenaro.toml x10 --corner tt_37C_1v20
 
 `make extracted` draws the feedback array (`make layout`), extracts it with
 `signoff extract` and merges each unit's fingers (layout/merge_fingers.py).
@@ -113,7 +108,7 @@ Runs too long for CI, whose results are recorded in the docs: `make
 wakeup-long` (the slow corner's wake-up over 1.6 s), `make wakeup-samples`
 (30 mismatch samples at tt and ff), `make crossings` (the crossings of
 the specification's ranges; doc/corners.rst) and `make model-records` (the
-model's transfer curves of both ranges at each corner and its slow-corner
+model's transfer curves of VOUT and VOUT_X10 at each corner and its slow-corner
 wake-up; doc/model.rst).
 
 The sequencer through the stock OpenROAD flow on ihp-sg13g2, to GDS and to
@@ -142,7 +137,7 @@ built yet.
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: feedback_array, feedback_network and reference_unit (generated by cells/feedback_gen.py), miller_opamp, beta_bias, t_switch, range_divider, blenaro_core |
+| cells/ | one block a file: feedback_array, feedback_network and reference_unit (generated by cells/feedback_gen.py), miller_opamp, beta_bias, t_switch, x10_amp, range_divider, blenaro_core |
 | layout/ | the feedback array's Magic script and the finger merge of its extraction |
 | corners/ | configurations of runs outside CI: the crossings and the mismatch samples' wake-up |
 | model/blenaro_tia.va | the Verilog-A model of the converter |

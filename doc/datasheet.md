@@ -3,12 +3,14 @@
 Blenaro is a duty-cycled picoampere transimpedance front end for the working
 electrode of an implantable potentiostat, on IHP SG13G2. It holds the
 electrode at a 0.3 V virtual ground and gives an output of VG minus the
-electrode current times about 10 GOhm at the typical corner, or 100 GOhm
-in its second range. The feedback element is a string of 280 off-state
-sg13_lv_pmos units, each in its own n-well, with a small cap_cmim across it
-and three grading capacitors from string taps to the string's output end.
-That end joins VOUT through a transmission gate (THRU) in the 10 GOhm range,
-and hangs on a 10:1 divider of rhigh from VOUT in the 100 GOhm range. A two-stage Miller op-amp closes the loop, a
+electrode current times about 10 GOhm at the typical corner on VOUT, and
+VG plus ten times VOUT's excursion, about 100 GOhm, on VOUT_X10. The
+feedback element is a string of 280 off-state sg13_lv_pmos units, each in
+its own n-well, with a small cap_cmim across it and three grading
+capacitors from string taps to its output end, which is VOUT. A two-stage
+amplifier outside the loop (x10_amp), with a 9:1 rhigh divider as its
+feedback, drives VOUT_X10, so both readings are available at once and the
+100 GOhm reading needs no range change. A two-stage Miller op-amp closes the loop, a
 beta-multiplier biases it, T-switches hold the electrode and the output at
 VG while the converter sleeps, and a synchronous sequencer wakes it on a
 1 kHz clock. A test path joins a bench current on TEST_IN to the electrode,
@@ -28,13 +30,14 @@ doc/model.rst), and it is measured in the field through the test path.
 | VG | input | virtual ground, 0.3 V from the system reference |
 | WE | analog input | working electrode node |
 | VOUT | analog output | VG minus the input current times the array resistance; currents leaving WE give outputs above VG |
+| VOUT_X10 | analog output | VG plus ten times (VOUT - VG), the 100 GOhm reading; parked at VG in sleep |
 | TEST_IN | analog input | test current pin, joined to WE in test mode and clamped to VG otherwise |
 | VSENSE | analog output | WE buffered, valid in test mode |
 | CLK | input | 1 kHz clock |
 | RST_N | input | asynchronous reset, low active, puts the converter to sleep |
 | EN | input | asynchronous enable, starts the wake-up |
 | TEST | input | asynchronous test-mode request |
-| RANGE[1:0] | input | asynchronous range request: 00 10 GOhm (also after reset), 01 100 GOhm, 10 1 GOhm (not built, reads as 10 GOhm in the core), 11 read as 00 |
+| RANGE[1:0] | input | asynchronous range request: 00 the 10 GOhm string (also after reset), 10 the 1 GOhm range (not built, reads as 10 GOhm in the core), 01 and 11 read as 00 |
 | READY | output | the output has settled |
 
 ## Operating conditions
@@ -44,7 +47,7 @@ doc/model.rst), and it is measured in the field through the test path.
 | Supply | 1.08 to 1.32 V |
 | Temperature | 30 to 45 C |
 | Electrode | 20 pF in parallel with 1 TOhm to VG |
-| Output loads | 2 pF on VOUT and on VSENSE |
+| Output loads | 2 pF on VOUT, VOUT_X10 and VSENSE |
 | Test lead | up to 1 nF behind 1 kOhm on TEST_IN |
 | Output range | 20 to 200 mV above VG for the linearity row |
 
@@ -72,23 +75,28 @@ In follow the op-amp is a unity follower through SHORT and charges the
 electrode to VG plus its own offset, so that release does not send the
 offset to the output multiplied by the electrode over Cf.
 
-Ranges are requested on RANGE, which passes through a two-stage
-synchroniser like EN and TEST. The range applies from the start of follow,
-and sleep, bias, stop and park keep the 10 GOhm configuration (THRU closed,
-DIV open). A change of range in settle or ready restarts settle with READY
-low and no new follow, because the loop is closed and WE already sits at VG
-plus the offset, and READY rises 90 cycles after the last switch moved. In
-follow the new range applies at once. Between 10 and 100 GOhm the switches
-move make-before-break one cycle apart: DIV closes a cycle before THRU opens,
-and THRU closes a cycle before DIV opens, so the string's output end is
-never left open. WIDE, the switch of the 1 GOhm range, is an output of the
-sequencer that drives nothing yet (doc/logic.rst has the sequence for every
-range and state).
+The 10 and 100 GOhm readings need no request: VOUT carries the first and
+VOUT_X10 the second, at every moment that READY is high. The string is
+requested on RANGE, which passes through a two-stage synchroniser like EN
+and TEST. The request applies from the start of follow, and sleep, bias,
+stop and park keep the 10 GOhm string alone. A change of the applied string
+in settle or ready restarts settle with READY low and no new follow,
+because the loop is closed and WE already sits at VG plus the offset. In
+follow the new string applies at once. RANGE 01 and 11 read as 00. WIDE,
+the switch of the 1 GOhm range, is an output of the sequencer that drives
+nothing yet (doc/logic.rst has the sequence for every request and state).
 
-| Range | RANGE | THRU | DIV | Transimpedance at tt_37C_1v20 |
-|---|---|---|---|---|
-| 10 GOhm | 00 or 11 | closed | open | 10.0 GOhm |
-| 100 GOhm | 01 | open | closed | 100 GOhm |
+| Output | RANGE | Transimpedance at tt_37C_1v20 |
+|---|---|---|
+| VOUT | 00 (01 and 11 read as 00) | 10.0 GOhm |
+| VOUT_X10 | any | 100 GOhm |
+
+x10_amp is powered with the bias (BIAS_EN) and parks VOUT_X10 at VG while
+it is off. Its divider returns (VOUT - VG)/Ru into the VG pin, which the
+system reference must sink or source: about 74 nA at the top of VOUT_X10's
+window (VOUT 20 mV above VG), and at most (VDD - VG)/(10 Ru), about 0.3 uA,
+once VOUT_X10 clips at its rail. On the benches' 1 kOhm VG source that
+moves VG by 74 uV and 0.3 mV, and both outputs are read against the VG pin.
 
 Test mode is requested on TEST. Any change of TEST returns the sequence to
 the start of follow with READY low, TEST_EN closes the test switch, opens
@@ -178,13 +186,13 @@ Settled converter at zero input, wakeup bench of the whole run of 2026-12-25 (tr
 
 ### Ranges
 
-Each range's window is the span of input current that puts its output 20 to
-200 mV above VG. In the 100 GOhm range the zero-input output is ten times
-that of the 10 GOhm range, so at ss_30C_1v08 the window lies at positive
-currents (into WE), and negative currents reach the op-amp's swing after
-about -0.13 pA. The two windows meet where the 100 GOhm output is 200 mV
-above VG and the 10 GOhm output 20 mV, and the range_change row is taken
-at that current at each corner.
+Each output's window is the span of input current that puts it 20 to
+200 mV above VG. VOUT_X10 carries ten times VOUT's zero-input output, so at
+ss_30C_1v08 its window lies at positive currents (into WE), and negative
+currents take it to its rail after about -0.13 pA. The two windows meet
+where VOUT_X10 is 200 mV above VG and VOUT 20 mV. Beyond its window
+VOUT_X10 clips at its rail while VOUT still reads, and it comes back once
+VOUT returns.
 
 <!-- ranges: generated by doc/results_table.py; do not edit -->
 
@@ -231,11 +239,10 @@ Model bench of the whole run of 2026-12-25: the model against the whole converte
 <!-- end of model -->
 
 The model's records, too long for CI (its transfer curve from -0.1 to -50 pA
-with its linearity at each corner, the 100 GOhm curve over its own window,
-and the slow corner's wake-up to its final value), are made by ``make
-model-records`` and kept in doc/model.rst. The model carries the range
-divider, THRU and DIV, with R1, R2 and both switches' resistance from block
-simulations at the corner.
+with its linearity at each corner, VOUT_X10 over its own window, and the
+slow corner's wake-up to its final value), are made by ``make
+model-records`` and kept in doc/model.rst. The model's VOUT_X10 carries
+x10_amp's gain, offset and swing from a block simulation at the corner.
 
 ## Sequencer
 
@@ -268,7 +275,7 @@ doc/array_sizing.rst records.
 |---|---|---|---|---|
 | wakeup | ss_30C_1v08 | 275.2 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
 | test_entry | ss_30C_1v08 | 1.92% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
-| range_change | ss_30C_1v08 | 189.0 ms | 100 ms | The range change is a partial wake-up of the graded string, whose R Cw at the slow corner is 9.6 times typical; the return to 10 GOhm takes 129.6 ms, and READY rises 93.8 ms after the request with the output 6.6% off (``signoff sim signoff/blenaro.toml rangechange --corner ss_30C_1v08``, extracted array; the whole run of 2026-12-25 reads the same 188.96 ms). Met at tt_37C_1v20 and ff_45C_1v32. |
+| range_change | every corner | not built | 100 ms | The row covers RANGE 00 to 10 and back, the wide string in and out, which is not built yet. The earlier change to the T-network's 100 GOhm range missed at ss_30C_1v08 with 189.0 ms (whole run of 2026-12-25) and went with that range (doc/failures.rst, Range change through the string's output end). |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
 | leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
