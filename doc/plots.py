@@ -1,7 +1,7 @@
 """Datasheet plots from the records of one whole run.
 
-Generator of doc/img/linearity.png, doc/img/wakeup.png, doc/img/loop.png and
-doc/img/noise.png, from the wrdata files that `signoff run signoff/blenaro.toml`
+Generator of doc/img/linearity.png, doc/img/outputs.png, doc/img/wakeup.png,
+doc/img/loop.png and doc/img/noise.png, from the wrdata files that `signoff run signoff/blenaro.toml`
 leaves under RUN/spec/BENCH/CORNER. Every record is read before a plot is
 drawn, so a missing or unreadable one stops the script with exit status 1
 and leaves the old plots in place.
@@ -111,6 +111,19 @@ def read_linearity(run):
     return curves
 
 
+def read_outputs(run):
+    # the range bench's folder carries the deck parameter, CORNER_range_100.0
+    curves = {}
+    for corner in CORNERS:
+        folders = sorted((Path(run) / "spec" / "range").glob(f"{corner}_range_100*"))
+        if len(folders) != 1:
+            raise MeasurementError(f"{len(folders)} range bench folders of {corner} in {run}")
+        record = wrdata.read(folders[0] / "range.dat", ["i_in", "vout", "vout_x10", "vg"])
+        curves[corner] = (record["i_in"], record["vout"] - record["vg"],
+                          record["vout_x10"] - record["vg"])
+    return curves
+
+
 def read_wakeup(run):
     curves = {}
     for corner in CORNERS:
@@ -199,6 +212,24 @@ def plot_linearity(curves, name, out):
                         fontsize=TITLE_SIZE)
     deviation.legend(fontsize=7)
     fig.suptitle(f"Linearity in normal mode, {name}", fontsize=TITLE_SIZE + 1)
+    save(fig, out)
+
+
+def plot_outputs(curves, name, out):
+    fig, axes = plt.subplots(1, len(curves), figsize=(9.0, 3.0), layout="constrained")
+    for axis, (corner, (current, vout, vout_x10)) in zip(axes, curves.items()):
+        axis.axhspan(WINDOW_LOW * 1e3, WINDOW_HIGH * 1e3, color="grey", alpha=0.12,
+                     label="VOUT_X10 window")
+        axis.plot(current * 1e12, vout_x10 * 1e3, color=COLORS[corner], linewidth=1.2,
+                  label="VOUT_X10")
+        axis.plot(current * 1e12, vout * 1e3, color=COLORS[corner], linestyle="--",
+                  linewidth=1.0, label="VOUT")
+        axis.set_title(corner, fontsize=TITLE_SIZE)
+        axis.set_xlabel("input current into WE (pA)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("output above VG (mV)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle(f"VOUT and VOUT_X10 over VOUT_X10's window, {name}", fontsize=TITLE_SIZE + 1)
     save(fig, out)
 
 
@@ -331,7 +362,7 @@ def main(argv=None):
         print(f"plots: {args.run} holds no spec folder of a whole run", file=sys.stderr)
         return 1
 
-    readers = {"linearity": read_linearity, "wakeup": read_wakeup,
+    readers = {"linearity": read_linearity, "outputs": read_outputs, "wakeup": read_wakeup,
                "loop": read_loop, "noise": read_noise}
     records, failed = {}, False
     for plot, reader in readers.items():
@@ -347,6 +378,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     plot_linearity(records["linearity"], args.name, out / "linearity.png")
+    plot_outputs(records["outputs"], args.name, out / "outputs.png")
     plot_wakeup(records["wakeup"], args.name, out / "wakeup.png")
     plot_loop(records["loop"], args.name, out / "loop.png")
     plot_noise(records["noise"], args.name, out / "noise.png")

@@ -292,6 +292,8 @@ title, and the layout by doc/layout_plot.py.
 
 ![Transfer curve and deviation from the best-fit line at the three corners](img/linearity.png)
 
+![VOUT and VOUT_X10 over VOUT_X10's window at the three corners](img/outputs.png)
+
 ![Wake-up at -5 pA at the three corners](img/wakeup.png)
 
 ![Loop gain and phase in normal mode and in test mode](img/loop.png)
