@@ -115,13 +115,13 @@ build/model/blenaro_tia.osdi: model/blenaro_tia.va
 	$(OPENVAF) $< -o $@
 
 # records too long for CI, on the model with its parameters from the model
-# bench at each corner: the transfer curves of the 10 and 100 GOhm ranges with
-# their linearity at every corner, the 100 GOhm curve over its own output
-# window, and the slow corner's wake-up to its settled output; recorded in
-# doc/model.rst, failures too. A record that fails does not stop the others,
-# and the target then exits 1. The records add the drawn array's wiring to the
-# bench's parameters. signoff sim exits 1 where a tt-only row is missed at
-# another corner, so the bench's parameters are checked instead
+# bench at each corner: VOUT's transfer curve with its linearity, VOUT_X10's
+# curve over its own output window, and the slow corner's wake-up to its
+# settled output; recorded in doc/model.rst, failures too. A record that fails
+# does not stop the others, and the target then exits 1. The records add the
+# drawn array's wiring to the bench's parameters. signoff sim exits 1 where a
+# tt-only row is missed at another corner, so the bench's parameters are
+# checked instead
 MODEL_CORNERS = tt_37C_1v20 ss_30C_1v08 ff_45C_1v32
 WIRING = build/extracted/feedback_array_merged.spice
 .PHONY: model-records

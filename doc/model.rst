@@ -3,10 +3,11 @@ Verilog-A model
 
 model/blenaro_tia.va is a continuous-time model of the converter for
 records too long for the transistors. It holds the feedback string, its wells,
-Cf and the three grading capacitors, the range divider with its THRU and DIV
-switches, the op-amp, and the HOLD and SHORT switches. OpenVAF compiles it
-(``make model``) and ngspice loads it with ``pre_osdi``. The test path, the
-readback buffer and the 1 GOhm string are not modelled.
+Cf and the three grading capacitors, the op-amp, the HOLD and SHORT switches,
+and the ten-times output VOUT_X10 of x10_amp with range_divider. OpenVAF
+compiles it (``make model``) and ngspice loads it with ``pre_osdi``. The test
+path, the readback buffer, the 1 GOhm string and the overload comparator are
+not modelled.
 
 Ports
 -----
@@ -20,32 +21,29 @@ Ports
    * - WE, VOUT, VG, VSS
      - inout
      - electrode node, output, virtual ground, ground
+   * - VOUT_X10
+     - inout
+     - ten-times output, VG plus ten times VOUT's excursion
    * - AMP_EN
      - input
      - output stage on when high
    * - HOLD, SHORT
      - input
      - WE to VG, and VOUT to WE, closed when high
-   * - THRU, DIV
-     - input
-     - X to VOUT, and R2 to VG, closed when high
-
-The 10 GOhm range has THRU high and DIV low, the 100 GOhm range THRU low and
-DIV high. Every model deck drives both.
 
 Equations
 ---------
 
-The string runs from WE through the three taps to its output end X. Each of
-the four stretches between them is cut into three sections of equal units. A
-section of n units carries
+The string runs from WE through the three taps to VOUT. Each of the four
+stretches between them is cut into three sections of equal units. A section
+of n units carries
 
 .. math:: I = I_0 \left(e^{V/(n V_t)} - 1\right)
 
 with a capacitance of C_unit/n across it, which is the unit law I0 (exp(V/Vt) - 1)
 shared out over n identical units at Vgs = Vbs = 0. Half of the wells of
 each section are placed at either end node. A node with m wells carries
-their junction charge, their wiring to the substrate and to X, and their
+their junction charge, their wiring to the substrate and to VOUT, and their
 leakage:
 
 .. math::
@@ -57,30 +55,44 @@ leakage:
 where V is the node's voltage above the substrate and V_T is the thermal
 voltage at the corner's temperature. The leakage is the converter's
 zero-input error current. A well at a fraction x of the string from WE draws
-its leakage from X through (1 - x) of the string, so the error current
+its leakage from VOUT through (1 - x) of the string, so the error current
 comes out as an output offset, about half of the string's total leakage
-times R, and the first well's leakage flows straight into WE.
-
-Cf joins WE to X and each grading capacitor joins its tap to X. R1 joins X
-to VOUT in both ranges. THRU adds a conductance of 1/Ron,thru across R1, and
-DIV returns X to VG through R2 + Ron,div. In the 100 GOhm range X therefore
-follows VOUT as
-
-.. math:: V_{OUT} - V_G = k \left(V_X - V_G\right), \qquad k = 1 + \frac{R_1}{R_2 + R_{on,div}}
-
-so the string works at a tenth of the output, as in the 10 GOhm range at the
-same current. The loop's feedback factor falls by k as well, so an op-amp of
-DC gain A0 gives a transimpedance of k R/(1 + k/A0) against R/(1 + 1/A0)
-through THRU. With A0 near 900 the 100 GOhm range is about 1% short of k
-times the 10 GOhm range.
+times R, and the first well's leakage flows straight into WE. Cf joins WE to
+VOUT, and each grading capacitor joins its tap to VOUT.
 
 The op-amp is a gain A0 with one pole fp and an input offset Vos. Its output
 follows VG + A0 (VG + Vos - WE) through the pole, is limited between its
 measured swing by a tanh, and drives VOUT through 1 kOhm while AMP_EN is
 high. The output resistance is kept low, because the one pole carries the
-dynamics. HOLD, SHORT, THRU and DIV are conductances that turn on over
-20 mV around VDD/2 of their control voltage. The model has no off-state
-leakage in THRU or DIV.
+dynamics. HOLD and SHORT are conductances that turn on over 20 mV around
+VDD/2 of their control voltage.
+
+VOUT_X10 is driven through 1 Ohm to
+
+.. math:: V_{X10} = \mathrm{limit}\left(V_G + A_{10} \left(V_{OUT} - V_G\right) + V_{off,10}\right)
+
+where A10 is the closed-loop gain of x10_amp with range_divider and
+Voff,10 is VOUT_X10's offset above VG with VOUT at VG. The limit holds
+V_X10 between the amplifier's measured swing, vx10_min and vx10_max, with a
+smooth knee:
+
+.. math::
+
+   \mathrm{lower}(a, b) = \tfrac{1}{2}\left(a + b - \sqrt{(a - b)^2 + V_{knee}^2}\right)
+
+and the same with the sign of the root reversed for the upper one. At a
+distance d from a limit the output stands about V_knee^2/(4d) inside the sharp
+line. VOUT_X10's window (20 to 200 mV above VG) lies more than 0.3 V from
+either limit at every corner, where this is under 0.1 mV and the slope is
+within 0.03%. The divider is a conductance 1/(R1 + R2) from VOUT_X10 to VG,
+which returns the divider's current into VG as in the circuit. Its load on
+the output is already in the measured A10, so the output resistance is kept
+at 1 Ohm, far below the divider's.
+
+VOUT_X10 has no dynamics of its own, and the model does not park it at VG
+while asleep. In sleep VOUT is held at VG, so VOUT_X10 stands at VG plus
+Voff,10. The model serves DC and records on the string's time scale, and
+x10_amp's own settling is judged by its loop bench.
 
 Parameters
 ----------
@@ -100,7 +112,7 @@ the linearity, wake-up and other converter benches simulate the drawn array.
    * - Parameter
      - Source
    * - units1 to units4
-     - the tap nodes of the grading capacitors in the extracted array
+     - the tap nodes of the grading capacitors in the array
    * - I0, Vt
      - AC conductance of the reference unit (cells/reference_unit.spice) at
        its share of 0 to 0.6 V across the string, fitted as a line in log
@@ -122,63 +134,28 @@ the linearity, wake-up and other converter benches simulate the drawn array.
      - the same op-amp as a follower at VG
    * - vout_min, vout_max
      - the op-amp overdriven by 100 mV either way
-   * - Ron (ron_hold, ron_short)
+   * - ron_hold, ron_short
      - t_switch closed, 1 mV across
-   * - r1, r2
-     - AC conductance of one kit rhigh unit at VG, at the w and l of the
-       divider's units read from cells/range_divider.spice, times the count
-       of units from vout to x (R1) and from x to the DIV switch (R2); the
+   * - a10, voff10
+     - beta_bias, x10_amp and range_divider on the nodes that
+       cells/blenaro_core.spice places them on, a 2 pF load on VOUT_X10, and
+       VOUT held 2, 6.5, 11, 15.5 and 20 mV above VG (VOUT_X10 across its
+       window); the slope and intercept of the line through VOUT_X10 - VG
+   * - vx10_min, vx10_max
+     - VOUT_X10 above VSS in the same deck with VOUT 60 mV below and 120 mV
+       above VG, beyond x10_amp's input span
+   * - rdivider
+     - R1 + R2: AC conductance of one kit rhigh unit at VG, at the w and l
+       of the divider's units read from cells/range_divider.spice, times the
+       count of units from out to inn (R1) and from inn to vg (R2); the
        shorted dummies are not counted
-   * - ron_thru
-     - range_divider with THRU closed and DIV open, X and VOUT 100 mV above
-       VG, AC conductance from X to VOUT less that of R1
-   * - ron_div
-     - range_divider with DIV closed and THRU open at VG, AC conductance from
-       X less that of R1, as a resistance less R2
+   * - rout, rout10, vlogic, vedge, vknee
+     - fixed: 1 kOhm, 1 Ohm, VDD/2, 20 mV and 10 mV
 
-The bench prints r1_ohm, r2_ohm, ron_thru_ohm, ron_div_ohm, divider_ratio
-(k from those values) and divider_ratio_dc, the ratio of the range_divider
-on its own with DIV closed and VOUT 200 mV above VG, which adds the rhigh
-voltage coefficient and the leakage of the open THRU.
-
-.. list-table:: Divider parameters, ``make model-records`` (signoff sim of the model bench at each corner), 2026-12-25
-   :header-rows: 1
-
-   * - Corner
-     - R1
-     - R2
-     - Ron,thru
-     - Ron,div
-     - k
-     - k, DC
-   * - tt_37C_1v20
-     - 2.476 MOhm
-     - 271.5 kOhm
-     - 437 Ohm
-     - 57.4 Ohm
-     - 10.115
-     - 10.114
-   * - ss_30C_1v08
-     - 3.145 MOhm
-     - 344.9 kOhm
-     - 1173 Ohm
-     - 108.4 Ohm
-     - 10.114
-     - 10.114
-   * - ff_45C_1v32
-     - 1.823 MOhm
-     - 199.9 kOhm
-     - 263 Ohm
-     - 40.4 Ohm
-     - 10.115
-     - 10.113
-
-R1 holds 9.117 Ru, so k stands 1.15% above 10 and
-returns the loop's loss of k/A0 (Equations).
-
-The unit law is fitted on AC conductances because a DC sweep of the string
-is spoiled by the solver's tolerance (Design failures, Block sweep of the
-string).
+The x10 deck takes VG as its node 0 and VSS 0.3 V below, so that outputs
+near VG are solved to vntol and not to reltol times 0.3 V. The unit law is
+fitted on AC conductances because a DC sweep of the string is spoiled by the
+solver's tolerance (Design failures, Block sweep of the string).
 
 Agreement with the transistors
 ------------------------------
@@ -186,12 +163,22 @@ Agreement with the transistors
 The model bench then runs the whole converter on transistors (the benches'
 converter in its ready state, with the schematic array) and the model, both
 settled at -5 pA and at zero input with the same electrode, VG source and pin
-load, in the 10 GOhm range.
-error_pct is the model's output against the transistors', in % of the
-transistors' output above VG, and gain_gohm is the model's transimpedance
-(output at -5 pA less output at zero, over 5 pA).
+loads. error_pct is the model's VOUT against the transistors', in % of the
+transistors' VOUT above VG, and gain_gohm is the model's transimpedance
+(VOUT at -5 pA less VOUT at zero, over 5 pA). The rows model_agreement (at
+most 3%) and model_gain_typ (9 to 11 GOhm) are judged at tt_37C_1v20.
 
-.. list-table:: Model bench, ``make model-records`` (signoff sim of the model bench at each corner), 2026-12-25
+VOUT_X10 is compared at one point, the current at which the model's
+VOUT_X10 stands 110 mV above VG (the middle of its window), found on a sweep
+of the model over that window. x10_error_pct is the model's VOUT_X10 against
+the transistors' there, in % of the transistors' VOUT_X10 above VG. Because
+any error of VOUT comes ten times onto VOUT_X10, the bench also prints
+x10_amp_error_pct, the model's ten-times law applied to the transistors'
+VOUT at that point against their VOUT_X10, which judges the amplifier's part
+alone. The bench fails if the transistors' VOUT_X10 at that point lies
+outside its window.
+
+.. list-table:: Model bench, VOUT, ``make model-records`` (signoff sim of the model bench at each corner, schematic array), 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -201,17 +188,17 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - Model offset
      - Transistor offset
    * - tt_37C_1v20
-     - 0.0059%
+     - 0.013%
      - 9.986 GOhm
-     - 9.979 GOhm
+     - 9.978 GOhm
      - 10.78 mV
      - 10.81 mV
    * - ss_30C_1v08
-     - 0.40%
+     - 0.28%
      - 93.8 GOhm
-     - 93.3 GOhm
+     - 93.5 GOhm
      - 50.4 mV
-     - 50.7 mV
+     - 50.8 mV
    * - ff_45C_1v32
      - 0.38%
      - 1.299 GOhm
@@ -219,13 +206,80 @@ transistors' output above VG, and gain_gohm is the model's transimpedance
      - 3.77 mV
      - 3.73 mV
 
-At tt_37C_1v20 the model's gain is 0.07% high and its offset 0.03 mV low, so
-the two nearly cancel at -5 pA. With the extracted array in place of the
-schematic the transistors give 9.995 GOhm and 10.82 mV at tt_37C_1v20 (wakeup
-bench of the whole run of 2026-12-25).
+.. list-table:: Model bench, VOUT_X10, the same runs
+   :header-rows: 1
 
-The rows model_agreement (at most 3%) and model_gain_typ (9 to 11 GOhm) are
-judged at tt_37C_1v20. The planted unit-width fault (signoff/faults/unit_width.patch,
+   * - Corner
+     - Current
+     - Model
+     - Transistors
+     - x10_error_pct
+     - x10_amp_error_pct
+   * - tt_37C_1v20
+     - -0.074 pA
+     - 110.0 mV
+     - 110.26 mV
+     - 0.24%
+     - 0.003%
+   * - ss_30C_1v08
+     - +0.400 pA
+     - 110.0 mV
+     - 114.58 mV
+     - 4.0%
+     - 0.010%
+   * - ff_45C_1v32
+     - -6.00 pA
+     - 110.0 mV
+     - 109.61 mV
+     - 0.36%
+     - 0.017%
+
+At ss_30C_1v08 the point lies at +0.4 pA, where the input current cancels
+most of the 50 mV zero-input output and VOUT stands only 12 mV above VG. The
+model's VOUT is 0.47 mV low there (0.32 mV of it from the zero-input offset),
+which VOUT_X10 shows ten times. The amplifier's part is 0.01%.
+
+.. list-table:: x10_amp with range_divider, block figures of the same runs
+   :header-rows: 1
+
+   * - Corner
+     - a10
+     - voff10
+     - vx10_min
+     - vx10_max
+     - R1
+     - R2
+   * - tt_37C_1v20
+     - 9.839
+     - -3.41 mV
+     - 1.6 mV
+     - 1.146 V
+     - 2.444 MOhm
+     - 271.5 kOhm
+   * - ss_30C_1v08
+     - 9.817
+     - -3.33 mV
+     - 1.0 mV
+     - 1.024 V
+     - 3.104 MOhm
+     - 344.9 kOhm
+   * - ff_45C_1v32
+     - 9.826
+     - -3.65 mV
+     - 2.6 mV
+     - 1.257 V
+     - 1.799 MOhm
+     - 199.9 kOhm
+
+R1 holds exactly 9 Ru, so 1 + R1/R2 is 10.000 at every corner, and a10
+falls 1.6 to 1.8% short of it. That shortfall is x10_amp's loop gain at a
+feedback factor of a tenth. It corresponds to an open-loop gain of about 610
+at tt_37C_1v20, 535 at ss_30C_1v08 and 565 at ff_45C_1v32. These figures are
+of the x10_amp netlist of that day, and they move with its sizes.
+
+With the extracted array in place of the schematic the transistors give
+9.995 GOhm and 10.82 mV at tt_37C_1v20 (wakeup bench of the whole run of
+2026-12-25). The planted unit-width fault (signoff/faults/unit_width.patch,
 the unit typed 6.9 um for 69 um in the generator) moves the model's gain to
 66.97 GOhm there, and the faults check of the whole run of 2026-12-25 counts
 it caught by model_gain_typ.
@@ -235,13 +289,13 @@ Records
 
 ``make model-records`` runs the model bench at each corner and then, from
 each run's parameters with the extracted array's wiring added, the model's
-transfer curve in the 10 GOhm range from -0.1 pA to -50 pA with its
-nonlinearity, the 100 GOhm curve over its own window, and the wake-up at
-ss_30C_1v08 for 1.6 s. The nonlinearity is taken as in the linearity bench,
-over a second sweep that spans outputs 10 to 240 mV above VG, with the fit
-over 20 to 200 mV. Every record is a simulation of the model.
+VOUT transfer curve from -0.1 pA to -50 pA with its nonlinearity, VOUT_X10's
+curve over its own window, and the wake-up at ss_30C_1v08 for 1.6 s. The
+nonlinearity is taken as in the linearity bench, over a second sweep that
+spans outputs 10 to 240 mV above VG, with the fit over 20 to 200 mV. Every
+record is a simulation of the model.
 
-.. list-table:: Transfer records, 10 GOhm range, ``make model-records``, 2026-12-25
+.. list-table:: VOUT transfer records, model, ``make model-records``, 2026-12-25
    :header-rows: 1
 
    * - Corner
@@ -255,10 +309,10 @@ over 20 to 200 mV. Every record is a simulation of the model.
      - 11.8 mV
      - 498.6 mV
    * - ss_30C_1v08
-     - 1.66%
+     - 1.67%
      - 1.61%
      - 60.1 mV
-     - 779.8 mV, at the op-amp's swing
+     - 779.6 mV, at the op-amp's swing
    * - ff_45C_1v32
      - 1.39%
      - 1.39%
@@ -266,89 +320,55 @@ over 20 to 200 mV. Every record is a simulation of the model.
      - 68.8 mV
 
 The transistors' nonlinearity is the linearity bench of the whole run of
-2026-12-25 on the extracted array. At ss_30C_1v08 the output reaches the
-op-amp's swing near -8 pA, so the model's curve is flat beyond it.
+2026-12-25 on the extracted array, with the string's end still reaching VOUT
+through the closed THRU switch of the earlier divider. At ss_30C_1v08 the
+output reaches the op-amp's swing near -8 pA, so the model's curve is flat
+beyond it.
 
-The 100 GOhm curve takes its currents from its own output window at each
-corner. The model's output at zero input and at a probe of 0.1 pA toward the
-window's middle give a line, and 40 points are swept between the currents
-that this line puts 10 mV and 240 mV above VG. The window's edges are the
-currents at 20 and 200 mV on the swept curve, and the gain and the ratio to
-the 10 GOhm range (swept at the same currents) are taken between them, as
-the range bench takes them on the transistors.
+VOUT_X10's curve takes its currents from its own window at each corner. The
+model's VOUT_X10 at zero input and at a probe of 0.1 pA toward the window's
+middle give a line, and 40 points are swept between the currents that this
+line puts 10 mV and 240 mV above VG. The window's edges are the currents at
+20 and 200 mV on the swept curve, and the gain and the ratio of VOUT_X10's
+slope to VOUT's (both from the same sweep) are taken between them, as the
+range bench takes them on the transistors.
 
-.. list-table:: Transfer records, 100 GOhm range, model, ``make model-records``, 2026-12-25
+.. list-table:: VOUT_X10 transfer records, model, ``make model-records``, 2026-12-25
    :header-rows: 1
 
    * - Corner
-     - Output at zero input
+     - VOUT_X10 at zero input
      - Current at 20 mV
      - Current at 200 mV
      - Gain
-     - Ratio to 10 GOhm
+     - Ratio to VOUT
      - Nonlinearity
    * - tt_37C_1v20
-     - 107.7 mV
-     - +0.875 pA
-     - -0.922 pA
-     - 100.16 GOhm
-     - 9.9992
-     - 0.056%
+     - 102.7 mV
+     - +0.839 pA
+     - -0.988 pA
+     - 98.53 GOhm
+     - 9.837
+     - 0.143%
    * - ss_30C_1v08
-     - 503.6 mV
-     - +0.498 pA
-     - +0.313 pA
-     - 972.9 GOhm
-     - 9.987
-     - 0.021%
+     - 491.8 mV
+     - +0.494 pA
+     - +0.306 pA
+     - 956.2 GOhm
+     - 9.814
+     - 0.167%
    * - ff_45C_1v32
-     - 37.5 mV
-     - +1.356 pA
-     - -12.55 pA
-     - 12.94 GOhm
-     - 9.971
-     - 0.150%
+     - 33.5 mV
+     - +1.056 pA
+     - -13.06 pA
+     - 12.75 GOhm
+     - 9.824
+     - 0.134%
 
-.. list-table:: The same figures on the transistors, range bench of the whole run of 2026-12-25 (extracted array)
-   :header-rows: 1
-
-   * - Corner
-     - Current at 20 mV
-     - Current at 200 mV
-     - Gain
-     - Ratio to 10 GOhm
-     - Nonlinearity
-   * - tt_37C_1v20
-     - +0.879 pA
-     - -0.914 pA
-     - 100.37 GOhm
-     - 10.011
-     - 0.020%
-   * - ss_30C_1v08
-     - +0.503 pA
-     - +0.318 pA
-     - 971.7 GOhm
-     - 9.988
-     - 0.279%
-   * - ff_45C_1v32
-     - +1.322 pA
-     - -12.56 pA
-     - 12.96 GOhm
-     - 9.985
-     - 0.077%
-
-The model's ratio lies within 0.15% of the transistors' at every corner,
-and both lie within 0.3% of 10: the divider gives k = 10.115, and the loop
-gain falls by k in this range (Equations), which takes k/A0, 1.1 to 1.4%,
-back off. The model's A0 is 880 at tt_37C_1v20, 863 at ss_30C_1v08 and 723
-at ff_45C_1v32. Both nonlinearities lie far below the 2% of
-range100_linearity, but they do not agree in detail. The string spans only
-about 2 to 20 mV in this window, and the model's tanh limit bends the
-op-amp's gain by as much as the string's own curvature there. With the limit
-widened (vout_min -10 V and vout_max 10.6 V in a copy of the tt_37C_1v20
-run's model_parameters.json, then ``python3 -m blenaro.model transfer`` on
-that folder, 2026-12-25, with the divider before its trim) the model gave
-0.156% and a ratio of 9.896 at tt_37C_1v20.
+The ratio follows a10 within 0.03%, so in the model it is set by x10_amp
+alone. The nonlinearity is the string's own curvature over the 2 to 20 mV
+that VOUT spans in this window, since the model's ten-times law is a line
+there. Both figures are of the model.
 
 The wake-up record drives HOLD, AMP_EN and SHORT at the edges that the
 sequencer gives with EN at 1 ms on a 1 kHz clock (two synchroniser cycles,
@@ -364,8 +384,8 @@ point at -5 pA.
      - Error at READY
      - Final output above VG
    * - model, ``make model-records``, 2026-12-25
-     - 247.1 ms
-     - 1.31%
+     - 248.0 ms
+     - 1.27%
      - 519.5 mV
    * - transistors, extracted array, wakeup bench of the whole run of
        2026-12-25 (300 ms record); final output from ``make wakeup-long``
@@ -376,9 +396,40 @@ point at -5 pA.
 
 Both miss the 100 ms row at the slow corner, and their final outputs agree
 within 0.3%. Without the drawn wiring (mostly 4.6 fF across each unit) the
-model settles in 196.4 ms with 1.98% at READY, so the wiring must be in the
-record. The model settles 28 ms sooner and stands further from its
-final value at READY. It has no charge injection from SHORT's release, which
-the transistors put onto WE at about 10 mV per fC, and its op-amp has one
-pole where the transistors' has two and a zero. No run has separated the two
-causes.
+model settles in 200.5 ms with 1.93% at READY (``python3 -m blenaro.model
+wakeup`` on the ss_30C_1v08 folder of the same records, without
+``--wiring``), so the wiring must be in the record. The model settles 27 ms
+sooner and stands further from its final value at READY. It has no charge
+injection from SHORT's release, which the transistors put onto WE at about
+10 mV per fC, and its op-amp has one pole where the transistors' has two and
+a zero. No run has separated the two causes.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - blenaro.netlists
+     - readers of the feedback array, the well, range_divider, the core's
+       placement of a block and the sequencer's phase lengths; each refuses
+       a netlist that it cannot read whole
+   * - blenaro.blocks
+     - the block simulations (reference unit, well, cap_cmim, t_switch,
+       miller_opamp, x10_amp with range_divider) and the fits that turn
+       them into parameters
+   * - blenaro.modeldecks
+     - the decks that run the model: fixture, parameter card, settled
+       levels, DC sweeps, VOUT_X10's window sweep, and a bench run's
+       parameters with the drawn wiring added
+   * - blenaro.model
+     - the model bench (parameters, the whole converter on transistors,
+       agreement) and the command line
+   * - blenaro.modelrecords
+     - the transfer and wake-up records
+
+The command line is ``python3 -m blenaro.model bench`` under signoff, and
+``python3 -m blenaro.model transfer FOLDER`` or ``wakeup FOLDER`` on a bench
+run's folder, with ``--wiring`` naming the extracted array.

@@ -8,22 +8,25 @@
     I(far, near) <+ ddt(cunit / (units) * V(far, near));
 
 // the wells lumped at a node: junction charge, wiring to substrate and to
-// the string's output end X, and the well leakage that makes the zero-input
-// error current
+// VOUT, and the well leakage that makes the zero-input error current
 `define wells(node, count) \
     I(node, VSS) <+ ddt((count) * (cj0 * phi / (1 - mj) * (pow(1 + V(node, VSS) / phi, 1 - mj) - 1) + cwire * V(node, VSS))); \
-    I(node, X) <+ ddt((count) * cwout * V(node, X)); \
+    I(node, VOUT) <+ ddt((count) * cwout * V(node, VOUT)); \
     I(node, VSS) <+ (count) * (isat * (1 - limexp(-V(node, VSS) / $vt)) + gleak * V(node, VSS));
 
 `define closed(control) (0.5 * (1 + tanh((V(control, VSS) - vlogic) / vedge)))
 
-module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
-  inout WE, VOUT, VG, VSS;
-  input AMP_EN, HOLD, SHORT, THRU, DIV;
-  electrical WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV;
-  electrical x1, x2, tap1, x4, x5, tap2, x7, x8, tap3, x10, x11, X, pole;
+// smooth limits, within vknee of the sharp ones
+`define lower(a, b) (0.5 * ((a) + (b) - sqrt(((a) - (b)) * ((a) - (b)) + vknee * vknee)))
+`define upper(a, b) (0.5 * ((a) + (b) + sqrt(((a) - (b)) * ((a) - (b)) + vknee * vknee)))
 
-  // string: units between WE, the three taps and X
+module blenaro_tia(WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT);
+  inout WE, VOUT, VOUT_X10, VG, VSS;
+  input AMP_EN, HOLD, SHORT;
+  electrical WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT;
+  electrical x1, x2, tap1, x4, x5, tap2, x7, x8, tap3, x10, x11, pole;
+
+  // string: units between WE, the three taps and VOUT
   parameter real units1 = 81 from (0:inf);
   parameter real units2 = 56 from (0:inf);
   parameter real units3 = 95 from (0:inf);
@@ -57,11 +60,15 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
   parameter real vout_max = 1.1;
   parameter real rout = 1e3 from (0:inf);
 
-  // range divider: r1 from VOUT to X, r2 behind DIV to VG, THRU across r1
-  parameter real r1 = 2.43e6 from (0:inf);
-  parameter real r2 = 270e3 from (0:inf);
-  parameter real ron_thru = 2e3 from (0:inf);
-  parameter real ron_div = 100 from [0:inf);
+  // ten-times output: closed-loop gain, offset at VOUT = VG, swing, and
+  // range_divider from VOUT_X10 to VG
+  parameter real a10 = 10 from (0:inf);
+  parameter real voff10 = 0;
+  parameter real vx10_min = 0.05;
+  parameter real vx10_max = 1.1;
+  parameter real rout10 = 1 from (0:inf);
+  parameter real rdivider = 2.7e6 from (0:inf);
+  parameter real vknee = 0.01 from (0:inf);
 
   // switches
   parameter real ron_hold = 20e3 from (0:inf);
@@ -70,7 +77,7 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
   parameter real vedge = 0.02 from (0:inf);
 
   real s1, s2, s3, s4;
-  real vmid, vhalf, target;
+  real vmid, vhalf, target, target10;
 
   analog begin
     s1 = units1 / 3;
@@ -90,7 +97,7 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
     `section(x8, tap3, s3)
     `section(tap3, x10, s4)
     `section(x10, x11, s4)
-    `section(x11, X, s4)
+    `section(x11, VOUT, s4)
 
     // wells, half of each neighbouring section at a node
     `wells(WE, s1 / 2)
@@ -105,18 +112,13 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
     `wells(tap3, (s3 + s4) / 2)
     `wells(x10, s4)
     `wells(x11, s4)
-    `wells(X, s4 / 2)
+    `wells(VOUT, s4 / 2)
 
     // feedback and grading capacitors
-    I(WE, X) <+ ddt(cf * V(WE, X));
-    I(tap1, X) <+ ddt(ct1 * V(tap1, X));
-    I(tap2, X) <+ ddt(ct2 * V(tap2, X));
-    I(tap3, X) <+ ddt(ct3 * V(tap3, X));
-
-    // range divider: THRU joins X to VOUT, DIV returns r2 to VG
-    I(X, VOUT) <+ V(X, VOUT) / r1;
-    I(X, VOUT) <+ `closed(THRU) * V(X, VOUT) / ron_thru;
-    I(X, VG) <+ `closed(DIV) * V(X, VG) / (r2 + ron_div);
+    I(WE, VOUT) <+ ddt(cf * V(WE, VOUT));
+    I(tap1, VOUT) <+ ddt(ct1 * V(tap1, VOUT));
+    I(tap2, VOUT) <+ ddt(ct2 * V(tap2, VOUT));
+    I(tap3, VOUT) <+ ddt(ct3 * V(tap3, VOUT));
 
     // op-amp, VG on the non-inverting input and WE on the inverting one
     I(pole, VG) <+ V(pole, VG) - a0 * (V(VG, WE) + vos);
@@ -129,5 +131,11 @@ module blenaro_tia(WE, VOUT, VG, VSS, AMP_EN, HOLD, SHORT, THRU, DIV);
     // HOLD ties WE to VG, SHORT ties VOUT to WE
     I(WE, VG) <+ `closed(HOLD) * V(WE, VG) / ron_hold;
     I(VOUT, WE) <+ `closed(SHORT) * V(VOUT, WE) / ron_short;
+
+    // ten-times output, without dynamics, and its divider into VG
+    target10 = V(VG, VSS) + a10 * V(VOUT, VG) + voff10;
+    target10 = `upper(`lower(target10, vx10_max), vx10_min);
+    I(VOUT_X10, VSS) <+ (V(VOUT_X10, VSS) - target10) / rout10;
+    I(VOUT_X10, VG) <+ V(VOUT_X10, VG) / rdivider;
   end
 endmodule
