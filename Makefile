@@ -165,7 +165,7 @@ $(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
 
 # ports in the order of rtl/sequencer.sv; benches/supply.sp instantiates it
 SEQUENCER_PORTS = clk rst_n en test range_sel[1] range_sel[0] bias_en amp_en hold short test_en \
-  thru div wide ready
+  wide ready
 
 build/flow/sequencer.spice: $(FLOW_RESULTS)/6_final.gds flow/gate_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }

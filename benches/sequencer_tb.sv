@@ -5,11 +5,11 @@ package sequencer_tb_types;
   localparam int PHASES = 7;
   localparam int CODES = 4;
 
-  // outputs: bias_en amp_en hold short test_en thru div wide ready
-  localparam int THRU = 3;
-  localparam int DIV = 2;
+  // outputs: bias_en amp_en hold short test_en wide ready
+  localparam int SHORT = 3;
   localparam int WIDE = 1;
-  localparam logic [8:0] SLEEP_OUTPUTS = 9'b00110_100_0;
+  localparam int READY_BIT = 0;
+  localparam logic [6:0] SLEEP_OUTPUTS = 7'b0011_0_0_0;
 
   // range changes are counted in one flat array, by phase, old code and new
   function automatic int change(input int phase, input int from, input int to);
@@ -35,7 +35,9 @@ module sequencer_model #(
   input  logic       en,
   input  logic       test,
   input  logic [1:0] range_sel,
-  output logic [8:0] expected
+  output logic [6:0] expected,
+  output logic       awake_now,
+  output logic [1:0] range_used
 );
 
   phase_t phase;
@@ -43,8 +45,7 @@ module sequencer_model #(
   logic mode;
   logic [1:0] en_stages, test_stages;
   logic [1:0] range_first, range_seen;
-  logic thru, div, wide;
-  logic heading_div;
+  logic wide;
 
   // values seen at the previous edge, for the coverage of changes
   logic en_last, test_last;
@@ -58,7 +59,7 @@ module sequencer_model #(
   int range_changes[PHASES * CODES * CODES];
   int range_with_en[PHASES];
   int range_with_test[PHASES];
-  int thru_openings, div_openings, make_turns[2];
+  int restarts[PHASES];
   int model_errors;
 
   initial begin
@@ -68,14 +69,11 @@ module sequencer_model #(
       resets[i] = 0;
       range_with_en[i] = 0;
       range_with_test[i] = 0;
+      restarts[i] = 0;
     end
     foreach (range_changes[i])
       range_changes[i] = 0;
     ready_entries = 0;
-    thru_openings = 0;
-    div_openings = 0;
-    make_turns[0] = 0;
-    make_turns[1] = 0;
     model_errors = 0;
   end
 
@@ -86,7 +84,7 @@ module sequencer_model #(
   always @(posedge clk or negedge rst_n) begin
     phase_t next;
     int next_cycles;
-    logic next_mode, next_thru, next_div, to_div, moved;
+    logic next_mode, next_wide;
 
     if (!rst_n) begin
       phase <= SLEEP;
@@ -96,10 +94,8 @@ module sequencer_model #(
       test_stages <= 2'b00;
       range_first <= 2'b00;
       range_seen <= 2'b00;
-      thru <= 1'b1;
-      div <= 1'b0;
+      range_used <= 2'b00;
       wide <= 1'b0;
-      heading_div <= 1'b0;
     end else begin
       next = phase;
       next_cycles = cycles + 1;
@@ -150,46 +146,22 @@ module sequencer_model #(
         end
       endcase
 
-      // one step of the switches towards the range of the next phase
-      to_div = awake(next) && range_seen == 2'b01;
-      next_thru = thru;
-      next_div = div;
-      if (to_div) begin
-        if (!div)
-          next_div = 1'b1;
-        else
-          next_thru = 1'b0;
-      end else begin
-        if (!thru)
-          next_thru = 1'b1;
-        else
-          next_div = 1'b0;
-      end
-      moved = {next_thru, next_div, awake(next) && range_seen == 2'b10} !== {thru, div, wide};
+      // the 1 GOhm range in follow, settle and ready only; 01 and 11 read as 00
+      next_wide = awake(next) && range_seen == 2'b10;
 
-      // a switch moving in settle or ready restarts settle
-      if ((phase == SETTLE || phase == READY) && (next == SETTLE || next == READY) && moved) begin
+      // a range change in settle or ready restarts settle, without follow
+      if ((phase == SETTLE || phase == READY) && (next == SETTLE || next == READY)
+          && next_wide !== wide) begin
+        restarts[phase] += 1;
         next = SETTLE;
         next_cycles = 1;
       end
 
-      if (thru && div && to_div !== heading_div)
-        make_turns[heading_div] += 1;
-      if (thru && !next_thru)
-        thru_openings += 1;
-      if (div && !next_div)
-        div_openings += 1;
-      if (!div && next_div)
-        heading_div <= 1'b1;
-      if (!thru && next_thru)
-        heading_div <= 1'b0;
-
       phase <= next;
       cycles <= next_cycles;
       mode <= next_mode;
-      thru <= next_thru;
-      div <= next_div;
-      wide <= awake(next) && range_seen == 2'b10;
+      wide <= next_wide;
+      range_used <= range_seen;
       en_stages <= {en_stages[0], en};
       test_stages <= {test_stages[0], test};
       range_first <= range_sel;
@@ -200,23 +172,23 @@ module sequencer_model #(
   always_comb begin
     case (phase)
       SLEEP:   expected = SLEEP_OUTPUTS;
-      BIAS:    expected = {5'b10110, thru, div, wide, 1'b0};
-      FOLLOW:  expected = {4'b1101, mode, thru, div, wide, 1'b0};
-      SETTLE:  expected = {4'b1100, mode, thru, div, wide, 1'b0};
-      READY:   expected = {4'b1100, mode, thru, div, wide, 1'b1};
-      STOP:    expected = {5'b11010, thru, div, wide, 1'b0};
-      PARK:    expected = {5'b10110, thru, div, wide, 1'b0};
-      default: expected = 9'bx;
+      BIAS:    expected = {5'b10110, wide, 1'b0};
+      FOLLOW:  expected = {4'b1101, mode, wide, 1'b0};
+      SETTLE:  expected = {4'b1100, mode, wide, 1'b0};
+      READY:   expected = {4'b1100, mode, wide, 1'b1};
+      STOP:    expected = {5'b11010, wide, 1'b0};
+      PARK:    expected = {5'b10110, wide, 1'b0};
+      default: expected = 7'bx;
     endcase
   end
 
-  // outside follow, settle and ready the string stays at 10 GOhm; the
-  // switches themselves move in stop, after a range in use
+  assign awake_now = awake(phase);
+
+  // sleep, bias, stop and park keep the narrow string alone
   always @(negedge clk)
-    if (rst_n === 1'b1 && (phase == SLEEP || phase == BIAS || phase == PARK)
-        && {thru, div, wide} !== 3'b100) begin
+    if (rst_n === 1'b1 && !awake(phase) && wide !== 1'b0) begin
       model_errors += 1;
-      $display("%0t ns model: switches %b in %s", $time, {thru, div, wide}, phase.name());
+      $display("%0t ns model: WIDE high in %s", $time, phase.name());
     end
 
   // coverage counters
@@ -257,17 +229,22 @@ module sequencer_checker #(
 ) (
   input logic       clk,
   input logic       rst_n,
-  input logic [8:0] actual,
-  input logic [8:0] expected
+  input logic [6:0] actual,
+  input logic [6:0] expected,
+  input logic       awake,
+  input logic [1:0] range_used
 );
 
   int failures = 0;
   int checks = 0;
+  int narrow_checks[CODES];
   bit armed = 0;
-  bit settled = 0;
   time last_edge = 0;
   time last_reset = 0;
-  logic [8:0] previous;
+
+  initial
+    foreach (narrow_checks[i])
+      narrow_checks[i] = 0;
 
   task automatic fail(input string what);
     failures += 1;
@@ -280,7 +257,6 @@ module sequencer_checker #(
   always @(negedge rst_n) begin
     last_reset = $time;
     armed = 1;
-    settled = 0;
   end
 
   always @(negedge clk) begin
@@ -293,20 +269,13 @@ module sequencer_checker #(
     end
   end
 
-  // make-before-break, whatever the model says; a reset moves every switch
-  // at once and starts the comparison afresh
+  // every code but 10 keeps the narrow string, whatever the model says
   always @(negedge clk) begin
-    if (armed && !$isunknown(actual)) begin
-      if (!actual[THRU] && !actual[DIV])
-        fail("THRU and DIV both open");
-      if (settled && previous[THRU] && !actual[THRU] && !previous[DIV])
-        fail("THRU opened before DIV closed");
-      if (settled && previous[DIV] && !actual[DIV] && !previous[THRU])
-        fail("DIV opened before THRU closed");
-      if (settled && previous[THRU] && !actual[THRU] && previous[DIV] && !actual[DIV])
-        fail("THRU and DIV opened together");
-      previous = actual;
-      settled = 1;
+    if (armed && rst_n === 1'b1 && awake === 1'b1 && range_used !== 2'b10) begin
+      if (actual[WIDE] !== 1'b0)
+        fail($sformatf("WIDE high with RANGE %b", range_used));
+      else if (!$isunknown(range_used))
+        narrow_checks[range_used] += 1;
     end
   end
 
@@ -323,6 +292,7 @@ module sequencer_tb;
   localparam int QUARTER = PERIOD / 4;
   localparam int WAKE_CYCLES = 2 + 1 + 2 + 2 + 90;
   localparam int STOP_CYCLES = 2 + 1 + 1 + 1;
+  localparam int RESTART_CYCLES = 2 + 1 + 90;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -335,8 +305,10 @@ module sequencer_tb;
   always #(PERIOD / 2) clk = !clk;
 
   // design at its own counts and with short counts
-  logic [8:0] outputs, outputs_short;
-  logic [8:0] expected, expected_short;
+  logic [6:0] outputs, outputs_short;
+  logic [6:0] expected, expected_short;
+  logic awake, awake_short;
+  logic [1:0] range_used, range_used_short;
 
   sequencer dut (
     .clk       (clk),
@@ -344,13 +316,11 @@ module sequencer_tb;
     .en        (en),
     .test      (test),
     .range_sel (range_sel),
-    .bias_en   (outputs[8]),
-    .amp_en    (outputs[7]),
-    .hold      (outputs[6]),
-    .short     (outputs[5]),
-    .test_en   (outputs[4]),
-    .thru      (outputs[3]),
-    .div       (outputs[2]),
+    .bias_en   (outputs[6]),
+    .amp_en    (outputs[5]),
+    .hold      (outputs[4]),
+    .short     (outputs[3]),
+    .test_en   (outputs[2]),
     .wide      (outputs[1]),
     .ready     (outputs[0])
   );
@@ -365,13 +335,11 @@ module sequencer_tb;
     .en        (en),
     .test      (test),
     .range_sel (range_sel),
-    .bias_en   (outputs_short[8]),
-    .amp_en    (outputs_short[7]),
-    .hold      (outputs_short[6]),
-    .short     (outputs_short[5]),
-    .test_en   (outputs_short[4]),
-    .thru      (outputs_short[3]),
-    .div       (outputs_short[2]),
+    .bias_en   (outputs_short[6]),
+    .amp_en    (outputs_short[5]),
+    .hold      (outputs_short[4]),
+    .short     (outputs_short[3]),
+    .test_en   (outputs_short[2]),
     .wide      (outputs_short[1]),
     .ready     (outputs_short[0])
   );
@@ -381,8 +349,10 @@ module sequencer_tb;
     .rst_n     (rst_n),
     .en        (en),
     .test      (test),
-    .range_sel (range_sel),
-    .expected  (expected)
+    .range_sel  (range_sel),
+    .expected   (expected),
+    .awake_now  (awake),
+    .range_used (range_used)
   );
 
   sequencer_model #(
@@ -394,22 +364,28 @@ module sequencer_tb;
     .rst_n     (rst_n),
     .en        (en),
     .test      (test),
-    .range_sel (range_sel),
-    .expected  (expected_short)
+    .range_sel  (range_sel),
+    .expected   (expected_short),
+    .awake_now  (awake_short),
+    .range_used (range_used_short)
   );
 
   sequencer_checker #(.NAME("sequencer")) check_full (
     .clk      (clk),
     .rst_n    (rst_n),
-    .actual   (outputs),
-    .expected (expected)
+    .actual     (outputs),
+    .expected   (expected),
+    .awake      (awake),
+    .range_used (range_used)
   );
 
   sequencer_checker #(.NAME("sequencer, short counts")) check_short (
     .clk      (clk),
     .rst_n    (rst_n),
-    .actual   (outputs_short),
-    .expected (expected_short)
+    .actual     (outputs_short),
+    .expected   (expected_short),
+    .awake      (awake_short),
+    .range_used (range_used_short)
   );
 
   // stimulus helpers
@@ -502,11 +478,6 @@ module sequencer_tb;
     return total;
   endfunction
 
-  task automatic hold_range(input logic [1:0] code, input int count);
-    range_sel = code;
-    cycles(count);
-  endtask
-
   // absolute latencies, independent of the model
   task automatic wake_up_timed();
     int count = 0;
@@ -524,7 +495,7 @@ module sequencer_tb;
   task automatic shut_down_timed();
     int count = 0;
     en = 1'b0;
-    while (outputs[8] !== 1'b0 && count < 20) begin
+    while (outputs[6] !== 1'b0 && count < 20) begin
       @(posedge clk);
       #1;
       count += 1;
@@ -533,6 +504,38 @@ module sequencer_tb;
       fail($sformatf("bias removed after %0d edges, %0d expected", count, STOP_CYCLES));
     #(QUARTER - 1);
     cycles(2);
+  endtask
+
+  // a range request in ready: a change of string must drop READY on the
+  // third edge and raise it a whole settle later with SHORT open throughout,
+  // and a request for the same string must move nothing
+  task automatic range_change_timed(input logic [1:0] code, input bit restart);
+    int count = 0;
+    int dropped = 0;
+    bit closed = 0;
+    logic was_wide = outputs[WIDE];
+    range_sel = code;
+    while (count < (restart ? 200 : 10) && !(dropped != 0 && outputs[READY_BIT] === 1'b1)) begin
+      @(posedge clk);
+      #1;
+      count += 1;
+      if (outputs[SHORT] !== 1'b0)
+        closed = 1;
+      if (dropped == 0 && outputs[READY_BIT] !== 1'b1)
+        dropped = count;
+    end
+    if (closed)
+      fail($sformatf("RANGE %b in ready closed SHORT", code));
+    if (restart) begin
+      if (dropped != 3 || count != RESTART_CYCLES)
+        fail($sformatf("RANGE %b in ready: READY low after %0d edges and high after %0d, 3 and %0d expected",
+                       code, dropped, count, RESTART_CYCLES));
+      if (outputs[WIDE] !== (code == 2'b10))
+        fail($sformatf("RANGE %b in ready left WIDE at %b", code, outputs[WIDE]));
+    end else if (dropped != 0 || outputs[WIDE] !== was_wide) begin
+      fail($sformatf("RANGE %b in ready moved READY or WIDE", code));
+    end
+    #(QUARTER - 1);
   endtask
 
   initial begin
@@ -662,8 +665,8 @@ module sequencer_tb;
     cycles(2);
 
     // range changes in settle, every cycle, then with TEST and with EN; the
-    // first lands in ready and restarts settle
-    change_range(READY, READY);
+    // first lands in ready and moves the string, so settle restarts
+    range_sel = (range_sel == 2'b10) ? 2'b00 : 2'b10;
     wait_phase(SETTLE);
     for (int i = 0; i < 40 && !covered(SETTLE); i++) begin
       change_range(SETTLE, SETTLE);
@@ -678,19 +681,22 @@ module sequencer_tb;
     wait_phase(SLEEP);
     cycles(2);
 
-    // a change during the make cycle, on the way to 100 GOhm and back
+    // range requests in ready against absolute latencies; only a change
+    // to or from 10 moves the string
     en = 1'b1;
-    wait_cycle_in_phase(SETTLE, 2);
-    hold_range(2'b01, 4);
-    hold_range(2'b00, 1);
-    hold_range(2'b01, 4);
-    hold_range(2'b10, 1);
-    hold_range(2'b01, 4);
-    hold_range(2'b00, 4);
-    hold_range(2'b01, 1);
-    hold_range(2'b11, 4);
-    hold_range(2'b01, 1);
-    hold_range(2'b10, 4);
+    wait_phase(READY);
+    range_sel = 2'b00;
+    cycles(4);
+    range_change_timed(2'b10, 1);
+    range_change_timed(2'b01, 1);
+    range_change_timed(2'b11, 0);
+    range_change_timed(2'b10, 1);
+    range_change_timed(2'b00, 1);
+    range_change_timed(2'b01, 0);
+    range_change_timed(2'b11, 0);
+    range_change_timed(2'b00, 0);
+    test = !test;
+    wait_phase(FOLLOW);
 
     // range changes in follow, entered again by toggling TEST
     for (int i = 0; i < 20 && !covered(FOLLOW); i++) begin
@@ -759,8 +765,8 @@ module sequencer_tb;
       cycles(3);
     end
 
-    // range changes in ready, each followed by a whole settle unless the
-    // range stays the same (00 and 11)
+    // range changes in ready, each followed by a whole settle when it moves
+    // the string to or from 10
     en = 1'b1;
     for (int i = 0; i < 30 && !covered(READY); i++) begin
       wait_phase(READY);
@@ -777,13 +783,18 @@ module sequencer_tb;
     wait_phase(SLEEP);
     cycles(2);
 
-    // reset in the 100 GOhm range, then wake up in each range
-    range_sel = 2'b01;
+    // reset in the 1 GOhm range, then wake up with each narrow code
+    range_sel = 2'b10;
     en = 1'b1;
     wait_phase(READY);
     reset_pulse(PERIOD / 3);
     wait_phase(READY);
-    range_sel = 2'b10;
+    range_sel = 2'b01;
+    en = 1'b0;
+    wait_phase(SLEEP);
+    en = 1'b1;
+    wait_phase(READY);
+    range_sel = 2'b11;
     en = 1'b0;
     wait_phase(SLEEP);
     en = 1'b1;
@@ -852,18 +863,18 @@ module sequencer_tb;
       if (reference.range_with_test[i] == 0)
         fail($sformatf("test never changed with range in %s", phase_name(i)));
     end
-    if (reference.thru_openings == 0 || reference.div_openings == 0)
-      fail("no make-before-break in one direction or both");
-    if (reference.make_turns[0] == 0 || reference.make_turns[1] == 0)
-      fail("no change during a make cycle in one direction or both");
+    if (reference.restarts[SETTLE] == 0 || reference.restarts[READY] == 0)
+      fail("no range change restarted settle from settle or from ready");
+    for (int code = 0; code < CODES; code++)
+      if (code != 2'b10 && (check_full.narrow_checks[code] == 0 || check_short.narrow_checks[code] == 0))
+        fail($sformatf("RANGE %b never checked in follow, settle or ready", 2'(code)));
     if (reference.model_errors != 0 || reference_short.model_errors != 0)
-      fail("the model left 10 GOhm outside follow, settle and ready");
+      fail("the model left WIDE high outside follow, settle and ready");
     if (check_full.checks < 1000 || check_short.checks < 1000)
       fail("too few cycles checked");
 
-    $display("range changes seen %0d times, THRU opened %0d times, DIV %0d, make cycles turned %0d and %0d",
-             range_change_count(), reference.thru_openings, reference.div_openings,
-             reference.make_turns[0], reference.make_turns[1]);
+    $display("range changes seen %0d times, settle restarted %0d times in settle and %0d in ready",
+             range_change_count(), reference.restarts[SETTLE], reference.restarts[READY]);
     $display("checked %0d cycles, %0d failures in the design, %0d in the bench",
              check_full.checks, check_full.failures + check_short.failures, bench_failures);
     $display("failures = %0d", check_full.failures + check_short.failures + bench_failures);

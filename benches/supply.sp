@@ -12,7 +12,7 @@ supply: supply current asleep, awake and in test mode
 * start within the 10 ms record, and the sequencer's current stays in them.
 .include ../build/flow/sequencer.spice
 xseq seq_clk seq_rst_n seq_en seq_test seq_range1 seq_range0 seq_bias_en seq_amp_en
-+ seq_hold seq_short seq_test_en seq_thru seq_div seq_wide seq_ready vdd vss sequencer
++ seq_hold seq_short seq_test_en seq_wide seq_ready vdd vss sequencer
 * clock edges at 0.4 ms and each 0.5 ms after: the powered-down window from
 * 1 to 2 ms holds one whole period. The clock comes from a CMOS driver with
 * 100 ps edges; with 10 ns or 1 us edges ngspice stopped on a timestep too
@@ -45,10 +45,6 @@ vshort short_src vss pwl(0 {vdd} 3m {vdd} {3m+edge} 0)
 rshort short_src short 2k
 vtest test_src vss pwl(0 0 6m 0 {6m+edge} {vdd})
 rtest test_src test_en 2k
-vthru thru_src vss {vdd}
-rthru thru_src thru 2k
-vdiv div_src vss 0
-rdiv div_src div 2k
 
 .control
 set num_threads=1

@@ -1,99 +1,187 @@
 Logic flow
 ==========
 
-The sequencer (rtl/sequencer.sv) is judged three ways: at RTL by its Icarus
-bench, as a layout by the stock OpenROAD flow, and on transistors by the
-supply bench.
+The sequencer (rtl/sequencer.sv) runs the converter's wake-up, test-mode
+entry, range change and shut-down on the 1 kHz clock. It is judged three
+ways: at RTL by its Icarus bench, as a layout by the stock OpenROAD flow,
+and on transistors by the supply bench.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 kHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active, returns every output to sleep at once
+   * - en
+     - input
+     - asynchronous enable, through a two-stage synchroniser
+   * - test
+     - input
+     - asynchronous test-mode request, through a two-stage synchroniser
+   * - range_sel[1:0]
+     - input
+     - asynchronous range request, each bit through a two-stage synchroniser
+   * - bias_en
+     - output
+     - bias on
+   * - amp_en
+     - output
+     - op-amp output stage on
+   * - hold
+     - output
+     - WE held at VG
+   * - short
+     - output
+     - VOUT tied to WE
+   * - test_en
+     - output
+     - test path closed, TEST_IN clamp open, buffer input closed
+   * - wide
+     - output
+     - the 1 GOhm string switched in (T wide and WIDE)
+   * - ready
+     - output
+     - the output has settled
+
+THRU and DIV have gone with the 100 GOhm T-network, and so has the
+make-before-break logic that moved them one edge apart. The 100 GOhm
+reading is taken at VOUT_X10, which needs no switch.
+
+States and registers
+--------------------
+
+The state is held in the output registers, with a fifth bit (leaving) that
+tells stop from follow and park from bias. HOLD is the inverse of the
+amp_en register and SHORT the inverse of the released register, each through
+one inverter. The next-state terms are written for these seven codes alone,
+so any other code is never reached from reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - bias_en
+     - amp_en
+     - released
+     - ready
+     - leaving
+     - Length
+   * - sleep
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - after reset, or EN low
+   * - bias
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2 cycles
+   * - follow
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 2 cycles
+   * - settle
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 90 cycles
+   * - ready
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - while EN is high
+   * - stop
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1 cycle
+   * - park
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1 cycle, then sleep
+
+TEST_EN follows the synchronised TEST in follow, settle and ready. A change
+of TEST in any of them returns the sequence to the start of follow with
+READY low.
+
+Bias, follow and settle are timed by a 7-bit LFSR (x^7 + x^6 + 1, period
+127). Each timed state loads its own start value on entry, and the state
+ends on the edge after the LFSR reaches all ones. The start values are
+computed from BIAS_CYCLES, FOLLOW_CYCLES and SETTLE_CYCLES at elaboration,
+and a length outside 1 to 127 cycles stops elaboration with an error. Reset
+leaves the timer at zero, the LFSR's locked state, which is never used
+because sleep loads the bias start value on every edge.
 
 Range selection
 ---------------
 
 RANGE_SEL[1:0] passes through a two-stage synchroniser like EN and TEST, so
-a change reaches the state machine on the third clock edge after it. The
-requested range is used in follow, settle and ready. Every other state keeps
-the 10 GOhm configuration. After a change has completed, the switches stand
-as follows.
+a change reaches the state machine on the third clock edge after it. Only
+code 10 switches in the wide string. Code 01 reads as 00, because the
+100 GOhm reading is VOUT_X10. Code 11 also reads as 00 until the automatic
+step to 1 GOhm is added.
 
 .. list-table::
    :header-rows: 1
 
    * - State
      - RANGE_SEL
-     - THRU
-     - DIV
      - WIDE
-     - Range
+     - Range at VOUT
    * - sleep, bias, stop, park
      - any
-     - 1
-     - 0
      - 0
      - 10 GOhm
    * - follow, settle, ready
-     - 00 or 11
-     - 1
-     - 0
+     - 00, 01 or 11
      - 0
      - 10 GOhm
-   * - follow, settle, ready
-     - 01
-     - 0
-     - 1
-     - 0
-     - 100 GOhm
    * - follow, settle, ready
      - 10
      - 1
-     - 0
-     - 1
      - 1 GOhm
 
-The range applies from the first edge of follow. A change in follow applies
-at once and follow runs on. In settle or ready, every edge on which a
-switch moves restarts settle with its whole 90 cycles and READY low, without
-a new follow, because the loop is closed and WE already sits at VG. READY
-therefore rises 90 cycles after the last switch moved. A change between 00
-and 11 moves no switch and restarts nothing.
+The range applies from the first edge of follow, and WIDE opens on the edge
+that enters stop. A change in follow applies at once and follow runs on. A
+change of WIDE in settle or ready restarts settle with its whole 90 cycles
+and READY low, without a new follow, because the loop is closed and WE
+already sits at VG. READY therefore rises 93 edges after the request (two
+synchroniser edges, the restart and 90 cycles of settle). A change among
+00, 01 and 11 moves nothing and restarts nothing.
 
-THRU and DIV move make-before-break, one edge apart, so that X is never left
-open. THRU opens only while DIV is closed, and DIV opens only while THRU is
-closed. WIDE drives T wide and WIDE together and moves on the first edge,
-because THRU or DIV holds X throughout.
+The two bits are synchronised separately, so a change of both bits at once
+can be seen for one cycle as a code between them. Between 00 and 11 that
+code can be 10, which switches the wide string in for one cycle and, in
+settle or ready, restarts settle. Between 01 and 10 it is 00 or 11, which
+only delays the change by a cycle.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - First edge
-     - Second edge
-   * - 10 to 100 GOhm
-     - DIV closes
-     - THRU opens
-   * - 100 to 10 GOhm
-     - THRU closes
-     - DIV opens
-   * - 1 to 100 GOhm
-     - DIV closes, WIDE opens
-     - THRU opens
-   * - 100 to 1 GOhm
-     - THRU and WIDE close
-     - DIV opens
-   * - 10 to 1 GOhm, 1 to 10 GOhm
-     - WIDE moves
-     -
-
-A request that changes during the make cycle, while both THRU and DIV are
-closed, opens the switch that its own range does not use on the next edge.
-On EN low from the 100 GOhm range, THRU closes on entry to stop and DIV
-opens on entry to park, so both are closed during stop. SHORT then holds
-VOUT at WE, so the divider draws almost nothing in that cycle. RST_N
-returns every switch to 10 GOhm at once, and only then do THRU and DIV move
-on the same instant.
-
-The two bits are synchronised separately. A change of both bits at once
-(00 to 11, or 01 to 10) can therefore be seen for one cycle as the code
-between them, which moves the switches for that cycle and, in settle or
-ready, restarts settle.
+Steps
+-----
 
 .. list-table::
    :header-rows: 1
@@ -116,28 +204,37 @@ ready, restarts settle.
    * - Transistors
      - the routed netlist as a subcircuit of the kit's sg13g2 standard
        cells (flow/gate_spice.py, build/flow/sequencer.spice)
-     - ``make flow``; instantiated in benches/supply.sp (row
+     - ``make flow``, instantiated in benches/supply.sp (row
        supply_powerdown)
+   * - Co-simulation
+     - the RTL in Icarus through d_cosim (benches/sequencer_cosim.sv,
+       benches/sequencer.inc)
+     - ``make cosim``, read by the wakeup and testentry benches
 
 Logic bench
 -----------
 
 benches/sequencer_tb.sv runs the sequencer at its own counts and at short
-counts, each against a reference model that counts up where the design
-counts down and steps the switches by the rules above. Every
-output is compared in the middle of every cycle, and an unknown output fails.
-Apart from the model, a check on each design fails when THRU and DIV are
-both open, when THRU opens while DIV was open in the cycle before, and when
-DIV opens while THRU was open. A reset starts that check afresh.
+counts (bias 3, follow 1, settle 4), each against a reference model that
+counts cycles up through a case statement of the states. Every output is
+compared in the middle of every cycle, and an unknown output fails, during
+reset too. A check apart from the model fails when WIDE is high in follow,
+settle or ready while the code acted on is 00, 01 or 11, and counts the
+cycles it has checked for each of those codes. Absolute latencies are
+checked without the model: READY 97 edges after EN, bias removed 5 edges
+after EN falls, and for requests in ready READY low on the third edge and
+high again on the 93rd with SHORT open throughout, or nothing moved for a
+request that keeps the string.
 
 The stimulus changes RANGE_SEL so that its synchronised value changes in
 each of the seven states, from each code to each other code (84 cases). It
 picks each new code from the counts of the cases not yet seen and sets it
 three edges ahead of the state it aims at. EN and TEST change on the same
-cycle as RANGE_SEL at least once in every state, and the make cycle is
-turned back in both directions. Counters in the model fail the bench for
-any case never reached. The bench stops with an error after 20,000 cycles
-and prints ``failures = N`` last.
+cycle as RANGE_SEL at least once in every state. Counters in the model
+fail the bench for any case never reached, for a range change that never
+restarted settle from settle or from ready, and for a narrow code never
+checked. The bench stops with an error after 20,000 cycles and prints
+``failures = N`` last.
 
 Flow settings
 -------------
@@ -159,8 +256,8 @@ Flow settings
      - the power ring needs a core of 100 um or more, 20 um inside the die
    * - SYNTH_ARGS
      - -nofsm
-     - keeps the RTL's 3-bit state, where the flow's one-hot recoding
-       costs 4 flip-flops
+     - keeps the RTL's state encoding, where the flow's one-hot recoding
+       adds flip-flops
    * - DONT_BUFFER_PORTS
      - 1
      - every port buffer leaks, and the registers drive the 20 fF loads
@@ -182,24 +279,28 @@ Flow settings
      - the RTL is SystemVerilog
    * - NUM_CORES, TMPDIR
      - 3 (FLOW_CORES, 2 in the runs below), /tmp
-     - other work shares the cores; abc hangs with a long TMPDIR
+     - other work shares the cores, and abc hangs with a long TMPDIR
+
+ABC keeps the flow's default speed script. Its area script (ABC_AREA=1)
+gave 77 cells at synthesis against 61 for the same RTL.
 
 Constraints
 -----------
 
 flow/sequencer.sdc, in ns and pF. CLK is a 1 kHz clock with 0.2 ns setup and
-0.05 ns hold uncertainty; every input is driven by an sg13g2_buf_4, every
+0.05 ns hold uncertainty. Every input is driven by an sg13g2_buf_4, every
 output loads 20 fF, fanout is held to 8 and edges to 1 ns, and cell and net
 delays carry 5% derates, early and late.
 
 RST_N, EN, TEST and RANGE_SEL are asynchronous. EN, TEST and RANGE_SEL reach
-only their synchronisers' first stages. A release of RST_N near a clock edge changes
-nothing: while the synchronised EN is low, every register's next value is
-its reset value. Their timing against the clock is therefore not checked
-(no hold check), but their wiring keeps a bound of 10 ns from the pin to
-each register, clock latency aside. The outputs are register outputs and
-must settle within 100 ns of the clock edge, and move no earlier than the
-edge.
+only their synchronisers' first stages. A release of RST_N near a clock edge
+changes nothing: while the synchronised EN is low, every register's next
+value is its reset value, except the timer's, which sleep loads again on
+every edge and never reads. Their timing against the clock is therefore not
+checked (no hold check), but their wiring keeps a bound of 10 ns from the
+pin to each register, clock latency aside. The outputs are register
+outputs, HOLD and SHORT through one inverter each. They must settle within
+100 ns of the clock edge and move no earlier than the edge.
 
 Measuring
 ---------
@@ -212,7 +313,7 @@ the kit's KLayout DRC (its run_drc.py on one thread, the main rule set with
 the extra rules, and the antenna deck) on 6_final.gds. The density rules
 (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g) are left out: they are global
 densities of the finished chip, which a 140 um block alone cannot meet
-without fill; a run with them gave 9 markers, one for each of those rules.
+without fill. A run with them gave 9 markers, one for each of those rules.
 
 setup_slack_ns and hold_slack_ns are the worst over the slow and fast
 corners from OpenSTA in openroad: the routed 6_final.odb, the kit's Liberty
@@ -232,52 +333,89 @@ Results
      - Value
      - Run
    * - Standard cells (fill aside)
-     - 169, of them 27 flip-flops and 5 clock buffers; 2,678 um2, 28% of
-       the core
+     - 73: 22 flip-flops, 5 clock buffers, 4 hold delay cells
+       (sg13g2_dlygate4sd3_1, one after each synchroniser's first stage),
+       3 buffers on RST_N and 39 logic cells, 1,604 um2 in all (17% of
+       the core)
      - ``make flow FLOW_CORES=2`` (6_report.log)
    * - Flow time
-     - 66 s wall on 2 cores, synthesis to GDS
+     - 48 s wall on 2 cores, synthesis to GDS
      - same run
    * - flow.route_violations
-     - 0 (router 0 after 4 iterations, KLayout DRC 0)
+     - 0 (router 0 after 2 iterations, KLayout DRC 0)
      - ``signoff sim signoff/blenaro.toml flow --corner tt_37C_1v20``
    * - flow.setup_slack_ns
-     - 8.6054 (slow), 9.4035 at fast: RST_N's 10 ns bound to a
+     - 8.9447 (slow), 9.5528 at fast: RST_N's 10 ns bound to a timer
        register's reset pin
      - same run
    * - flow.hold_slack_ns
-     - 0.1335 (fast), 0.3848 at slow: test_sync to test_en
+     - 0.1249 (fast), 0.3648 at slow: test_sync to test_en
      - same run
    * - logic.failures
-     - 0 (3,291 cycles, 138 range changes seen)
+     - 0 (3,128 cycles checked, 130 range changes seen, settle restarted
+       10 times in settle and 7 in ready)
      - ``make -s logic``
    * - logic.failures with the settle_count fault
-     - 2,152
+     - 2,046
      - ``git apply signoff/faults/settle_count.patch`` in a scratch copy,
-       then ``make -s logic``
-   * - logic.failures with the div_order fault
-     - 147
-     - ``git apply signoff/faults/div_order.patch`` in a scratch copy, then
-       ``make -s -B build/logic/sequencer_tb.vvp`` and ``make -s logic``
+       then ``make -s -B build/logic/sequencer_tb.vvp`` and ``make -s logic``
    * - supply.powerdown_na
-     - 44.876 with the sequencer on transistors
+     - 30.684 with the routed sequencer on transistors, the extracted
+       feedback array and the rest of the core on its schematic (x10_amp
+       included)
      - ``signoff sim signoff/blenaro.toml supply --corner tt_37C_1v20``
    * - supply.active_ua
-     - 10.952
+     - 11.863 in test mode, 6.694 in normal mode
      - same run
+
+Cell count
+----------
+
+With THRU and DIV, the sequencer had 169 cells, 27 of them flip-flops, and
+the powered-down row read 44.876 nA. The logic was then rewritten for
+fewer cells, one step at a time, each counted by the flow's synthesis
+step on a scratch copy of the RTL (``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR synth``, synth_stat.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - Cells at synthesis
+     - Flip-flops
+   * - with THRU and DIV, as committed before
+     - 155
+     - 27
+   * - THRU, DIV and their logic removed, 3-bit state, case statement
+     - 144
+     - 25
+   * - state held in the output registers, case statement
+     - 106
+     - 22
+   * - next-state terms written for the seven codes
+     - 74
+     - 22
+   * - LFSR timer in place of the binary down counter (rtl/sequencer.sv)
+     - 61
+     - 22
+
+Through the whole flow, the last row gives the 73 cells of Results, and
+the powered-down row falls from 44.876 to 30.684 nA. That difference also
+holds the core's own change in the same interval (x10_amp added, the THRU
+and DIV switches removed).
 
 Leakage of the range logic
 --------------------------
 
 Before the range logic, the sequencer had 142 cells, 24 of them flip-flops,
 and the powered-down row read 42.004 nA, of which about 32.7 nA was the
-sequencer's (the earlier whole run). The range logic adds 7 flip-flops (two
-synchroniser stages for each bit and the THRU, DIV and WIDE registers).
-Through the flow as it stood, the sequencer grew to 189 cells, and the row
-read 52.648 nA, over its 50 nA limit. The flow was then changed one setting
-at a time, each step through the whole flow in a scratch work folder with
-the setting on the command line (``make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR SETTING=VALUE finish``).
+sequencer's (the earlier whole run). Through the flow as it stood, the
+range logic with THRU, DIV and WIDE grew the sequencer to 189 cells, and
+the row read 52.648 nA, over its 50 nA limit. The flow was then changed
+one setting at a time, each step through the whole flow in a scratch work
+folder with the setting on the command line (``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR SETTING=VALUE finish``). These
+settings stay in force.
 
 .. list-table::
    :header-rows: 1
@@ -313,41 +451,40 @@ DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR SETTING=VALUE finish``).
      - 12
      - 44.876
 
-The first row was measured with ``signoff sim signoff/blenaro.toml supply
---corner tt_37C_1v20`` on that build, the last is the result above. Without
+The first and last rows were measured with ``signoff sim
+signoff/blenaro.toml supply --corner tt_37C_1v20`` on those builds. Without
 the dummy load the flow's clock tree synthesis added an inverter with its
 output open, which the gate netlist refuses, so every build leaves it out.
-The row now stands 2.87 nA above the earlier whole run's 42.004 nA, a
-difference that also holds any change in the analog blocks since that run.
 
 The sequencer in the supply bench
 ---------------------------------
 
 benches/supply.sp instantiates build/flow/sequencer.spice on the measured
 VDD. Reset is released at 0.25 ms, EN, TEST and RANGE_SEL stay low and CLK
-runs at 1 kHz with 100 ps edges, each input through 2 kOhm; the powered-down window
-from 1 to 2 ms holds one whole clock period, so the figure counts the clock
-tree's switching as well as the leakage. The sequencer's outputs drive
-nothing: the core's controls come from the bench's sources, so that the
-awake phases start within the 10 ms record. Left out: the routed wiring's
-capacitance (0.505 pF in all, 55 fF on the clock nets, whose switching would
-add about 0.07 nA at 1 kHz). flow/gate_spice.py writes each bit of the bus
-RANGE_SEL as its own port (range_sel[1] and range_sel[0] become range_sel_1_
-and range_sel_0_), in the order of SEQUENCER_PORTS in the Makefile.
+runs at 1 kHz with 100 ps edges, each input through 2 kOhm. The
+powered-down window from 1 to 2 ms holds one whole clock period, so the
+figure counts the clock tree's switching as well as the leakage. The
+sequencer's outputs drive nothing: the core's controls come from the
+bench's sources, so that the awake phases start within the 10 ms record.
+Left out is the routed wiring's capacitance (0.293 pF in all in
+6_final.spef, 48 fF on the clock nets, whose switching would add about
+0.06 nA at 1 kHz). flow/gate_spice.py writes each bit of the bus RANGE_SEL
+as its own port (range_sel[1] and range_sel[0] become ``range_sel_1_`` and
+``range_sel_0_``), in the order of SEQUENCER_PORTS in the Makefile.
 
 Faults and what is not run
 --------------------------
 
-Two faults are planted in rtl/sequencer.sv. settle_count cuts the settle
-count from 90 to 9 cycles. div_order lets THRU follow DIV, inverted and one
-edge late, while DIV follows the request at once, so DIV opens a cycle
-before THRU closes on the way back to 10 GOhm. Both are caught by
-logic_bench (Results). In the whole run of 2026-12-25 (``.ci/run`` from a
-clean clone) the faults check caught settle_count by logic_bench with 937
-failures, on the bench as it stood before the range logic. An earlier
-``signoff run signoff/blenaro.toml --only faults -j 3`` was stopped after
-40 minutes, before its clean run of every row had finished.
+One fault is planted in rtl/sequencer.sv. settle_count cuts the settle
+count from 90 to 9 cycles, and logic_bench catches it (Results). The
+div_order fault, which let DIV open a cycle before THRU closed, was
+removed with THRU, DIV and the make-before-break logic that it tested. In
+the whole run of 2026-12-25 (``.ci/run`` from a clean clone) the faults
+check caught settle_count by logic_bench with 937 failures, on the bench as
+it stood before the range logic. An earlier ``signoff run
+signoff/blenaro.toml --only faults -j 3`` was stopped after 40 minutes,
+before its clean run of every row had finished.
 
 The flow's ``make lvs`` fails as installed and is not run. Timing is judged
-at the flow's slow and fast Liberty corners only; the analog corners do not
+at the flow's slow and fast Liberty corners only. The analog corners do not
 select standard-cell corners, so the flow bench has no corners of its own.

@@ -26,12 +26,15 @@ set_timing_derate -late 1.05
 
 # Asynchronous inputs. RST_N may rise at any moment: while it is low every
 # register holds its reset value, and the first edge after release loads
-# every register but the synchronisers' first stages with that same value
-# (the state stays SLEEP while the synchronised EN is low); the first
-# stages take EN, TEST and RANGE_SEL, which they are built to take at any
-# moment. A release close to an edge therefore changes nothing, and the
-# recovery and removal checks do not apply. EN, TEST and RANGE_SEL reach
-# only their synchronisers' first stages.
+# every register but the synchronisers' first stages and the timer with that
+# same value (the state stays SLEEP while the synchronised EN is low). The
+# first stages take EN, TEST and RANGE_SEL, which they are built to take at
+# any moment. The timer is loaded with the bias start value on every edge in
+# sleep and read only in bias, follow and settle, so a bit that misses the
+# first edge is loaded again on the next. A release close to an edge
+# therefore changes nothing, and the recovery and removal checks do not
+# apply. EN, TEST and RANGE_SEL reach only their synchronisers' first
+# stages.
 # Their timing against the clock is irrelevant, but their wiring keeps a
 # bound: 10 ns from the pin to each register, clock latency aside. The
 # input delay of 0 only gives them a clock for that bound.
@@ -44,7 +47,8 @@ set_max_delay 10 -ignore_clock_latency -from $async_inputs
 # anywhere in the cycle
 set_false_path -hold -from $async_inputs
 
-# Outputs are register outputs. Each must settle within 100 ns of the clock
-# edge, a ten-thousandth of the period, and none may move before the edge.
+# Outputs are register outputs, HOLD and SHORT through one inverter each.
+# Each must settle within 100 ns of the clock edge, a ten-thousandth of the
+# period, and none may move before the edge.
 set_output_delay -max [expr {$clk_period - 100.0}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

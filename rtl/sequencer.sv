@@ -15,30 +15,59 @@ module sequencer #(
   output logic hold,
   output logic short,
   output logic test_en,
-  output logic thru,
-  output logic div,
   output logic wide,
   output logic ready
 );
 
-  localparam int LONGEST = (SETTLE_CYCLES > BIAS_CYCLES)
-                         ? ((SETTLE_CYCLES > FOLLOW_CYCLES) ? SETTLE_CYCLES : FOLLOW_CYCLES)
-                         : ((BIAS_CYCLES > FOLLOW_CYCLES) ? BIAS_CYCLES : FOLLOW_CYCLES);
-  localparam int COUNT_WIDTH = (LONGEST > 1) ? $clog2(LONGEST) : 1;
-
-  typedef enum logic [2:0] {
-    SLEEP  = 3'd0,
-    BIAS   = 3'd1,
-    FOLLOW = 3'd2,
-    SETTLE = 3'd3,
-    READY  = 3'd4,
-    STOP   = 3'd5,
-    PARK   = 3'd6
+  // The state is held in the output registers, with a fifth bit that tells
+  // stop from follow and park from bias. The next-state terms assume that
+  // only the seven codes below are ever reached, which saves about thirty
+  // leaking cells against a case statement.
+  typedef struct packed {
+    logic bias_en;
+    logic amp_en;
+    logic released;
+    logic ready;
+    logic leaving;
   } state_t;
 
+  localparam state_t SLEEP  = 5'b00000;
+  localparam state_t BIAS   = 5'b10000;
+  localparam state_t FOLLOW = 5'b11000;
+  localparam state_t SETTLE = 5'b11100;
+  localparam state_t READY  = 5'b11110;
+  localparam state_t STOP   = 5'b11001;
+  localparam state_t PARK   = 5'b10001;
+
+  // Each timed state runs a 7-bit LFSR (x^7 + x^6 + 1, period 127) from its
+  // start value up to all ones, about a dozen cells fewer than a down counter
+  // with its borrow chain. Reset leaves the timer at zero, which the LFSR
+  // never leaves, so every timed state loads it on entry.
+  localparam int TIMER_PERIOD = 127;
+
+  if (BIAS_CYCLES < 1 || FOLLOW_CYCLES < 1 || SETTLE_CYCLES < 1
+      || BIAS_CYCLES > TIMER_PERIOD || FOLLOW_CYCLES > TIMER_PERIOD
+      || SETTLE_CYCLES > TIMER_PERIOD)
+    $error("each state must last 1 to 127 cycles");
+
+  function automatic logic [6:0] step(input logic [6:0] value);
+    return {value[5:0], value[6] ^ value[5]};
+  endfunction
+
+  // the value that reaches all ones after cycles - 1 steps
+  function automatic logic [6:0] start(input int cycles);
+    logic [6:0] value = '1;
+    for (int i = 1; i < cycles; i++)
+      value = {value[0] ^ value[6], value[6:1]};
+    return value;
+  endfunction
+
+  localparam logic [6:0] BIAS_START   = start(BIAS_CYCLES);
+  localparam logic [6:0] FOLLOW_START = start(FOLLOW_CYCLES);
+  localparam logic [6:0] SETTLE_START = start(SETTLE_CYCLES);
+
   state_t state, state_next;
-  logic [COUNT_WIDTH-1:0] count, count_next;
-  logic test_next;
+  logic [6:0] timer, timer_next;
 
   // input synchronisers
   logic en_meta, en_sync;
@@ -63,119 +92,71 @@ module sequencer #(
     end
   end
 
-  // range switches
-  // Only follow, settle and ready use the requested range. THRU opens only
-  // while DIV is closed and DIV opens only while THRU is closed, one edge
-  // apart, so X is never left open. A request that changes during the make
-  // cycle opens whichever switch its own range does not use. WIDE moves on
-  // the first edge, since THRU or DIV holds X meanwhile. RST_N returns every
-  // switch to 10 GOhm at once.
-  logic awake_next, select_div, select_wide;
-  logic thru_next, div_next, wide_next, switching;
+  // state decodes
+  logic biasing, following, settling, awake, stopping, parking;
 
-  assign awake_next = en_sync && ((state == FOLLOW) || (state == SETTLE) || (state == READY)
-                                  || ((state == BIAS) && (count == '0)));
-  assign select_div  = awake_next && (range_sync == 2'b01);
-  assign select_wide = awake_next && (range_sync == 2'b10);
+  assign awake     = state.amp_en && !state.leaving;
+  assign biasing   = state.bias_en && !state.amp_en && !state.leaving;
+  assign following = awake && !state.released;
+  assign settling  = state.released && !state.ready;
+  assign stopping  = state.amp_en && state.leaving;
+  assign parking   = !state.amp_en && state.leaving;
 
-  assign thru_next = !(select_div && div);
-  assign div_next  = select_div || !thru;
-  assign wide_next = select_wide;
-  assign switching = (thru_next != thru) || (div_next != div) || (wide_next != wide);
+  // requests
+  logic done, test_change, wide_request, wide_change;
+
+  assign done         = &timer;
+  assign test_change  = test_sync != test_en;
+  assign wide_request = range_sync == 2'b10;
+  assign wide_change  = wide_request != wide;
 
   // next state
-  always_comb begin
-    state_next = state;
-    count_next = count;
-    test_next  = 1'b0;
+  // A test change in follow, settle or ready goes back to follow. A range
+  // change in settle or ready restarts settle without follow, because follow
+  // would discharge WE through SHORT; in follow it applies at once.
+  assign state_next.bias_en  = (en_sync || state.bias_en) && !parking;
+  assign state_next.amp_en   = awake || (biasing && en_sync && done);
+  assign state_next.released = awake && en_sync && !test_change
+                               && (state.released || done);
+  assign state_next.ready    = state.released && en_sync && !test_change && !wide_change
+                               && (state.ready || done);
+  assign state_next.leaving  = stopping || (!en_sync && (awake || biasing));
 
-    case (state)
-      SLEEP: begin
-        if (en_sync) begin
-          state_next = BIAS;
-          count_next = COUNT_WIDTH'(BIAS_CYCLES - 1);
-        end
-      end
+  // timer
+  logic counting;
 
-      BIAS: begin
-        if (!en_sync) begin
-          state_next = PARK;
-        end else if (count == '0) begin
-          state_next = FOLLOW;
-          count_next = COUNT_WIDTH'(FOLLOW_CYCLES - 1);
-          test_next  = test_sync;
-        end else begin
-          count_next = count - 1'b1;
-        end
-      end
+  assign counting = en_sync && !done
+                    && (biasing || (following && !test_change)
+                        || (settling && !test_change && !wide_change));
 
-      FOLLOW, SETTLE, READY: begin
-        test_next = test_en;
-        if (!en_sync) begin
-          state_next = STOP;
-          test_next  = 1'b0;
-        end else if (test_sync != test_en) begin
-          // restart the follow phase so the test lead is charged before release
-          state_next = FOLLOW;
-          count_next = COUNT_WIDTH'(FOLLOW_CYCLES - 1);
-          test_next  = test_sync;
-        end else if (switching && (state != FOLLOW)) begin
-          // the loop stays closed, so only settle restarts (a new follow
-          // would discharge WE through SHORT)
-          state_next = SETTLE;
-          count_next = COUNT_WIDTH'(SETTLE_CYCLES - 1);
-        end else if (state == FOLLOW) begin
-          if (count == '0) begin
-            state_next = SETTLE;
-            count_next = COUNT_WIDTH'(SETTLE_CYCLES - 1);
-          end else begin
-            count_next = count - 1'b1;
-          end
-        end else if (state == SETTLE) begin
-          if (count == '0) begin
-            state_next = READY;
-          end else begin
-            count_next = count - 1'b1;
-          end
-        end
-      end
+  assign timer_next = counting              ? step(timer)
+                    : state_next.released ? SETTLE_START
+                    : state_next.amp_en   ? FOLLOW_START
+                    :                       BIAS_START;
 
-      STOP: state_next = PARK;
+  // registers
+  logic awake_next;
 
-      PARK: state_next = SLEEP;
+  assign awake_next = state_next.amp_en && !state_next.leaving;
 
-      default: state_next = SLEEP;
-    endcase
-  end
-
-  // state and registered outputs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= SLEEP;
-      count   <= '0;
-      bias_en <= 1'b0;
-      amp_en  <= 1'b0;
-      hold    <= 1'b1;
-      short   <= 1'b1;
+      timer   <= '0;
       test_en <= 1'b0;
-      thru    <= 1'b1;
-      div     <= 1'b0;
       wide    <= 1'b0;
-      ready   <= 1'b0;
     end else begin
       state   <= state_next;
-      count   <= count_next;
-      bias_en <= (state_next != SLEEP);
-      amp_en  <= (state_next == FOLLOW) || (state_next == SETTLE)
-              || (state_next == READY) || (state_next == STOP);
-      hold    <= (state_next == SLEEP) || (state_next == BIAS) || (state_next == PARK);
-      short   <= (state_next != SETTLE) && (state_next != READY);
-      test_en <= test_next;
-      thru    <= thru_next;
-      div     <= div_next;
-      wide    <= wide_next;
-      ready   <= (state_next == READY);
+      timer   <= timer_next;
+      test_en <= awake_next && test_sync;
+      wide    <= awake_next && wide_request;
     end
   end
+
+  assign bias_en = state.bias_en;
+  assign amp_en  = state.amp_en;
+  assign hold    = !state.amp_en;
+  assign short   = !state.released;
+  assign ready   = state.ready;
 
 endmodule
