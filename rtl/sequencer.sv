@@ -113,7 +113,7 @@ module sequencer #(
   // next state
   // A test change in follow, settle or ready goes back to follow. A range
   // change in settle or ready restarts settle without follow, because follow
-  // would discharge WE through SHORT; in follow it applies at once.
+  // would discharge WE through SHORT. In follow it applies at once.
   assign state_next.bias_en  = (en_sync || state.bias_en) && !parking;
   assign state_next.amp_en   = awake || (biasing && en_sync && done);
   assign state_next.released = awake && en_sync && !test_change
