@@ -397,6 +397,9 @@ row still stands in signoff/pending.
        row.
      - supply_powerdown margin
      - The sequencer without THRU and DIV was resynthesised and the supply
-       bench run on it first, to record the cells and current that the
-       change frees (doc/logic.rst). The overload logic is not built yet.
+       bench run on it first: 73 cells against 169, and 30.7 nA powered
+       down against 44.9 nA (``signoff sim signoff/blenaro.toml supply
+       --corner tt_37C_1v20``, routed sequencer, extracted array), which
+       leaves about 19 nA for the overload logic and the new blocks'
+       sleep current (doc/logic.rst). The overload logic is not built yet.
      - open (overload_hold in signoff/pending)

@@ -247,21 +247,19 @@ x10_amp's gain, offset and swing from a block simulation at the corner.
 ## Sequencer
 
 The sequencer is synthesised and laid out by the kit's stock OpenROAD flow
-(``make flow``): 169 standard cells, 27 of them flip-flops, in a 140 um
-square block with a 100 um core, after the range logic was added and the
-flow set for fewer cells (doc/logic.rst, Leakage of the range logic). The
-flow bench counts the router's violations and the markers of the kit's
-KLayout DRC on its GDS, and takes the worst setup and hold slack from OpenSTA
-at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5%
-derates; the characteristics table gives the figures. The supply bench runs
-the routed netlist on the kit's standard-cell transistors, asleep with the
-clock running, so the powered-down current includes the sequencer's own
-leakage. Before the range logic that share was about 33 nA at tt_37C_1v20
-(supply bench of an earlier whole run against its figure before the
-sequencer was added), more than the 20 nA that the power-down budget gave the
-sequencer; with the range logic the row reads 44.9 nA against its 50 nA
-(whole run of 2026-12-25, extracted array and routed sequencer; doc/logic.rst records
-the flow settings that brought it under the limit).
+(``make flow``): 73 standard cells, 22 of them flip-flops, in a 140 um
+square block with a 100 um core. The state is held in the output registers
+with one more bit, and a 7-bit LFSR times the bias, follow and settle
+phases (doc/logic.rst). The flow bench counts the router's violations and
+the markers of the kit's KLayout DRC on its GDS, and takes the worst setup
+and hold slack from OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with 5% derates; the characteristics table gives the
+figures. The supply bench runs the routed netlist on the kit's
+standard-cell transistors, asleep with the clock running, so the
+powered-down current includes the sequencer's own leakage: 30.7 nA in all
+against the 50 nA row (``signoff sim signoff/blenaro.toml supply --corner
+tt_37C_1v20``, extracted array and routed sequencer), against 44.9 nA with
+the 169-cell sequencer that drove THRU and DIV.
 
 ## Rows not met
 
