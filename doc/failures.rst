@@ -514,3 +514,59 @@ feedback, so the string, its switches and the loop are those of the 10 GOhm
 range at every request, and the 100 GOhm reading needs no switch and no
 settling. THRU, DIV, their make-before-break logic, the divider's trim for
 the loop gain and the range change bench went with the T-network.
+
+Range bench reading a vector of the first operating point
+---------------------------------------------------------
+
+Seen: the first range bench on VOUT_X10 stopped at tt_37C_1v20 with
+"vector range_value is not available". The control block took the range
+from a vector of the first operating point's plot and read it again after
+the second ``op``, which opens a plot of its own.
+
+Fix: the range is kept as a control variable (``set range_value``) and read
+as ``$range_value`` after every analysis.
+
+Model bench on the old divider's ports
+--------------------------------------
+
+Seen: after the ten-times output was added, the model bench stopped with
+"the range_divider has no port div, thru, thru_n, vdd, vout, x". Its
+netlist reader still expected the T-network's divider, and its op-amp deck
+placed beta_bias with the two outputs it had before x10_amp took a third.
+
+Fix: the reader takes range_divider's present ports (out, inn, vg, vss),
+and the x10_amp block deck copies the core's own instance lines for
+beta_bias, x10_amp and range_divider, so a port change reaches it without a
+second copy to keep.
+
+Ten-times output limited by a tanh in the model
+-----------------------------------------------
+
+Seen: a tanh limit for VOUT_X10's swing, as the op-amp's output has in the
+model, took about 20% off its gain inside the 20 to 200 mV window, because
+that window reaches about a third of the swing.
+
+Fix: VOUT_X10 is limited by a smooth clamp with a 10 mV knee at each end of
+the swing measured in the block simulation, which keeps it within 0.1 mV of
+its line anywhere in the window (doc/model.rst).
+
+Outputs tied low in a scratch synthesis of the sequencer
+--------------------------------------------------------
+
+Seen: a scratch version of the sequencer with its next-state logic written
+out by hand dropped one assignment, and Yosys tied test_en and wide to a
+constant with a tie cell and no warning. The cell list showed it.
+
+Fix: the assignment was restored, and the logic bench checks WIDE and
+TEST_EN in every state. A tie cell in the synthesised cell list is a sign
+of an output that lost its driver.
+
+Logic bench's range request that moved no switch
+------------------------------------------------
+
+Seen: once RANGE 01 read as 00, the logic bench's first range change in
+ready could pick 00 to 01, which moves no switch, so the case that must
+restart settle never reached settle and the bench stalled there.
+
+Fix: the case forces a change to or from 10, and a separate check holds
+that a request which keeps the same string moves nothing.
