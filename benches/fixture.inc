@@ -16,8 +16,7 @@ cvg vg vss 100p
 cel we vg 20p
 rel we vg 1t
 
-* output pin loads
+* output pin load
 cout vout vss 2p
-cout_x10 vout_x10 vss 2p
 
 .include ../cells/feedback_network.spice

@@ -22,7 +22,7 @@ xoff_p pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xoff_n nbias en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xoff_kick kick en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* outputs, 0.5 uA sunk each by the op-amps, 0.25 uA by x10_amp
+* outputs, one for each op-amp and half that for x10_amp
 xout1 ibias1 nbias vss vss sg13_lv_nmos w=4u l=2u ng=1
 xout2 ibias2 nbias vss vss sg13_lv_nmos w=4u l=2u ng=1
 xout3 ibias3 nbias vss vss sg13_lv_nmos w=2u l=2u ng=1
