@@ -60,7 +60,7 @@ Crossings
 ---------
 
 ``make crossings`` runs the linearity, loop, buffer, startup, leakage,
-testgain and wakeup benches once at each of four crossings, one after the
+testgain, wakeup and x10 benches once at each of four crossings, one after the
 other:
 
 - ss transistors at 30 C and 1.32 V: ``signoff sim signoff/blenaro.toml
@@ -124,6 +124,27 @@ The leakage bench first failed at all four crossings, because its reference
 unit was the array's own feedback_unit subcircuit, which the extracted array
 does not hold. The generator now writes cells/reference_unit.spice, and the
 bench includes it.
+
+x10_amp at the crossings
+------------------------
+
+x10_amp's loop bench (x10, its gain of ten with range_divider and the 2 pF
+VOUT_X10 load, VOUT held 50 mV above VG) was run once at each of the four
+crossings with the commands above, on 2026-12-25, after the amplifier's
+sizes were fixed. ``make crossings`` now includes it.
+
+========================  ============  ============  ============  ============
+Figure                    ss, 1.32 V    ff, 1.08 V    ss, passives  ff, passives
+                                                      best          worst
+========================  ============  ============  ============  ============
+phase margin (deg)        73.0          65.9          70.0          69.6
+open-loop gain (dB)       85.3          80.6          82.1          82.2
+slope_gain (10 ideal)     9.9956        9.9902        9.9940        9.9918
+========================  ============  ============  ============  ============
+
+Every figure meets the range100_phase_margin row (45 degrees) and the
+open-loop gain of 80 dB that the ratio needs without a trim. The lowest
+gain, 80.6 dB, is at ff transistors and 1.08 V.
 
 Phase margin at the ff crossing
 -------------------------------

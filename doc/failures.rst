@@ -570,3 +570,52 @@ restart settle never reached settle and the bench stalled there.
 
 Fix: the case forces a change to or from 10, and a separate check holds
 that a request which keeps the same string moves nothing.
+
+Ten-times amplifier's first cut at 53 dB
+----------------------------------------
+
+Seen: the first cut of x10_amp, a copy of the op-amp's topology with a
+thin-oxide pair, a simple NMOS mirror and a single sink, gave an open-loop
+gain of about 456 (53 dB) at tt_37C_1v20 (``signoff sim
+signoff/blenaro.toml x10 --corner tt_37C_1v20``), and the range bench read
+VOUT_X10's slope 1.9 to 2.2% short of ten times VOUT's at the three
+corners. A thin-oxide NMOS reaches an Early voltage of only 1.5 to 3.5 V at
+any length, so the mirror's drains set the first stage's gain.
+
+Fix: the mirror is cascoded (stacked devices in weak inversion), the pair
+is 20/20 um, and the second stage runs at six bias units. The open-loop
+gain is 81.9 to 83.8 dB over the three corners and the ratio needs no trim.
+A wide-swing version of the mirror first left its diode-side cascode in
+triode, with 0.4 to 0.6 mV of systematic offset, and a 0.2 pF Miller
+capacitor put the crossover on the mirror's pole at ff (17 degrees); the
+stacked mirror and 0.6 pF fixed both.
+
+Whole-core operating point lost with a 90 dB amplifier
+------------------------------------------------------
+
+Seen: a variant of x10_amp with a follower level shift before its sink and
+an output cascode reached 90 dB, but the whole core's operating point then
+failed: gmin and source stepping failed, the transient operating point
+stopped on a timestep too small, and ngspice reported the rhigh and rppd
+units' internal nodes singular. The range bench stopped at tt_37C_1v20, and
+the offset bench lost 1 of 30 samples at tt and 14 to 18 of 30 in a scratch
+run at ss. With every rhigh and rppd as an ideal resistor, or with the
+amplifier's input on a fixed source instead of VOUT, the same samples
+solved. A version with the output cascode also latched its output at VDD
+when the inverting input stood well above the other.
+
+Fix: the level shift and the output cascode were removed. The present
+amplifier solves all 90 offset samples (tt, ss and ff, 30 each) and every
+converter bench. More gain from this stage should be weighed against the
+kit's resistor models in the whole-core operating point.
+
+Ten-times amplifier's sink leaking into VG asleep
+-------------------------------------------------
+
+Seen: asleep, a wide low-threshold sink at zero gate voltage conducted
+3.7 nA from VG through the output park into VSS in an early sizing, and
+0.5 nA in the present one without a switch.
+
+Fix: a switch in the sink's source opens with BIAS_EN, and x10_amp draws
+0.086 nA asleep at tt_37C_1v20 (``signoff sim signoff/blenaro.toml x10_span
+--corner tt_37C_1v20``).
