@@ -1,8 +1,8 @@
 """Writes the results tables into README.md and doc/datasheet.md.
 
 Generator of the text between the 'results table' markers in both files, and
-of the datasheet's characteristics, offsets, model and ranges between their
-own markers. It reads what `signoff run signoff/blenaro.toml` leaves in its
+of the datasheet's characteristics, offsets, model, ranges and ten-times
+output between their own markers. It reads what `signoff run signoff/blenaro.toml` leaves in its
 run folder (spec/table.md, spec/values.csv, report.json, the wakeup and
 model benches' logs and the linearity and range benches' sweeps), so each
 table names the run that made it.
@@ -136,6 +136,31 @@ def offsets(run):
             "(transistors, extracted array).", ""] + lines
 
 
+def ten_times(run):
+    lines = ["| Corner | Open-loop gain | Slope, 20 to 200 mV | Phase margin | Input offset | Supply | "
+             "Asleep | Top of span | Slew | Out of clipping |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        loop = _printed(run, "x10", corner, "run.log", ["open_loop_gain_db", "slope_gain", "offset_mv"])
+        margin = _printed(run, "x10", corner, "post.log", ["phase_margin_deg"])
+        span = _printed(run, "x10_span", corner, "run.log",
+                        ["supply_ua", "sleep_na", "span_top_v", "slew_rise_v_per_ms", "slew_fall_v_per_ms",
+                         "recovery_high_us", "recovery_low_us"])
+        slew = min(span["slew_rise_v_per_ms"], span["slew_fall_v_per_ms"])
+        recovery = max(span["recovery_high_us"], span["recovery_low_us"])
+        lines.append(f"| {corner} | {loop['open_loop_gain_db']:.1f} dB | {loop['slope_gain']:.4f} "
+                     f"| {margin['phase_margin_deg']:.1f} deg | {loop['offset_mv']:+.3f} mV "
+                     f"| {span['supply_ua']:.2f} uA | {span['sleep_na']:.3f} nA | {span['span_top_v']:.3f} V "
+                     f"| {slew:.0f} V/ms | {recovery:.0f} us |")
+    return [f"x10_amp alone with range_divider and its 2 pF pin load, x10 and x10_span benches of the "
+            f"whole run of {_stamp(run)} (transistors, schematic). The open-loop gain is the loop gain at "
+            "10 mHz over the divider's ratio, the slope is VOUT_X10's over VOUT's for outputs 20 to 200 mV "
+            "above VG, and the phase margin is taken with VOUT 50 mV above VG. The input offset is one "
+            "sample at the nominal process. The supply includes the bias reference that beta_bias sinks. "
+            "Out of clipping is the time from VOUT's return into the span to VOUT_X10 within 1% of its "
+            "200 mV excursion.", ""] + lines
+
+
 def _printed(run, bench, corner, log, names):
     path = run / "spec" / bench / corner / log
     if not path.is_file():
@@ -241,6 +266,7 @@ def main(argv=None):
     _replace(DATASHEET, "offsets", offsets(args.run))
     _replace(DATASHEET, "model", model(args.run))
     _replace(DATASHEET, "ranges", ranges(args.run))
+    _replace(DATASHEET, "ten-times output", ten_times(args.run))
     return 0
 
 
