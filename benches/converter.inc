@@ -1,7 +1,7 @@
 .include fixture.inc
 csense vsense vss 2p
 .include ../cells/blenaro_core.spice
-xcore vdd vss vg we vout vout_x10 test_in vsense bias_en amp_en hold short test_en
+xcore vdd vss vg vg_ret we vout vout_x10 test_in vsense bias_en amp_en hold short test_en
 + blenaro_core
 
 * ten-times output pin load

@@ -12,6 +12,10 @@ vvg vg_source 0 0
 rvg vg_source vg 1k
 cvg vg vss 100p
 
+* the divider's return to the same reference on a trace of its own
+rvg_ret vg_source vg_ret 1k
+cvg_ret vg_ret vss 100p
+
 * electrode
 cel we vg 20p
 rel we vg 1t

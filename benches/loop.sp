@@ -10,6 +10,9 @@ vtest test_ctl vss 0
 xbias vdd vss on off ibias ibias_spare ibias_x10 beta_bias
 xamp vg we amp_out vdd vss ibias on off on off miller_opamp
 xfeedback we vout vss feedback_network
+xx10 vout x10_feedback vout_x10 vdd vss vg ibias_x10 on off x10_amp
+xdivider vout_x10 x10_feedback vg_ret vss range_divider
+cout_x10 vout_x10 vss 2p
 xhold we vg vg off vdd vss t_switch
 xshort we vout vg short_ctl vdd vss t_switch
 xtest we test_in vg test_ctl vdd vss t_switch

@@ -6,6 +6,8 @@ rdd vdd_source vdd 1
 vvg vg_source 0 {vg}
 rvg vg_source vg 1k
 cvg vg 0 100p
+rvg_ret vg_source vg_ret 1k
+cvg_ret vg_ret 0 100p
 
 * vout held above vg, by default 50 mV, the middle of the input span
 .param vout_above=0.05
@@ -16,7 +18,7 @@ von on 0 {vdd}
 voff off 0 0
 xbias vdd 0 on off ibias_tia ibias_buffer ibias beta_bias
 xx10 vout x10_feedback x10_amp_out vdd 0 vg ibias on off x10_amp
-xdivider vout_x10 x10_feedback vg 0 range_divider
+xdivider vout_x10 x10_feedback vg_ret 0 range_divider
 cwire_x10 vout_x10 0 20f
 cwire_x10_feedback x10_feedback 0 5f
 

@@ -8,6 +8,8 @@ vx10_supply vdd vdd_x10 0
 vvg vg_source 0 {vg}
 rvg vg_source vg 1k
 cvg vg 0 100p
+rvg_ret vg_source vg_ret 1k
+cvg_ret vg_ret 0 100p
 
 * enable and its inverse from logic outputs (2 kOhm); asleep from 8 ms
 .param edge=10n
@@ -26,7 +28,7 @@ vin vout vg pwl(0 0.02 1m 0.02 1.001m 0.05 2m 0.05 2.001m 0.02
 * the amplifier as in the core
 xbias vdd 0 en en_n ibias_tia ibias_buffer ibias beta_bias
 xx10 vout x10_feedback vout_x10 vdd_x10 0 vg ibias en en_n x10_amp
-xdivider vout_x10 x10_feedback vg 0 range_divider
+xdivider vout_x10 x10_feedback vg_ret 0 range_divider
 cwire_x10 vout_x10 0 20f
 cwire_x10_feedback x10_feedback 0 5f
 cload vout_x10 0 2p

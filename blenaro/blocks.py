@@ -20,7 +20,7 @@ X10_OVERDRIVE_V = (-0.06, 0.12)
 
 # nodes that the x10 deck drives; every other node of the placed blocks is
 # their own
-X10_DRIVEN = {"vdd", "vss", "vg", "vout", "bias_p", "bias_n"}
+X10_DRIVEN = {"vdd", "vss", "vg", "vg_ret", "vout", "bias_p", "bias_n"}
 
 
 # fits
@@ -203,7 +203,7 @@ def blocks_bench(folder, header, netlist, well, mims):
 def x10_placement(placement):
     """Instance lines of beta_bias, x10_amp and range_divider as the core places them."""
     nodes = {cell: [word for word in words[1:] if "=" not in word][:-1] for cell, words in placement.items()}
-    for cell, needed in (("x10_amp", {"vout", "vout_x10", "vg"}), ("range_divider", {"vout_x10", "vg"})):
+    for cell, needed in (("x10_amp", {"vout", "vout_x10", "vg"}), ("range_divider", {"vout_x10"})):
         missing = needed - set(nodes[cell])
         if missing:
             raise MeasurementError(f"{cell} is placed without {', '.join(sorted(missing))}")
@@ -226,7 +226,8 @@ def x10_bench(folder, header, netlist, placement, divider):
     # VG is node 0, so that the outputs near it are solved to vntol
     lines = [head("x10: ten-times amplifier with its divider and bias", header, netlist),
              "vvss vss 0 {-vg}\nvsupply vdd vss {vdd}\nvvg vg 0 0\n"
-             "vbias_p bias_p vss {vdd}\nvbias_n bias_n vss 0\nvinput vout vg dc 0\n",
+             "vbias_p bias_p vss {vdd}\nvbias_n bias_n vss 0\nvinput vout vg dc 0\n"
+             "rvg_ret vg vg_ret 1k\n",
              x10_placement(placement),
              "cout_x10 vout_x10 vss 2p\n"]
     lines += [f"xunit{k} unit{k} vg vss rhigh w={width} l={length}\nvunit{k} unit{k} vg dc 0 ac 1\n"

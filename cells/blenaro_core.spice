@@ -3,8 +3,8 @@
 * junction areas: the kit's MOS subcircuits compute as, ad, ps and pd from w,
 * l and the finger count when they are not given, as here; wiring on the long
 * nets is estimated below until the blocks are drawn
-.subckt blenaro_core vdd vss vg we vout vout_x10 test_in vsense bias_en amp_en hold short
-+ test_en
+.subckt blenaro_core vdd vss vg vg_ret we vout vout_x10 test_in vsense bias_en amp_en hold
++ short test_en
 
 * control drivers, both polarities
 xbias_n bias_n bias_en vdd vss driver
@@ -26,8 +26,12 @@ xtia vg we vout vdd vss ibias_tia bias_p bias_n amp_p amp_n miller_opamp
 xfeedback we vout vss feedback_network
 
 * ten-times output, outside the loop
+* the divider returns to its own pin, vg_ret: its current, (vout - vg)/ru,
+* on the vg pin's source impedance moved the converter's reference, and in
+* test mode the converter's noise gain (1 + the lead over cf) closed a
+* positive loop through it
 xx10 vout x10_feedback vout_x10 vdd vss vg ibias_x10 bias_p bias_n x10_amp
-xdivider vout_x10 x10_feedback vg vss range_divider
+xdivider vout_x10 x10_feedback vg_ret vss range_divider
 
 * switches on the electrode node
 xhold we vg vg hold_p vdd vss t_switch
@@ -48,6 +52,7 @@ cwire_vout vout vss 30f
 cwire_x10 vout_x10 vss 20f
 cwire_x10_feedback x10_feedback vss 5f
 cwire_vg vg vss 20f
+cwire_vg_ret vg_ret vss 10f
 cwire_sense sense_in vss 5f
 .ends blenaro_core
 

@@ -403,3 +403,53 @@ row still stands in signoff/pending.
        leaves about 19 nA for the overload logic and the new blocks'
        sleep current (doc/logic.rst). The overload logic is not built yet.
      - open (overload_hold in signoff/pending)
+   * - L4
+     - x10_amp's divider returned (VOUT - VG)/Ru into the VG pin. On the
+       VG source's impedance (1 kOhm on the benches) that moved the
+       converter's reference, which the converter amplifies by its noise
+       gain, 1 + the input capacitance over Cf, in the thousands in test
+       mode with the lead on TEST_IN: the loop bench with x10_amp as VOUT's
+       load read -73 deg at tt_37C_1v20 and -76 deg at ff_45C_1v32 in test
+       mode, and the test-entry transient ran away.
+     - blocks test_phase_margin, test_entry and the test path
+     - R2 returns to VG_RET, a pin of its own joined to the same reference,
+       and the loop bench loads VOUT with x10_amp and its divider. The
+       trace's resistance adds to R2 (0.37% off the ratio with 1 kOhm).
+     - loop and testentry at every corner; range100_ratio
+
+The fix of L4 was reviewed once, by one reader with only the specification
+and the plan with the change, by hand calculation:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The positive loop through the reference still closes through any
+       impedance that VG and VG_RET share. With 1 kOhm common to both
+       pins, the loop gain in test mode is about 45 with the 1 nF lead and
+       5.3 with 100 pF (noise gain about 12,100 and 1,430), as before the
+       change. The benches feed each pin through its own 1 kOhm from an
+       ideal source, so they cannot show it; the shared impedance must stay
+       under about 22 Ohm up to a few kHz.
+     - high: the test path can oscillate in a system whose reference
+       output is shared
+     - Open. The circuit fix is to take the divider's current off the
+       reference: a follower of VG driving R2 restored the margin at tt and
+       ff but lost the core's operating point at ss_30C_1v08 and was not
+       kept (doc/failures.rst). Until then the datasheet states the limit
+       on the shared impedance.
+     - open (vg_return in signoff/pending)
+   * - W2
+     - VG_RET's trace resistance adds to R2, so the gain is
+       1 + 9 Ru/(Ru + R_ret): 0.37% low with 1 kOhm, 3.2% low with 10 kOhm,
+       which fails range100_ratio.
+     - low
+     - The datasheet states the largest trace resistance, 2 kOhm, which
+       keeps the error under 0.7%. The range bench runs with 1 kOhm.
+     - range at every corner

@@ -619,3 +619,27 @@ Seen: asleep, a wide low-threshold sink at zero gate voltage conducted
 Fix: a switch in the sink's source opens with BIAS_EN, and x10_amp draws
 0.086 nA asleep at tt_37C_1v20 (``signoff sim signoff/blenaro.toml x10_span
 --corner tt_37C_1v20``).
+
+Converter oscillating in test mode through the divider's return
+---------------------------------------------------------------
+
+Seen: the test-entry bench stopped at tt_37C_1v20 on a timestep too small
+0.4 ms after release in test mode, with VOUT running away from its level,
+and ran again once x10_amp and its divider were taken out of the core. The
+loop bench, which had not loaded VOUT with x10_amp, then got x10_amp as its
+load and read the converter's test-mode margin at -73 deg at tt_37C_1v20
+and -76 deg at ff_45C_1v32 (normal mode 60 deg). R2 returned the divider's
+current, (VOUT - VG)/Ru, into the VG pin, whose source impedance (1 kOhm on
+the benches) turned it into a movement of VG of 1 kOhm/Ru of VOUT's. The
+converter amplifies VG by its noise gain, 1 + the input capacitance over
+Cf, and with the test lead (100 pF to 1 nF, referred to VSS) that gain is
+in the thousands, so a positive loop of gain far above one closed through
+VG.
+
+Fix: the divider returns to VG_RET, a pin of its own joined to the same
+reference, and the loop bench loads VOUT with x10_amp and its divider. A
+unity-gain follower of VG inside x10_amp driving R2 was tried first: it
+restored the margin (69.9 deg at ff in test mode) but the whole core then
+found no operating point at ss_30C_1v08 in the loop and range benches.
+VG_RET's trace resistance adds to R2, so VOUT_X10's slope reads about
+0.37% under ten times VOUT's on the benches' 1 kOhm.

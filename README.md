@@ -31,7 +31,7 @@ electrode back.
   TEST_IN -[clamp to VG]-[T test]-+                 beta_bias                  +--(+) x10_amp --+-- VOUT_X10
   VG ----------------[T hold]-----+                                               (-)--+        |
                  +--[T sense]--(+) miller_opamp (follower) --> VSENSE                   +- R1 9 Ru
-                                                                                        +- R2 Ru to VG
+                                                                                        +- R2 Ru to VG_RET
   EN, TEST, RANGE[1:0], CLK, RST_N --> sequencer --> BIAS_EN, AMP_EN, HOLD, SHORT,
                                                      TEST_EN, WIDE, READY
 ```
@@ -39,7 +39,9 @@ electrode back.
 The grading capacitors (cap_cmim, 0.74, 1.68 and 0.66 pF) join the string
 after units 81, 137 and 232 to VOUT. R1 and R2 of range_divider are rhigh
 units of 1.5 by 290 um (Ru, about 270 kOhm at tt) in one row with a dummy at
-each end, nine for R1 and one for R2. WIDE, the switch of the 1 GOhm range,
+each end, nine for R1 and one for R2. R2 returns to VG_RET, a pin of its
+own, so that the divider's current does not move the converter's reference
+on VG. WIDE, the switch of the 1 GOhm range,
 drives nothing yet.
 
 ## Results

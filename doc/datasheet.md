@@ -28,6 +28,7 @@ doc/model.rst), and it is measured in the field through the test path.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, ground and substrate |
 | VG | input | virtual ground, 0.3 V from the system reference |
+| VG_RET | input | return of x10_amp's divider, joined to the same 0.3 V reference on a trace of its own |
 | WE | analog input | working electrode node |
 | VOUT | analog output | VG minus the input current times the array resistance; currents leaving WE give outputs above VG |
 | VOUT_X10 | analog output | VG plus ten times (VOUT - VG), the 100 GOhm reading; parked at VG in sleep |
@@ -92,11 +93,21 @@ nothing yet (doc/logic.rst has the sequence for every request and state).
 | VOUT_X10 | any | 100 GOhm |
 
 x10_amp is powered with the bias (BIAS_EN) and parks VOUT_X10 at VG while
-it is off. Its divider returns (VOUT - VG)/Ru into the VG pin, which the
-system reference must sink or source: about 74 nA at the top of VOUT_X10's
-window (VOUT 20 mV above VG), and at most (VDD - VG)/(10 Ru), about 0.3 uA,
-once VOUT_X10 clips at its rail. On the benches' 1 kOhm VG source that
-moves VG by 74 uV and 0.3 mV, and both outputs are read against the VG pin.
+it is off. Its divider returns (VOUT - VG)/Ru into VG_RET, a pin of its own
+that the system joins to the same reference: about 74 nA at the top of
+VOUT_X10's window (VOUT 20 mV above VG), and at most (VDD - VG)/(10 Ru),
+about 0.3 uA, once VOUT_X10 clips at its rail. VG carries none of it. The
+converter amplifies any movement of VG by its noise gain, 1 + the input
+capacitance over Cf, which in test mode with a lead on TEST_IN is in the
+thousands, so a divider current on VG's source impedance closed a positive
+loop and the converter oscillated in test mode (doc/failures.rst). The
+resistance of VG_RET's trace adds to R2: the benches' 1 kOhm puts VOUT_X10's
+slope 0.37% under ten times VOUT's, so VG_RET's trace must stay under
+2 kOhm (0.7%). VG and VG_RET must share no more than about 22 Ohm of
+impedance up to a few kHz: the divider's current on a shared impedance
+still moves VG, and in test mode the converter's noise gain then closes the
+same positive loop (doc/design_review.rst, W1). Both outputs are read
+against the VG pin.
 
 Test mode is requested on TEST. Any change of TEST returns the sequence to
 the start of follow with READY low, TEST_EN closes the test switch, opens
