@@ -6,3 +6,8 @@ xcore vdd vss vg vg_ret we vout vout_x10 test_in vsense bias_en amp_en hold shor
 
 * ten-times output pin load
 cout_x10 vout_x10 vss 2p
+
+* sleep's operating point: x10_amp is off and its output parked, so its
+* divider sits at VG; without this start ngspice found no operating point of
+* the sleeping core at ss_30C_1v08
+.nodeset v(vout_x10)=0 v(xcore.x10_feedback)=0

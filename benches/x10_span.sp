@@ -80,8 +80,13 @@ meas tran leave_high when error_high = 2m fall=last from=4.001m to=5m
 meas tran leave_low when error_low = 2m fall=last from=6.001m to=7.5m
 let recovery_high_us = (leave_high - 4.001m)*1e6
 let recovery_low_us = (leave_low - 6.001m)*1e6
+let recovery_us = recovery_high_us
+if recovery_low_us > recovery_high_us
+  let recovery_us = recovery_low_us
+end
 echo recovery_high_us = $&recovery_high_us
 echo recovery_low_us = $&recovery_low_us
+echo recovery_us = $&recovery_us
 
 * asleep: current and the output's park
 meas tran sleep_current avg i(vx10_supply) from=9.5m to=10m
