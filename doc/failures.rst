@@ -643,3 +643,17 @@ restored the margin (69.9 deg at ff in test mode) but the whole core then
 found no operating point at ss_30C_1v08 in the loop and range benches.
 VG_RET's trace resistance adds to R2, so VOUT_X10's slope reads about
 0.37% under ten times VOUT's on the benches' 1 kOhm.
+
+Sleeping core without an operating point at the slow corner
+-----------------------------------------------------------
+
+Seen: in the whole run, the test-entry bench at ss_30C_1v08 stopped before
+its transient began: gmin and source stepping failed and the transient
+operating point stopped on a timestep too small. The core starts asleep,
+where x10_amp is off, its output parked at VG and its inner nodes held only
+by off devices.
+
+Fix: the converter's benches start the solver with VOUT_X10 and x10_amp's
+inverting input at VG (a .nodeset in benches/converter.inc), which is where
+sleep holds them. The bench then ran at that corner, and the whole run that
+followed measured test_entry there (2.04%, pending as out of reach).

@@ -144,35 +144,38 @@ Values at each corner from the whole run `signoff run signoff/blenaro.toml` of 2
 
 | Parameter | Limit | tt_37C_1v20 | ss_30C_1v08 | ff_45C_1v32 | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.996 |  |  | GOhm | transistors, extracted array |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.01684 | 0.4127 | 0.01402 | % | transistors, extracted array |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.436 | 1.609 | 1.386 | % | transistors, extracted array |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 41.53 | 275.1 | 10.13 | ms | transistors, extracted array |
-| Phase margin of the converter loop with the electrode load | at least 45 | 106.1 | 103.9 | 63.52 | deg | transistors, extracted array |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.995 |  |  | GOhm | transistors, extracted array |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.02816 | 0.4397 | 0.01417 | % | transistors, extracted array |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.461 | 1.625 | 1.39 | % | transistors, extracted array |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 41.62 | 274.1 | 10.13 | ms | transistors, extracted array |
+| Phase margin of the converter loop with the electrode load | at least 45 | 106.1 | 103.9 | 63.56 | deg | transistors, extracted array |
 | Leakage into the input node, no signal, test path off | at most 50 |  |  | 22.14 | fA | transistors, extracted array |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.0752 (3sigma of 30 samples) |  |  | mV | transistors, extracted array |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.001998 | 0.06882 | 0.0005131 | % | transistors, extracted array |
-| Supply current, active | at most 20 | 10.95 |  |  | uA | transistors, extracted array |
-| Supply current, powered down | at most 50 | 44.88 |  |  | nA | transistors, extracted array, routed sequencer on the kit's cells |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.2691 (3sigma of 30 samples) |  |  | mV | transistors, extracted array |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.03795 | 0.101 | 0.004618 | % | transistors, extracted array |
+| Supply current, active | at most 20 | 12.21 |  |  | uA | transistors, extracted array |
+| Supply current, powered down | at most 50 | 30.71 |  |  | nA | transistors, extracted array, routed sequencer on the kit's cells |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 |  |  | pA | transistors, extracted array |
-| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 70.1 | 58.07 | 75.68 | deg | transistors, extracted array |
+| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 69.87 | 57.93 | 75.42 | deg | transistors, extracted array |
 | Phase margin of the readback buffer with its pin load | at least 45 | 121.9 | 123.1 | 58.85 | deg | transistors, schematic |
-| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.09757 | 0.09783 | 0.09732 | ms | transistors, schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.005931 |  |  | % | model against transistors, schematic array |
+| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.09757 | 0.09782 | 0.09731 | ms | transistors, schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.00626 |  |  | % | model against transistors, schematic array |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  |  |  | RTL in Icarus |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  |  |  | routed sequencer, OpenROAD |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.605 |  |  | ns | routed sequencer, OpenSTA |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1335 |  |  | ns | routed sequencer, OpenSTA |
-| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 87.47 | 95.85 | 69.93 | deg | transistors, extracted array |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.01821 | 1.915 | 0.008776 | % | transistors, extracted array |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.02855 |  |  | % | transistors, extracted array |
-| Transimpedance between 0 and -1 pA in the 100 GOhm range | at least 90, at most 110 | 100.4 |  |  | GOhm | transistors, extracted array |
-| Slope of the 100 GOhm range over that of the 10 GOhm range against 10, at the two currents that put the 100 GOhm output 20 and 200 mV above VG | at most 1 | 0.1084 | 0.118 | 0.1547 | % | transistors, extracted array |
-| Deviation from the best-fit line in the 100 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 0.02035 | 0.2793 | 0.07732 | % | transistors, extracted array |
-| Phase margin of the converter loop in the 100 GOhm range, the lower of normal mode and test mode with a 1 nF lead | at least 45 | 72.3 | 74.2 | 71.35 | deg | transistors, extracted array |
-| Test-mode slope against the normal-mode slope in the 100 GOhm range, at the two currents that span its output window | at most 1 | 0.006747 | 0.03091 | 0.004627 | % | transistors, extracted array |
-| Output within 1% of its settled value after RANGE goes 00 to 01 and back in ready, from the request, at the current that puts the 100 GOhm output 200 mV above VG | at most 100 | 19.58 | 189 | 7.45 | ms | transistors, extracted array, sequencer in Icarus |
-| Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.985 |  |  | GOhm | model, parameters from block simulations |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.945 |  |  | ns | routed sequencer, OpenSTA |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1249 |  |  | ns | routed sequencer, OpenSTA |
+| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 87.48 | 95.87 | 69.93 | deg | transistors, extracted array |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.01169 | 2.035 | 0.008719 | % | transistors, extracted array |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.02696 |  |  | % | transistors, extracted array |
+| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.81 |  |  | GOhm | transistors, extracted array |
+| Slope of VOUT_X10 over that of VOUT against 10, at the two currents that put VOUT_X10 20 and 200 mV above VG | at most 1 | 0.3907 | 0.3075 | 0.5431 | % | transistors, extracted array |
+| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.1293 | 0.8862 | 0.1259 | % | transistors, extracted array |
+| Phase margin of x10_amp at its gain of ten with range_divider and the 2 pF VOUT_X10 pin load | at least 45 | 69.73 | 74.82 | 63.49 | deg | transistors, schematic |
+| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.554 (3sigma of 30 samples) |  |  | mV | transistors, extracted array |
+| VOUT_X10 within 1% of its 200 mV excursion after VOUT returns into the span from beyond either end | at most 100 | 12.77 | 27.16 | 12.45 | us | transistors, extracted array |
+| Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.0857 |  |  | nA | transistors, extracted array |
+| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.003477 | 0.07197 | 0.0015 | % | transistors, extracted array |
+| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | not measured |  |  | ms | transistors, extracted array |
+| Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.986 |  |  | GOhm | model, parameters from block simulations |
 
 <!-- end of characteristics -->
 
@@ -191,7 +194,7 @@ Settled converter at zero input, wakeup bench of the whole run of 2026-12-25 (tr
 | Corner | Output offset above VG | Input offset |
 |---|---|---|
 | tt_37C_1v20 | 10.82 mV | 0.411 mV |
-| ss_30C_1v08 | 50.87 mV | 0.565 mV |
+| ss_30C_1v08 | 50.80 mV | 0.566 mV |
 | ff_45C_1v32 | 3.73 mV | 0.324 mV |
 
 <!-- end of offsets -->
@@ -208,16 +211,16 @@ VOUT returns.
 
 <!-- ranges: generated by doc/results_table.py; do not edit -->
 
-Each range's slope between the two currents that put its output 20 mV and 200 mV above VG, whole run of 2026-12-25 (transistors, extracted array). Positive currents flow into WE and lower the output. The span extends the window's line to 150 mV from either rail, where the output stage still keeps its gain at the top; it is an estimate, not a simulated point, and its ends are the currents that put the output 150 mV above VSS and 150 mV below VDD.
+Each output's slope between the two currents that put it 20 mV and 200 mV above VG, whole run of 2026-12-25 (transistors, extracted array). Positive currents flow into WE and lower the output. The span extends the window's line to 150 mV from either rail, where the output stage still keeps its gain at the top; it is an estimate, not a simulated point, and its ends are the currents that put the output 150 mV above VSS and 150 mV below VDD.
 
-| Range | Corner | Gain in the window | Current at 20 mV | Current at 200 mV | Span, linear estimate | Source |
+| Corner | Output | Gain in the window | Current at 20 mV | Current at 200 mV | Span, linear estimate | Source |
 |---|---|---|---|---|---|---|
-| 10 GOhm | tt_37C_1v20 | 9.903 GOhm | -0.916 pA | -19.1 pA | +16.3 to -74.6 pA | linearity bench |
-| 10 GOhm | ss_30C_1v08 | 96.02 GOhm | +0.318 pA | -1.56 pA | +2.09 to -6.03 pA | linearity bench |
-| 10 GOhm | ff_45C_1v32 | 1.283 GOhm | -12.5 pA | -153 pA | +120 to -675 pA | linearity bench |
-| 100 GOhm | tt_37C_1v20 | 100.4 GOhm | +0.879 pA | -0.914 pA | +2.57 to -6.39 pA | range bench |
-| 100 GOhm | ss_30C_1v08 | 971.7 GOhm | +0.503 pA | +0.318 pA | +0.678 to -0.125 pA | range bench |
-| 100 GOhm | ff_45C_1v32 | 12.96 GOhm | +1.32 pA | -12.6 pA | +14.4 to -64.2 pA | range bench |
+| tt_37C_1v20 | VOUT, 10 GOhm | 9.902 GOhm | -0.916 pA | -19.1 pA | +16.3 to -74.6 pA | linearity bench |
+| tt_37C_1v20 | VOUT_X10, 100 GOhm | 99.86 GOhm | +0.876 pA | -0.927 pA | +2.58 to -6.43 pA | range bench |
+| ss_30C_1v08 | VOUT, 10 GOhm | 96 GOhm | +0.318 pA | -1.56 pA | +2.09 to -6.04 pA | linearity bench |
+| ss_30C_1v08 | VOUT_X10, 100 GOhm | 970 GOhm | +0.502 pA | +0.317 pA | +0.677 to -0.127 pA | range bench |
+| ff_45C_1v32 | VOUT, 10 GOhm | 1.283 GOhm | -12.5 pA | -153 pA | +120 to -675 pA | linearity bench |
+| ff_45C_1v32 | VOUT_X10, 100 GOhm | 12.91 GOhm | +1.35 pA | -12.6 pA | +14.5 to -64.5 pA | range bench |
 
 <!-- end of ranges -->
 
@@ -232,6 +235,14 @@ rail with no phase reversal. The ratio of VOUT_X10's slope to VOUT's is held
 to 1% of ten by the range100_ratio row without a trim.
 
 <!-- ten-times output: generated by doc/results_table.py; do not edit -->
+
+x10_amp alone with range_divider and its 2 pF pin load, x10 and x10_span benches of the whole run of 2026-12-25 (transistors, schematic). The open-loop gain is the loop gain at 10 mHz over the divider's ratio, the slope is VOUT_X10's over VOUT's for outputs 20 to 200 mV above VG, and the phase margin is taken with VOUT 50 mV above VG. The input offset is one sample at the nominal process. The supply includes the bias reference that beta_bias sinks. Out of clipping is the time from VOUT's return into the span to VOUT_X10 within 1% of its 200 mV excursion.
+
+| Corner | Open-loop gain | Slope, 20 to 200 mV | Phase margin | Input offset | Supply | Asleep | Top of span | Slew | Out of clipping |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_37C_1v20 | 83.8 dB | 9.9609 | 69.7 deg | -0.031 mV | 1.27 uA | 0.086 nA | 1.097 V | 61 V/ms | 13 us |
+| ss_30C_1v08 | 83.8 dB | 9.9693 | 74.8 deg | -0.064 mV | 0.76 uA | 0.010 nA | 1.062 V | 32 V/ms | 27 us |
+| ff_45C_1v32 | 81.9 dB | 9.9457 | 63.5 deg | +0.031 mV | 2.16 uA | 0.614 nA | 1.096 V | 103 V/ms | 12 us |
 
 <!-- end of ten-times output -->
 
@@ -260,7 +271,7 @@ Model bench of the whole run of 2026-12-25: the model against the whole converte
 
 | Corner | Agreement at -5 pA | Model gain | Transistor gain | Model offset | Transistor offset |
 |---|---|---|---|---|---|
-| tt_37C_1v20 | 0.00593% | 9.985 GOhm | 9.979 GOhm | 10.78 mV | 10.81 mV |
+| tt_37C_1v20 | 0.00626% | 9.986 GOhm | 9.979 GOhm | 10.78 mV | 10.81 mV |
 
 <!-- end of model -->
 
@@ -297,8 +308,8 @@ doc/array_sizing.rst records.
 
 | Row | Where | Figure | Limit | Best figure and reason |
 |---|---|---|---|---|
-| wakeup | ss_30C_1v08 | 275.2 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
-| test_entry | ss_30C_1v08 | 1.92% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
+| wakeup | ss_30C_1v08 | 274.1 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
+| test_entry | ss_30C_1v08 | 2.04% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
 | range_change | every corner | not built | 100 ms | The row covers RANGE 00 to 10 and back, the wide string in and out, which is not built yet. The earlier change to the T-network's 100 GOhm range missed at ss_30C_1v08 with 189.0 ms (whole run of 2026-12-25) and went with that range (doc/failures.rst, Range change through the string's output end). |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
@@ -330,38 +341,41 @@ title, and the layout by doc/layout_plot.py.
 
 <!-- results table: generated by doc/results_table.py; do not edit -->
 
-From the whole run `signoff run signoff/blenaro.toml` of 2026-12-25, verdict OPEN. Worst is the worst value over the corners (and mismatch samples) that the row names, at Where; 'on the schematic' is the sign-off's word for a run in which any cell is a schematic: in every converter row here the feedback array is its extracted layout (wiring capacitance, each unit's fingers merged) and the op-amps, bias and switches are schematics; the model's two rows compare the model with the converter on the generator's schematic array. Rows that miss or were not measured stand in signoff/pending with their reasons.
+From the whole run `signoff run signoff/blenaro.toml` of 2026-12-25, verdict OPEN. Worst is the worst value over the corners (and mismatch samples) that the row names, at Where; 'on the schematic' is the sign-off's word for a run in which any cell is a schematic: in every converter row here the feedback array is its extracted layout (wiring capacitance, each unit's fingers merged) and the op-amps, x10_amp, its divider, the bias and the switches are schematics; the model's two rows compare the model with the converter on the generator's schematic array. Rows that miss or were not measured stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9962 | GOhm | tt_37C_1v20 | met on the schematic |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.41271 | % | ss_30C_1v08 | met on the schematic |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.6094 | % | ss_30C_1v08 | met on the schematic |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 275.15 | ms | ss_30C_1v08 | missed on the schematic |
-| Phase margin of the converter loop with the electrode load | at least 45 | 63.522 | deg | ff_45C_1v32 | met on the schematic |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9948 | GOhm | tt_37C_1v20 | met on the schematic |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.43974 | % | ss_30C_1v08 | met on the schematic |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.625 | % | ss_30C_1v08 | met on the schematic |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 274.09 | ms | ss_30C_1v08 | missed on the schematic |
+| Phase margin of the converter loop with the electrode load | at least 45 | 63.557 | deg | ff_45C_1v32 | met on the schematic |
 | Leakage into the input node, no signal, test path off | at most 50 | 22.14 | fA | ff_45C_1v32 | met on the schematic |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.0752 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.068822 | % | ss_30C_1v08 | met on the schematic |
-| Supply current, active | at most 20 | 10.952 | uA | tt_37C_1v20 | met on the schematic |
-| Supply current, powered down | at most 50 | 44.876 | nA | tt_37C_1v20 | met on the schematic |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.2691 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.10099 | % | ss_30C_1v08 | met on the schematic |
+| Supply current, active | at most 20 | 12.215 | uA | tt_37C_1v20 | met on the schematic |
+| Supply current, powered down | at most 50 | 30.714 | nA | tt_37C_1v20 | met on the schematic |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
-| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 58.068 | deg | ss_30C_1v08 | met on the schematic |
+| Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 57.929 | deg | ss_30C_1v08 | met on the schematic |
 | Phase margin of the readback buffer with its pin load | at least 45 | 58.847 | deg | ff_45C_1v32 | met on the schematic |
-| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097829 | ms | ss_30C_1v08 | met on the schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0059306 | % | tt_37C_1v20 | met on the schematic |
+| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097822 | ms | ss_30C_1v08 | met on the schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.00626 | % | tt_37C_1v20 | met on the schematic |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  | tt_37C_1v20 | met |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.6054 | ns | tt_37C_1v20 | met |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1335 | ns | tt_37C_1v20 | met |
-| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 69.926 | deg | ff_45C_1v32 | met on the schematic |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.9153 | % | ss_30C_1v08 | missed on the schematic |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.049365 | % | tt_37C_1v20 sample 8 | met on the schematic |
-| Transimpedance between 0 and -1 pA in the 100 GOhm range | at least 90, at most 110 | 100.36 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
-| Slope of the 100 GOhm range over that of the 10 GOhm range against 10, at the two currents that put the 100 GOhm output 20 and 200 mV above VG | at most 1 | 0.15474 | % | ff_45C_1v32 range=100 | met on the schematic |
-| Deviation from the best-fit line in the 100 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 0.27932 | % | ss_30C_1v08 range=100 | met on the schematic |
-| Phase margin of the converter loop in the 100 GOhm range, the lower of normal mode and test mode with a 1 nF lead | at least 45 | 71.353 | deg | ff_45C_1v32 range=100 | met on the schematic |
-| Test-mode slope against the normal-mode slope in the 100 GOhm range, at the two currents that span its output window | at most 1 | 0.030906 | % | ss_30C_1v08 range=100 | met on the schematic |
-| Output within 1% of its settled value after RANGE goes 00 to 01 and back in ready, from the request, at the current that puts the 100 GOhm output 200 mV above VG | at most 100 | 188.96 | ms | ss_30C_1v08 | missed on the schematic |
-| Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9855 | GOhm | tt_37C_1v20 | met on the schematic |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.9447 | ns | tt_37C_1v20 | met |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1249 | ns | tt_37C_1v20 | met |
+| Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 69.93 | deg | ff_45C_1v32 | met on the schematic |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 2.0353 | % | ss_30C_1v08 | missed on the schematic |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.059067 | % | tt_37C_1v20 sample 6 | met on the schematic |
+| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.812 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
+| Slope of VOUT_X10 over that of VOUT against 10, at the two currents that put VOUT_X10 20 and 200 mV above VG | at most 1 | 0.54311 | % | ff_45C_1v32 range=100 | met on the schematic |
+| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.88621 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Phase margin of x10_amp at its gain of ten with range_divider and the 2 pF VOUT_X10 pin load | at least 45 | 63.494 | deg | ff_45C_1v32 | met on the schematic |
+| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.554 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| VOUT_X10 within 1% of its 200 mV excursion after VOUT returns into the span from beyond either end | at most 100 | 27.161 | us | ss_30C_1v08 | met on the schematic |
+| Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.085699 | nA | tt_37C_1v20 | met on the schematic |
+| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.071966 | % | ss_30C_1v08 range=100 | met on the schematic |
+| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 |  | ms |  | not measured |
+| Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9857 | GOhm | tt_37C_1v20 | met on the schematic |
 
 <!-- end of results table -->
