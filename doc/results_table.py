@@ -2,9 +2,10 @@
 
 Generator of the text between the 'results table' markers in both files, and
 of the datasheet's characteristics, offsets, model, ranges and ten-times
-output between their own markers. It reads what `signoff run signoff/blenaro.toml` leaves in its
-run folder (spec/table.md, spec/values.csv, report.json, the wakeup and
-model benches' logs and the linearity and range benches' sweeps), so each
+output between their own markers. It reads what `signoff run
+signoff/blenaro.toml` leaves in its run folder (spec/table.md,
+spec/values.csv, report.json, the wakeup, model, x10 and x10_span benches'
+logs and the linearity and range benches' sweeps), so each
 table names the run that made it.
 Run it after a whole run, from the project's root: PYTHONPATH=. python3
 doc/results_table.py [--run FOLDER]
@@ -145,13 +146,12 @@ def ten_times(run):
         margin = _printed(run, "x10", corner, "post.log", ["phase_margin_deg"])
         span = _printed(run, "x10_span", corner, "run.log",
                         ["supply_ua", "sleep_na", "span_top_v", "slew_rise_v_per_ms", "slew_fall_v_per_ms",
-                         "recovery_high_us", "recovery_low_us"])
+                         "recovery_us"])
         slew = min(span["slew_rise_v_per_ms"], span["slew_fall_v_per_ms"])
-        recovery = max(span["recovery_high_us"], span["recovery_low_us"])
         lines.append(f"| {corner} | {loop['open_loop_gain_db']:.1f} dB | {loop['slope_gain']:.4f} "
                      f"| {margin['phase_margin_deg']:.1f} deg | {loop['offset_mv']:+.3f} mV "
                      f"| {span['supply_ua']:.2f} uA | {span['sleep_na']:.3f} nA | {span['span_top_v']:.3f} V "
-                     f"| {slew:.0f} V/ms | {recovery:.0f} us |")
+                     f"| {slew:.0f} V/ms | {span['recovery_us']:.0f} us |")
     return [f"x10_amp alone with range_divider and its 2 pF pin load, x10 and x10_span benches of the "
             f"whole run of {_stamp(run)} (transistors, schematic). The open-loop gain is the loop gain at "
             "10 mHz over the divider's ratio, the slope is VOUT_X10's over VOUT's for outputs 20 to 200 mV "
