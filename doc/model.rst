@@ -188,15 +188,15 @@ outside its window.
      - Model offset
      - Transistor offset
    * - tt_37C_1v20
-     - 0.011%
+     - 0.006%
      - 9.986 GOhm
-     - 9.978 GOhm
+     - 9.979 GOhm
      - 10.78 mV
      - 10.81 mV
    * - ss_30C_1v08
-     - 0.34%
+     - 0.28%
      - 93.8 GOhm
-     - 93.4 GOhm
+     - 93.5 GOhm
      - 50.4 mV
      - 50.8 mV
    * - ff_45C_1v32
@@ -216,28 +216,28 @@ outside its window.
      - x10_error_pct
      - x10_amp_error_pct
    * - tt_37C_1v20
-     - -0.026 pA
+     - -0.029 pA
      - 110.0 mV
-     - 110.26 mV
-     - 0.23%
-     - 0.0001%
+     - 110.25 mV
+     - 0.22%
+     - 0.0004%
    * - ss_30C_1v08
      - +0.405 pA
      - 110.0 mV
-     - 114.59 mV
+     - 114.54 mV
      - 4.0%
-     - 0.0003%
+     - 0.0004%
    * - ff_45C_1v32
-     - -5.55 pA
+     - -5.59 pA
      - 110.0 mV
      - 109.57 mV
      - 0.39%
-     - 0.002%
+     - 0.001%
 
 At ss_30C_1v08 the point lies at +0.4 pA, where the input current cancels
 most of the 50 mV zero-input output and VOUT stands only 12 mV above VG. The
 model's VOUT is 0.47 mV low there (0.32 mV of it from the zero-input offset),
-which VOUT_X10 shows ten times. The amplifier's part is 0.0003%.
+which VOUT_X10 shows ten times. The amplifier's part is 0.0004%.
 
 .. list-table:: x10_amp with range_divider, block figures of the same runs
    :header-rows: 1
@@ -250,31 +250,32 @@ which VOUT_X10 shows ten times. The amplifier's part is 0.0003%.
      - R1
      - R2
    * - tt_37C_1v20
-     - 9.9939
+     - 9.9609
      - -0.31 mV
      - 21.0 mV
      - 1.183 V
      - 2.444 MOhm
      - 271.5 kOhm
    * - ss_30C_1v08
-     - 9.9952
+     - 9.9692
      - -0.64 mV
      - 12.8 mV
      - 1.063 V
      - 3.104 MOhm
      - 344.9 kOhm
    * - ff_45C_1v32
-     - 9.9904
+     - 9.9457
      - +0.31 mV
      - 35.9 mV
      - 1.302 V
      - 1.799 MOhm
      - 199.9 kOhm
 
-R1 holds exactly 9 Ru, so 1 + R1/R2 is 10.000 at every corner, and a10
-falls 0.05 to 0.1% short of it, x10_amp's loop gain at a feedback factor of
-a tenth (an open-loop gain of 82 to 84 dB, x10 bench). The first cut of
-x10_amp, with an open-loop gain of about 53 dB, read 9.82 to 9.84 here.
+R1 holds exactly 9 Ru, so 1 + R1/R2 is 10.000 at every corner. The block
+deck returns R2 through 1 kOhm, as the benches feed VG_RET, which puts a10
+about 0.37% under ten; x10_amp's own loop gain (82 to 84 dB open loop, x10
+bench) takes 0.05 to 0.1% more. The first cut of x10_amp, with an open-loop
+gain of about 53 dB and R2 on an ideal VG, read 9.82 to 9.84 here.
 
 With the extracted array in place of the schematic the transistors give
 9.995 GOhm and 10.82 mV at tt_37C_1v20 (wakeup bench of the whole run of
@@ -343,26 +344,26 @@ range bench takes them on the transistors.
      - Ratio to VOUT
      - Nonlinearity
    * - tt_37C_1v20
-     - 107.4 mV
+     - 107.1 mV
      - +0.873 pA
-     - -0.925 pA
-     - 100.09 GOhm
-     - 9.992
-     - 0.139%
+     - -0.932 pA
+     - 99.75 GOhm
+     - 9.959
+     - 0.140%
    * - ss_30C_1v08
-     - 503.5 mV
+     - 502.2 mV
      - +0.498 pA
-     - +0.313 pA
-     - 973.7 GOhm
-     - 9.993
+     - +0.312 pA
+     - 971.1 GOhm
+     - 9.967
      - 0.162%
    * - ff_45C_1v32
-     - 38.1 mV
-     - +1.392 pA
-     - -12.49 pA
-     - 12.96 GOhm
-     - 9.988
-     - 0.128%
+     - 37.9 mV
+     - +1.385 pA
+     - -12.56 pA
+     - 12.91 GOhm
+     - 9.943
+     - 0.129%
 
 The ratio follows a10 within 0.03%, so in the model it is set by x10_amp
 alone. The nonlinearity is the string's own curvature over the 2 to 20 mV

@@ -102,9 +102,11 @@ capacitance over Cf, which in test mode with a lead on TEST_IN is in the
 thousands, so a divider current on VG's source impedance closed a positive
 loop and the converter oscillated in test mode (doc/failures.rst). The
 resistance of VG_RET's trace adds to R2: the benches' 1 kOhm puts VOUT_X10's
-slope 0.37% under ten times VOUT's, so VG_RET's trace must stay under
+slope 0.37% under ten times VOUT's (x10 bench at tt_37C_1v20, schematic,
+whole run of 2026-12-25: slope 9.961), so VG_RET's trace must stay under
 2 kOhm (0.7%). VG and VG_RET must share no more than about 22 Ohm of
-impedance up to a few kHz: the divider's current on a shared impedance
+impedance up to a few kHz (a hand calculation of the design review, W1):
+the divider's current on a shared impedance
 still moves VG, and in test mode the converter's noise gain then closes the
 same positive loop (doc/design_review.rst, W1). Both outputs are read
 against the VG pin.
