@@ -1,5 +1,10 @@
 * sequencer outputs as logic levels through the cells' output resistance
 .param bias_on=1 amp_on=1 hold_on=0 short_on=0 test_on=0
+
+* range in GOhm: 1 switches the wide string in, 10 and 100 keep the string
+* alone and differ only in the output read
+.param range=10
+.param wide_on={range < 5 ? 1 : 0}
 vbias bias_src vss {bias_on*vdd}
 rbias bias_src bias_en 2k
 vamp amp_src vss {amp_on*vdd}
@@ -10,3 +15,5 @@ vshort short_src vss {short_on*vdd}
 rshort short_src short 2k
 vtest test_src vss {test_on*vdd}
 rtest test_src test_en 2k
+vwide wide_src vss {wide_on*vdd}
+rwide wide_src wide 2k

@@ -24,3 +24,4 @@ rel we vg 1t
 cout vout vss 2p
 
 .include ../cells/feedback_network.spice
+.include ../cells/feedback_network_wide.spice

@@ -3,8 +3,7 @@ range: DC sweeps over a range's output window, in normal and in test mode
 .include controls.inc
 .include converter.inc
 
-* range in GOhm: 10 reads VOUT, 100 reads VOUT_X10
-.param range=10
+* range: 1 and 10 read VOUT, 100 reads VOUT_X10
 
 * bench currents from G sources of 1 pA per volt of their control sources:
 * ngspice's DC sweep runs on past its end by up to 2.2e-13 in the swept unit,

@@ -4,8 +4,7 @@ rangegain: transimpedance of a range between two input currents
 .include converter.inc
 iin 0 we dc 0
 
-* range in GOhm: 10 reads VOUT, 100 reads VOUT_X10
-.param range=10
+* range: 1 and 10 read VOUT, 100 reads VOUT_X10
 
 * the two currents: 0 and -1 pA in the 100 GOhm range
 .param low=0 high=-1p

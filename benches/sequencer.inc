@@ -15,10 +15,10 @@ cen en vss 1p
 vtestreq test_source vss pwl(0 0 {test_at} 0 {test_at+10u} {vdd})
 rtestreq test_source test 1k
 ctestreq test vss 1p
-vrange1 range1_source vss 0
+vrange1 range1_source vss pwl(0 0 {range_at} 0 {range_at+10u} {vdd} {range_back} {vdd} {range_back+10u} 0)
 rrange1 range1_source range1 1k
 crange1 range1 vss 1p
-vrange0 range0_source vss pwl(0 0 {range_at} 0 {range_at+10u} {vdd} {range_back} {vdd} {range_back+10u} 0)
+vrange0 range0_source vss 0
 rrange0 range0_source range0 1k
 crange0 range0 vss 1p
 

@@ -8,6 +8,9 @@ xl050 d050 0 0 0 sg13_lv_pmos w=1u l=0.50u ng=1
 * the array's own unit, 12 fingers of 5.75 um
 xunit dunit 0 0 0 sg13_lv_pmos w=69u l=0.2u ng=12
 vunit sweep dunit 0
+* the wide string's unit, 108 fingers of 5.75 um: nine times the gate width
+xwide dwide 0 0 0 sg13_lv_pmos w=621u l=0.2u ng=108
+vwide sweep dwide 0
 
 vsweep sweep 0 0
 v013 sweep d013 0
@@ -24,6 +27,17 @@ xgate oxs 0 oxs oxs sg13_lv_pmos w=1u l=1u ng=1
 vwell well 0 dc {vg} ac 1
 viw well wellj 0
 xwell wellj 0 ddnwpsub w=7.88u l=7.17u
+* and the wide unit's 21.8 um by 18.67 um well
+viw_wide well wellj_wide 0
+xwell_wide wellj_wide 0 ddnwpsub w=21.8u l=18.67u
+
+* the same wells at the output end of the string with VOUT near its top,
+* 0.17 V below the supply, where the reverse bias is largest
+vtop top 0 dc {vdd - 0.17} ac 1
+viw_top top topj 0
+xwell_top topj 0 ddnwpsub w=7.88u l=7.17u
+viw_top_wide top topj_wide 0
+xwell_top_wide topj_wide 0 ddnwpsub w=21.8u l=18.67u
 
 * thermal voltage, for the off-current density
 bvt thermal 0 v=8.617333e-5*(temper + 273.15)
@@ -37,6 +51,10 @@ let vt = v(thermal)[0]
 * resistance from the points at -0.1 and +0.1 mV
 let unit_mohm = 0.2e-3/(i(vunit)[21] - i(vunit)[19])/1e6
 echo r_unit_mohm = $&unit_mohm
+let wide_mohm = 0.2e-3/(i(vwide)[21] - i(vwide)[19])/1e6
+echo r_wide_mohm = $&wide_mohm
+let wide_ratio = unit_mohm/wide_mohm
+echo wide_conductance_ratio = $&wide_ratio
 foreach len 013 020 030 050
   let cur = i(v$len)
   let rw = 0.2e-3/(cur[21] - cur[19])
@@ -51,8 +69,16 @@ let ig = i(vig)[0]/1e-15
 echo gate_current_fa_per_um2 = $&ig
 let iw = i(viw)[0]/1e-15
 echo well_leakage_fa = $&iw
+let iw_wide = i(viw_wide)[0]/1e-15
+echo wide_well_leakage_fa = $&iw_wide
 ac lin 1 1k 1k
 let cw = imag(i(viw))/(2*pi*1e3)/1e-15
 echo well_capacitance_ff = $&cw
+let cw_wide = imag(i(viw_wide))/(2*pi*1e3)/1e-15
+echo wide_well_capacitance_ff = $&cw_wide
+let cw_top = imag(i(viw_top))/(2*pi*1e3)/1e-15
+echo well_capacitance_top_ff = $&cw_top
+let cw_top_wide = imag(i(viw_top_wide))/(2*pi*1e3)/1e-15
+echo wide_well_capacitance_top_ff = $&cw_top_wide
 .endc
 .end

@@ -298,12 +298,19 @@ def cost(figures):
             + 10.0 * max(0.0, figures.uniform_worst - SETTLE_LIMIT))
 
 
-def search(evaluations=900, sections=50, starts=STARTS):
+def search(evaluations=900, sections=50, starts=STARTS, cf=None):
     """Compass search from each start, on steps halved down to 0.01 Cw (0.001 for Cf).
 
-    The evaluation count is shared out evenly between the starts. Returns the
-    best network that meets the constraints, its figures and the count used.
+    The evaluation count is shared out evenly between the starts. A Cf given
+    holds Cf there and searches the taps alone. Returns the best network that
+    meets the constraints, its figures and the count used.
     """
+    first_steps = FIRST_STEPS.copy()
+    if cf is not None:
+        if _number(cf, "Cf") < LOWEST[-1] or cf > HIGHEST[-1]:
+            raise MeasurementError(f"Cf {cf:g} lies outside {LOWEST[-1]:g} to {HIGHEST[-1]:g} Cw")
+        starts = tuple(tuple(start[:-1]) + (cf,) for start in starts)
+        first_steps[-1] = 0.0
     if evaluations < len(starts):
         raise MeasurementError(f"{evaluations} evaluations cannot cover {len(starts)} starts")
     seen = {}
@@ -322,12 +329,14 @@ def search(evaluations=900, sections=50, starts=STARTS):
     for start in starts:
         budget = len(seen) + share
         point = np.array(start, dtype=float)
-        steps = FIRST_STEPS.copy()
+        steps = first_steps.copy()
         best = score(point)
-        while len(seen) < budget and steps[-1] >= 0.001:
+        while len(seen) < budget and steps[0] >= 0.01:
             moved = False
             for i in range(len(point)):
                 for sign in (1.0, -1.0):
+                    if steps[i] == 0.0:
+                        continue
                     trial = point.copy()
                     trial[i] = np.clip(trial[i] + sign * steps[i], LOWEST[i], HIGHEST[i])
                     if len(seen) >= budget:
@@ -346,8 +355,13 @@ def search(evaluations=900, sections=50, starts=STARTS):
     return network, figures, len(seen)
 
 
-def generator_network(text):
-    """The network that feedback_gen.py draws, read from its UNITS, CF_OF_CW and TAPS."""
+def generator_network(text, prefix=""):
+    """The network that feedback_gen.py draws, read from its UNITS, CF_OF_CW and TAPS.
+
+    The prefix selects another string's CF_OF_CW and TAPS (WIDE_ for the
+    wide string), which shares UNITS.
+    """
+    cf_name, taps_name = prefix + "CF_OF_CW", prefix + "TAPS"
     try:
         tree = ast.parse(text)
     except SyntaxError as error:
@@ -356,29 +370,30 @@ def generator_network(text):
     for statement in tree.body:
         if isinstance(statement, ast.Assign) and len(statement.targets) == 1:
             target = statement.targets[0]
-            if isinstance(target, ast.Name) and target.id in ("UNITS", "CF_OF_CW", "TAPS"):
+            if isinstance(target, ast.Name) and target.id in ("UNITS", cf_name, taps_name):
                 try:
                     found[target.id] = ast.literal_eval(statement.value)
                 except ValueError:
                     raise MeasurementError(f"{target.id} is not a literal") from None
-    missing = {"UNITS", "CF_OF_CW", "TAPS"} - set(found)
+    missing = {"UNITS", cf_name, taps_name} - set(found)
     if missing:
         raise MeasurementError("generator sets no " + ", ".join(sorted(missing)))
     units = found["UNITS"]
     if isinstance(units, bool) or not isinstance(units, int) or units < 2:
         raise MeasurementError(f"UNITS must be an integer above 1, not {units!r}")
     taps = []
-    for tap in found["TAPS"] if isinstance(found["TAPS"], (list, tuple)) else [found["TAPS"]]:
+    listed = found[taps_name]
+    for tap in listed if isinstance(listed, (list, tuple)) else [listed]:
         if not isinstance(tap, (list, tuple)) or len(tap) != 2:
             raise MeasurementError(f"a generator tap must be (node, size), not {tap!r}")
         node, size = tap
         if isinstance(node, bool) or not isinstance(node, int) or not 0 < node < units:
             raise MeasurementError(f"tap node {node!r} is not an inner node of {units}")
         taps.append((node / units, size))
-    nodes = ", ".join(str(node) for node, _ in found["TAPS"])
+    nodes = ", ".join(str(round(position * units)) for position, _ in taps)
     sizes = ", ".join(f"{size:g}" for _, size in taps)
     name = f"generator: nodes {nodes} of {units} with {sizes}" if taps else "generator: no taps"
-    return checked(Network(found["CF_OF_CW"], tuple(taps), name))
+    return checked(Network(found[cf_name], tuple(taps), name))
 
 
 def _describe(network):
@@ -411,6 +426,8 @@ def main(argv=None):
     parser.add_argument("--evaluations", type=int, default=900,
                         help="networks the search may evaluate (default 900)")
     parser.add_argument("--generator", type=pathlib.Path, default=GENERATOR)
+    parser.add_argument("--wide", action="store_true",
+                        help="the wide string: its generator network, and the search at its Cf")
     args = parser.parse_args(argv)
 
     try:
@@ -422,9 +439,10 @@ def main(argv=None):
             Network(0.45),
             Network(0.02, ((0.43, 0.07), (0.60, 0.13), (0.77, 0.22))),
             Network(0.017, ((0.29, 0.15), (0.49, 0.34), (0.83, 0.15))),
-            generator_network(text),
+            generator_network(text, "WIDE_" if args.wide else ""),
         ]
-        chosen, _, used = search(args.evaluations, args.sections)
+        held = networks[-1].cf if args.wide else None
+        chosen, _, used = search(args.evaluations, args.sections, cf=held)
         networks.append(Network(chosen.cf, chosen.taps, "search: " + _describe(chosen)))
 
         rows = [["Network", "Cf/Cw", "tt", "tt, ff worst", "Slow corner, worst",

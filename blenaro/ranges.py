@@ -118,7 +118,8 @@ COLUMNS = {
 }
 
 # the output that carries each range, and the output it is held against
-OUTPUTS = {10.0: ("vout", None, None), 100.0: ("vout_x10", "vout", 10.0)}
+OUTPUTS = {1.0: ("vout", None, None), 10.0: ("vout", None, None),
+           100.0: ("vout_x10", "vout", 10.0)}
 
 
 def main(argv=None):

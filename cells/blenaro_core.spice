@@ -1,10 +1,10 @@
-* converter core: feedback network, converter and readback op-amps, ten-times
+* converter core: feedback networks, converter and readback op-amps, ten-times
 * output, bias, switches
 * junction areas: the kit's MOS subcircuits compute as, ad, ps and pd from w,
 * l and the finger count when they are not given, as here; wiring on the long
 * nets is estimated below until the blocks are drawn
 .subckt blenaro_core vdd vss vg vg_ret we vout vout_x10 test_in vsense bias_en amp_en hold
-+ short test_en
++ short test_en wide
 
 * control drivers, both polarities
 xbias_n bias_n bias_en vdd vss driver
@@ -17,6 +17,8 @@ xshort_n short_n short vdd vss driver
 xshort_p short_p short_n vdd vss driver
 xtest_n test_n test_en vdd vss driver
 xtest_p test_p test_n vdd vss driver
+xwide_n wide_n wide vdd vss driver
+xwide_p wide_p wide_n vdd vss driver
 
 * bias
 xbias vdd vss bias_p bias_n ibias_tia ibias_buffer ibias_x10 beta_bias
@@ -24,6 +26,9 @@ xbias vdd vss bias_p bias_n ibias_tia ibias_buffer ibias_x10 beta_bias
 * converter
 xtia vg we vout vdd vss ibias_tia bias_p bias_n amp_p amp_n miller_opamp
 xfeedback we vout vss feedback_network
+
+* wide string of the 1 GOhm range, beside the first while wide is high
+xfeedback_wide we vout vg wide_p wide_n vdd vss feedback_network_wide
 
 * ten-times output, outside the loop
 * the divider returns to its own pin, vg_ret: its current, (vout - vg)/ru,
