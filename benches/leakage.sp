@@ -9,6 +9,13 @@ leakage: electrode node awake with no signal and the test path open
 vref_low ref_low vss {vg}
 vref_high ref_high ref_low 10u
 xref ref_low ref_high reference_unit
+.include ../cells/reference_unit_wide.spice
+vref_wide ref_wide ref_low 10u
+xref_wide ref_low ref_wide reference_unit_wide
+
+* the wide string joins the array in the 1 GOhm range
+vwide_flag wide_flag 0 {wide_on}
+rwide_flag wide_flag 0 1
 
 .control
 set num_threads=1
@@ -21,9 +28,15 @@ op
 
 * unit conductance from 10 uV, far inside the linear range
 let unit_siemens = -i(vref_high)/10e-6
+let wide_siemens = -i(vref_wide)/10e-6
 
-* currents into the electrode node: array end, electrode, everything else
+* currents into the electrode node: array ends, electrode, everything else;
+* in the 1 GOhm range the wide string's first well, behind T wide, leaks
+* into the electrode too, so its first unit is the array's end there
 let array_in = unit_siemens*(v(xcore.xfeedback.s1) - v(we))
+if v(wide_flag) > 0.5
+  let array_in = array_in + wide_siemens*(v(xcore.xfeedback_wide.s1) - v(xcore.xfeedback_wide.near))
+end
 let electrode_in = (v(vg) - v(we))/1e12
 let leak_in = -(array_in + electrode_in)
 let output_in = unit_siemens*(v(xcore.xfeedback.s279) - v(vout))

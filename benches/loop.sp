@@ -7,9 +7,16 @@ von on vss {vdd}
 voff off vss 0
 vshort short_ctl vss 0
 vtest test_ctl vss 0
+
+* range in GOhm: 1 switches the wide string in beside the first
+.param range=10
+.param wide_on={range < 5 ? 1 : 0}
+vwide wide_on vss {wide_on*vdd}
+vwide_n wide_off vss {(1 - wide_on)*vdd}
 xbias vdd vss on off ibias ibias_spare ibias_x10 beta_bias
 xamp vg we amp_out vdd vss ibias on off on off miller_opamp
 xfeedback we vout vss feedback_network
+xfeedback_wide we vout vg wide_on wide_off vdd vss feedback_network_wide
 xx10 vout x10_feedback vout_x10 vdd vss vg ibias_x10 on off x10_amp
 xdivider vout_x10 x10_feedback vg_ret vss range_divider
 cout_x10 vout_x10 vss 2p

@@ -1,7 +1,12 @@
 * the sequencer in Icarus through d_cosim, with its clock, reset and requests
 * through their source impedance; a deck moves a request by setting its time
 * after this include (a time past the record leaves it idle)
-.param enable_at=1m test_at=10 range_at=10 range_back=20
+.param enable_at=1m test_at=10 range_back=20
+
+* range in GOhm: 1 requests the wide string (RANGE 10) before EN
+.param range=10
+.param wide_on={range < 5 ? 1 : 0}
+.param range_at={range < 5 ? 0.1m : 10}
 
 vclk clk_source vss pulse(0 {vdd} 0.5m 10u 10u 490u 1m)
 rclk clk_source clk 1k

@@ -1,8 +1,8 @@
 #!/bin/sh
 # Writes the wake-up deck's settled-loop circuit: the same netlist with the
 # sequencer's co-simulation and bridges removed and the cell outputs held at
-# the ready state of the 10 GOhm string (BIAS_EN and AMP_EN high, HOLD,
-# SHORT, TEST_EN and WIDE low).
+# the ready state (BIAS_EN and AMP_EN high, HOLD, SHORT and TEST_EN low, WIDE
+# as the deck's range asks).
 # d_cosim runs its Icarus image once a session, so the operating points that
 # follow the transient are taken on this second circuit.
 # usage: settled_deck.sh DECK OUT
@@ -18,7 +18,7 @@ vready_amp amp_cell vss {vdd}
 vready_hold hold_cell vss 0
 vready_short short_cell vss 0
 vready_test test_cell vss 0
-vready_wide wide vss 0
+vready_wide wide vss {wide_on*vdd}
 vready_flag ready vss {vdd}
 .end
 CELLS

@@ -1,7 +1,10 @@
-wakeup: whole converter with the sequencer, enable to settled output at -5 pA
+wakeup: whole converter with the sequencer, enable to settled output
 
 .include converter.inc
-iin 0 we dc -5p
+
+* -5 pA, and -50 pA in the 1 GOhm range
+.param input={range < 5 ? -50p : -5p}
+iin 0 we dc {input}
 
 * record length: 300 ms, three times the 100 ms limit, so that an output that
 * enters the 1% band near READY and leaves it again on an overshoot is seen
@@ -27,15 +30,17 @@ let vout = v(vout) - v(vss)
 let ready = v(ready) - v(vss)
 wrdata wakeup.dat vout ready
 
-* settled loop at -5 pA and at zero, on the same netlist without the
+* settled loop at the input current and at zero, on the same netlist without the
 * sequencer and with its outputs held at the ready state
 shell sh $ROOT/benches/settled_deck.sh run.sp settled.cir
 source settled.cir
 op
 let level = v(vout) - v(vss)
 let ground = v(vg) - v(vss)
+let input = @iin[dc]
 set final = $&level
 set ground = $&ground
+set input = $&input
 alter iin dc = 0
 op
 let level = v(vout) - v(vss)
@@ -44,7 +49,7 @@ let input_offset_mv = 1000*(v(we) - v(vg))
 let output_offset_mv = 1000*(v(vout) - v(vg))
 echo input_offset_mv = $&input_offset_mv
 echo output_offset_mv = $&output_offset_mv
-echo final zero vg enable > wakeup_levels.dat
-echo $final $zero $ground 1e-3 >> wakeup_levels.dat
+echo final zero vg enable current > wakeup_levels.dat
+echo $final $zero $ground 1e-3 $input >> wakeup_levels.dat
 .endc
 .end

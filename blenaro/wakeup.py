@@ -65,19 +65,19 @@ def unsettled_figures(t, vout, ready, final, zero, vg, enable, current):
 
 def _options(parser):
     parser.add_argument("--levels", required=True,
-                        help="one-row file with final, zero, vg and enable")
-    parser.add_argument("--current", type=float, required=True,
-                        help="input current in A, such as -5e-12")
+                        help="one-row file with final, zero, vg, enable and the input current")
 
 
 def _measure(args):
     record = wrdata.read(args.file, ["time", "vout", "ready"])
-    levels = wrdata.read(args.levels, ["final", "zero", "vg", "enable"])
+    levels = wrdata.read(args.levels, ["final", "zero", "vg", "enable", "current"])
     if len(levels["final"]) != 1:
         raise MeasurementError(f"{args.levels}: expected one row of levels")
     level = {name: float(column[0]) for name, column in levels.items()}
+    if level["current"] == 0:
+        raise MeasurementError(f"{args.levels}: the input current is zero")
     values = (record["time"], record["vout"], record["ready"], level["final"],
-              level["zero"], level["vg"], level["enable"], args.current)
+              level["zero"], level["vg"], level["enable"], level["current"])
     try:
         return wakeup_figures(*values)
     except NotSettledError as error:

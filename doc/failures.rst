@@ -657,3 +657,18 @@ Fix: the converter's benches start the solver with VOUT_X10 and x10_amp's
 inverting input at VG (a .nodeset in benches/converter.inc), which is where
 sleep holds them. The bench then ran at that corner, and the whole run that
 followed measured test_entry there (2.04%, pending as out of reach).
+
+Wide unit in wide fingers
+-------------------------
+
+Seen: the first wide unit was 621 um in 36 fingers of 17.25 um, which keeps
+its well square. The unit bench gave it 5.39 times the 69 um unit's
+conductance at tt_37C_1v20 (5.31 at ss_30C_1v08, 5.46 at ff_45C_1v32), not
+nine, so the wide string would have been about 1.9 GOhm. The kit's PSP model
+gives a narrow finger more off-current per micrometre of width than a wide
+one.
+
+Fix: the wide unit keeps the 5.75 um finger of the 10 GOhm unit, 108 fingers
+in three rows of 36 in one well, and the unit bench then reads exactly nine
+times the conductance at all three corners (``signoff sim
+signoff/blenaro.toml unit``, figure ``wide_conductance_ratio``).

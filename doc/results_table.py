@@ -28,11 +28,11 @@ README = Path("README.md")
 DATASHEET = Path("doc/datasheet.md")
 CONFIGURATION = [Path("signoff/blenaro.limits.toml"), Path("signoff/blenaro.toml")]
 
-# what each row simulates; every converter bench has the extracted array
-EXTRACTED = "transistors, extracted array"
+# what each row simulates; every converter bench has both arrays extracted
+EXTRACTED = "transistors, extracted arrays"
 SOURCES = {
     "buffer_phase_margin": "transistors, schematic",
-    "supply_powerdown": "transistors, extracted array, routed sequencer on the kit's cells",
+    "supply_powerdown": "transistors, extracted arrays, routed sequencer on the kit's cells",
     "bias_startup": "transistors, schematic",
     "model_agreement": "model against transistors, schematic array",
     "model_gain_typ": "model, parameters from block simulations",
@@ -77,8 +77,8 @@ def summary(run):
             f"verdict {report['verdict']}. Worst is the worst value over the "
             f"corners (and mismatch samples) that the row names, at Where; "
             f"'on the schematic' is the sign-off's word for a run in which any "
-            f"cell is a schematic: in every converter row here the feedback "
-            f"array is its extracted layout (wiring capacitance, each unit's "
+            f"cell is a schematic: in every converter row here both feedback "
+            f"arrays are their extracted layouts (wiring capacitance, each unit's "
             f"fingers merged) and the op-amps, x10_amp, its divider, the bias and the switches are "
             f"schematics; the model's two rows compare the model with the "
             f"converter on the generator's schematic array. Rows that miss or were not measured stand in "
@@ -134,7 +134,7 @@ def offsets(run):
         found = _printed(run, "wakeup", corner, "run.log", ["output_offset_mv", "input_offset_mv"])
         lines.append(f"| {corner} | {found['output_offset_mv']:.2f} mV | {found['input_offset_mv']:.3f} mV |")
     return [f"Settled converter at zero input, wakeup bench of the whole run of {_stamp(run)} "
-            "(transistors, extracted array).", ""] + lines
+            "(transistors, extracted arrays).", ""] + lines
 
 
 def ten_times(run):
@@ -228,13 +228,16 @@ def ranges(run):
     for corner in CORNERS:
         lines.append(_range_row(run / "spec" / "linearity" / corner / "linearity.dat", "vout",
                                 "VOUT, 10 GOhm", corner, "linearity bench", supply[corner]))
-        folders = sorted((run / "spec" / "range").glob(f"{corner}_range_100*"))
-        if len(folders) != 1:
-            raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} in {run}")
-        lines.append(_range_row(folders[0] / "range.dat", "vout_x10", "VOUT_X10, 100 GOhm", corner,
-                                "range bench", supply[corner]))
+        for pattern, output, label in (("_range_1.*", "vout", "VOUT, 1 GOhm"),
+                                       ("_range_100*", "vout_x10", "VOUT_X10, 100 GOhm")):
+            folders = sorted((run / "spec" / "range").glob(corner + pattern))
+            if len(folders) != 1:
+                raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} "
+                                 f"matching {pattern} in {run}")
+            lines.append(_range_row(folders[0] / "range.dat", output, label, corner,
+                                    "range bench", supply[corner]))
     return [f"Each output's slope between the two currents that put it 20 mV and 200 mV above VG, "
-            f"whole run of {_stamp(run)} (transistors, extracted array). Positive currents flow into WE "
+            f"whole run of {_stamp(run)} (transistors, extracted arrays). Positive currents flow into WE "
             "and lower the output. The span extends the window's line to 150 mV from either rail, "
             "where the output stage still keeps its gain at the top; it is an estimate, not a "
             "simulated point, and its ends are the currents that put the output 150 mV above VSS "

@@ -65,8 +65,8 @@ def test_unsettled_record_still_gives_error_at_ready(tmp_path, capsys):
     data = tmp_path / "wakeup.dat"
     data.write_text("\n".join(lines) + "\n")
     levels = tmp_path / "levels.dat"
-    levels.write_text("final zero vg enable\n0.352 0.302 0.3 1e-3\n")
-    assert main([str(data), "--levels", str(levels), "--current=-5e-12"]) == 0
+    levels.write_text("final zero vg enable current\n0.352 0.302 0.3 1e-3 -5e-12\n")
+    assert main([str(data), "--levels", str(levels)]) == 0
     captured = capsys.readouterr()
     out = dict(line.split(" = ") for line in captured.out.splitlines())
     assert "settle_ms" not in out
@@ -109,3 +109,29 @@ def test_peak_after_the_record_is_refused():
     t, vout, _ = record()
     with pytest.raises(MeasurementError):
         peak_ratio(t, vout, 0.352, 0.3, 1.0)
+
+
+def test_levels_give_the_current(tmp_path, capsys):
+    t, vout, ready = record()
+    lines = [" time            vout            ready"]
+    lines += [f" {a: .8e} {b: .8e} {c: .8e}" for a, b, c in zip(t, vout, ready)]
+    data = tmp_path / "wakeup.dat"
+    data.write_text("\n".join(lines) + "\n")
+    levels = tmp_path / "levels.dat"
+    levels.write_text("final zero vg enable current\n0.352 0.302 0.3 1e-3 -50e-12\n")
+    assert main([str(data), "--levels", str(levels)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["gain_gohm"]) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["final zero vg enable\n0.352 0.302 0.3 1e-3\n",
+                                  "final zero vg enable current\n0.352 0.302 0.3 1e-3 0\n"])
+def test_levels_without_a_current_fail(tmp_path, text):
+    t, vout, ready = record()
+    lines = [" time            vout            ready"]
+    lines += [f" {a: .8e} {b: .8e} {c: .8e}" for a, b, c in zip(t, vout, ready)]
+    data = tmp_path / "wakeup.dat"
+    data.write_text("\n".join(lines) + "\n")
+    levels = tmp_path / "levels.dat"
+    levels.write_text(text)
+    assert main([str(data), "--levels", str(levels)]) != 0
