@@ -116,8 +116,9 @@ build/model/blenaro_tia.osdi: model/blenaro_tia.va
 
 # records too long for CI, on the model with its parameters from the model
 # bench at each corner: VOUT's transfer curve with its linearity, VOUT_X10's
-# curve over its own output window, and the slow corner's wake-up to its
-# settled output; recorded in doc/model.rst, failures too. A record that fails
+# curve over its own output window, VOUT's curve in the 1 GOhm range with its
+# gain and linearity, and the slow corner's wake-up to its settled output;
+# recorded in doc/model.rst, failures too. A record that fails
 # does not stop the others, and the target then exits 1. The records add the
 # drawn array's wiring to the bench's parameters. signoff sim exits 1 where a
 # tt-only row is missed at another corner, so the bench's parameters are
@@ -134,6 +135,8 @@ model-records: model extracted
 	  test -s build/model_records/$$corner/spec/model/$$corner/model_parameters.json || exit 1; \
 	  python3 -m blenaro.model transfer build/model_records/$$corner/spec/model/$$corner --wiring $(WIRING) \
 	    > build/model_records/transfer.$$corner.log 2>&1 || status=1; \
+	  python3 -m blenaro.model wide build/model_records/$$corner/spec/model/$$corner --wiring $(WIRING) \
+	    > build/model_records/wide.$$corner.log 2>&1 || status=1; \
 	done; \
 	python3 -m blenaro.model wakeup build/model_records/ss_30C_1v08/spec/model/ss_30C_1v08 --stop 1.6 --wiring $(WIRING) \
 	  > build/model_records/wakeup.ss_30C_1v08.log 2>&1 || status=1; \

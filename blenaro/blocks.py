@@ -122,36 +122,57 @@ def divider_resistance(conductance, r1, r2):
 
 # benches
 
-def unit_bench(folder, header, root, units):
-    """The reference unit's small-signal conductance at its share of the string's voltages."""
+def unit_bench(folder, header, root, units, cell="reference_unit", name="unit"):
+    """A reference unit's small-signal conductance at its share of the string's voltages, fitted to the unit law."""
     biases = [bias / units for bias in STRING_BIASES_V]
     control = [CONTROL]
     for index, bias in enumerate(biases):
         control.append(f"alter vunit dc = {bias:.9g}\nac lin 1 1m 1m\n"
                        f"let g = real(-i(vunit))\necho unit_siemens_{index} = $&g\n")
-    deck = folder / "unit.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text(
-        head("unit: reference unit conductance against its voltage", header)
-        + f'.include "{root}/cells/reference_unit.spice"\n'
-        + "xunit near far reference_unit\nvnear near 0 0\nvunit far near dc 0 ac 1\n"
+        head(f"{name}: {cell} conductance against its voltage", header)
+        + f'.include "{root}/cells/{cell}.spice"\n'
+        + f"xunit near far {cell}\nvnear near 0 0\nvunit far near dc 0 ac 1\n"
         + "".join(control) + ".endc\n.end\n")
     values = run(deck, folder)
     conductance = require(values, [f"unit_siemens_{k}" for k in range(len(biases))], deck)
     return fit_unit_law(biases, conductance, 1)
 
 
-def blocks_bench(folder, header, netlist, well, mims):
-    """One well, the array's cap_cmim, the T-switch and the op-amp at the corner."""
+def string_bench(folder, header, netlist, well, mims, name="string"):
+    """One well of a string and the string's cap_cmim at the corner: junction fit, leakage fit and capacitances."""
     width, length = well
-    lines = [head("blocks: well junction, MIM capacitors, switch and op-amp", header, netlist)]
-
-    # well junction
-    lines.append(f"xwell well 0 ddnwpsub w={width} l={length}\nvwell well 0 dc {WELL_BIASES_V[0]} ac 1\n")
-
-    # capacitors
+    lines = [head(f"{name}: well junction and MIM capacitors", header, netlist),
+             f"xwell well 0 ddnwpsub w={width} l={length}\nvwell well 0 dc {WELL_BIASES_V[0]} ac 1\n"]
     for tap, (length_text, width_text) in sorted(mims.items()):
         lines.append(f"xmim{tap} mim{tap} 0 cap_cmim l={length_text} w={width_text}\n"
                      f"vmim{tap} mim{tap} 0 dc 0 ac 1\n")
+
+    control = [CONTROL]
+    for index, bias in enumerate(LEAKAGE_BIASES_V):
+        control.append(f"alter vwell dc = {bias}\nop\nlet leak = -i(vwell)\necho well_leakage_{index} = $&leak\n")
+    for index, bias in enumerate(WELL_BIASES_V):
+        control.append(f"alter vwell dc = {bias}\nac lin 1 1 1\n"
+                       f"let cw = imag(-i(vwell))/(2*pi)\necho well_farad_{index} = $&cw\n")
+    for tap in sorted(mims):
+        control.append(f"let cm = imag(-i(vmim{tap}))/(2*pi)\necho mim_farad_{tap} = $&cm\n")
+    control.append(".endc\n.end\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text("".join(lines) + "".join(control))
+    values = run(deck, folder)
+
+    well_farad = require(values, [f"well_farad_{k}" for k in range(len(WELL_BIASES_V))], deck)
+    leakage = require(values, [f"well_leakage_{k}" for k in range(len(LEAKAGE_BIASES_V))], deck)
+    mim_farad = dict(zip(sorted(mims), require(values, [f"mim_farad_{tap}" for tap in sorted(mims)], deck)))
+    cj0, phi, grading = fit_junction(WELL_BIASES_V, well_farad)
+    isat, gleak = fit_leakage(LEAKAGE_BIASES_V, leakage)
+    return {"cj0": cj0, "phi": phi, "mj": grading, "isat": isat, "gleak": gleak, "mim": mim_farad}
+
+
+def blocks_bench(folder, header, netlist, well, mims):
+    """One well, the array's cap_cmim, the T-switch and the op-amp at the corner."""
+    lines = [head("blocks: switch and op-amp", header, netlist)]
 
     # T-switch, closed, 1 mV across
     lines.append("vdd vdd 0 {vdd}\nvon on 0 {vdd}\nvoff off 0 0\nvg vg 0 {vg}\n"
@@ -172,31 +193,18 @@ def blocks_bench(folder, header, netlist, well, mims):
     control = [CONTROL, "op\n",
                "let follow = v(out) - v(inp)\necho follow_offset = $&follow\n",
                "let high = v(out_high)\necho swing_high = $&high\nlet low = v(out_low)\necho swing_low = $&low\n",
-               "let ron = 1m/abs(i(vswitch))\necho switch_on_ohm = $&ron\n"]
-    for index, bias in enumerate(LEAKAGE_BIASES_V):
-        control.append(f"alter vwell dc = {bias}\nop\nlet leak = -i(vwell)\necho well_leakage_{index} = $&leak\n")
-    for index, bias in enumerate(WELL_BIASES_V):
-        control.append(f"alter vwell dc = {bias}\nac lin 1 1 1\n"
-                       f"let cw = imag(-i(vwell))/(2*pi)\necho well_farad_{index} = $&cw\n")
-    control.append("ac lin 1 1 1\n")
-    for tap in sorted(mims):
-        control.append(f"let cm = imag(-i(vmim{tap}))/(2*pi)\necho mim_farad_{tap} = $&cm\n")
-    control.append("ac dec 10 10m 100meg\nlet gain = abs(v(out)/v(inp))\nwrdata opamp.dat gain\n")
-    control.append(".endc\n.end\n")
+               "let ron = 1m/abs(i(vswitch))\necho switch_on_ohm = $&ron\n",
+               "ac dec 10 10m 100meg\nlet gain = abs(v(out)/v(inp))\nwrdata opamp.dat gain\n",
+               ".endc\n.end\n"]
     deck = folder / "blocks.sp"
     deck.write_text("".join(lines) + "".join(control))
     values = run(deck, folder)
 
-    well_farad = require(values, [f"well_farad_{k}" for k in range(len(WELL_BIASES_V))], deck)
-    leakage = require(values, [f"well_leakage_{k}" for k in range(len(LEAKAGE_BIASES_V))], deck)
-    mim_farad = dict(zip(sorted(mims), require(values, [f"mim_farad_{tap}" for tap in sorted(mims)], deck)))
     follow, high, low, ron = require(values, ["follow_offset", "swing_high", "swing_low", "switch_on_ohm"], deck)
     gain = wrdata.read(folder / "opamp.dat", ["frequency", "gain"])
     a0, fp = pole_frequency(gain["frequency"], gain["gain"])
-    cj0, phi, grading = fit_junction(WELL_BIASES_V, well_farad)
-    isat, gleak = fit_leakage(LEAKAGE_BIASES_V, leakage)
-    return {"cj0": cj0, "phi": phi, "mj": grading, "isat": isat, "gleak": gleak,
-            "mim": mim_farad, "a0": a0, "fp": fp, "vos": follow * (1 + a0) / a0,
+    return {**string_bench(folder, header, netlist, well, mims),
+            "a0": a0, "fp": fp, "vos": follow * (1 + a0) / a0,
             "vout_min": low, "vout_max": high, "ron": ron}
 
 

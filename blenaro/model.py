@@ -6,16 +6,17 @@ import pathlib
 import sys
 
 from blenaro import MeasurementError, command
-from blenaro.blocks import blocks_bench, unit_bench, x10_bench
+from blenaro.blocks import blocks_bench, string_bench, unit_bench, x10_bench
 from blenaro.linearity import WINDOW_HIGH, WINDOW_LOW
-from blenaro.modeldecks import SIGNAL, crossing, model_levels, x10_sweep
-from blenaro.modelrecords import transfer_record, wakeup_record
-from blenaro.netlists import TAPS, read_array, read_divider, read_placement, read_well, wiring_cards
+from blenaro.modeldecks import SIGNAL, crossing, model_levels, wide_sweep, x10_sweep
+from blenaro.modelrecords import transfer_record, wakeup_record, wide_record
+from blenaro.netlists import TAPS_WIDE, read_array, read_divider, read_placement, read_well, wiring_cards
 from blenaro.settling import transimpedance
 from blenaro.spice import CONTROL, environment, head, require, run
 
-# VOUT_X10 is compared at the middle of its window
-X10_POINT_V = (WINDOW_LOW + WINDOW_HIGH) / 2
+# VOUT_X10, and VOUT in the 1 GOhm range, are compared at the middle of
+# their window
+POINT_V = (WINDOW_LOW + WINDOW_HIGH) / 2
 
 X10_CELLS = ("beta_bias", "x10_amp", "range_divider")
 
@@ -30,24 +31,30 @@ CONTROL_EDGE_V = 0.02
 X10_KNEE_V = 0.01
 
 
-def parameters(array, unit, blocks, x10, vdd):
-    """The model's .model parameters from the block figures."""
+def string_cards(array, unit, string, suffix=""):
+    """One string's parameters: units between its taps, unit law, well, wiring, Cf and grading capacitors."""
     i0, vt = unit
-    units = array["units"]
     taps = array["taps"]
-    bounds = [0, *taps, units]
-    cards = {f"units{k + 1}": bounds[k + 1] - bounds[k] for k in range(TAPS + 1)}
+    bounds = [0, *taps, array["units"]]
+    cards = {f"units{k + 1}{suffix}": bounds[k + 1] - bounds[k] for k in range(len(taps) + 1)}
+    cards |= {name + suffix: value for name, value in (
+        ("i0", i0), ("vt", vt), ("cj0", string["cj0"]), ("phi", string["phi"]), ("mj", string["mj"]),
+        ("isat", string["isat"]), ("gleak", string["gleak"]), ("cf", string["mim"][0]))}
+    cards |= wiring_cards(array, suffix)
+    cards |= {f"ct{k + 1}{suffix}": string["mim"][tap] for k, tap in enumerate(taps)}
+    return cards
+
+
+def parameters(array, unit, blocks, x10, vdd, wide):
+    """The model's .model parameters from the block figures; wide holds the wide string's array, unit and blocks."""
+    wide_array, wide_unit, wide_blocks = wide
+    cards = string_cards(array, unit, blocks)
+    cards |= string_cards(wide_array, wide_unit, wide_blocks, "_wide")
     cards |= {
-        "i0": i0, "vt": vt,
-        "cj0": blocks["cj0"], "phi": blocks["phi"], "mj": blocks["mj"],
-        "isat": blocks["isat"], "gleak": blocks["gleak"],
-        **wiring_cards(array),
-        "cf": blocks["mim"][0],
-        **{f"ct{k + 1}": blocks["mim"][tap] for k, tap in enumerate(taps)},
         "a0": blocks["a0"], "fp": blocks["fp"], "vos": blocks["vos"],
         "vout_min": blocks["vout_min"], "vout_max": blocks["vout_max"],
         "rout": OUTPUT_RESISTANCE,
-        "ron_hold": blocks["ron"], "ron_short": blocks["ron"],
+        "ron_hold": blocks["ron"], "ron_short": blocks["ron"], "ron_wide": blocks["ron"],
         "vlogic": vdd / 2, "vedge": CONTROL_EDGE_V,
         "a10": x10["a10"], "voff10": x10["voff10"],
         "vx10_min": x10["vx10_min"], "vx10_max": x10["vx10_max"],
@@ -65,18 +72,24 @@ def agreement_pct(model, transistors, vg):
     return 100.0 * abs(model - transistors) / abs(span)
 
 
-def converter_bench(folder, header, netlist, root, array, currents):
-    """VOUT and VOUT_X10 above VG of the whole converter on transistors, settled at each input current."""
+def converter_bench(folder, header, netlist, root, arrays, currents, gigaohms=10):
+    """VOUT and VOUT_X10 above VG of the whole converter on transistors, settled at each input current.
+
+    The arrays are the narrow and the wide string's netlists; gigaohms is the
+    benches' range parameter (1 switches the wide string in).
+    """
     steps = []
     for index, current in enumerate(currents):
         steps.append(f"alter iin dc = {current:.9g}\nop\n"
                      f"let level = v(vout) - v(vg)\necho vout_{index} = $&level\n"
                      f"let level = v(vout_x10) - v(vg)\necho x10_{index} = $&level\n")
-    deck = folder / "converter.sp"
+    name = "converter" if gigaohms == 10 else f"converter_{gigaohms}g"
+    deck = folder / f"{name}.sp"
     deck.write_text(
-        head("converter: settled outputs of the whole converter", header, netlist)
-        + f'.include "{array}"\n'
+        head(f"{name}: settled outputs of the whole converter in the {gigaohms} GOhm range", header, netlist)
+        + "".join(f'.include "{array}"\n' for array in arrays)
         + f'.include "{root}/benches/controls.inc"\n.include "{root}/benches/converter.inc"\n'
+        + f".param range={gigaohms}\n"
         + "iin 0 we dc 0\n" + CONTROL + "".join(steps) + ".endc\n.end\n")
     values = run(deck, folder)
     count = len(currents)
@@ -87,32 +100,48 @@ def converter_bench(folder, header, netlist, root, array, currents):
 def bench(folder, header, netlist, root, osdi, vdd):
     """Block simulations, the model's parameters and its agreement with the transistors.
 
-    The array is the generator's schematic, in the block simulations and in the
-    whole converter alike, so the model is compared with the same array that it
-    was given.
+    The arrays are the generator's schematics, in the block simulations and in
+    the whole converter alike, so the model is compared with the same arrays
+    that it was given.
     """
     schematic = root / "cells/feedback_array.spice"
+    wide_schematic = root / "cells/feedback_array_wide.spice"
     array = read_array(schematic.read_text())
     well = read_well((root / "cells/feedback_network.spice").read_text())
+    wide_array = read_array(wide_schematic.read_text(), "feedback_array_wide", TAPS_WIDE)
+    wide_well = read_well((root / "cells/feedback_network_wide.spice").read_text())
     divider = read_divider((root / "cells/range_divider.spice").read_text())
     placement = read_placement((root / "cells/blenaro_core.spice").read_text(), X10_CELLS)
     unit = unit_bench(folder, header, root, array["units"])
+    wide_unit = unit_bench(folder, header, root, wide_array["units"], "reference_unit_wide", "unit_wide")
     blocks = blocks_bench(folder, header, netlist, well, array["mim"])
+    wide_blocks = string_bench(folder, header, netlist, wide_well, wide_array["mim"], "string_wide")
     x10 = x10_bench(folder, header, netlist, placement, divider)
-    cards = parameters(array, unit, blocks, x10, vdd)
+    cards = parameters(array, unit, blocks, x10, vdd, (wide_array, wide_unit, wide_blocks))
     (folder / "model_parameters.json").write_text(json.dumps(cards, indent=1) + "\n")
 
-    # the model finds the current that puts VOUT_X10 mid-window
+    # the model finds the current that puts VOUT_X10 mid-window, and the one
+    # that puts VOUT mid-window in the 1 GOhm range
     _, window_current, _, window_x10 = x10_sweep(folder, header, osdi, cards)
-    point = crossing(window_current, window_x10, X10_POINT_V)
+    point = crossing(window_current, window_x10, POINT_V)
+    _, wide_current, wide_vout = wide_sweep(folder, header, osdi, cards)
+    wide_point = crossing(wide_current, wide_vout, POINT_V)
 
     currents = [SIGNAL, 0.0, point]
+    arrays = (schematic, wide_schematic)
     (model_signal, model_zero, _), (_, _, model_x10) = model_levels(folder, header, osdi, cards, currents)
-    (signal, zero, vout_level), (_, _, x10_level) = converter_bench(folder, header, netlist, root, schematic,
-                                                                    currents)
+    (signal, zero, vout_level), (_, _, x10_level) = converter_bench(folder, header, netlist, root, arrays, currents)
     if not WINDOW_LOW <= x10_level <= WINDOW_HIGH:
         raise MeasurementError(f"the transistors' VOUT_X10 stands {x10_level * 1e3:.1f} mV above VG at "
                                f"{point * 1e12:.4g} pA, outside its window")
+
+    wide_currents = [wide_point, 0.0]
+    (model_wide, model_wide_zero), _ = model_levels(folder, header, osdi, cards, wide_currents, "model_wide",
+                                                    wide=True)
+    (wide_level, wide_zero), _ = converter_bench(folder, header, netlist, root, arrays, wide_currents, 1)
+    if not WINDOW_LOW <= wide_level <= WINDOW_HIGH:
+        raise MeasurementError(f"the transistors' VOUT stands {wide_level * 1e3:.1f} mV above VG at "
+                               f"{wide_point * 1e12:.4g} pA in the 1 GOhm range, outside its window")
     return {
         "error_pct": agreement_pct(model_signal, signal, 0.0),
         "gain_gohm": transimpedance(model_signal, model_zero, SIGNAL) / 1e9,
@@ -132,6 +161,15 @@ def bench(folder, header, netlist, root, osdi, vdd):
         "r1_ohm": x10["r1"],
         "r2_ohm": x10["r2"],
         "divider_ratio": 1 + x10["r1"] / x10["r2"],
+        "wide_error_pct": agreement_pct(model_wide, wide_level, 0.0),
+        "wide_current_pa": wide_point * 1e12,
+        "wide_gain_gohm": transimpedance(model_wide, model_wide_zero, wide_point) / 1e9,
+        "wide_transistor_gain_gohm": transimpedance(wide_level, wide_zero, wide_point) / 1e9,
+        "wide_model_offset_mv": model_wide_zero * 1e3,
+        "wide_transistor_offset_mv": wide_zero * 1e3,
+        "wide_string_gohm": wide_array["units"] * wide_unit[1] / wide_unit[0] / 1e9,
+        "wide_cj0_ff": wide_blocks["cj0"] * 1e15,
+        "wide_cf_pf": wide_blocks["mim"][0] * 1e12,
     }
 
 
@@ -143,6 +181,9 @@ def main(argv=None):
     transfer = commands.add_parser("transfer", help="transfer curves from a bench run's folder")
     transfer.add_argument("folder")
     transfer.add_argument("--wiring", help="extracted array whose wiring capacitors the record adds")
+    wide = commands.add_parser("wide", help="transfer curve in the 1 GOhm range from a bench run's folder")
+    wide.add_argument("folder")
+    wide.add_argument("--wiring", help="extracted array whose wiring capacitors the record adds")
     wake = commands.add_parser("wakeup", help="wake-up from a bench run's folder")
     wake.add_argument("folder")
     wake.add_argument("--wiring", help="extracted array whose wiring capacitors the record adds")
@@ -160,6 +201,8 @@ def main(argv=None):
                          float(environment("SIGNOFF_VDD")))
         if args.record == "transfer":
             return transfer_record(args.folder, osdi, args.wiring)
+        if args.record == "wide":
+            return wide_record(args.folder, osdi, args.wiring)
         return wakeup_record(args.folder, osdi, args.rtl, args.stop, args.wiring)
 
     return command.emit("blenaro.model", measure)

@@ -17,8 +17,10 @@ SIGNAL = -5e-12
 SWEEP_LOW_V = 0.010
 SWEEP_HIGH_V = 0.240
 
-# probe current that finds VOUT_X10's slope near zero input
+# probe currents that find VOUT_X10's slope near zero input, and VOUT's in
+# the 1 GOhm range
 X10_PROBE = 0.1e-12
+WIDE_PROBE = 10e-12
 
 # fixture shared by the model's decks, as in the converter's benches
 FIXTURE = """vvss vss 0 {-vg}
@@ -34,6 +36,11 @@ cout_x10 vout_x10 vss 2p
 """
 
 READY_STATE = "vamp amp_en vss {vdd}\nvhold hold vss 0\nvshort short vss 0\n"
+
+
+def range_control(wide):
+    """WIDE high for the 1 GOhm range, low for the 10 GOhm range."""
+    return "vwide wide vss {vdd}\n" if wide else "vwide wide vss 0\n"
 
 
 def model_card(cards):
@@ -52,11 +59,11 @@ def corner_lines(header):
 
 def model_head(title, header, osdi, cards, circuit):
     return (title + "\n" + corner_lines(header) + FIXTURE + circuit
-            + "ntia we vout vout_x10 vg vss amp_en hold short converter\n" + model_card(cards)
+            + "ntia we vout vout_x10 vg vss amp_en hold short wide converter\n" + model_card(cards)
             + ".control\n" + f"pre_osdi {osdi}\n" + "set num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
 
 
-def model_levels(folder, header, osdi, cards, currents, name="model"):
+def model_levels(folder, header, osdi, cards, currents, name="model", wide=False):
     """VOUT and VOUT_X10 above VG, settled at each input current, as two lists."""
     steps = []
     for index, current in enumerate(currents):
@@ -66,7 +73,7 @@ def model_levels(folder, header, osdi, cards, currents, name="model"):
     deck = folder / f"{name}.sp"
     deck.write_text(
         model_head(f"{name}: Verilog-A converter, settled outputs", header, osdi, cards,
-                   READY_STATE + "iin 0 we dc 0\n")
+                   READY_STATE + range_control(wide) + "iin 0 we dc 0\n")
         + "".join(steps) + ".endc\n.end\n")
     values = run(deck, folder)
     count = len(currents)
@@ -74,12 +81,12 @@ def model_levels(folder, header, osdi, cards, currents, name="model"):
             require(values, [f"x10_{k}" for k in range(count)], deck))
 
 
-def sweep(folder, name, title, header, osdi, cards, first, last, points):
+def sweep(folder, name, title, header, osdi, cards, first, last, points, wide=False):
     """Input current, VOUT and VOUT_X10 above VG over a DC sweep of the input."""
     step = (last - first) / points
     deck = folder / f"{name}.sp"
     deck.write_text(
-        model_head(title, header, osdi, cards, READY_STATE + "iin 0 we dc 0\n")
+        model_head(title, header, osdi, cards, READY_STATE + range_control(wide) + "iin 0 we dc 0\n")
         + f"dc iin {first} {last + step / 2} {step}\n"
         + "let vout = v(vout) - v(vg)\nlet vout_x10 = v(vout_x10) - v(vg)\n"
         + f"wrdata {name}.dat vout vout_x10\n.endc\n.end\n")
@@ -102,17 +109,35 @@ def sweep_span(zero_above, probe_above, probe):
     return (zero_above - SWEEP_LOW_V) / resistance, (zero_above - SWEEP_HIGH_V) / resistance
 
 
+def window_sweep(folder, name, what, header, osdi, cards, output, probe, wide=False, points=40):
+    """An output at zero input, and a sweep over the currents that span its window.
+
+    A probe current toward the window's middle gives a line through the
+    zero-input output, and the sweep runs between the currents at which that
+    line stands SWEEP_LOW_V and SWEEP_HIGH_V above VG.
+    """
+    index = {"vout": 0, "vout_x10": 1}[output]
+    zero = model_levels(folder, header, osdi, cards, [0.0], f"{name}_zero", wide)[index][0]
+    if zero <= (WINDOW_LOW + WINDOW_HIGH) / 2:
+        probe = -probe
+    level = model_levels(folder, header, osdi, cards, [probe], f"{name}_probe", wide)[index][0]
+    first, last = sweep_span(zero, level, probe)
+    swept = sweep(folder, f"{name}_window", f"{name} window: Verilog-A converter over {what}", header, osdi, cards,
+                  first, last, points, wide)
+    return zero, *swept
+
+
 def x10_sweep(folder, header, osdi, cards, points=40):
     """VOUT_X10 at zero input, and a sweep over the currents that span its own window."""
-    _, (zero,) = model_levels(folder, header, osdi, cards, [0.0], "x10_zero")
+    return window_sweep(folder, "x10", "VOUT_X10's window", header, osdi, cards, "vout_x10", X10_PROBE,
+                        points=points)
 
-    # the probe moves the output toward the window's middle
-    probe = X10_PROBE if zero > (WINDOW_LOW + WINDOW_HIGH) / 2 else -X10_PROBE
-    _, (level,) = model_levels(folder, header, osdi, cards, [probe], "x10_probe")
-    first, last = sweep_span(zero, level, probe)
-    current, vout, vout_x10 = sweep(folder, "x10_window", "x10 window: Verilog-A converter over VOUT_X10's window",
-                                    header, osdi, cards, first, last, points)
-    return zero, current, vout, vout_x10
+
+def wide_sweep(folder, header, osdi, cards, points=40):
+    """VOUT at zero input in the 1 GOhm range, and a sweep over the currents that span its window there."""
+    zero, current, vout, _ = window_sweep(folder, "wide", "VOUT's window in the 1 GOhm range", header, osdi,
+                                          cards, "vout", WIDE_PROBE, wide=True, points=points)
+    return zero, current, vout
 
 
 def run_folder(path, wiring=None):

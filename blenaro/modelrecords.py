@@ -5,7 +5,8 @@ import pathlib
 
 from blenaro import MeasurementError, wrdata
 from blenaro.linearity import nonlinearity_pct
-from blenaro.modeldecks import SIGNAL, model_head, model_levels, run_folder, sweep, sweep_span, x10_sweep
+from blenaro.modeldecks import (SIGNAL, model_head, model_levels, range_control, run_folder, sweep, sweep_span,
+                                wide_sweep, x10_sweep)
 from blenaro.netlists import read_cycles
 from blenaro.ranges import slope, window_currents
 from blenaro.settling import error_pct, settle_time, value_at
@@ -49,6 +50,33 @@ def transfer_record(folder, osdi, wiring=None, first=-0.1e-12, last=-50e-12, poi
             **x10_figures(*x10_sweep(folder, header, osdi, cards))}
 
 
+def wide_figures(zero, current, vout):
+    """VOUT's window, gain and nonlinearity in the 1 GOhm range, from one sweep over that window."""
+    currents = window_currents(current, vout, 0.0)
+    gain = slope(current, vout, currents)
+    return {"wide_nonlinearity_pct": nonlinearity_pct(current, vout, 0.0),
+            "wide_zero_mv": zero * 1e3,
+            "wide_window_low_pa": currents[0] * 1e12,
+            "wide_window_high_pa": currents[1] * 1e12,
+            "wide_gain_gohm": gain / 1e9}
+
+
+def wide_record(folder, osdi, wiring=None, first=-1e-12, last=-500e-12, points=200):
+    """The model's transfer curve in the 1 GOhm range, with its gain and nonlinearity over its window.
+
+    The curve runs over ten times VOUT's span of input current. The window is
+    swept apart, from the zero-input output and a probe toward the window,
+    because it moves with the string's resistance from corner to corner.
+    """
+    folder, cards = run_folder(folder, wiring)
+    header = folder / "header.spice"
+    _, vout, _ = sweep(folder, "wide_transfer", "wide transfer: Verilog-A converter in the 1 GOhm range",
+                       header, osdi, cards, first, last, points, wide=True)
+    return {"wide_output_at_first_mv": float(vout[0]) * 1e3,
+            "wide_output_at_last_mv": float(vout[-1]) * 1e3,
+            **wide_figures(*wide_sweep(folder, header, osdi, cards))}
+
+
 def sequencer_edges(cycles, enable, period, first_edge):
     """Times at which the sequencer moves HOLD, AMP_EN, SHORT and READY after EN rises."""
     edge = first_edge + math.ceil((enable - first_edge) / period) * period
@@ -71,7 +99,8 @@ def wakeup_record(folder, osdi, rtl, stop, wiring=None, enable=1e-3, period=1e-3
         f"vhold hold vss pwl(0 {{vdd}} {follow} {{vdd}} {follow + edge} 0)\n"
         f"vshort short vss pwl(0 {{vdd}} {settle} {{vdd}} {settle + edge} 0)\n"
         f"vready ready vss pwl(0 0 {ready} 0 {ready + edge} {{vdd}})\n"
-        f"iin 0 we dc {SIGNAL}\n")
+        + range_control(False)
+        + f"iin 0 we dc {SIGNAL}\n")
     deck = folder / "wakeup.sp"
     deck.write_text(
         model_head("wakeup: Verilog-A converter from sleep at the sequencer's edges", header, osdi, cards, controls)

@@ -5,6 +5,7 @@ import re
 from blenaro import MeasurementError
 
 TAPS = 3
+TAPS_WIDE = 2
 
 SCALES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "g": 1e9, "t": 1e12}
@@ -46,21 +47,22 @@ def _string_index(node, units):
     return None
 
 
-def read_array(text):
-    """Taps, capacitors and wiring of the feedback array's netlist.
+def read_array(text, name="feedback_array", taps=TAPS):
+    """Taps, capacitors and wiring of a feedback array's netlist.
 
     The string's nodes are s0 (WE) to sN (VOUT). Cf is the cap_cmim from s0
-    to sN, and each other cap_cmim to sN is a grading capacitor at its tap.
-    Wiring capacitors are summed to the substrate, to VOUT and across units.
+    to sN, and each other cap_cmim to sN is a grading capacitor at its tap;
+    the array must have as many taps as the model gives that string. Wiring
+    capacitors are summed to the substrate, to VOUT and across units.
     """
-    ports, body = subcircuit(text, "feedback_array")
+    ports, body = subcircuit(text, name)
     string = [node for node in ports if re.fullmatch(r"s\d+", node.lower())]
     units = len(string) - 1
     if units < 2 or [f"s{k}" for k in range(units + 1)] != [node.lower() for node in string]:
-        raise MeasurementError("the feedback_array ports are not s0 to sN in order")
-    substrate = [node for node in ports if node.lower() not in {name.lower() for name in string}]
+        raise MeasurementError(f"the {name} ports are not s0 to sN in order")
+    substrate = [node for node in ports if node.lower() not in {node.lower() for node in string}]
     if len(substrate) != 1:
-        raise MeasurementError(f"the feedback_array has {len(substrate)} ports beside the string, not one")
+        raise MeasurementError(f"the {name} has {len(substrate)} ports beside the string, not one")
     substrate = substrate[0].lower()
 
     array = {"units": units, "mim": {}, "wire_to_substrate": 0.0, "wire_to_output": 0.0,
@@ -94,28 +96,31 @@ def read_array(text):
                 raise MeasurementError(f"two cap_cmim at s{tap}")
             array["mim"][tap] = (size["l"], size["w"])
     if 0 not in array["mim"]:
-        raise MeasurementError("no Cf (cap_cmim from s0 to VOUT) in the array")
-    taps = sorted(tap for tap in array["mim"] if tap > 0)
-    if len(taps) != TAPS:
-        raise MeasurementError(f"{len(taps)} grading taps in the array, the model has {TAPS}")
+        raise MeasurementError(f"no Cf (cap_cmim from s0 to VOUT) in the {name}")
+    found = sorted(tap for tap in array["mim"] if tap > 0)
+    if len(found) != taps:
+        raise MeasurementError(f"{len(found)} grading taps in the {name}, the model has {taps}")
+    taps = found
     array["taps"] = taps
     return array
 
 
-def wiring_cards(array):
+def wiring_cards(array, suffix=""):
     """Wiring capacitance across a unit, and from a node to the substrate and to VOUT, on average."""
     units = array["units"]
-    return {"cunit": array["wire_across_unit"] / units,
-            "cwire": array["wire_to_substrate"] / units,
-            "cwout": array["wire_to_output"] / (units - 1)}
+    return {"cunit" + suffix: array["wire_across_unit"] / units,
+            "cwire" + suffix: array["wire_to_substrate"] / units,
+            "cwout" + suffix: array["wire_to_output"] / (units - 1)}
 
 
 def read_well(text):
-    """Width and length of the first well's ddnwpsub in feedback_network."""
-    match = re.search(r"(?im)^x\S*\s+\S+\s+\S+\s+ddnwpsub\s+w=(\S+)\s+l=(\S+)", text)
-    if not match:
+    """Width and length of the wells' ddnwpsub in a feedback network, which must all be of one size."""
+    sizes = set(re.findall(r"(?im)^x\S*\s+\S+\s+\S+\s+ddnwpsub\s+w=(\S+)\s+l=(\S+)", text))
+    if not sizes:
         raise MeasurementError("no ddnwpsub well in the feedback network")
-    return match[1], match[2]
+    if len(sizes) > 1:
+        raise MeasurementError(f"the feedback network's wells come in {len(sizes)} sizes")
+    return sizes.pop()
 
 
 def _chain(start, stop, edges, ends, ports, used):

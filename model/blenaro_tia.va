@@ -3,16 +3,24 @@
 
 // a series section of identical units, each at Vgs = Vbs = 0:
 // I = I0 (exp(V/Vt) - 1) per unit, with V shared out over the units
-`define section(near, far, units) \
-    I(far, near) <+ i0 * (limexp(V(far, near) / ((units) * vt)) - 1); \
-    I(far, near) <+ ddt(cunit / (units) * V(far, near));
+`define section(near, far, units, current, slope, across) \
+    I(far, near) <+ current * (limexp(V(far, near) / ((units) * slope)) - 1); \
+    I(far, near) <+ ddt(across / (units) * V(far, near));
 
-// the wells lumped at a node: junction charge, wiring to substrate and to
-// VOUT, and the well leakage that makes the zero-input error current
-`define wells(node, count) \
-    I(node, VSS) <+ ddt((count) * (cj0 * phi / (1 - mj) * (pow(1 + V(node, VSS) / phi, 1 - mj) - 1) + cwire * V(node, VSS))); \
-    I(node, VOUT) <+ ddt((count) * cwout * V(node, VOUT)); \
-    I(node, VSS) <+ (count) * (isat * (1 - limexp(-V(node, VSS) / $vt)) + gleak * V(node, VSS));
+// the wells lumped at a node: junction charge, wiring to substrate and to the
+// string's output end, and the well leakage that makes the zero-input error
+// current
+`define wells(node, count, far, junction, potential, grading, saturation, conductance, substrate, coupling) \
+    I(node, VSS) <+ ddt((count) * (junction * potential / (1 - grading) * (pow(1 + V(node, VSS) / potential, 1 - grading) - 1) + substrate * V(node, VSS))); \
+    I(node, far) <+ ddt((count) * coupling * V(node, far)); \
+    I(node, VSS) <+ (count) * (saturation * (1 - limexp(-V(node, VSS) / $vt)) + conductance * V(node, VSS));
+
+// each string with its own law and wells; the wide one ends at wfar, behind
+// the WIDE gate
+`define narrow_section(near, far, units) `section(near, far, units, i0, vt, cunit)
+`define narrow_wells(node, count) `wells(node, count, VOUT, cj0, phi, mj, isat, gleak, cwire, cwout)
+`define wide_section(near, far, units) `section(near, far, units, i0_wide, vt_wide, cunit_wide)
+`define wide_wells(node, count) `wells(node, count, wfar, cj0_wide, phi_wide, mj_wide, isat_wide, gleak_wide, cwire_wide, cwout_wide)
 
 `define closed(control) (0.5 * (1 + tanh((V(control, VSS) - vlogic) / vedge)))
 
@@ -20,11 +28,12 @@
 `define lower(a, b) (0.5 * ((a) + (b) - sqrt(((a) - (b)) * ((a) - (b)) + vknee * vknee)))
 `define upper(a, b) (0.5 * ((a) + (b) + sqrt(((a) - (b)) * ((a) - (b)) + vknee * vknee)))
 
-module blenaro_tia(WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT);
+module blenaro_tia(WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT, WIDE);
   inout WE, VOUT, VOUT_X10, VG, VSS;
-  input AMP_EN, HOLD, SHORT;
-  electrical WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT;
+  input AMP_EN, HOLD, SHORT, WIDE;
+  electrical WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT, WIDE;
   electrical x1, x2, tap1, x4, x5, tap2, x7, x8, tap3, x10, x11, pole;
+  electrical wnear, w1, w2, wtap1, w4, w5, wtap2, w7, w8, wfar;
 
   // string: units between WE, the three taps and VOUT
   parameter real units1 = 81 from (0:inf);
@@ -52,6 +61,25 @@ module blenaro_tia(WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT);
   parameter real ct2 = 1.68e-12 from [0:inf);
   parameter real ct3 = 0.66e-12 from [0:inf);
 
+  // wide string of the 1 GOhm range: units between its ends and its two
+  // taps, its own unit law, wells, wiring, Cf and grading capacitors
+  parameter real units1_wide = 87 from (0:inf);
+  parameter real units2_wide = 59 from (0:inf);
+  parameter real units3_wide = 134 from (0:inf);
+  parameter real i0_wide = 7.0e-9 from (0:inf);
+  parameter real vt_wide = 0.028 from (0:inf);
+  parameter real cunit_wide = 0 from [0:inf);
+  parameter real cj0_wide = 80e-15 from [0:inf);
+  parameter real phi_wide = 0.4 from (0:inf);
+  parameter real mj_wide = 0.3 from [0:1);
+  parameter real isat_wide = 19e-15 from [0:inf);
+  parameter real gleak_wide = 4.4e-15 from [0:inf);
+  parameter real cwire_wide = 0 from [0:inf);
+  parameter real cwout_wide = 0 from [0:inf);
+  parameter real cf_wide = 0.74e-12 from [0:inf);
+  parameter real ct1_wide = 0.95e-12 from [0:inf);
+  parameter real ct2_wide = 9.1e-12 from [0:inf);
+
   // op-amp: dc gain, one pole, input offset, output swing
   parameter real a0 = 1e4 from (0:inf);
   parameter real fp = 50 from (0:inf);
@@ -73,10 +101,11 @@ module blenaro_tia(WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT);
   // switches
   parameter real ron_hold = 20e3 from (0:inf);
   parameter real ron_short = 20e3 from (0:inf);
+  parameter real ron_wide = 20e3 from (0:inf);
   parameter real vlogic = 0.6;
   parameter real vedge = 0.02 from (0:inf);
 
-  real s1, s2, s3, s4;
+  real s1, s2, s3, s4, r1, r2, r3;
   real vmid, vhalf, target, target10;
 
   analog begin
@@ -84,41 +113,80 @@ module blenaro_tia(WE, VOUT, VOUT_X10, VG, VSS, AMP_EN, HOLD, SHORT);
     s2 = units2 / 3;
     s3 = units3 / 3;
     s4 = units4 / 3;
+    r1 = units1_wide / 3;
+    r2 = units2_wide / 3;
+    r3 = units3_wide / 3;
 
     // string sections
-    `section(WE, x1, s1)
-    `section(x1, x2, s1)
-    `section(x2, tap1, s1)
-    `section(tap1, x4, s2)
-    `section(x4, x5, s2)
-    `section(x5, tap2, s2)
-    `section(tap2, x7, s3)
-    `section(x7, x8, s3)
-    `section(x8, tap3, s3)
-    `section(tap3, x10, s4)
-    `section(x10, x11, s4)
-    `section(x11, VOUT, s4)
+    `narrow_section(WE, x1, s1)
+    `narrow_section(x1, x2, s1)
+    `narrow_section(x2, tap1, s1)
+    `narrow_section(tap1, x4, s2)
+    `narrow_section(x4, x5, s2)
+    `narrow_section(x5, tap2, s2)
+    `narrow_section(tap2, x7, s3)
+    `narrow_section(x7, x8, s3)
+    `narrow_section(x8, tap3, s3)
+    `narrow_section(tap3, x10, s4)
+    `narrow_section(x10, x11, s4)
+    `narrow_section(x11, VOUT, s4)
 
     // wells, half of each neighbouring section at a node
-    `wells(WE, s1 / 2)
-    `wells(x1, s1)
-    `wells(x2, s1)
-    `wells(tap1, (s1 + s2) / 2)
-    `wells(x4, s2)
-    `wells(x5, s2)
-    `wells(tap2, (s2 + s3) / 2)
-    `wells(x7, s3)
-    `wells(x8, s3)
-    `wells(tap3, (s3 + s4) / 2)
-    `wells(x10, s4)
-    `wells(x11, s4)
-    `wells(VOUT, s4 / 2)
+    `narrow_wells(WE, s1 / 2)
+    `narrow_wells(x1, s1)
+    `narrow_wells(x2, s1)
+    `narrow_wells(tap1, (s1 + s2) / 2)
+    `narrow_wells(x4, s2)
+    `narrow_wells(x5, s2)
+    `narrow_wells(tap2, (s2 + s3) / 2)
+    `narrow_wells(x7, s3)
+    `narrow_wells(x8, s3)
+    `narrow_wells(tap3, (s3 + s4) / 2)
+    `narrow_wells(x10, s4)
+    `narrow_wells(x11, s4)
+    `narrow_wells(VOUT, s4 / 2)
 
     // feedback and grading capacitors
     I(WE, VOUT) <+ ddt(cf * V(WE, VOUT));
     I(tap1, VOUT) <+ ddt(ct1 * V(tap1, VOUT));
     I(tap2, VOUT) <+ ddt(ct2 * V(tap2, VOUT));
     I(tap3, VOUT) <+ ddt(ct3 * V(tap3, VOUT));
+
+    // wide string sections
+    `wide_section(wnear, w1, r1)
+    `wide_section(w1, w2, r1)
+    `wide_section(w2, wtap1, r1)
+    `wide_section(wtap1, w4, r2)
+    `wide_section(w4, w5, r2)
+    `wide_section(w5, wtap2, r2)
+    `wide_section(wtap2, w7, r3)
+    `wide_section(w7, w8, r3)
+    `wide_section(w8, wfar, r3)
+
+    // wide string wells
+    `wide_wells(wnear, r1 / 2)
+    `wide_wells(w1, r1)
+    `wide_wells(w2, r1)
+    `wide_wells(wtap1, (r1 + r2) / 2)
+    `wide_wells(w4, r2)
+    `wide_wells(w5, r2)
+    `wide_wells(wtap2, (r2 + r3) / 2)
+    `wide_wells(w7, r3)
+    `wide_wells(w8, r3)
+    `wide_wells(wfar, r3 / 2)
+
+    // wide string's own Cf and grading capacitors, to its output end
+    I(wnear, wfar) <+ ddt(cf_wide * V(wnear, wfar));
+    I(wtap1, wfar) <+ ddt(ct1_wide * V(wtap1, wfar));
+    I(wtap2, wfar) <+ ddt(ct2_wide * V(wtap2, wfar));
+
+    // T wide and the WIDE gate join the wide string while WIDE is high;
+    // while they are open both of its ends are parked at VG, so that its
+    // wells stay charged to VG and switching it in needs no wake-up of its own
+    I(WE, wnear) <+ `closed(WIDE) * V(WE, wnear) / ron_wide;
+    I(wfar, VOUT) <+ `closed(WIDE) * V(wfar, VOUT) / ron_wide;
+    I(wnear, VG) <+ (1 - `closed(WIDE)) * V(wnear, VG) / ron_wide;
+    I(wfar, VG) <+ (1 - `closed(WIDE)) * V(wfar, VG) / ron_wide;
 
     // op-amp, VG on the non-inverting input and WE on the inverting one
     I(pole, VG) <+ V(pole, VG) - a0 * (V(VG, WE) + vos);

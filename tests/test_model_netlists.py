@@ -90,6 +90,54 @@ def test_well_reading():
         netlists.read_well("xwell0 we vss dnwell w=1u l=1u\n")
 
 
+def test_wide_well_read_from_its_network():
+    text = (ROOT / "cells/feedback_network_wide.spice").read_text()
+    first = next(line.split() for line in text.splitlines() if line.split()[3:4] == ["ddnwpsub"])
+    assert netlists.read_well(text) == (first[4].removeprefix("w="), first[5].removeprefix("l="))
+
+
+def test_wells_of_two_sizes_refused():
+    wells = "xwell0 we vss ddnwpsub w=7.88u l=7.17u\nxwell1 s1 vss ddnwpsub w=21.8u l=21.0u\n"
+    with pytest.raises(MeasurementError):
+        netlists.read_well(wells)
+    with pytest.raises(MeasurementError):
+        netlists.read_well(wells.replace("7.88u l=7.17u", "21.8u l=21.0u").replace("xwell1 s1 vss ddnwpsub w=21.8u",
+                                                                                     "xwell1 s1 vss ddnwpsub w=21.9u"))
+
+
+# wide array
+
+WIDE = ARRAY.replace("feedback_array", "feedback_array_wide").replace("X8 s3 s4 cap_cmim\n+ l=10u w=10u\n", "")
+
+
+def test_wide_array_reading():
+    array = netlists.read_array(WIDE, "feedback_array_wide", netlists.TAPS_WIDE)
+    assert array["taps"] == [1, 2]
+    assert array["mim"][0] == ("7.5u", "7.5u")
+    assert array["mim"][2] == ("30u", "30u")
+    assert netlists.wiring_cards(array, "_wide") == pytest.approx(
+        {"cunit_wide": 1e-15, "cwire_wide": 1.25e-15, "cwout_wide": 1e-15 / 3})
+
+
+def test_wide_array_reads_the_generated_schematic():
+    array = netlists.read_array((ROOT / "cells/feedback_array_wide.spice").read_text(), "feedback_array_wide",
+                                netlists.TAPS_WIDE)
+    narrow = netlists.read_array((ROOT / "cells/feedback_array.spice").read_text())
+    assert array["units"] == narrow["units"]
+    assert len(array["taps"]) == netlists.TAPS_WIDE
+    assert 0 < array["taps"][0] < array["taps"][1] < array["units"]
+
+
+@pytest.mark.parametrize("text, name, taps", [
+    (WIDE, "feedback_array_wide", netlists.TAPS),
+    (WIDE, "feedback_array", netlists.TAPS_WIDE),
+    (ARRAY.replace("feedback_array", "feedback_array_wide"), "feedback_array_wide", netlists.TAPS_WIDE),
+])
+def test_wide_array_refuses_another_tap_count_or_name(text, name, taps):
+    with pytest.raises(MeasurementError):
+        netlists.read_array(text, name, taps)
+
+
 # range divider
 
 DIVIDER = """* ten to one

@@ -84,6 +84,83 @@ def test_x10_figures_refuse_an_output_short_of_its_window():
         modelrecords.x10_figures(0.108, current[:10], vout[:10], vout_x10[:10])
 
 
+# 1 GOhm transfer
+
+def wide_sweep(gain=1e9, offset=0.004):
+    current = np.linspace(-5e-12, -250e-12, 50)
+    return current, offset - gain * current
+
+
+def test_wide_figures_known_answer():
+    current, vout = wide_sweep()
+    result = modelrecords.wide_figures(0.004, current, vout)
+    assert result["wide_gain_gohm"] == pytest.approx(1.0, rel=1e-9)
+    assert result["wide_nonlinearity_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["wide_window_low_pa"] == pytest.approx(-16.0, rel=1e-9)
+    assert result["wide_window_high_pa"] == pytest.approx(-196.0, rel=1e-9)
+    assert result["wide_zero_mv"] == pytest.approx(4.0)
+
+
+def test_wide_figures_tell_a_double_gain_apart_in_either_order():
+    current, vout = wide_sweep(gain=2e9)
+    result = modelrecords.wide_figures(0.004, current[::-1], vout[::-1])
+    assert result["wide_gain_gohm"] == pytest.approx(2.0, rel=1e-9)
+    assert result["wide_window_high_pa"] == pytest.approx(-98.0, rel=1e-9)
+
+
+def test_wide_figures_read_the_bend():
+    current = np.linspace(-5e-12, -250e-12, 50)
+    straight = modelrecords.wide_figures(0.0, current, -1e9 * current)["wide_nonlinearity_pct"]
+    bent = modelrecords.wide_figures(0.0, current, -1e9 * current + 1e16 * current ** 2)["wide_nonlinearity_pct"]
+    twice = modelrecords.wide_figures(0.0, current, -1e9 * current + 2e16 * current ** 2)["wide_nonlinearity_pct"]
+    assert straight == pytest.approx(0.0, abs=1e-9)
+    assert bent > 0.05
+    assert twice == pytest.approx(2 * bent, rel=0.05)
+
+
+@pytest.mark.parametrize("current, vout", [
+    (wide_sweep()[0], 0.004 + 1e9 * wide_sweep()[0]),
+    (wide_sweep()[0][:5], wide_sweep()[1][:5]),
+    (wide_sweep()[0], np.full(50, 0.1)),
+])
+def test_wide_figures_refuse_a_rising_short_or_flat_output(current, vout):
+    with pytest.raises(MeasurementError):
+        modelrecords.wide_figures(0.004, current, vout)
+
+
+# window sweep of the model
+
+def fake_model(monkeypatch, zero, resistance):
+    probes = []
+
+    def levels(folder, header, osdi, cards, currents, name="model", wide=False):
+        probes.append((currents[0], wide))
+        return [zero - resistance * current for current in currents], [0.0 for _ in currents]
+
+    def sweep(folder, name, title, header, osdi, cards, first, last, points, wide=False):
+        return np.array([first, last]), np.zeros(2), np.zeros(2)
+
+    monkeypatch.setattr(modeldecks, "model_levels", levels)
+    monkeypatch.setattr(modeldecks, "sweep", sweep)
+    return probes
+
+
+def test_wide_window_from_a_probe_toward_the_window(monkeypatch):
+    probes = fake_model(monkeypatch, 0.004, 1e9)
+    zero, current, _ = modeldecks.wide_sweep(None, None, None, {})
+    assert zero == 0.004
+    assert probes == [(0.0, True), (-modeldecks.WIDE_PROBE, True)]
+    assert current[0] == pytest.approx(-(modeldecks.SWEEP_LOW_V - 0.004) / 1e9, rel=1e-9)
+    assert current[1] == pytest.approx(-(modeldecks.SWEEP_HIGH_V - 0.004) / 1e9, rel=1e-9)
+
+
+def test_wide_window_probes_down_from_a_high_zero(monkeypatch):
+    probes = fake_model(monkeypatch, 0.150, 1e10)
+    _, current, _ = modeldecks.wide_sweep(None, None, None, {})
+    assert probes[1] == (modeldecks.WIDE_PROBE, True)
+    assert current[0] == pytest.approx((0.150 - modeldecks.SWEEP_LOW_V) / 1e10, rel=1e-9)
+
+
 # sequencer timing
 
 def test_edges_after_enable():
