@@ -657,3 +657,22 @@ Fix: the converter's benches start the solver with VOUT_X10 and x10_amp's
 inverting input at VG (a .nodeset in benches/converter.inc), which is where
 sleep holds them. The bench then ran at that corner, and the whole run that
 followed measured test_entry there (2.04%, pending as out of reach).
+
+Model bench without the wide array
+----------------------------------
+
+Seen: once the core placed feedback_network_wide, the model bench stopped
+before its agreement figures, with ngspice reporting an unknown subcircuit
+for the wide network's array (``signoff sim signoff/blenaro.toml model
+--corner tt_37C_1v20``). The converter deck
+included the narrow array's schematic and the core, and the core's wide
+network instantiates feedback_array_wide, which the model bench's cell list
+does not hold. The rows model_agreement and model_gain_typ were not
+measured.
+
+Fix: the converter deck includes the wide array's schematic beside the
+narrow one and sets the range parameter itself (10, or 1 for the 1 GOhm
+comparison), and the model has the wide string behind a WIDE input, held
+low in the 10 GOhm decks. The same bench then read 0.0015% and 9.986 GOhm
+at tt_37C_1v20, against 0.0063% and 9.986 GOhm before the wide string was
+in the core.

@@ -113,8 +113,8 @@ Runs too long for CI, whose results are recorded in the docs: `make
 wakeup-long` (the slow corner's wake-up over 1.6 s), `make wakeup-samples`
 (30 mismatch samples at tt and ff), `make crossings` (the crossings of
 the specification's ranges; doc/corners.rst) and `make model-records` (the
-model's transfer curves of VOUT and VOUT_X10 at each corner and its slow-corner
-wake-up; doc/model.rst).
+model's transfer curves of VOUT and VOUT_X10 at each corner, VOUT's curve in
+the 1 GOhm range and its slow-corner wake-up; doc/model.rst).
 
 The sequencer through the stock OpenROAD flow on ihp-sg13g2, to GDS and to
 a SPICE netlist of the kit's standard cells for the supply bench (work
