@@ -27,9 +27,9 @@ xgate oxs 0 oxs oxs sg13_lv_pmos w=1u l=1u ng=1
 vwell well 0 dc {vg} ac 1
 viw well wellj 0
 xwell wellj 0 ddnwpsub w=7.88u l=7.17u
-* and the wide unit's 21.8 um by 18.67 um well
+* and the wide unit's 21.8 um by 20.23 um well
 viw_wide well wellj_wide 0
-xwell_wide wellj_wide 0 ddnwpsub w=21.8u l=18.67u
+xwell_wide wellj_wide 0 ddnwpsub w=21.8u l=20.23u
 
 * the same wells at the output end of the string with VOUT near its top,
 * 0.17 V below the supply, where the reverse bias is largest
@@ -37,7 +37,7 @@ vtop top 0 dc {vdd - 0.17} ac 1
 viw_top top topj 0
 xwell_top topj 0 ddnwpsub w=7.88u l=7.17u
 viw_top_wide top topj_wide 0
-xwell_top_wide topj_wide 0 ddnwpsub w=21.8u l=18.67u
+xwell_top_wide topj_wide 0 ddnwpsub w=21.8u l=20.23u
 
 * thermal voltage, for the off-current density
 bvt thermal 0 v=8.617333e-5*(temper + 273.15)

@@ -57,8 +57,10 @@ WIDE_FINGERS = 108
 # square: its capacitance is perimeter for the most part
 WIDE_ROWS = 3
 WIDE_WELL_X_UM = 21.8
-WIDE_WELL_Y_UM = 21.0
-WIDE_CW_PF = 19.0
+WIDE_WELL_Y_UM = 20.23
+# 280 drawn wells from the unit bench and the extracted wiring to the
+# substrate, at tt (Feedback array layout, Wide array)
+WIDE_CW_PF = 18.40
 
 # Cf about nine times the narrow string's, so that the string's zero stays
 # where the narrow one's is; the taps are the ladder's search with that Cf
