@@ -80,29 +80,37 @@ wakeup-samples: cosim extracted
 	signoff sim corners/samples.toml wakeup --corner tt_37C_1v20,ff_45C_1v32 \
 	  --samples 30 -j 4 --out build/wakeup_samples
 
-# feedback array layout, drawn by Magic from the generator's numbers
+# feedback arrays' layout, drawn by Magic from the generator's numbers: the
+# 10 GOhm string (feedback_array) and the 1 GOhm string (feedback_array_wide)
 .PHONY: layout
 MAGIC ?= magic
-layout: build/layout/feedback_array.gds
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/feedback_array.gds build/layout/feedback_array_wide.gds
 
 # magic exits 0 after a Tcl error, so the old GDS is removed first and the
 # new one must exist afterwards
-build/layout/feedback_array.gds: layout/feedback_array.tcl cells/feedback_gen.py
+build/layout/feedback_array.gds: STRING = narrow
+build/layout/feedback_array_wide.gds: STRING = wide
+build/layout/feedback_array.gds build/layout/feedback_array_wide.gds: layout/feedback_array.tcl cells/feedback_gen.py
 	@command -v $(MAGIC) >/dev/null || { echo "missing tool: $(MAGIC)" >&2; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	rm -rf $(@D)
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/feedback_array.tcl </dev/null
+	rm -f $@
+	FEEDBACK_STRING=$(STRING) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/feedback_array.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
-# the array's extraction for the converter's benches: Magic's netlist from
-# signoff extract, with the 12 fingers of each unit merged into one device
+# the arrays' extraction for the converter's benches: Magic's netlist from
+# signoff extract, with the fingers of each unit merged into one device
 # (layout/merge_fingers.py); every wiring capacitor is kept
 .PHONY: extracted
-extracted: build/extracted/feedback_array_merged.spice
+extracted: build/extracted/feedback_array_merged.spice build/extracted/feedback_array_wide_merged.spice
 
 build/extracted/feedback_array_merged.spice: build/layout/feedback_array.gds layout/merge_fingers.py
 	signoff extract signoff/feedback_array.toml feedback_array
 	python3 layout/merge_fingers.py build/extracted/feedback_array.spice $@
+
+build/extracted/feedback_array_wide_merged.spice: build/layout/feedback_array_wide.gds layout/merge_fingers.py
+	signoff extract signoff/feedback_array_wide.toml feedback_array_wide
+	python3 layout/merge_fingers.py build/extracted/feedback_array_wide.spice $@
 
 # Verilog-A model of the converter, compiled for ngspice
 .PHONY: model

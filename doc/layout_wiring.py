@@ -1,9 +1,10 @@
-"""Wiring capacitance of each string node in the extracted feedback array.
+"""Wiring capacitance of each string node in an extracted feedback array.
 
     python3 doc/layout_wiring.py [build/extracted/feedback_array.spice]
+    python3 doc/layout_wiring.py build/extracted/feedback_array_wide.spice
 
 Reads the netlist that `signoff extract signoff/feedback_array.toml
-feedback_array` writes and prints, for the inner string nodes and for each
+feedback_array` (or the wide array's configuration) writes and prints, for the inner string nodes and for each
 node that carries a capacitor, the capacitance to the substrate (vss), to the
 two neighbouring string nodes and to every other net, in fF.
 """
@@ -19,7 +20,7 @@ try:
 except OSError:
     sys.exit(f"{path} is missing: run signoff extract signoff/feedback_array.toml feedback_array")
 
-ports = re.search(r"^\.subckt feedback_array (.*)$", text, re.M).group(1).split()
+ports = re.search(r"^\.subckt feedback_array\w* (.*)$", text, re.M).group(1).split()
 units = max(int(port[1:]) for port in ports if re.fullmatch(r"s\d+", port))
 wires = re.findall(r"^Cw\S* (\S+) (\S+) (\S+)$", text, re.M)
 if not wires:
@@ -57,3 +58,5 @@ for k in sorted(set(taps) | {0, units}):
     print(f"{'s' + str(k):<24} {row[0]:>10.3f} {row[1]:>11.3f} {row[2]:>8.3f} {sum(row):>8.3f}")
 total = sum(float(value) for _, _, value in wires) * 1e15
 print(f"all wiring capacitors: {total:.1f} fF")
+substrate = sum(parts[k]["substrate"] for k in range(units + 1))
+print(f"string nodes to the substrate: {substrate:.1f} fF")

@@ -1,10 +1,17 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-eval [exec python3 $root/cells/feedback_gen.py --layout]
 
+# narrow (feedback_array) or wide (feedback_array_wide)
+set string narrow
+if {[info exists env(FEEDBACK_STRING)]} {
+    set string $env(FEEDBACK_STRING)
+}
+eval [exec python3 $root/cells/feedback_gen.py --layout $string]
+
+# each array keeps its cells in a folder of its own beside its GDS
 set out $root/build/layout
-file delete -force $out
-file mkdir $out
-cd $out
+file delete -force $out/$array $out/$array.gds
+file mkdir $out/$array
+cd $out/$array
 
 # floorplan
 set per_row 20
@@ -53,7 +60,7 @@ proc stack {x y from to} {
 }
 
 # device from the kit generator
-load feedback_array -silent
+load $array -silent
 box 0 0 0 0
 magic::gencell sg13g2::sg13_lv_pmos pmos w $finger_width l $gate_length nf $fingers \
     guard 0 topc 1 botc 0 conn_gates 1 diffcov 40 viasrc 0 viadrn 0 viagate 0 doports 0
@@ -73,46 +80,105 @@ set strip_half [expr {0.08 + [lindex $metal 2] - $dx2}]
 set strip_pitch [expr {($dx2 - $dx1 - 0.16) / $fingers}]
 set first_strip [expr {$dx1 + 0.08}]
 set bar_reach [lindex $metal 2]
+set gate_y1 [lindex $gatecont 1]
 
-# unit: device, N+ tie above the gate contacts, near and far bars
-set tap_y1 [expr {[lindex $poly 3] + 0.14}]
-set tap_y2 [expr {$tap_y1 + 0.36}]
-set near_y1 [lindex $gatecont 1]
-set near_y2 [expr {$tap_y2 - 0.05}]
-# the far bar stays below the gates, off the fingers
+# device rows: odd rows upside down, so that each pair of rows shares one
+# bar, drains between rows 0 and 1, gate contacts between rows 1 and 2
+if {$device_rows % 2 == 0} {
+    puts stderr "$device_rows device rows: the script draws an odd number, so that the last row ends on a far bar"
+    exit 1
+}
 set far_y2 [expr {min($dy1 - 0.22, [lindex $poly 1])}]
 set far_y1 [expr {$far_y2 - 0.26}]
+set row_y(0) 0
+for {set row 1} {$row < $device_rows} {incr row} {
+    if {$row % 2} {
+        set step [expr {-($far_y1 + $far_y2)}]
+    } else {
+        set step [expr {2 * [lindex $poly 3] + 0.2}]
+    }
+    set row_y($row) [expr {$row_y([expr {$row - 1}]) - $step}]
+}
+set last_row [expr {$device_rows - 1}]
+set strap_x1 [expr {$bar_reach + 0.2}]
+set strap_x2 [expr {$strap_x1 + 0.26}]
+
+# unit: device rows, N+ tie above the gate contacts of the top row, near
+# and far bars
+set tap_y1 [expr {[lindex $poly 3] + 0.14}]
+set tap_y2 [expr {$tap_y1 + 0.36}]
+set near_y1 $gate_y1
+set near_y2 [expr {$tap_y2 - 0.05}]
 set well_x1 [lindex $well 0]
 set well_x2 [lindex $well 2]
-set well_y1 [lindex $well 1]
+set well_y1 [expr {$row_y($last_row) + [lindex $well 1]}]
 set well_y2 [expr {$tap_y2 + 0.24}]
 
-load feedback_unit -silent
+load $unit_cell -silent
 box 0 0 0 0
-getcell $device child 0 0 parent 0 0
+for {set row 0} {$row < $device_rows} {incr row} {
+    if {$row % 2} {
+        getcell $device v child 0 0 parent 0 $row_y($row)um
+    } else {
+        getcell $device child 0 0 parent 0 $row_y($row)um
+    }
+}
 paint_box nwell $well_x1 $well_y1 $well_x2 $well_y2
 paint_box nsd -$bar_reach $tap_y1 $bar_reach $tap_y2
 paint_box nsc [expr {-$bar_reach + 0.1}] [expr {$tap_y1 + 0.1}] [expr {$bar_reach - 0.1}] [expr {$tap_y2 - 0.1}]
 paint_box metal1 -$bar_reach $near_y1 $bar_reach $near_y2
-paint_box metal1 -$bar_reach $far_y1 $bar_reach $far_y2
-for {set strip 0} {$strip <= $fingers} {incr strip} {
-    set x [expr {$first_strip + $strip * $strip_pitch}]
-    if {$strip % 2 == 0} {
-        paint_box metal1 [expr {$x - $strip_half}] $dy2 [expr {$x + $strip_half}] $near_y1
+for {set row 0} {$row < $device_rows} {incr row} {
+    set y $row_y($row)
+    if {$row % 2} {
+        # gate contacts of this row and the next share one near bar
+        set next $row_y([expr {$row + 1}])
+        paint_box metal1 -$bar_reach [expr {$next + $gate_y1}] $bar_reach [expr {$y - $gate_y1}]
+        set sides [list [expr {$y - $gate_y1}] [expr {$y - $dy2}] [expr {$y - $dy1}] [expr {$y - $far_y2}]]
     } else {
-        paint_box metal1 [expr {$x - $strip_half}] $far_y2 [expr {$x + $strip_half}] $dy1
+        # the far bar stays below the gates, off the fingers
+        if {$device_rows == 1} {
+            paint_box metal1 -$bar_reach $far_y1 $bar_reach $far_y2
+        } elseif {$row == $last_row} {
+            paint_box metal1 -$bar_reach [expr {$y + $far_y1}] $strap_x2 [expr {$y + $far_y2}]
+        } else {
+            # shared with the row below, clear of the first strip, which
+            # joins the two rows' near sides
+            set inner [expr {$first_strip + $strip_pitch - $strip_half}]
+            paint_box metal1 $inner [expr {$y + $far_y1}] $strap_x2 [expr {$y + $far_y2}]
+            set below $row_y([expr {$row + 1}])
+            paint_box metal1 [expr {$first_strip - $strip_half}] [expr {$below - $dy1}] \
+                [expr {$first_strip + $strip_half}] [expr {$y + $dy1}]
+        }
+        set sides [list [expr {$y + $dy2}] [expr {$y + $gate_y1}] [expr {$y + $far_y2}] [expr {$y + $dy1}]]
+    }
+    lassign $sides even_y1 even_y2 odd_y1 odd_y2
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$first_strip + $strip * $strip_pitch}]
+        if {$strip % 2 == 0} {
+            paint_box metal1 [expr {$x - $strip_half}] $even_y1 [expr {$x + $strip_half}] $even_y2
+        } else {
+            paint_box metal1 [expr {$x - $strip_half}] $odd_y1 [expr {$x + $strip_half}] $odd_y2
+        }
     }
 }
+
+# far bars joined outside the well on the right, past the near bars' ends
+if {$device_rows > 1} {
+    paint_box metal1 $strap_x1 [expr {$row_y($last_row) + $far_y1}] $strap_x2 $far_y2
+}
+set far_y1 [expr {$row_y($last_row) + $far_y1}]
+set far_y2 [expr {$row_y($last_row) + $far_y2}]
 
 set drawn_x [snap [expr {$well_x2 - $well_x1}]]
 set drawn_y [snap [expr {$well_y2 - $well_y1}]]
 if {abs($drawn_x - $well_x) > 0.001 || abs($drawn_y - $well_y) > 0.001} {
-    puts stderr "drawn well ${drawn_x} um by ${drawn_y} um, generator has ${well_x} um by ${well_y} um: set WELL_X_UM and WELL_Y_UM"
+    set prefix [expr {$string eq "wide" ? "WIDE_" : ""}]
+    puts stderr "drawn well ${drawn_x} um by ${drawn_y} um, generator has ${well_x} um by ${well_y} um: set ${prefix}WELL_X_UM and ${prefix}WELL_Y_UM"
     exit 1
 }
 
 # units in rows, serpentine, all in one orientation
-load feedback_array -silent
+load $array -silent
 set pitch_x [expr {$drawn_x + $row_space}]
 set pitch_y [expr {$drawn_y + $row_space}]
 for {set unit 0} {$unit < $units} {incr unit} {
@@ -124,7 +190,7 @@ for {set unit 0} {$unit < $units} {incr unit} {
     set unit_x($unit) [snap [expr {$column * $pitch_x}]]
     set unit_y($unit) [snap [expr {-$row * $pitch_y}]]
     box values $unit_x($unit)um $unit_y($unit)um $unit_x($unit)um $unit_y($unit)um
-    getcell feedback_unit child 0 0 parent $unit_x($unit)um $unit_y($unit)um
+    getcell $unit_cell child 0 0 parent $unit_x($unit)um $unit_y($unit)um
 }
 
 # string nodes: far bar of one unit to the near bar of the next
@@ -193,13 +259,19 @@ set spine_x2 [expr {$lanes_right - $count * $lane_pitch - $channel_margin}]
 set spine_x1 [expr {$spine_x2 - $spine_width}]
 set column_right [expr {$spine_x1 - $channel_margin}]
 
+# MIM.g allows 5625 um2 of MIM a device, so a larger capacitor is drawn as
+# equal pieces stacked in the column, which LVS joins in parallel
+set mim_area_max 5625.0
+
 set ordered [lsort -dictionary -index 2 $capacitors]
 set ceiling [expr {$well_y2 + $cap_space}]
 set slot 0
 foreach capacitor $ordered {
     lassign $capacitor name top bottom side
     set tap [string range $bottom 1 end]
-    set plate [expr {$side + 1.2}]
+    set pieces($name) [expr {int(ceil($side * $side / $mim_area_max))}]
+    set piece($name) [expr {round(100.0 * $side / $pieces($name)) / 100.0}]
+    set plate [expr {$pieces($name) * ($piece($name) + 1.2 + $cap_space) - $cap_space}]
     set centre [expr {min($node_y($tap), $ceiling - $plate / 2)}]
     set cap_y($name) [snap $centre]
     set ceiling [expr {$centre - $plate / 2 - $cap_space}]
@@ -217,14 +289,23 @@ foreach capacitor $ordered {
     set cx [snap [expr {$column_right - $plate / 2}]]
     set cy $cap_y($name)
     set corner_x [snap [expr {$cx - $plate / 2}]]
-    set corner_y [snap [expr {$cy - $plate / 2}]]
-    box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
+    set length $piece($name)
+    set pitch [expr {$length + 1.2 + $cap_space}]
+    set centres {}
+    for {set part 0} {$part < $pieces($name)} {incr part} {
+        set y [snap [expr {$cy + (($pieces($name) - 1) / 2.0 - $part) * $pitch}]]
+        lappend centres $y
+        set corner_y [snap [expr {$y - ($length + 1.2) / 2}]]
+        box values ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
+        set instance [expr {$pieces($name) > 1 ? "${name}_$part" : $name}]
 
-    # the generator clamps a side to 30 um by default, MIM.g allows 75 um
-    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
+        # the generator clamps a side to 30 um by default, and MIM.g limits
+        # the area, not the side
+        magic::gencell sg13g2::cap_cmim $instance w $side l $length wmax $side lmax $side doports 0
 
-    # top plate to the spine
-    paint_box metal6 $cx [expr {$cy - 1.0}] $spine_x2 [expr {$cy + 1.0}]
+        # top plate to the spine
+        paint_box metal6 $cx [expr {$y - 1.0}] $spine_x2 [expr {$y + 1.0}]
+    }
 
     # bottom plate to its tap
     set lane [expr {$lanes_right - ($cap_slot($name) + 0.5) * $lane_pitch}]
@@ -236,11 +317,13 @@ foreach capacitor $ordered {
     stack $route_x($tap) $level 1 3
     paint_box metal3 $route_x($tap) [expr {$level - 0.2}] $lane [expr {$level + 0.2}]
     stack $lane $level 3 4
-    paint_box metal4 [expr {$lane - 0.2}] $level [expr {$lane + 0.2}] $cy
-    stack $lane $cy 4 5
-    paint_box metal5 $lane [expr {$cy - 0.25}] [expr {$cx + $plate / 2 - 0.1}] [expr {$cy + 0.25}]
-    set spine_bottom [expr {min($spine_bottom, $cy - $plate / 2 - $cap_space)}]
-    set spine_top [expr {max($spine_top, $cy + 1.0)}]
+    foreach y $centres {
+        paint_box metal4 [expr {$lane - 0.2}] $level [expr {$lane + 0.2}] $y
+        stack $lane $y 4 5
+        paint_box metal5 $lane [expr {$y - 0.25}] [expr {$cx + $plate / 2 - 0.1}] [expr {$y + 0.25}]
+    }
+    set spine_bottom [expr {min($spine_bottom, [lindex $centres end] - ($length + 1.2) / 2 - $cap_space)}]
+    set spine_top [expr {max($spine_top, [lindex $centres 0] + 1.0)}]
 }
 
 # spine down to the output end of the string
@@ -280,7 +363,7 @@ port make [expr {$units + 2}]
 cellname delete (UNNAMED)
 select top cell
 writeall force
-gds write feedback_array
+gds write $out/$array
 
 # magic reports contacts it could not cut as feedback, not as errors
 if {[feedback count] > 0} {
@@ -288,7 +371,7 @@ if {[feedback count] > 0} {
         feedback find $entry
         puts stderr "[feedback why] at [box values]"
     }
-    file delete feedback_array.gds
+    file delete $out/$array.gds
     exit 1
 }
 quit -noprompt

@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
-"""Merge the fingers of each array unit in Magic's extraction of feedback_array.
+"""Merge the fingers of each array unit in Magic's extraction of a feedback array.
 
     python3 layout/merge_fingers.py EXTRACTED MERGED
 
-Magic writes each of a unit's 12 fingers as its own sg13_lv_pmos, so the
-extracted array holds 3,360 PSP instances against the schematic's 280, and a
+Magic writes each finger as its own sg13_lv_pmos, 12 to a unit of
+feedback_array and 108 to a unit of feedback_array_wide. The extracted narrow
+array therefore holds 3,360 PSP instances against the schematic's 280, and a
 transient runs about ten times slower. This script writes the same netlist
 with the fingers of each unit joined into one device of the schematic's
-width and finger count (the merge of parallel devices that LVS makes too).
-The diffusion areas and perimeters are summed on each side, so the junctions
-stay as drawn, and every capacitor and every other line is copied unchanged.
-Any sg13_lv_pmos line that it cannot read, a unit whose fingers do not share
-their gate, well and terminals, or a count other than the generator's stops
-the script with an error.
+width and finger count (the merge of parallel devices that LVS makes too),
+and tells the two arrays apart by the .subckt line. The diffusion areas and
+perimeters are summed on each side, so the junctions stay as drawn, and
+every capacitor and every other line is copied unchanged. Any sg13_lv_pmos
+line that it cannot read, a unit whose fingers do not share their gate, well
+and terminals, or a count other than the generator's stops the script with
+an error.
 """
 
 import collections
@@ -40,11 +42,25 @@ def params(text):
         if "=" not in word:
             raise ValueError(f"unreadable parameter {word!r}")
         key, val = word.split("=", 1)
+        if key in out:
+            raise ValueError(f"parameter {key} given twice")
         out[key] = val
     return out
 
 
+def string_of(lines):
+    names = {string.name("feedback_array"): string for string in feedback_gen.STRINGS.values()}
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            if words[1] not in names:
+                raise ValueError(f"subcircuit {words[1]} is none of {', '.join(sorted(names))}")
+            return names[words[1]]
+    raise ValueError("no .subckt line")
+
+
 def merge(lines):
+    string = string_of(lines)
     units = collections.OrderedDict()
     kept = []
     for line in lines:
@@ -80,9 +96,9 @@ def merge(lines):
     devices = []
     for k, (near, far) in enumerate(sorted(units, key=order)):
         u = units[(near, far)]
-        if u["n"] != feedback_gen.FINGERS or len(u["l"]) != 1:
+        if u["n"] != string.fingers or len(u["l"]) != 1:
             raise ValueError(f"unit {near}-{far}: {u['n']} fingers, lengths {sorted(u['l'])}")
-        if abs(u["w"] - feedback_gen.GATE_WIDTH_UM * 1e-6) > 1e-9:
+        if abs(u["w"] - string.gate_width_um * 1e-6) > 1e-9:
             raise ValueError(f"unit {near}-{far}: width {u['w'] * 1e6:.3f} um")
         # drain on the far node, source, gate and well on the near node, as
         # in the schematic's feedback_unit

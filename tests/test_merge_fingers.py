@@ -10,9 +10,9 @@ spec.loader.exec_module(merge_fingers)
 gen = merge_fingers.feedback_gen
 
 
-def extraction(fingers=gen.FINGERS, units=gen.UNITS, width="5.75u"):
+def extraction(fingers=gen.FINGERS, units=gen.UNITS, width="5.75u", array="feedback_array"):
     """A netlist shaped like Magic's: each finger its own device, alternating sides."""
-    lines = [".subckt feedback_array s0 s1 vss"]
+    lines = [f".subckt {array} s0 s1 vss"]
     k = 0
     for u in range(units):
         near, far = f"s{u}", f"s{u + 1}"
@@ -23,8 +23,12 @@ def extraction(fingers=gen.FINGERS, units=gen.UNITS, width="5.75u"):
             lines.append(f"X{k} {d} {near} {s} {near} sg13_lv_pmos ad={ad} pd={pd} as={as_} ps={ps}"
                          f" w={width} l=0.2u pre_layout=0")
             k += 1
-    lines += ["Cw0 s0 s1 4.5e-15", "X9999 s280 s0 cap_cmim l=7.5u w=7.5u", ".ends feedback_array"]
+    lines += ["Cw0 s0 s1 4.5e-15", "X99999 s280 s0 cap_cmim l=7.5u w=7.5u", f".ends {array}"]
     return lines
+
+
+def wide_extraction(**changes):
+    return extraction(**{"fingers": gen.WIDE_FINGERS, "array": "feedback_array_wide", **changes})
 
 
 def test_fingers_merge_into_the_schematic_unit():
@@ -54,3 +58,42 @@ def test_a_garbled_device_line_fails():
     lines[3] = "X3 s0 s0 sg13_lv_pmos w=5.75u"
     with pytest.raises(ValueError):
         merge_fingers.merge(lines)
+
+
+def test_wide_fingers_merge_into_the_wide_unit():
+    out = merge_fingers.merge(wide_extraction())
+    units = [line for line in out if "sg13_lv_pmos" in line]
+    assert len(units) == gen.UNITS
+    # 108 fingers of 1 pF on the near side and 2 pF on the far side
+    assert units[-1] == ("Xunit279 s280 s279 s279 s279 sg13_lv_pmos w=621u l=0.2u ng=108"
+                         " ad=216p pd=756u as=108p ps=648u pre_layout=0")
+    assert "X99999 s280 s0 cap_cmim l=7.5u w=7.5u" in out and out[-1] == ".ends feedback_array_wide"
+
+
+def test_the_narrow_finger_count_fails_on_the_wide_array():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(wide_extraction(fingers=gen.FINGERS))
+
+
+def test_a_missing_wide_finger_fails():
+    lines = wide_extraction()
+    del lines[200]
+    with pytest.raises(ValueError):
+        merge_fingers.merge(lines)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda line: line[:30],
+    lambda line: line.replace("ad=", "ad=1q"),
+    lambda line: line.replace("sg13_lv_pmos", "sg13_lv_pmos w="),
+])
+def test_a_garbled_wide_device_line_fails(garble):
+    lines = wide_extraction()
+    lines[50] = garble(lines[50])
+    with pytest.raises(ValueError):
+        merge_fingers.merge(lines)
+
+
+def test_an_unknown_subcircuit_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(extraction(array="feedback_array_tall"))
