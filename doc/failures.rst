@@ -657,3 +657,42 @@ Fix: the converter's benches start the solver with VOUT_X10 and x10_amp's
 inverting input at VG (a .nodeset in benches/converter.inc), which is where
 sleep holds them. The bench then ran at that corner, and the whole run that
 followed measured test_entry there (2.04%, pending as out of reach).
+
+Wide well of the generator and the unit bench
+---------------------------------------------
+
+Seen: the first drawing of the wide array stopped at the layout script's
+well check. The script drew the wide unit's well 21.80 um by 20.23 um, the
+generator held 21.8 um by 21.0 um, and the unit bench measured a well of
+21.8 um by 18.67 um, so neither planned size was the drawn one and the two
+did not agree with each other.
+
+Fix: WIDE_WELL_X_UM and WIDE_WELL_Y_UM and the unit bench's xwell_wide and
+xwell_top_wide hold the drawn well, and WIDE_CW_PF is 280 times the unit
+bench's figure for that well plus the extracted wiring (Feedback array
+layout, Wide array).
+
+MIM capacitor above the area of one device
+------------------------------------------
+
+Seen: the first drawing of the wide array passed DRC and failed LVS, with
+s146 short of one cap_cmim bottom plate and an unmatched net holding a
+bottom plate in the capacitor column. xcg146 is 0.48 Cw, a 77.97 um square
+at the generator's first WIDE_CW_PF of 19.0 pF and a 76.73 um square at
+18.40 pF, above the 5625 um2 that MIM.g allows in one device. The kit
+generator clamped the side to the 75 um limit that the script passed, so the
+plate came out smaller than the script had placed it, and its Metal5 tab
+ended short of the plate.
+
+Fix: the layout script draws a capacitor of more than 5625 um2 as equal
+pieces of the full side stacked in the column, each with its own tab and
+top-plate bar, and passes the side itself as the generator's limit. LVS
+joins the pieces in parallel. xcg146 is two pieces of 76.73 um by 38.37 um.
+
+Finger merge reading a parameter twice
+--------------------------------------
+
+Seen: a test of the wide array's finger merge, with a device line garbled to
+hold w twice, merged without complaint, the later value winning.
+
+Fix: layout/merge_fingers.py stops on a parameter given twice.

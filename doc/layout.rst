@@ -1,18 +1,24 @@
 Feedback array layout
 =====================
 
-The feedback array is the only drawn block. ``make layout`` runs
-layout/feedback_array.tcl in Magic without a display, and the script writes
-build/layout/feedback_array.gds and its .mag cells. The script takes the unit
-count, gate length, finger width, finger count, well size and every capacitor
-(name, top node, bottom node and side) from ``python3 cells/feedback_gen.py
---layout``, so the layout follows the generator's tap list and sizes without
-a copy of them. The devices come from the kit's own generators,
-sg13g2::sg13_lv_pmos and sg13g2::cap_cmim. Nothing in build/ is committed.
+Two blocks are drawn, both by layout/feedback_array.tcl: the 10 GOhm string
+feedback_array and the 1 GOhm string feedback_array_wide (Wide array, below).
+``make layout`` runs the script in Magic without a display once for each,
+with FEEDBACK_STRING set to narrow or wide. The script writes
+build/layout/ARRAY.gds and keeps its .mag cells in build/layout/ARRAY/, and
+it removes only that array's files before drawing, so the other array's GDS
+stays. The script takes the unit count, gate length, finger width, fingers
+per device row, device rows, well size and every capacitor (name, top node,
+bottom node and side) from ``python3 cells/feedback_gen.py --layout`` (with
+``wide`` for the wide string), so the layout follows the generator's tap
+list and sizes without a copy of them. The devices come from the kit's own
+generators, sg13g2::sg13_lv_pmos and sg13g2::cap_cmim. Nothing in build/ is
+committed.
 
 .. image:: img/layout.png
 
-The picture is rendered from that GDS by ``$PYTHON_EXE doc/layout_plot.py``.
+The pictures of both arrays are rendered from their GDS by ``$PYTHON_EXE
+doc/layout_plot.py``.
 
 Floorplan
 ---------
@@ -188,6 +194,188 @@ Planted fault
 
 signoff/faults/grading_tap_shifted.patch joins the second grading capacitor
 along the string to the node one unit nearer the output (s138 instead of
-s137), and ``make -B layout`` redraws the array in the copy. LVS reports that
+s137), and ``make -B layout`` redraws both arrays in the copy. LVS reports that
 s137 lacks one cap_cmim bottom plate and s138 has one more, so the fault is
 caught by the lvs check of signoff/feedback_array.toml.
+
+Wide array
+----------
+
+feedback_array_wide is the string of the 1 GOhm range: 280 units, each one
+sg13_lv_pmos of w = 621 um in 108 fingers at L = 0.2 um with gate, source
+and well on its electrode-side node, its own Cf and the grading capacitors
+xcg87 and xcg146. The fingers stay at 5.75 um, because wider fingers conduct
+less per micrometre in the kit's model, so each unit is three rows of 36
+fingers from the kit's generator in one n-well.
+
+.. image:: img/layout_wide.png
+
+Unit
+~~~~
+
+The middle device row is drawn upside down, so each pair of rows shares one
+bar. The top row has its gate contacts at the top, with the unit's only N+
+tie above them on the same Metal1 bar, as in the narrow unit. The top and
+middle rows share one drain bar, and the middle and bottom rows share one bar
+over both rows' gate contacts. The shared drain bar stops short of the first
+source strip, which runs on from the top row into the middle row and so joins
+the two near bars. The two drain bars are joined by a Metal1 strap just
+outside the well on the right, 0.2 um past the ends of the near bars. The
+unit uses Metal1 only, and its near node (gates, sources and tie) and its far
+node (drains) are each one piece.
+
+The floorplan is the narrow array's: rows of 20 units at the 1.8 um well
+spacing, the serpentine, one Metal1 link for each string node, the capacitor
+column on the left and the substrate tie below the last row. The link of a
+node inside a row runs the unit's whole height in the well gap, from the
+bottom drain bar of one unit to the top near bar of the next.
+
+=============================  ==========================================
+Quantity                       Drawn
+=============================  ==========================================
+unit n-well                    21.80 um by 20.23 um
+unit pitch                     23.60 um by 22.03 um
+rows                           14 of 20 units
+block                          559.86 um by 312.71 um
+area                           175,074 um2
+=============================  ==========================================
+
+The generator's WIDE_WELL_X_UM and WIDE_WELL_Y_UM hold the drawn well, the
+script stops if they differ, and the unit bench measures the same well
+(xwell_wide and xwell_top_wide). The ports are the narrow array's, with the
+taps at s87 and s146.
+
+Capacitors
+~~~~~~~~~~
+
+The capacitors are fractions of the generator's WIDE_CW_PF (below), at
+1.5 fF/um2:
+
+=========  =====  ===========  ===========  ====================================
+Capacitor  Tap    Part of Cw   Capacitance  Drawn
+=========  =====  ===========  ===========  ====================================
+xcf        s0     0.039        0.72 pF      21.87 um square
+xcg87      s87    0.05         0.92 pF      24.77 um square
+xcg146     s146   0.48         8.83 pF      two pieces of 76.73 um by 38.37 um
+=========  =====  ===========  ===========  ====================================
+
+MIM.g allows at most 5625 um2 of MIM in one device, a 75 um square, so the
+script draws a larger capacitor as equal pieces stacked in the column. Each
+piece is a cap_cmim of the full side and a part of the length, with its own
+Metal5 tab from the capacitor's lane and its own TopMetal1 bar to the spine.
+LVS joins the pieces in parallel and compares their summed area with the
+schematic's single xcg146. The two pieces have 153 um more plate edge than
+one square, about 0.3% of xcg146 at the generator's 0.19 fF/um.
+
+Cw
+~~
+
+Cw is the wide string's well and wiring capacitance at tt_37C_1v20, made as
+CW_PF is for the narrow string (Feedback array sizing, Chosen unit):
+
+===================================================  ===========
+Part                                                 tt_37C_1v20
+===================================================  ===========
+one drawn well at 0.3 V (wide_well_capacitance_ff)   65.30 fF
+280 wells                                            18.285 pF
+extracted wiring from s0 to s280 to the substrate    0.113 pF
+Cw, WIDE_CW_PF                                       18.40 pF
+===================================================  ===========
+
+The well figure is from ``signoff sim signoff/blenaro.toml unit --corner
+tt_37C_1v20``, which also gives 52.42 fF at the output end
+(wide_well_capacitance_top_ff) and 20.11 fA of leakage a well
+(wide_well_leakage_fa). The wiring is the sum of the substrate column of
+``python3 doc/layout_wiring.py build/extracted/feedback_array_wide.spice``.
+The capacitors were then drawn at their new sides and extracted again, which
+moved the wiring from 115.0 fF to 112.9 fF and left Cw at 18.40 pF.
+
+Magic gives no capacitance to the substrate on any node inside the string,
+only on s0, the taps and s280, which carry metal outside the rows. The cause
+was not isolated: trial extractions of six-unit strings gave zero on single
+nodes of the narrow unit too, once drawn in three rows and once at a row
+end. An estimate from the extraction's own Metal1 figures to the substrate
+(35.0 aF/um2 and 39.6 aF/um of edge), over the 10.95 um2 and 75.9 um of edge
+of Metal1 outside the wells for each node, is at most 3.4 fF a node, or
+0.95 pF for the string (5% of Cw), and less in fact because the link and the
+drain strap beside it share their fringe. The same estimate gives 1.07 fF a
+node for the narrow string, where Magic gives about 0.3 fF. The grading holds
+to about 20%, so the generator keeps the extracted figure, as for the narrow
+string.
+
+From the same extraction, in fF:
+
+=====================  =========  ==========  =====  ======
+Nodes                  Substrate  Neighbours  Other  Total
+=====================  =========  ==========  =====  ======
+inner nodes, minimum   0.00       83.05       0.00   83.44
+inner nodes, median    0.00       83.68       0.91   84.71
+inner nodes, maximum   0.00       86.78       2.34   87.70
+s0                     3.48       41.57       2.13   47.19
+s87                    8.70       84.60       11.37  104.66
+s146                   60.33      86.80       28.93  176.06
+s280                   40.39      42.09       15.12  97.60
+=====================  =========  ==========  =====  ======
+
+The 84 fF to the neighbours lies across each unit, between its 57 source
+strips and 54 drain strips, in parallel with the device. All wiring
+capacitors of the wide array add up to 12,057 fF.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/feedback_array_wide.toml -j 1`` signs the wide array
+off on its own, with the three corners of the specification, a bench of its
+own (benches/array_wide.sp), an area goal and a planted fault. Its bench is the
+narrow array's bench with a ddnwpsub of the generator's wide well on every
+unit in place of feedback_network, because feedback_network_wide also carries
+the range's switches. The run of 2026-12-25 ended in SIGNOFF PASS:
+
+=====================  ===================================================  =======
+Check                  Result                                               Time
+=====================  ===================================================  =======
+drc                    no violation in the kit's KLayout deck               192 s
+lvs                    283 devices and 282 ports match                      46 s
+pex                    12,057 fF of wiring capacitance, no resistors        46 s
+spec, array_wide       1.1224 GOhm at tt_37C_1v20 (row: 1.0 to 1.25 GOhm)   166 s
+goals                  175,074 um2 (goal: at most 200,000 um2)              0 s
+faults                 wide_tap_shifted caught by lvs                       45 s
+=====================  ===================================================  =======
+
+The run shared the machine with a run of signoff/feedback_array.toml and
+other jobs.
+
+The row is judged at tt_37C_1v20 only. The wide string is sized for about
+1.11 GOhm there, so that with the 10 GOhm string beside it the range reads
+1 GOhm, and its resistance is not held over corners. The bench figure
+(``signoff sim signoff/feedback_array_wide.toml array_wide --corner NAME``)
+on Magic's netlist, on the same netlist with the fingers merged (a copy of
+the configuration that names build/extracted/feedback_array_wide_merged.spice
+as the extracted netlist) and on the schematic:
+
+=============  ============  ===========  ==========
+Corner         Per finger    Merged       Schematic
+=============  ============  ===========  ==========
+tt_37C_1v20    1.1224 GOhm   1.1139 GOhm  1.1107 GOhm
+ss_30C_1v08                  10.56 GOhm   10.65 GOhm
+ff_45C_1v32                  0.1446 GOhm  0.1446 GOhm
+=============  ============  ===========  ==========
+
+Magic's netlist holds 30,240 PSP instances and takes about 3 minutes a
+corner on one core, so only the row's corner was run on it. It reads 0.8%
+above the merged netlist, and the same run with abstol 1e-17 A gives the
+same figure, so the solver's current tolerance is not the cause; no run has
+isolated it. The merged netlist and the schematic differ by the junction
+areas, as for the narrow array.
+
+``make extracted`` also writes build/extracted/feedback_array_wide_merged.spice,
+Magic's extraction with the 108 fingers of each unit merged into one device
+of w = 621 um and ng = 108 by layout/merge_fingers.py. signoff/blenaro.toml
+gives feedback_array_wide no layout yet, so the converter's benches still
+simulate the wide string's schematic.
+
+signoff/faults/wide_tap_shifted.patch joins xcg87 to s88 instead of s87 when
+the wide array is drawn, and ``make -B build/layout/feedback_array_wide.gds``
+redraws it in the copy. LVS reports that s87 lacks one cap_cmim bottom plate
+and s88 has one more, so the fault is caught by the lvs check of
+signoff/feedback_array_wide.toml.
