@@ -57,7 +57,7 @@ wakeup-long: cosim extracted
 
 # each block's shortest bench at the crossings of the specification's ranges;
 # too long for CI, the results are recorded in doc/corners.rst
-CROSSING_BENCHES = linearity loop buffer startup leakage testgain wakeup x10
+CROSSING_BENCHES = linearity loop buffer startup leakage testgain wakeup x10 range
 .PHONY: crossings
 crossings: cosim extracted
 	@mkdir -p build/crossings

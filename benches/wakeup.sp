@@ -30,25 +30,33 @@ let vout = v(vout) - v(vss)
 let ready = v(ready) - v(vss)
 wrdata wakeup.dat vout ready
 
-* settled loop at the input current and at zero, on the same netlist without the
-* sequencer and with its outputs held at the ready state
+* settled loop at zero and at the input current, on the same netlist without
+* the sequencer and with its outputs held at the ready state; the level at
+* the input current is reached by a DC sweep from zero, because a cold
+* operating point at -50 pA in the 1 GOhm range was not found at ss_30C_1v08
+* on the extracted arrays, and the sweep's end lies half a step past the
+* current, so that its twentieth point is the current
 shell sh $ROOT/benches/settled_deck.sh run.sp settled.cir
 source settled.cir
-op
-let level = v(vout) - v(vss)
-let ground = v(vg) - v(vss)
+option itl1=1000
 let input = @iin[dc]
-set final = $&level
-set ground = $&ground
 set input = $&input
 alter iin dc = 0
 op
 let level = v(vout) - v(vss)
+let ground = v(vg) - v(vss)
 set zero = $&level
+set ground = $&ground
 let input_offset_mv = 1000*(v(we) - v(vg))
 let output_offset_mv = 1000*(v(vout) - v(vg))
 echo input_offset_mv = $&input_offset_mv
 echo output_offset_mv = $&output_offset_mv
+let step = $input/20
+let stop = $input + step/2
+dc iin 0 $&stop $&step
+let swept = v(vout) - v(vss)
+let level = swept[20]
+set final = $&level
 echo final zero vg enable current > wakeup_levels.dat
 echo $final $zero $ground 1e-3 $input >> wakeup_levels.dat
 .endc

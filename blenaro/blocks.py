@@ -145,9 +145,10 @@ def string_bench(folder, header, netlist, well, mims, name="string"):
     width, length = well
     lines = [head(f"{name}: well junction and MIM capacitors", header, netlist),
              f"xwell well 0 ddnwpsub w={width} l={length}\nvwell well 0 dc {WELL_BIASES_V[0]} ac 1\n"]
-    for tap, (length_text, width_text) in sorted(mims.items()):
-        lines.append(f"xmim{tap} mim{tap} 0 cap_cmim l={length_text} w={width_text}\n"
-                     f"vmim{tap} mim{tap} 0 dc 0 ac 1\n")
+    for tap, pieces in sorted(mims.items()):
+        for part, (length_text, width_text) in enumerate(pieces):
+            lines.append(f"xmim{tap}_{part} mim{tap} 0 cap_cmim l={length_text} w={width_text}\n")
+        lines.append(f"vmim{tap} mim{tap} 0 dc 0 ac 1\n")
 
     control = [CONTROL]
     for index, bias in enumerate(LEAKAGE_BIASES_V):

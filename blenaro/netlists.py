@@ -52,7 +52,8 @@ def read_array(text, name="feedback_array", taps=TAPS):
 
     The string's nodes are s0 (WE) to sN (VOUT). Cf is the cap_cmim from s0
     to sN, and each other cap_cmim to sN is a grading capacitor at its tap;
-    the array must have as many taps as the model gives that string. Wiring
+    a capacitor may come as pieces in parallel, each (l, w) listed under its
+    tap; the array must have as many taps as the model gives that string. Wiring
     capacitors are summed to the substrate, to VOUT and across units.
     """
     ports, body = subcircuit(text, name)
@@ -92,9 +93,7 @@ def read_array(text, name="feedback_array", taps=TAPS):
             size = _sizes(words[4:])
             if "l" not in size or "w" not in size:
                 raise MeasurementError(f"cap_cmim '{words[0]}' has no l and w")
-            if tap in array["mim"]:
-                raise MeasurementError(f"two cap_cmim at s{tap}")
-            array["mim"][tap] = (size["l"], size["w"])
+            array["mim"].setdefault(tap, []).append((size["l"], size["w"]))
     if 0 not in array["mim"]:
         raise MeasurementError(f"no Cf (cap_cmim from s0 to VOUT) in the {name}")
     found = sorted(tap for tap in array["mim"] if tap > 0)

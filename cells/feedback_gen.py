@@ -11,6 +11,7 @@ string are printed as Tcl set commands.
 """
 
 import argparse
+import math
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -30,6 +31,7 @@ WELL_Y_UM = 7.17
 # well and wiring capacitance of the string at tt (doc/array_sizing.rst)
 CW_PF = 5.82
 MIM_PF_PER_UM2 = 1.5e-3
+MIM_AREA_MAX_UM2 = 5625
 
 # feedback capacitor across the string, in units of Cw; the grading
 # capacitors carry the wells' charge, so Cf only closes the loop at high
@@ -48,15 +50,17 @@ TAPS = [
 ]
 
 # wide string of the 1 GOhm range, beside the first: nine times the unit's
-# gate width, in the same 5.75 um fingers, because the kit's PSP model
+# gate width, in the unit's own 5.75 um fingers, because the kit's PSP model
 # conducts more per micrometre in narrow fingers (36 fingers of 17.25 um gave
 # 5.39 times the unit's conductance, 108 of 5.75 um give 9.00 times)
 WIDE_GATE_WIDTH_UM = 621
-WIDE_FINGERS = 108
-# drawn as three rows of 36 fingers in one well, which keeps the well near
-# square: its capacitance is perimeter for the most part
+WIDE_FINGER_UM = 5.75
+WIDE_FINGERS = round(WIDE_GATE_WIDTH_UM / WIDE_FINGER_UM)
+# drawn as three rows of fingers in one well, which keeps the well near
+# square: its capacitance is perimeter for the most part; the kit
+# generator's device with its well is 0.58 um a finger and 0.92 um wider
 WIDE_ROWS = 3
-WIDE_WELL_X_UM = 21.8
+WIDE_WELL_X_UM = round(0.92 + 0.58 * WIDE_FINGERS / WIDE_ROWS, 2)
 WIDE_WELL_Y_UM = 20.23
 # 280 drawn wells from the unit bench and the extracted wiring to the
 # substrate, at tt (Feedback array layout, Wide array)
@@ -65,11 +69,13 @@ WIDE_CW_PF = 18.40
 # Cf about nine times the narrow string's, so that the string's zero stays
 # where the narrow one's is; the taps are the ladder's search with that Cf
 # held (python3 -m blenaro.ladder --wide), whose two taps at 0.52 of the
-# string are drawn as one capacitor: 0.46 R Cw at the slow corner, peak 1.18
+# string are one capacitor here, sized at 0.85 of the search's network as
+# the narrow string's are: the slow corner's wake-up in the 1 GOhm range
+# fell from 109.3 ms at 1.0 to 33.9 ms (Feedback array sizing, Wide string)
 WIDE_CF_OF_CW = 0.039
 WIDE_TAPS = [
-    (87, 0.05),
-    (146, 0.48),
+    (87, 0.0425),
+    (146, 0.408),
 ]
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -91,6 +97,9 @@ class String:
     def name(self, cell):
         return cell + self.suffix
 
+
+if abs(WIDE_FINGERS * WIDE_FINGER_UM - WIDE_GATE_WIDTH_UM) > 1e-9:
+    raise SystemExit(f"the wide unit's {WIDE_GATE_WIDTH_UM} um is no whole count of {WIDE_FINGER_UM} um fingers")
 
 NARROW = String("", GATE_WIDTH_UM, FINGERS, 1, WELL_X_UM, WELL_Y_UM, CW_PF, CF_OF_CW, tuple(TAPS))
 WIDE = String("_wide", WIDE_GATE_WIDTH_UM, WIDE_FINGERS, WIDE_ROWS, WIDE_WELL_X_UM,
@@ -130,10 +139,17 @@ def mim_side_um(string, cw_fraction):
 
 
 def capacitors(string):
-    """(name, top node, bottom node, side) of Cf and the grading capacitors."""
-    out = [("xcf", node(UNITS), node(0), mim_side_um(string, string.cf_of_cw))]
-    for tap, fraction in string.taps:
-        out.append((f"xcg{tap}", node(UNITS), node(tap), mim_side_um(string, fraction)))
+    """(name, top node, bottom node, side, pieces, piece length) of Cf and the grading capacitors.
+
+    MIM.g allows 5625 um2 of MIM a device, so a larger capacitor is written
+    and drawn as equal pieces of its side by a share of its length.
+    """
+    out = []
+    for name, bottom, fraction in [("xcf", node(0), string.cf_of_cw)] + [
+            (f"xcg{tap}", node(tap), fraction) for tap, fraction in string.taps]:
+        side = mim_side_um(string, fraction)
+        pieces = math.ceil(side * side / MIM_AREA_MAX_UM2)
+        out.append((name, node(UNITS), bottom, side, pieces, round(side / pieces, 2)))
     return out
 
 
@@ -153,8 +169,10 @@ def array_netlist(string):
     for k in range(UNITS):
         out.append(f"xunit{k} {node(k)} {node(k + 1)} {unit}")
     out += ["", "* feedback and grading capacitors, top plate on the output end"]
-    for name, top, bottom, side in capacitors(string):
-        out.append(f"{name} {top} {bottom} cap_cmim w={side}u l={side}u")
+    for name, top, bottom, side, pieces, length in capacitors(string):
+        for part in range(pieces):
+            instance = f"{name}_{part}" if pieces > 1 else name
+            out.append(f"{instance} {top} {bottom} cap_cmim w={side}u l={length}u")
     out += [f".ends {array}", ""]
     return "\n".join(out)
 
@@ -226,8 +244,8 @@ def layout_numbers(string):
         raise SystemExit(f"finger width {finger_um} um is off the 10 nm grid")
     if string.fingers % string.rows:
         raise SystemExit(f"{string.fingers} fingers do not split into {string.rows} rows")
-    caps = " ".join(f"{{{name} {top} {bottom} {side}}}"
-                    for name, top, bottom, side in capacitors(string))
+    caps = " ".join(f"{{{' '.join(str(field) for field in capacitor)}}}"
+                    for capacitor in capacitors(string))
     return "\n".join([f"set array {string.name('feedback_array')}",
                       f"set unit_cell {string.name('feedback_unit')}",
                       f"set units {UNITS}",

@@ -280,6 +280,63 @@ and leaves the band last at 0.46 R Cw, or by 1.7% and at 0.51 R Cw with the
 taps shared between nodes. The peak of 1.20 with the ratio 20% off in the
 same table is reached here only with MIM at 0.67 to 0.72 of typical.
 
+Wide string
+-----------
+
+The 1 GOhm range switches a second string in beside the first: 280 units of
+nine times the unit's gate width, so that each unit sees the same voltage at
+ten times the current and the linearity stays the string's. The unit bench
+measures the wide unit (621 um in 108 fingers of 5.75 um at L = 0.2 um) and
+its drawn well (21.80 um by 20.23 um) beside the 69 um unit:
+
+=============================  ===========  ===========  ===========
+Quantity                       tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
+=============================  ===========  ===========  ===========
+wide unit (r_wide_mohm)        3.977 MOhm   38.05 MOhm   0.5164 MOhm
+conductance against the unit   9.00         9.00         9.00
+280 wide units                 1.114 GOhm   10.65 GOhm   0.1446 GOhm
+with the 10 GOhm string        1.003 GOhm   9.59 GOhm    0.1301 GOhm
+well at 0.3 V                  65.30 fF     64.77 fF     65.84 fF
+well at VDD - 0.17 V           52.42 fF     53.63 fF     51.28 fF
+well leakage                   20.11 fA     8.04 fA      59.82 fA
+R Cw, wide string alone        20.5 ms      196 ms       2.7 ms
+=============================  ===========  ===========  ===========
+
+The well has 3.1 times the narrow well's capacitance for nine times the
+gate, because most of it is perimeter, so the wide string's R Cw is about
+0.35 of the narrow one's (Cw 18.40 pF with the extracted wiring; Feedback
+array layout, Wide array). A first unit of 36 fingers of 17.25 um in a
+square well read only 5.39 times the unit's conductance (doc/failures.rst,
+Wide unit in wide fingers).
+
+The wide string has its own Cf, 0.039 Cw (0.72 pF, about nine times the
+narrow Cf, so that the zero 1/(2 pi R Cf) stays where it is), and grading
+capacitors from the ladder computation with that Cf held
+(``python3 -m blenaro.ladder --wide``). The search put two taps at 0.52 of
+the string, which the generator joins into one capacitor at node 146 beside
+one at node 87. On transistors the slow corner's wake-up in the 1 GOhm range
+at -50 pA (``signoff sim signoff/blenaro.toml wakeup --corner ss_30C_1v08
+--at range=1``, the wide array as its schematic, scratch copies with both
+grading capacitors scaled) fell steeply once the network was a little
+smaller than the search's, as for the narrow string:
+
+==================================  =====  =====  =====  =====  =====  =====  =====
+Scale of both grading capacitors    0.70   0.80   0.85   0.90   1.00   1.15   1.30
+==================================  =====  =====  =====  =====  =====  =====  =====
+wake-up settle at ss (ms)           100.6  81.7   33.9   53.7   109.3  168.7  215.9
+peak over final                     1.12   1.07   1.05   1.03   1.00   1.00   0.99
+==================================  =====  =====  =====  =====  =====  =====  =====
+
+At 1.0 and above the output approached from below and the tail of the
+10 GOhm string, which carries a tenth of the current and settles over its
+own R Cw of 557 ms, held it outside 1% (1.21% at 100 ms, 0.49% still at
+300 ms at 1.0); below 0.85 the overshoot took its place. At 0.85 the same
+bench gave 21.1 ms at tt_37C_1v20 (peak 1.15) and 8.4 ms at ff_45C_1v32
+(peak 1.39, on 6.5 mV of final output). The generator uses 0.85: 0.0425 Cw
+(0.78 pF) at node 87 and 0.408 Cw (7.51 pF) at node 146. Every setting from
+0.80 to 0.90 meets the 100 ms row at the slow corner, so the choice does not
+rest on the sharp minimum at 0.85.
+
 Input device
 ------------
 

@@ -255,8 +255,8 @@ row still stands in signoff/pending.
      - Every range bench takes its currents at each corner from the output
        window: the range bench sweeps the range from 10 to 240 mV above VG
        and picks the currents at 20 and 200 mV (blenaro/ranges.py), and
-       the range change bench picks the current that puts the 100 GOhm
-       output 200 mV above VG (blenaro/rangechange.py). Every DC point is
+       the range change bench picks a current midway in the overlap of the
+       10 and 1 GOhm windows (blenaro/rangechange.py). Every DC point is
        refused within 50 mV of a rail or with WE more than 1 mV off VG
        (blenaro/operating.py), in the linearity bench too. At ss_30C_1v08
        the 100 GOhm window lies at +0.50 to +0.32 pA.
@@ -266,10 +266,13 @@ row still stands in signoff/pending.
      - A wide unit typed with the 10 GOhm unit's finger count keeps its
        total width, so no row catches that fault.
      - a planted fault that no row catches
-     - The wide string is not built yet. Open: range_1g_string in
-       signoff/pending, with its fault (the wide unit's total width typed
-       as 69 um, aimed at range1_gain_typ).
-     - open
+     - The fault types the wide unit's total width as 69 um
+       (signoff/faults/wide_unit_width.patch). The generator derives the
+       finger count and the well from that width, so the layout draws the
+       narrow unit and the extracted wide string takes the 10 GOhm string's
+       resistance: range1_gain_typ read 4.84 GOhm at tt_37C_1v20 on a
+       patched copy.
+     - faults check, wide_unit_width
    * - R18
      - The range logic adds 8 to 11 nA asleep at 0.23 nA a cell, against 8 nA
        left under the powered-down row.
@@ -284,9 +287,10 @@ row still stands in signoff/pending.
      - The wide string floats while switched out, so its wells pull its
        nodes below VG and switching it in rails the output.
      - triples the 1 GOhm wake-up
-     - The wide string is not built yet; WIDE is a sequencer output that
-       drives nothing. Open: range_1g_string in signoff/pending.
-     - open
+     - A parking device holds each end of the wide string at VG while
+       WIDE is low (cells/feedback_network_wide.spice), and T wide's middle
+       node is parked as every T-switch's is.
+     - range1_wakeup and rangechange at every corner
    * - V1
      - The two windows meet in a band only a fraction of a millivolt wide,
        and at tt_37C_1v20 the current that puts the 100 GOhm output 200 mV

@@ -393,7 +393,7 @@ lying near the loop's crossover: about 1.1 kHz at ff_45C_1v32 with the
 5.5 pF Miller capacitor, against a crossover near 2 kHz, where it costs about
 64 degrees of phase. Each gain step moves it further below the crossover
 toward the whole 90 degrees, so every loop loses margin at the fast corner.
-The loop bench prints low_frequency_gain (|T| at 10 mHz, the DC gain times
+The loop bench prints low_frequency_gain (``|T|`` at 10 mHz, the DC gain times
 the DC feedback factor) at each corner for this reason. R1 now carries a trim of 0.117 Ru
 that returns the loop's loss at the mean of the three corners, first as a
 tenth unit of the same rhigh (1.5 um by 33.9 um). The ratio then read
@@ -718,10 +718,14 @@ generator clamped the side to the 75 um limit that the script passed, so the
 plate came out smaller than the script had placed it, and its Metal5 tab
 ended short of the plate.
 
-Fix: the layout script draws a capacitor of more than 5625 um2 as equal
-pieces of the full side stacked in the column, each with its own tab and
-top-plate bar, and passes the side itself as the generator's limit. LVS
-joins the pieces in parallel. xcg146 is two pieces of 76.73 um by 38.37 um.
+Fix: a capacitor of more than 5625 um2 is drawn as equal pieces of the full
+side stacked in the column, each with its own tab and top-plate bar, and
+the side itself is passed as the kit generator's limit. LVS then joined the
+pieces in parallel against the schematic's single capacitor, which matched
+on area only. The array generator now writes the pieces into the schematic
+as well and hands them to the layout script, so both hold the same devices.
+With the grading network at 0.85 of the search's (Feedback array sizing,
+Wide string) xcg146 is a single 70.74 um square.
 
 Finger merge reading a parameter twice
 --------------------------------------

@@ -259,18 +259,15 @@ set spine_x2 [expr {$lanes_right - $count * $lane_pitch - $channel_margin}]
 set spine_x1 [expr {$spine_x2 - $spine_width}]
 set column_right [expr {$spine_x1 - $channel_margin}]
 
-# MIM.g allows 5625 um2 of MIM a device, so a larger capacitor is drawn as
-# equal pieces stacked in the column, which LVS joins in parallel
-set mim_area_max 5625.0
-
 set ordered [lsort -dictionary -index 2 $capacitors]
 set ceiling [expr {$well_y2 + $cap_space}]
 set slot 0
+# a capacitor larger than MIM.g allows comes as equal pieces, stacked here
 foreach capacitor $ordered {
-    lassign $capacitor name top bottom side
+    lassign $capacitor name top bottom side parts part_length
+    set pieces($name) $parts
+    set piece($name) $part_length
     set tap [string range $bottom 1 end]
-    set pieces($name) [expr {int(ceil($side * $side / $mim_area_max))}]
-    set piece($name) [expr {round(100.0 * $side / $pieces($name)) / 100.0}]
     set plate [expr {$pieces($name) * ($piece($name) + 1.2 + $cap_space) - $cap_space}]
     set centre [expr {min($node_y($tap), $ceiling - $plate / 2)}]
     set cap_y($name) [snap $centre]

@@ -91,8 +91,7 @@ COMMANDS = {
                                          "--t-start", "5e-3", "--t-ready", "55e-3"]),
     "blenaro.noise": (noise_file, []),
     "blenaro.loop": (loop_file, ["--name", "follow"]),
-    "blenaro.wakeup": (wakeup_file, ["--levels", "tests/cases/wakeup_levels.dat",
-                                     "--current=-5e-12"]),
+    "blenaro.wakeup": (wakeup_file, ["--levels", "tests/cases/wakeup_levels.dat"]),
 }
 
 
@@ -237,7 +236,7 @@ def test_range_command_refuses_railed_point(tmp_path):
 
 def test_wakeup_command(tmp_path):
     code, stdout, stderr = run("blenaro.wakeup", wakeup_file(tmp_path), "--levels",
-                               "tests/cases/wakeup_levels.dat", "--current=-5e-12")
+                               "tests/cases/wakeup_levels.dat")
     assert code == 0, stderr
     values = figures(stdout)
     assert values["settle_ms"] == pytest.approx(9 + 10 * np.log(100), abs=0.05)
@@ -248,7 +247,7 @@ def test_wakeup_command(tmp_path):
 
 def test_wakeup_levels_missing(tmp_path):
     code, stdout, stderr = run("blenaro.wakeup", wakeup_file(tmp_path), "--levels",
-                               tmp_path / "none.dat", "--current=-5e-12")
+                               tmp_path / "none.dat")
     assert_failed(code, stdout, stderr, "none.dat: file not found")
 
 

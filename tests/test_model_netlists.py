@@ -49,8 +49,8 @@ def test_array_reading():
     array = netlists.read_array(ARRAY)
     assert array["units"] == 4
     assert array["taps"] == [1, 2, 3]
-    assert array["mim"][0] == ("7.5u", "7.5u")
-    assert array["mim"][3] == ("10u", "10u")
+    assert array["mim"][0] == [("7.5u", "7.5u")]
+    assert array["mim"][3] == [("10u", "10u")]
     assert array["wire_to_substrate"] == pytest.approx(5e-15)
     assert array["wire_to_output"] == pytest.approx(1e-15)
     assert array["wire_across_unit"] == pytest.approx(4e-15)
@@ -110,11 +110,19 @@ def test_wells_of_two_sizes_refused():
 WIDE = ARRAY.replace("feedback_array", "feedback_array_wide").replace("X8 s3 s4 cap_cmim\n+ l=10u w=10u\n", "")
 
 
+def test_capacitor_in_pieces():
+    text = ARRAY.replace("X7 s4 s2 cap_cmim l=30u w=30u\n",
+                         "X7a s4 s2 cap_cmim l=15u w=30u\nX7b s2 s4 cap_cmim l=15u w=30u\n")
+    array = netlists.read_array(text)
+    assert array["taps"] == [1, 2, 3]
+    assert array["mim"][2] == [("15u", "30u"), ("15u", "30u")]
+
+
 def test_wide_array_reading():
     array = netlists.read_array(WIDE, "feedback_array_wide", netlists.TAPS_WIDE)
     assert array["taps"] == [1, 2]
-    assert array["mim"][0] == ("7.5u", "7.5u")
-    assert array["mim"][2] == ("30u", "30u")
+    assert array["mim"][0] == [("7.5u", "7.5u")]
+    assert array["mim"][2] == [("30u", "30u")]
     assert netlists.wiring_cards(array, "_wide") == pytest.approx(
         {"cunit_wide": 1e-15, "cwire_wide": 1.25e-15, "cwout_wide": 1e-15 / 3})
 

@@ -3,15 +3,20 @@
 Blenaro is a picoampere transimpedance front end for the working electrode
 of an implantable potentiostat, on IHP SG13G2. It turns the electrode
 current into a voltage above a 0.3 V virtual ground with about 10 GOhm of
-gain at the typical corner on VOUT, and gives ten times VOUT's excursion,
-about 100 GOhm, on VOUT_X10. The feedback element is a string of 280
+gain at the typical corner on VOUT, or 1 GOhm with a second, wide string
+switched in beside the first, and gives ten times VOUT's excursion, about
+100 GOhm in the 10 GOhm range, on VOUT_X10. The feedback element is a string of 280
 off-state sg13_lv_pmos units, each in its own n-well with gate and well tied
 to its input-side node. A small cap_cmim across the string closes the loop
 at high frequency, and three cap_cmim grading capacitors from string taps
 to VOUT carry the wells' charge, so the string settles in about half its
-R Cw. The array is drawn in Magic, and every converter bench simulates its
-extracted netlist (wiring capacitance only, each unit's fingers merged into
-one device; doc/layout.rst). A two-stage Miller op-amp with a thick-oxide
+R Cw. The wide string of the 1 GOhm range has 280 units of nine times the
+gate width, its own Cf and two grading capacitors, and joins WE through a
+T-switch (T wide) and VOUT through a transmission gate (WIDE); while it is
+out, both its ends are held at VG. Both arrays are drawn in Magic by one
+script, and every converter bench simulates their extracted netlists
+(wiring capacitance only, each unit's fingers merged into one device;
+doc/layout.rst). A two-stage Miller op-amp with a thick-oxide
 PMOS input pair holds the electrode at the virtual ground, a beta-multiplier
 biases it, T-switches hold and precharge the electrode while the converter
 sleeps, and a SystemVerilog sequencer runs the wake-up on a 1 kHz clock.
@@ -25,6 +30,8 @@ electrode back.
                  +------------ Cf (cap_cmim, 0.084 pF) ------------+
                  +--- 280 units in wells; taps 81, 137, 232 -------+
                  |   grading capacitors from the taps to VOUT      |
+                 +-[T wide]- 280 wide units; Cf 0.72 pF; --[WIDE]--+
+                 |           taps 87, 146                          |
   electrode      +--------------[T short]--------------------------+
  20 pF || 1 TOhm-+-- WE --(-) miller_opamp (converter) ------------+-- VOUT ---+
                  |      VG (+)    | BIAS_EN, AMP_EN                            |
@@ -41,8 +48,9 @@ after units 81, 137 and 232 to VOUT. R1 and R2 of range_divider are rhigh
 units of 1.5 by 290 um (Ru, about 270 kOhm at tt) in one row with a dummy at
 each end, nine for R1 and one for R2. R2 returns to VG_RET, a pin of its
 own, so that the divider's current does not move the converter's reference
-on VG. WIDE, the switch of the 1 GOhm range,
-drives nothing yet.
+on VG. The wide string's Cf is 0.72 pF and its grading capacitors 0.78 and
+7.51 pF, after units 87 and 146; RANGE 10 switches it in through the
+sequencer's WIDE.
 
 ## Results
 
@@ -103,6 +111,13 @@ VOUT_X10's window, and its linearity) and x10_amp's loop with its pin load:
 
     signoff sim signoff/blenaro.toml range --corner tt_37C_1v20 --at range=100
     signoff sim signoff/blenaro.toml x10 --corner tt_37C_1v20
+
+The 1 GOhm range's DC rows, its wake-up at -50 pA, and a range change from
+10 to 1 GOhm and back in ready with the sequencer:
+
+    signoff sim signoff/blenaro.toml range --corner tt_37C_1v20 --at range=1
+    signoff sim signoff/blenaro.toml wakeup --corner tt_37C_1v20 --at range=1
+    signoff sim signoff/blenaro.toml rangechange --corner tt_37C_1v20
 
 `make extracted` draws both feedback arrays, the 10 GOhm string and the wide
 1 GOhm string (`make layout`), extracts them with `signoff extract` and

@@ -3,11 +3,15 @@
 Blenaro is a duty-cycled picoampere transimpedance front end for the working
 electrode of an implantable potentiostat, on IHP SG13G2. It holds the
 electrode at a 0.3 V virtual ground and gives an output of VG minus the
-electrode current times about 10 GOhm at the typical corner on VOUT, and
-VG plus ten times VOUT's excursion, about 100 GOhm, on VOUT_X10. The
-feedback element is a string of 280 off-state sg13_lv_pmos units, each in
-its own n-well, with a small cap_cmim across it and three grading
-capacitors from string taps to its output end, which is VOUT. A two-stage
+electrode current times about 10 GOhm at the typical corner on VOUT, or
+1 GOhm with a wide string switched in beside the first, and VG plus ten
+times VOUT's excursion, about 100 GOhm in the 10 GOhm range, on VOUT_X10.
+The feedback element is a string of 280 off-state sg13_lv_pmos units, each
+in its own n-well, with a small cap_cmim across it and three grading
+capacitors from string taps to its output end, which is VOUT. The 1 GOhm
+range adds a string of 280 units of nine times the gate width, with its own
+Cf and two grading capacitors, between a T-switch on WE and a transmission
+gate on VOUT. A two-stage
 amplifier outside the loop (x10_amp), with a 9:1 rhigh divider as its
 feedback, drives VOUT_X10, so both readings are available at once and the
 100 GOhm reading needs no range change. A two-stage Miller op-amp closes the loop, a
@@ -38,7 +42,7 @@ doc/model.rst), and it is measured in the field through the test path.
 | RST_N | input | asynchronous reset, low active, puts the converter to sleep |
 | EN | input | asynchronous enable, starts the wake-up |
 | TEST | input | asynchronous test-mode request |
-| RANGE[1:0] | input | asynchronous range request: 00 the 10 GOhm string (also after reset), 10 the 1 GOhm range (not built, reads as 10 GOhm in the core), 01 and 11 read as 00 |
+| RANGE[1:0] | input | asynchronous range request: 00 the 10 GOhm string (also after reset), 10 the 1 GOhm range, 01 and 11 read as 00 |
 | READY | output | the output has settled |
 
 ## Operating conditions
@@ -83,14 +87,18 @@ and TEST. The request applies from the start of follow, and sleep, bias,
 stop and park keep the 10 GOhm string alone. A change of the applied string
 in settle or ready restarts settle with READY low and no new follow,
 because the loop is closed and WE already sits at VG plus the offset. In
-follow the new string applies at once. RANGE 01 and 11 read as 00. WIDE,
-the switch of the 1 GOhm range, is an output of the sequencer that drives
-nothing yet (doc/logic.rst has the sequence for every request and state).
+follow the new string applies at once. RANGE 01 and 11 read as 00. The
+sequencer's WIDE closes T wide and the WIDE gate together, and while it is
+low both ends of the wide string are held at VG, so that its wells do not
+pull its nodes below VG (doc/logic.rst has the sequence for every request
+and state).
 
 | Output | RANGE | Transimpedance at tt_37C_1v20 |
 |---|---|---|
 | VOUT | 00 (01 and 11 read as 00) | 10.0 GOhm |
-| VOUT_X10 | any | 100 GOhm |
+| VOUT | 10 | 1.0 GOhm |
+| VOUT_X10 | 00 | 100 GOhm |
+| VOUT_X10 | 10 | 10 GOhm |
 
 x10_amp is powered with the bias (BIAS_EN) and parks VOUT_X10 at VG while
 it is off. Its divider returns (VOUT - VG)/Ru into VG_RET, a pin of its own
@@ -124,10 +132,14 @@ so WE is never left floating and the bias is removed last.
 | Feedback array | 280 units, sg13_lv_pmos W = 69 um (12 x 5.75 um), L = 0.2 um | doc/array_sizing.rst |
 | Array resistance | 10.02 GOhm tt, 95.9 GOhm ss, 1.30 GOhm ff | unit bench, doc/array_sizing.rst |
 | Cf and grading capacitors | Cf 0.084 pF across the string; 0.74, 1.68 and 0.66 pF from the nodes after units 81, 137 and 232 to the string's output end (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
+| Wide string | 280 units, sg13_lv_pmos W = 621 um (108 x 5.75 um in three rows), L = 0.2 um; 1.11 GOhm at tt alone (array_wide bench), 1.0 GOhm in parallel with the 10 GOhm string | cells/feedback_gen.py, doc/layout.rst |
+| Wide string's capacitors | Cf 0.72 pF across the wide string; 0.78 and 7.51 pF from the nodes after units 87 and 146 to its output end (cap_cmim, typical) | cells/feedback_gen.py, doc/array_sizing.rst |
+| Wide string's switches | T wide, a T-switch as on HOLD, SHORT and TEST; WIDE, a transmission gate of 2/0.13 um NMOS and 4/0.13 um PMOS; one 0.3/0.13 um NMOS to VG at each end | cells/feedback_network_wide.spice |
 | Range divider | R1 nine rhigh units of 1.5 by 290 um from VOUT_X10 to x10_amp's inverting input, R2 one unit (Ru, about 270 kOhm at tt) from there to VG, a dummy unit at each end | cells/range_divider.spice |
 | x10_amp | thin-oxide input pair 20/20 um, cascoded NMOS mirror 6/18 um under 4/4 um, sink 3/8 um, load six bias units, 0.6 pF Miller capacitor with about 73 kOhm nulling resistor; 1.27 uA at tt, 0.76 at ss and 2.16 at ff with its bias reference, which follows beta_bias's current over the corners (``signoff sim signoff/blenaro.toml x10_span`` at each corner) | cells/x10_amp.spice |
 | Well capacitance of the string, Cw | 5.93 pF at tt, wells and wiring | doc/array_sizing.rst |
 | Feedback array layout | 239.3 um by 129.9 um, 31,080 um2 | doc/layout.rst |
+| Wide array layout | 559.9 um by 312.7 um, 175,074 um2 | doc/layout.rst |
 | Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 5.5 pF Miller capacitor with about 73 kOhm nulling resistor | cells/miller_opamp.spice |
 | Sequencer | bias 2 cycles, follow 2 cycles, settle 90 cycles at 1 kHz | rtl/sequencer.sv |
 
@@ -341,6 +353,8 @@ title, and the layout by doc/layout_plot.py.
 ![Input-referred noise current density](img/noise.png)
 
 ![Feedback array layout](img/layout.png)
+
+![Wide array layout](img/layout_wide.png)
 
 ## Sign-off summary
 
