@@ -69,13 +69,14 @@ WIDE_CW_PF = 18.40
 # Cf about nine times the narrow string's, so that the string's zero stays
 # where the narrow one's is; the taps are the ladder's search with that Cf
 # held (python3 -m blenaro.ladder --wide), whose two taps at 0.52 of the
-# string are one capacitor here, sized at 0.85 of the search's network as
-# the narrow string's are: the slow corner's wake-up in the 1 GOhm range
-# fell from 109.3 ms at 1.0 to 33.9 ms (Feedback array sizing, Wide string)
+# string are one capacitor here; at 0.85 of this network, as the narrow
+# string's are sized, the slow corner's wake-up in the 1 GOhm range took
+# 212.5 ms on the extracted arrays against 67.6 ms at 1.0 (Feedback array
+# sizing, Wide string)
 WIDE_CF_OF_CW = 0.039
 WIDE_TAPS = [
-    (87, 0.0425),
-    (146, 0.408),
+    (87, 0.05),
+    (146, 0.48),
 ]
 
 HERE = pathlib.Path(__file__).resolve().parent

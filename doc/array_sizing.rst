@@ -316,26 +316,31 @@ capacitors from the ladder computation with that Cf held
 the string, which the generator joins into one capacitor at node 146 beside
 one at node 87. On transistors the slow corner's wake-up in the 1 GOhm range
 at -50 pA (``signoff sim signoff/blenaro.toml wakeup --corner ss_30C_1v08
---at range=1``, the wide array as its schematic, scratch copies with both
-grading capacitors scaled) fell steeply once the network was a little
-smaller than the search's, as for the narrow string:
+--at range=1``, scratch copies with both grading capacitors scaled) depends
+steeply on the network's size, and differently on the wide array's
+schematic and on its extraction:
 
 ==================================  =====  =====  =====  =====  =====  =====  =====
 Scale of both grading capacitors    0.70   0.80   0.85   0.90   1.00   1.15   1.30
 ==================================  =====  =====  =====  =====  =====  =====  =====
-wake-up settle at ss (ms)           100.6  81.7   33.9   53.7   109.3  168.7  215.9
-peak over final                     1.12   1.07   1.05   1.03   1.00   1.00   0.99
+schematic wide array (ms)           100.6  81.7   33.9   53.7   109.3  168.7  215.9
+extracted wide array (ms)                         212.5         67.6   106.1
 ==================================  =====  =====  =====  =====  =====  =====  =====
 
-At 1.0 and above the output approached from below and the tail of the
-10 GOhm string, which carries a tenth of the current and settles over its
-own R Cw of 557 ms, held it outside 1% (1.21% at 100 ms, 0.49% still at
-300 ms at 1.0); below 0.85 the overshoot took its place. At 0.85 the same
-bench gave 21.1 ms at tt_37C_1v20 (peak 1.15) and 8.4 ms at ff_45C_1v32
-(peak 1.39, on 6.5 mV of final output). The generator uses 0.85: 0.0425 Cw
-(0.78 pF) at node 87 and 0.408 Cw (7.51 pF) at node 146. Every setting from
-0.80 to 0.90 meets the 100 ms row at the slow corner, so the choice does not
-rest on the sharp minimum at 0.85.
+On the schematic, at 1.0 and above the output approached from below and the
+tail of the 10 GOhm string, which carries a tenth of the current and settles
+over its own R Cw of 557 ms, held it outside 1% (1.21% at 100 ms and 0.49%
+still at 300 ms at 1.0), and below 0.85 the overshoot took its place. The
+extraction adds about 84 fF of wiring across each wide unit, between its
+source and drain strips (Feedback array layout, Wide array), which the
+schematic lacks, and it moves the whole slow-corner record about 1.4% of the
+final output upward against the settled level: at 0.85 the extracted record
+stood 1.6% above its final level at 100 ms and 0.9% above at 300 ms. The
+rows are judged on the extracted arrays, so the generator keeps the search's
+network at 1.0: 0.05 Cw (0.92 pF) at node 87 and 0.48 Cw (8.83 pF, two
+pieces) at node 146. The minimum is narrow at the slow corner, and both
+neighbours tried on the extraction, 0.85 and 1.15, miss the 100 ms row
+there.
 
 Input device
 ------------

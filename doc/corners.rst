@@ -146,6 +146,30 @@ Every figure meets the range100_phase_margin row (45 degrees) and the
 open-loop gain of 80 dB that the ratio needs without a trim. The lowest
 gain, 80.6 dB, is at ff transistors and 1.08 V.
 
+Ranges at the crossings
+-----------------------
+
+The range bench was run once at each of the four crossings with the commands
+above, on 2026-12-25, after the wide string was drawn, for both ranges that
+its rows name (range=1, the wide string in, and range=100, VOUT_X10). Both
+arrays are extracted. ``make crossings`` now includes it.
+
+============================  ==========  ==========  ============  ============
+Figure                        ss, 1.32 V  ff, 1.08 V  ss, passives  ff, passives
+                                                      best          worst
+============================  ==========  ==========  ============  ============
+1 GOhm gain (GOhm)            9.481       0.1283      9.486         0.1282
+1 GOhm nonlinearity (%)       1.452       1.389       1.535         1.375
+1 GOhm test slope error (%)   0.047       0.000042    0.021         0.00070
+100 GOhm ratio error (%)      0.304       0.545       0.492         0.351
+100 GOhm nonlinearity (%)     0.319       0.128       0.280         0.133
+100 GOhm test slope (%)       0.038       0.0024      0.099         0.00061
+============================  ==========  ==========  ============  ============
+
+Every figure meets its row (2% linearity, 1% test slope and ratio). The
+grading capacitors of the wide string were resized after these runs, which
+moves no DC figure.
+
 Phase margin at the ff crossing
 -------------------------------
 

@@ -724,8 +724,6 @@ the side itself is passed as the kit generator's limit. LVS then joined the
 pieces in parallel against the schematic's single capacitor, which matched
 on area only. The array generator now writes the pieces into the schematic
 as well and hands them to the layout script, so both hold the same devices.
-With the grading network at 0.85 of the search's (Feedback array sizing,
-Wide string) xcg146 is a single 70.74 um square.
 
 Finger merge reading a parameter twice
 --------------------------------------
@@ -734,3 +732,19 @@ Seen: a test of the wide array's finger merge, with a device line garbled to
 hold w twice, merged without complaint, the later value winning.
 
 Fix: layout/merge_fingers.py stops on a parameter given twice.
+
+Wide grading network sized on the schematic
+-------------------------------------------
+
+Seen: scratch runs of the 1 GOhm wake-up at ss_30C_1v08 with the wide array
+as its schematic put the best grading network at 0.85 of the ladder's
+search (33.9 ms against 109.3 ms at 1.0), and the generator took 0.85. On
+the extracted arrays the same network took 212.5 ms, with the output 1.6%
+above its settled level at READY. The extraction carries about 84 fF of
+wiring across each wide unit that the schematic lacks, and it shifts the
+slow corner's record by about 1.4% of the final output.
+
+Fix: the grading network was chosen again on the extracted arrays, where the
+search's network at 1.0 gives 67.6 ms and 1.15 gives 106.1 ms (Feedback
+array sizing, Wide string). Choices that the rows judge on an extraction are
+now made on the extraction.

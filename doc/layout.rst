@@ -251,23 +251,20 @@ Capacitors
 The capacitors are fractions of the generator's WIDE_CW_PF (below), at
 1.5 fF/um2:
 
-=========  =====  ===========  ===========  ================
-Capacitor  Tap    Part of Cw   Capacitance  Drawn
-=========  =====  ===========  ===========  ================
-xcf        s0     0.039        0.72 pF      21.87 um square
-xcg87      s87    0.0425       0.78 pF      22.83 um square
-xcg146     s146   0.408        7.51 pF      70.74 um square
-=========  =====  ===========  ===========  ================
+==========  =====  ===========  ===========  ===============================
+Capacitor   Tap    Part of Cw   Capacitance  Drawn
+==========  =====  ===========  ===========  ===============================
+xcf         s0     0.039        0.72 pF      21.87 um square
+xcg87       s87    0.05         0.92 pF      24.77 um square
+xcg146_0/1  s146   0.48         8.83 pF      two of 76.73 um by 38.37 um
+==========  =====  ===========  ===========  ===============================
 
 MIM.g allows at most 5625 um2 of MIM in one device, a 75 um square. The
 generator writes a larger capacitor as equal pieces of its side by a share
 of its length (named with _0, _1 and so on), and the script draws those
 pieces stacked in the column, each with its own Metal5 tab from the
 capacitor's lane and its own TopMetal1 bar to the spine, so the schematic
-and the layout hold the same devices. The search's network at full size put
-8.83 pF at s146, which was drawn as two pieces of 76.73 um by 38.37 um; at
-0.85 of it (Feedback array sizing, Wide string) every capacitor fits in one
-device.
+and the layout hold the same devices.
 
 Cw
 ~~

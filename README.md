@@ -48,8 +48,8 @@ after units 81, 137 and 232 to VOUT. R1 and R2 of range_divider are rhigh
 units of 1.5 by 290 um (Ru, about 270 kOhm at tt) in one row with a dummy at
 each end, nine for R1 and one for R2. R2 returns to VG_RET, a pin of its
 own, so that the divider's current does not move the converter's reference
-on VG. The wide string's Cf is 0.72 pF and its grading capacitors 0.78 and
-7.51 pF, after units 87 and 146; RANGE 10 switches it in through the
+on VG. The wide string's Cf is 0.72 pF and its grading capacitors 0.92 and
+8.83 pF, after units 87 and 146; RANGE 10 switches it in through the
 sequencer's WIDE.
 
 ## Results
