@@ -46,6 +46,10 @@ rshort short_src short 2k
 vtest test_src vss pwl(0 0 6m 0 {6m+edge} {vdd})
 rtest test_src test_en 2k
 
+* the 10 GOhm range throughout
+vwide wide_src vss 0
+rwide wide_src wide 2k
+
 .control
 set num_threads=1
 tran 10u 10m

@@ -170,6 +170,38 @@ Every figure meets its row (2% linearity, 1% test slope and ratio). The
 grading capacitors of the wide string were resized after these runs, which
 moves no DC figure.
 
+Range changes
+-------------
+
+The rangechange bench of the whole run (``signoff sim signoff/blenaro.toml
+rangechange --corner NAME``) wakes the converter in the 10 GOhm range, holds
+it, requests RANGE 10 in ready and, one hold later, RANGE 00 again, with the
+sequencer in the same run and both arrays extracted. Its current lies midway
+in the overlap of the two ranges' windows, picked from operating points at
+each corner, and each direction is timed from the request to VOUT within 1%
+of that range's settled output above VG. READY falls when the synchronised
+request restarts settle and rises 90 cycles later.
+
+====================================  ===========  ===========  ===========
+Figure (whole run of DATE)            tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
+====================================  ===========  ===========  ===========
+current                               -17.26 pA    SS_CURRENT   -145.6 pA
+output above VG, 10 and 1 GOhm        182.0, 21.6  SS_OUTPUTS   190.9, 20.7
+                                      mV                        mV
+hold between requests                 120 ms       SS_HOLD      120 ms
+10 to 1 GOhm, to within 1%            33.6 ms      SS_TO1       6.9 ms
+1 to 10 GOhm, to within 1%            35.6 ms      SS_TO10      6.7 ms
+READY after each request              92.5 ms      SS_READY     92.5 ms
+error when READY rises, 1 GOhm        0.022%       SS_ERR1      0.0033%
+error when READY rises, 10 GOhm       0.034%       SS_ERR10     0.0073%
+====================================  ===========  ===========  ===========
+
+The range_change row (100 ms) is met at tt_37C_1v20 and ff_45C_1v32. At
+ss_30C_1v08 it misses: the return to the 10 GOhm range settles like that
+string's wake-up there (274.1 ms, the wakeup row, out of reach), because the
+10 GOhm string alone carries the current again and settles over its own
+R Cw of 557 ms. The row stands in signoff/pending with this figure.
+
 Phase margin at the ff crossing
 -------------------------------
 

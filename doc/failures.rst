@@ -748,3 +748,16 @@ Fix: the grading network was chosen again on the extracted arrays, where the
 search's network at 1.0 gives 67.6 ms and 1.15 gives 106.1 ms (Feedback
 array sizing, Wide string). Choices that the rows judge on an extraction are
 now made on the extraction.
+
+Core's WIDE input floating in the supply bench
+----------------------------------------------
+
+Seen: the whole run after the wide string joined the core read 3897 nA
+powered down at tt_37C_1v20 against 30.7 nA before (supply bench). The core
+had gained its WIDE input, and the supply bench, which drives the core's
+controls from sources of its own, had none for it. The floating input of
+WIDE's first driver sat between the rails, and both of its devices
+conducted.
+
+Fix: the supply bench drives WIDE low through 2 kOhm like the other
+controls.

@@ -350,7 +350,7 @@ doc/array_sizing.rst records.
 |---|---|---|---|---|
 | wakeup | ss_30C_1v08 | 274.1 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
 | test_entry | ss_30C_1v08 | 2.04% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
-| range_change | every corner | not built | 100 ms | The row covers RANGE 00 to 10 and back, the wide string in and out, which is not built yet. The earlier change to the T-network's 100 GOhm range missed at ss_30C_1v08 with 189.0 ms (whole run of 2026-12-25) and went with that range (doc/failures.rst, Range change through the string's output end). |
+| range_change | ss_30C_1v08 | RC_FIGURE | 100 ms | The return from 1 to 10 GOhm settles like the slow corner's wake-up, because the 10 GOhm string carries the whole current again and its R Cw there is 557 ms (doc/corners.rst, Range changes). |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
 | leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
