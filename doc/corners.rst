@@ -183,24 +183,27 @@ of that range's settled output above VG. READY falls when the synchronised
 request restarts settle and rises 90 cycles later.
 
 ====================================  ===========  ===========  ===========
-Figure (whole run of DATE)            tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
+Figure (whole run of 2026-12-26)      tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
 ====================================  ===========  ===========  ===========
-current                               -17.26 pA    SS_CURRENT   -145.6 pA
-output above VG, 10 and 1 GOhm        182.0, 21.6  SS_OUTPUTS   190.9, 20.7
-                                      mV                        mV
-hold between requests                 120 ms       SS_HOLD      120 ms
-10 to 1 GOhm, to within 1%            33.6 ms      SS_TO1       6.9 ms
-1 to 10 GOhm, to within 1%            35.6 ms      SS_TO10      6.7 ms
-READY after each request              92.5 ms      SS_READY     92.5 ms
-error when READY rises, 1 GOhm        0.022%       SS_ERR1      0.0033%
-error when READY rises, 10 GOhm       0.034%       SS_ERR10     0.0073%
+current                               -17.26 pA    -0.947 pA    -145.6 pA
+output above VG, 10 and 1 GOhm (mV)   182.0, 21.6  142.1, 25.6  190.9, 20.7
+hold between requests                 120 ms       331 ms       120 ms
+10 to 1 GOhm, to within 1%            33.6 ms      201.5 ms     6.9 ms
+1 to 10 GOhm, to within 1%            35.6 ms      298.6 ms     6.7 ms
+READY after each request              92.5 ms      92.4 ms      92.5 ms
+error when READY rises, 1 GOhm        0.022%       0.92%        0.0033%
+error when READY rises, 10 GOhm       0.034%       0.093%       0.0073%
 ====================================  ===========  ===========  ===========
 
 The range_change row (100 ms) is met at tt_37C_1v20 and ff_45C_1v32. At
-ss_30C_1v08 it misses: the return to the 10 GOhm range settles like that
-string's wake-up there (274.1 ms, the wakeup row, out of reach), because the
-10 GOhm string alone carries the current again and settles over its own
-R Cw of 557 ms. The row stands in signoff/pending with this figure.
+ss_30C_1v08 it misses in both directions. The return to the 10 GOhm range
+settles like that string's wake-up there (286.8 ms in the same run, the
+wakeup row, out of reach), because the 10 GOhm string alone carries the
+current again and settles over its own R Cw of 557 ms. The change to
+1 GOhm takes 201.5 ms against the 67.6 ms of a wake-up in that range,
+because the 10 GOhm string, which stays in, must give up the charge of its
+142 mV and does so at the same pace. The row stands in signoff/pending with
+this figure.
 
 Phase margin at the ff crossing
 -------------------------------

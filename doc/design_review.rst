@@ -78,7 +78,8 @@ row still stands in signoff/pending.
      - blocks function_typ and model_agreement
      - One ddnwpsub a well in feedback_network; gain taken as the
        difference between -5 pA and zero; leakage reported at both ends.
-       The model's error-current term is not built yet (open).
+       The model carries each section's well leakage, fitted on a block
+       simulation of one well (doc/model.rst).
      - function_typ; leakage (WE end and VOUT end)
    * - R8
      - Sleep current of the sequencer's cells.

@@ -228,8 +228,8 @@ def ranges(run):
     for corner in CORNERS:
         lines.append(_range_row(run / "spec" / "linearity" / corner / "linearity.dat", "vout",
                                 "VOUT, 10 GOhm", corner, "linearity bench", supply[corner]))
-        for pattern, output, label in (("_range_1.*", "vout", "VOUT, 1 GOhm"),
-                                       ("_range_100*", "vout_x10", "VOUT_X10, 100 GOhm")):
+        for pattern, output, label in (("_range_1", "vout", "VOUT, 1 GOhm"),
+                                       ("_range_100", "vout_x10", "VOUT_X10, 100 GOhm")):
             folders = sorted((run / "spec" / "range").glob(corner + pattern))
             if len(folders) != 1:
                 raise SystemExit(f"results_table: {len(folders)} range bench folders of {corner} "
