@@ -58,12 +58,17 @@ def test_unsettled_record_raises_not_settled():
         wakeup_figures(t, vout, ready, 0.352, 0.302, 0.3, 1e-3, -5e-12)
 
 
-def test_unsettled_record_still_gives_error_at_ready(tmp_path, capsys):
-    t, vout, ready = record(tau=300e-3)
+def write_record(tmp_path, t, vout, ready):
     lines = [" time            vout            ready"]
     lines += [f" {a: .8e} {b: .8e} {c: .8e}" for a, b, c in zip(t, vout, ready)]
     data = tmp_path / "wakeup.dat"
     data.write_text("\n".join(lines) + "\n")
+    return data
+
+
+def test_unsettled_record_still_gives_error_at_ready(tmp_path, capsys):
+    t, vout, ready = record(tau=300e-3)
+    data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
     levels.write_text("final zero vg enable current\n0.352 0.302 0.3 1e-3 -5e-12\n")
     assert main([str(data), "--levels", str(levels)]) == 0
@@ -113,10 +118,7 @@ def test_peak_after_the_record_is_refused():
 
 def test_levels_give_the_current(tmp_path, capsys):
     t, vout, ready = record()
-    lines = [" time            vout            ready"]
-    lines += [f" {a: .8e} {b: .8e} {c: .8e}" for a, b, c in zip(t, vout, ready)]
-    data = tmp_path / "wakeup.dat"
-    data.write_text("\n".join(lines) + "\n")
+    data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
     levels.write_text("final zero vg enable current\n0.352 0.302 0.3 1e-3 -50e-12\n")
     assert main([str(data), "--levels", str(levels)]) == 0
@@ -128,10 +130,7 @@ def test_levels_give_the_current(tmp_path, capsys):
                                   "final zero vg enable current\n0.352 0.302 0.3 1e-3 0\n"])
 def test_levels_without_a_current_fail(tmp_path, text):
     t, vout, ready = record()
-    lines = [" time            vout            ready"]
-    lines += [f" {a: .8e} {b: .8e} {c: .8e}" for a, b, c in zip(t, vout, ready)]
-    data = tmp_path / "wakeup.dat"
-    data.write_text("\n".join(lines) + "\n")
+    data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
     levels.write_text(text)
     assert main([str(data), "--levels", str(levels)]) != 0
