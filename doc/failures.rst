@@ -761,3 +761,19 @@ conducted.
 
 Fix: the supply bench drives WIDE low through 2 kOhm like the other
 controls.
+
+No settled level at -50 pA at the slow corner
+---------------------------------------------
+
+Seen: with both arrays extracted, the wakeup bench in the 1 GOhm range at
+ss_30C_1v08 ran its transient to the end and then stopped on the settled
+circuit's operating point at -50 pA: gmin and source stepping failed and the
+transient operating point stopped on a timestep too small (``signoff sim
+signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at range=1``). The same
+operating point with 1000 iterations failed too, while the cold point at
+zero input converged.
+
+Fix: the bench takes the zero-input point first and reaches the level at its
+input current by a DC sweep from zero in twenty steps, whose end lies half a
+step past the current (benches/wakeup.sp). The bench then gave 67.6 ms at
+that corner.
