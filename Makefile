@@ -66,6 +66,8 @@ crossings: cosim extracted
 	    --out build/crossings/ss_1v32 > build/crossings/$$bench.ss_30C_1v32.log 2>&1; \
 	  signoff sim signoff/blenaro.toml $$bench --corner ff_45C_1v32 --at vdd=1.08 \
 	    --out build/crossings/ff_1v08 > build/crossings/$$bench.ff_45C_1v08.log 2>&1; \
+	  signoff sim signoff/blenaro.toml $$bench --corner ss_30C_1v08 --at temp=45 \
+	    --out build/crossings/ss_45C > build/crossings/$$bench.ss_45C_1v08.log 2>&1; \
 	  signoff sim corners/crossings.toml $$bench --corner ss_30C_1v08_passives_best \
 	    --out build/crossings/ss_best > build/crossings/$$bench.ss_passives_best.log 2>&1; \
 	  signoff sim corners/crossings.toml $$bench --corner ff_45C_1v32_passives_worst \
