@@ -177,8 +177,8 @@ $(FLOW_RESULTS)/6_final.gds: $(FLOW_INPUTS)
 	@test -s $@ || { echo "the flow wrote no $@" >&2; exit 1; }
 
 # ports in the order of rtl/sequencer.sv; benches/supply.sp instantiates it
-SEQUENCER_PORTS = clk rst_n en test range_sel[1] range_sel[0] bias_en amp_en hold short test_en \
-  wide ready
+SEQUENCER_PORTS = clk rst_n en test range_sel[1] range_sel[0] timer_done bias_en amp_en hold short \
+  test_en wide ready timer_run
 
 build/flow/sequencer.spice: $(FLOW_RESULTS)/6_final.gds flow/gate_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }

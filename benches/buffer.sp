@@ -10,7 +10,7 @@ cvg vg 0 100p
 * the buffer as in the core, powered as in test mode, break after its output
 von on 0 {vdd}
 voff off 0 0
-xbias vdd 0 on off ibias_spare ibias ibias_x10 beta_bias
+xbias vdd 0 on off ibias_spare ibias ibias_x10 ibias_timer beta_bias
 xbuffer vg vsense_fb buf_out vdd 0 ibias on off on off miller_opamp
 cwire_sense vsense 0 20f
 

@@ -17,3 +17,9 @@ vtest test_src vss {test_on*vdd}
 rtest test_src test_en 2k
 vwide wide_src vss {wide_on*vdd}
 rwide wide_src wide 2k
+* settle timer held in reset: running, its node stands where only gmin holds
+* it, which cost the cold operating point at ss_30C_1v08; it moves no node
+* of the converter
+vtimer_run timer_run_src vss 0
+rtimer_run timer_run_src timer_run 2k
+ctimer_done timer_done vss 10f

@@ -13,7 +13,7 @@ vtest test_ctl vss 0
 .param wide_on={range < 5 ? 1 : 0}
 vwide wide_on vss {wide_on*vdd}
 vwide_n wide_off vss {(1 - wide_on)*vdd}
-xbias vdd vss on off ibias ibias_spare ibias_x10 beta_bias
+xbias vdd vss on off ibias ibias_spare ibias_x10 ibias_timer beta_bias
 xamp vg we amp_out vdd vss ibias on off on off miller_opamp
 xfeedback we vout vss feedback_network
 xfeedback_wide we vout vg wide_on wide_off vdd vss feedback_network_wide

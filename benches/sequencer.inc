@@ -32,9 +32,9 @@ crange0 range0 vss 1p
 .model seq_in adc_bridge(in_low={vdd/2-vg} in_high={vdd/2-vg})
 .model seq_out dac_bridge(out_low={-vg} out_high={vdd-vg} t_rise=10n t_fall=10n)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
-aseq_in [clk rst_n en test range1 range0] [clk_d rst_n_d en_d test_d range1_d range0_d] seq_in
-aseq [clk_d rst_n_d en_d test_d range1_d range0_d] [bias_d amp_d ~hold_d ~short_d test_en_d wide_d ready_d] seq_logic
-aseq_out [bias_d amp_d hold_d short_d test_en_d wide_d ready_d] [bias_cell amp_cell hold_cell short_cell test_cell wide ready] seq_out
+aseq_in [clk rst_n en test range1 range0 timer_done] [clk_d rst_n_d en_d test_d range1_d range0_d timer_done_d] seq_in
+aseq [clk_d rst_n_d en_d test_d range1_d range0_d timer_done_d] [bias_d amp_d ~hold_d ~short_d test_en_d wide_d ready_d timer_run_d] seq_logic
+aseq_out [bias_d amp_d hold_d short_d test_en_d wide_d ready_d timer_run_d] [bias_cell amp_cell hold_cell short_cell test_cell wide ready timer_run_cell] seq_out
 
 * cell outputs into the core's drivers
 rbias bias_cell bias_en 2k
@@ -42,5 +42,8 @@ ramp amp_cell amp_en 2k
 rhold hold_cell hold 2k
 rshort short_cell short 2k
 rtest test_cell test_en 2k
+rtimer_run timer_run_cell timer_run 2k
+* the sequencer's timer input
+ctimer_done timer_done vss 10f
 cwide wide vss 10f
 cready ready vss 10f

@@ -6,28 +6,30 @@
 // instance. The analog operating point then sees the sleep state, with WE
 // and VOUT held at VG.
 module sequencer_cosim (
-  input  logic [5:0] controls,
-  output logic [6:0] status
+  input  logic [6:0] controls,
+  output logic [7:0] status
 );
 
   logic hold, short;
 
   sequencer core (
-    .clk       (controls[5]),
-    .rst_n     (controls[4]),
-    .en        (controls[3]),
-    .test      (controls[2]),
-    .range_sel (controls[1:0]),
-    .bias_en   (status[6]),
-    .amp_en    (status[5]),
-    .hold      (hold),
-    .short     (short),
-    .test_en   (status[2]),
-    .wide      (status[1]),
-    .ready     (status[0])
+    .clk        (controls[6]),
+    .rst_n      (controls[5]),
+    .en         (controls[4]),
+    .test       (controls[3]),
+    .range_sel  (controls[2:1]),
+    .timer_done (controls[0]),
+    .bias_en    (status[7]),
+    .amp_en     (status[6]),
+    .hold       (hold),
+    .short      (short),
+    .test_en    (status[3]),
+    .wide       (status[2]),
+    .ready      (status[1]),
+    .timer_run  (status[0])
   );
 
-  assign status[4] = !hold;
-  assign status[3] = !short;
+  assign status[5] = !hold;
+  assign status[4] = !short;
 
 endmodule

@@ -20,7 +20,7 @@ cen_n en_n 0 5f
 
 * bias with its three loads: both op-amps as followers and x10_amp at its gain
 * of ten, each on its pin load
-xbias vdd 0 en en_n ibias1_pin ibias2 ibias3 beta_bias
+xbias vdd 0 en en_n ibias1_pin ibias2 ibias3 ibias4 beta_bias
 vmeas ibias1_pin ibias1 0
 xamp vg out1 out1 vdd 0 ibias1 en en_n en en_n miller_opamp
 xbuffer vg out2 out2 vdd 0 ibias2 en en_n en en_n miller_opamp

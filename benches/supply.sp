@@ -10,9 +10,10 @@ supply: supply current asleep, awake and in test mode
 * outputs equal the controls below in the powered-down window but drive
 * nothing: the core's controls come from the sources, so the awake phases
 * start within the 10 ms record, and the sequencer's current stays in them.
+* Its timer input is the core's own timer output.
 .include ../build/flow/sequencer.spice
-xseq seq_clk seq_rst_n seq_en seq_test seq_range1 seq_range0 seq_bias_en seq_amp_en
-+ seq_hold seq_short seq_test_en seq_wide seq_ready vdd vss sequencer
+xseq seq_clk seq_rst_n seq_en seq_test seq_range1 seq_range0 timer_done seq_bias_en seq_amp_en
++ seq_hold seq_short seq_test_en seq_wide seq_ready seq_timer_run vdd vss sequencer
 * clock edges at 0.4 ms and each 0.5 ms after: the powered-down window from
 * 1 to 2 ms holds one whole period. The clock comes from a CMOS driver with
 * 100 ps edges; with 10 ns or 1 us edges ngspice stopped on a timestep too
@@ -43,6 +44,8 @@ vhold hold_src vss pwl(0 {vdd} 2.5m {vdd} {2.5m+edge} 0)
 rhold hold_src hold 2k
 vshort short_src vss pwl(0 {vdd} 3m {vdd} {3m+edge} 0)
 rshort short_src short 2k
+vtimer timer_src vss pwl(0 0 3m 0 {3m+edge} {vdd})
+rtimer timer_src timer_run 2k
 vtest test_src vss pwl(0 0 6m 0 {6m+edge} {vdd})
 rtest test_src test_en 2k
 

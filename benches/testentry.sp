@@ -8,14 +8,18 @@ itest 0 test_lead dc 0
 rtest_lead test_lead test_in 1k
 ctest_lead test_lead vss 100p
 
-* READY first rises near 98 ms, and the second READY comes about 92 cycles
-* after TEST
-.param entry_stop=200m
-ventry_stop entry_stop_node 0 {entry_stop}
-rentry_stop entry_stop_node 0 1
+* TEST rises 3.5 ms after READY first rises, and the record ends 20 ms after
+* READY rises again. READY comes at the later of the settle count (96.5 ms
+* after EN) and the settle timer, which follows the string's R Cw (about
+* 0.6 s at ss_30C_1v08), so the transient pauses on each READY edge and the
+* request is set there; entry_limit ends a record whose READY never comes
+.param entry_limit=2.5
+ventry_limit entry_limit_node 0 {entry_limit}
+rentry_limit entry_limit_node 0 1
+vready_level ready_level_node 0 {vdd/2 - vg}
+rready_level ready_level_node 0 1
 
 .include sequencer.inc
-.param test_at=100m
 
 .control
 set num_threads=1
@@ -25,8 +29,28 @@ shell ln -sf $ROOT/build/cosim/sequencer.vvp sequencer.vvp
 
 * transient first, because d_cosim runs its sequencer once a session
 save vout ready test vss
-let entry_stop = @ventry_stop[dc]
-tran 100u $&entry_stop 0 100u
+let entry_limit = @ventry_limit[dc]
+let ready_level = @vready_level[dc]
+let supply = @vdd[dc]
+stop when v(ready) > $&ready_level
+tran 100u $&entry_limit 0 100u
+
+* test request after the first READY; a level stop fires again on resume
+* unless deleted
+let test_start = time[length(time) - 1] + 3.5m
+let test_end = test_start + 10u
+let ready_gone = test_start + 10m
+delete all
+alter @vtestreq[pwl] = [ 0 0 $&test_start 0 $&test_end $&supply ]
+stop when time > $&ready_gone
+resume
+delete all
+stop when v(ready) > $&ready_level
+resume
+let record_end = time[length(time) - 1] + 20m
+delete all
+stop when time > $&record_end
+resume
 let vout = v(vout) - v(vss)
 let ready = v(ready) - v(vss)
 let test = v(test) - v(vss)

@@ -6,13 +6,28 @@ wakeup: whole converter with the sequencer, enable to settled output
 .param input={range < 5 ? -50p : -5p}
 iin 0 we dc {input}
 
-* record length: 300 ms, three times the 100 ms limit, so that an output that
-* enters the 1% band near READY and leaves it again on an overshoot is seen
-* (at ss_30C_1v08 the overshoot peaks 150 to 200 ms after EN); a longer record
-* (make wakeup-long) follows the slow corner to its settled output
-.param wake_stop=300m
+* record: at least wake_stop, three times the 100 ms limit, so that an output
+* that enters the 1% band near READY and leaves it again on an overshoot is
+* seen, and 30 ms past READY where READY comes later (the settle timer holds
+* it to about 0.5 s at ss_30C_1v08); the transient pauses where READY rises
+* and resumes to the record's end, or ends at wake_limit if READY never
+* rises; a longer wake_stop (make wakeup-long) follows the slow corner to its
+* settled output
+.param wake_stop=300m wake_limit={max(wake_stop, 1.2)}
 vwake_stop wake_stop_node 0 {wake_stop}
 rwake_stop wake_stop_node 0 1
+vwake_limit wake_limit_node 0 {wake_limit}
+rwake_limit wake_limit_node 0 1
+vready_level ready_level_node 0 {vdd/2 - vg}
+rready_level ready_level_node 0 1
+
+* the 1 GOhm range's record ends at wake_stop, READY or not: its row judges
+* the settling alone, and at ss_30C_1v08 its transient stands 0.85 to 0.94%
+* off the DC level from 0.2 s on, so a record run on to READY (0.56 s there)
+* would judge that floor rather than the wake-up
+.param ready_wait={range < 5 ? 0 : 1}
+vready_wait ready_wait_node 0 {ready_wait}
+rready_wait ready_wait_node 0 1
 
 .include sequencer.inc
 
@@ -25,7 +40,23 @@ shell ln -sf $ROOT/build/cosim/sequencer.vvp sequencer.vvp
 * the transient comes first: d_cosim runs its sequencer once a session
 save vout ready vss
 let wake_stop = @vwake_stop[dc]
-tran 100u $&wake_stop 0 100u
+let wake_limit = @vwake_limit[dc]
+let ready_level = @vready_level[dc]
+let ready_wait = @vready_wait[dc]
+set ready_wait = $&ready_wait
+if ready_wait > 0.5
+  stop when v(ready) > $&ready_level
+  tran 100u $&wake_limit 0 100u
+  let record_end = time[length(time) - 1] + 30m
+  if record_end < wake_stop
+    let record_end = wake_stop
+  end
+  delete all
+  stop when time > $&record_end
+  resume
+else
+  tran 100u $&wake_stop 0 100u
+end
 let vout = v(vout) - v(vss)
 let ready = v(ready) - v(vss)
 wrdata wakeup.dat vout ready
@@ -57,7 +88,7 @@ dc iin 0 $&stop $&step
 let swept = v(vout) - v(vss)
 let level = swept[20]
 set final = $&level
-echo final zero vg enable current > wakeup_levels.dat
-echo $final $zero $ground 1e-3 $input >> wakeup_levels.dat
+echo final zero vg enable current ready > wakeup_levels.dat
+echo $final $zero $ground 1e-3 $input $ready_wait >> wakeup_levels.dat
 .endc
 .end

@@ -16,7 +16,7 @@ vin vout vg dc {vout_above}
 * the amplifier as in the core, break after its output
 von on 0 {vdd}
 voff off 0 0
-xbias vdd 0 on off ibias_tia ibias_buffer ibias beta_bias
+xbias vdd 0 on off ibias_tia ibias_buffer ibias ibias_timer beta_bias
 xx10 vout x10_feedback x10_amp_out vdd 0 vg ibias on off x10_amp
 xdivider vout_x10 x10_feedback vg_ret 0 range_divider
 cwire_x10 vout_x10 0 20f

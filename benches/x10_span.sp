@@ -26,7 +26,7 @@ vin vout vg pwl(0 0.02 1m 0.02 1.001m 0.05 2m 0.05 2.001m 0.02
 + 7.5m 0.02 7.501m 0)
 
 * the amplifier as in the core
-xbias vdd 0 en en_n ibias_tia ibias_buffer ibias beta_bias
+xbias vdd 0 en en_n ibias_tia ibias_buffer ibias ibias_timer beta_bias
 xx10 vout x10_feedback vout_x10 vdd_x10 0 vg ibias en en_n x10_amp
 xdivider vout_x10 x10_feedback vg_ret 0 range_divider
 cwire_x10 vout_x10 0 20f

@@ -180,14 +180,14 @@ def blocks_bench(folder, header, netlist, well, mims):
                  "xswitch vg switch_b vg on vdd 0 t_switch\nvswitch switch_b vg 1m\n")
 
     # op-amp: follower through a large inductor for DC, open loop in AC
-    lines.append("xbias vdd 0 on off ibias ibias_spare ibias_spare_x10 beta_bias\n"
+    lines.append("xbias vdd 0 on off ibias ibias_spare ibias_spare_x10 ibias_spare_timer beta_bias\n"
                  "xamp inp inn out vdd 0 ibias on off on off miller_opamp\n"
                  "vin inp vg dc 0 ac 1\nlfb out inn 1g\ncfb inn vg_quiet 1\nvquiet vg_quiet 0 {vg}\n"
                  "cout out 0 2p\n")
 
     # op-amp overdriven both ways
     for name, sign in (("high", 1), ("low", -1)):
-        lines.append(f"xbias_{name} vdd 0 on off ibias_{name} ibias_spare_{name} ibias_spare_x10_{name} beta_bias\n"
+        lines.append(f"xbias_{name} vdd 0 on off ibias_{name} ibias_spare_{name} ibias_spare_x10_{name} ibias_spare_timer_{name} beta_bias\n"
                      f"xamp_{name} inp_{name} vg out_{name} vdd 0 ibias_{name} on off on off miller_opamp\n"
                      f"vin_{name} inp_{name} vg {sign * OVERDRIVE_V}\ncout_{name} out_{name} 0 2p\n")
 
@@ -262,3 +262,28 @@ def x10_bench(folder, header, netlist, placement, divider):
     if not low < high:
         raise MeasurementError(f"x10_amp's output reads {low:g} V overdriven low and {high:g} V overdriven high")
     return {"a10": gain, "voff10": offset, "vx10_min": low, "vx10_max": high, "r1": r1, "r2": r2}
+
+
+def timer_bench(folder, header, netlist, limit=3.0):
+    """The settle timer's time in seconds, from its run line's rise to DONE's, with the bias on."""
+    deck = folder / "settle_timer.sp"
+    deck.write_text(
+        head("settle_timer: time from run to done", header, netlist)
+        + "vdd vdd 0 {vdd}\nvon on 0 {vdd}\nvoff off 0 0\n"
+        "vvg vg_source 0 {vg}\nrvg vg_source vg 1k\ncvg vg 0 100p\n"
+        "vrun_p run_p 0 pwl(0 0 1m 0 1.01m {vdd})\nvrun_n run_n 0 pwl(0 {vdd} 1m {vdd} 1.01m 0)\n"
+        "vhalf half 0 {vdd/2}\nrhalf half 0 1\n"
+        "xbias vdd 0 on off ibias_tia ibias_buffer ibias_x10 ibias beta_bias\n"
+        "xtimer vdd 0 vg run_p run_n on off ibias done settle_timer\ncdone done 0 10f\n"
+        + CONTROL
+        + "let half = @vhalf[dc]\nset half = $&half\n"
+        "stop when v(done) > $half\n"
+        f"tran 10u {limit:.9g} 0 100u\n"
+        "meas tran run_rise when v(run_p) = $half rise=1\n"
+        "meas tran done_rise when v(done) = $half rise=1\n"
+        "let timer_s = done_rise - run_rise\necho timer_s = $&timer_s\n.endc\n.end\n")
+    (timer,) = require(run(deck, folder), ["timer_s"], deck)
+    if not timer > 0:
+        raise MeasurementError(f"{deck}: DONE rose {timer:g} s after the run line")
+    return timer
+

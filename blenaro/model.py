@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from blenaro import MeasurementError, command
-from blenaro.blocks import blocks_bench, string_bench, unit_bench, x10_bench
+from blenaro.blocks import blocks_bench, string_bench, timer_bench, unit_bench, x10_bench
 from blenaro.linearity import WINDOW_HIGH, WINDOW_LOW
 from blenaro.modeldecks import SIGNAL, crossing, model_levels, wide_sweep, x10_sweep
 from blenaro.modelrecords import transfer_record, wakeup_record, wide_record
@@ -117,6 +117,8 @@ def bench(folder, header, netlist, root, osdi, vdd):
     blocks = blocks_bench(folder, header, netlist, well, array["mim"])
     wide_blocks = string_bench(folder, header, netlist, wide_well, wide_array["mim"], "string_wide")
     x10 = x10_bench(folder, header, netlist, placement, divider)
+    timer = timer_bench(folder, header, netlist)
+    (folder / "settle_timer.json").write_text(json.dumps({"timer_s": timer}) + "\n")
     cards = parameters(array, unit, blocks, x10, vdd, (wide_array, wide_unit, wide_blocks))
     (folder / "model_parameters.json").write_text(json.dumps(cards, indent=1) + "\n")
 
@@ -170,6 +172,7 @@ def bench(folder, header, netlist, root, osdi, vdd):
         "wide_string_gohm": wide_array["units"] * wide_unit[1] / wide_unit[0] / 1e9,
         "wide_cj0_ff": wide_blocks["cj0"] * 1e15,
         "wide_cf_pf": wide_blocks["mim"][0] * 1e12,
+        "timer_ms": timer * 1e3,
     }
 
 

@@ -1,5 +1,6 @@
 """Records on the Verilog-A model too long for the transistors: transfer curves and the wake-up."""
 
+import json
 import math
 import pathlib
 
@@ -11,6 +12,7 @@ from blenaro.netlists import read_cycles
 from blenaro.ranges import slope, window_currents
 from blenaro.settling import error_pct, settle_time, value_at
 from blenaro.spice import run
+from blenaro.wakeup import after_ready_error
 
 
 def x10_figures(zero, current, vout, vout_x10):
@@ -77,22 +79,43 @@ def wide_record(folder, osdi, wiring=None, first=-1e-12, last=-500e-12, points=2
             **wide_figures(*wide_sweep(folder, header, osdi, cards))}
 
 
-def sequencer_edges(cycles, enable, period, first_edge):
-    """Times at which the sequencer moves HOLD, AMP_EN, SHORT and READY after EN rises."""
+def sequencer_edges(cycles, enable, period, first_edge, timer=0.0):
+    """Times at which the sequencer moves HOLD, AMP_EN, SHORT and READY after EN rises.
+
+    The settle timer starts on the edge that opens SHORT and runs for timer
+    seconds; READY rises on the later of the settle count's last edge and
+    the third edge after the timer ends (two synchroniser stages, then the
+    state register).
+    """
     edge = first_edge + math.ceil((enable - first_edge) / period) * period
     # two synchroniser stages, then the state register
     bias = edge + 2 * period
     follow = bias + cycles["bias"] * period
     settle = follow + cycles["follow"] * period
-    ready = settle + cycles["settle"] * period
+    ready = settle + max(cycles["settle"], math.floor(timer / period) + 3) * period
     return {"follow": follow, "settle": settle, "ready": ready}
+
+
+def settle_timer(folder):
+    """The settle timer's time in seconds from the model bench's block simulation."""
+    path = pathlib.Path(folder) / "settle_timer.json"
+    if not path.is_file():
+        raise MeasurementError(f"{folder} has no settle_timer.json; run the model bench there first")
+    try:
+        timer = json.loads(path.read_text())["timer_s"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path} holds no timer_s: {error}") from None
+    if not isinstance(timer, (int, float)) or not timer > 0:
+        raise MeasurementError(f"{path} holds a timer of {timer!r} s")
+    return float(timer)
 
 
 def wakeup_record(folder, osdi, rtl, stop, wiring=None, enable=1e-3, period=1e-3, first_edge=0.5e-3, edge=10e-6):
     """The model's wake-up at SIGNAL, driven at the sequencer's edges, against its settled output."""
     folder, cards = run_folder(folder, wiring)
     header = folder / "header.spice"
-    times = sequencer_edges(read_cycles(pathlib.Path(rtl).read_text()), enable, period, first_edge)
+    times = sequencer_edges(read_cycles(pathlib.Path(rtl).read_text()), enable, period, first_edge,
+                            settle_timer(folder))
     follow, settle, ready = times["follow"], times["settle"], times["ready"]
     controls = (
         f"vamp amp_en vss pwl(0 0 {follow} 0 {follow + edge} {{vdd}})\n"
@@ -114,4 +137,5 @@ def wakeup_record(folder, osdi, rtl, stop, wiring=None, enable=1e-3, period=1e-3
     return {"settle_ms": settle_time(t, vout, final, 0.0, enable) * 1e3,
             "ready_error_pct": error_pct(value_at(t, vout, ready), final, 0.0),
             "ready_ms": (ready - enable) * 1e3,
+            "after_ready_error_pct": after_ready_error(t, vout, final, 0.0, ready),
             "final_mv": final * 1e3}

@@ -20,14 +20,17 @@ PROBE_1 = 10e-12
 # READY stays high until the synchronised request restarts settle
 READY_LOW_AFTER = 10e-3
 
-# each request is held for the longer of READY's return, about 93 ms, and a
-# time in proportion to the 10 GOhm string's resistance: its return to the
-# 10 GOhm range settles like a wake-up, 274 ms at ss_30C_1v08 with 96 GOhm
-# (whole run of 2026-12-25); the first request waits as long after EN, so
-# that the wake-up has settled
-HOLD_MIN = 0.12
-HOLD_PER_GOHM = 3.4e-3
+# each request comes this long after READY has risen, so that it is made in
+# ready whatever READY's delay: the settle timer holds READY to about 0.56 s
+# at ss_30C_1v08, where the 90-cycle count alone gives 96.5 ms. READY rises
+# on a clock edge, so a whole number of cycles would put the request's edge
+# on the clock's; half a cycle more keeps it between edges
+AFTER_READY = 5.5e-3
+RECORD_AFTER_READY = 20e-3
 ENABLE = 1e-3
+
+# a record whose READY never comes ends here
+RECORD_LIMIT = 3.0
 
 
 def _gain(zero_above, probe_above, probe):
@@ -61,11 +64,6 @@ def pick_current(narrow, wide, probes=(PROBE_10, PROBE_1)):
                                f"at {top_10 * 1e12:.3g} pA, the 1 GOhm output enters its own "
                                f"at {bottom_1 * 1e12:.3g} pA")
     return 0.5 * (top_10 + bottom_1), gain_10, gain_1
-
-
-def hold_time(gain_10):
-    """Time from each request to the next, for a 10 GOhm range of this gain in Ohm."""
-    return max(HOLD_MIN, HOLD_PER_GOHM * gain_10 / 1e9)
 
 
 def change_figures(t, vout, ready, vg, request, back, final_wide, final_narrow):
@@ -147,14 +145,39 @@ def _levels_deck(folder, name, header, netlist, root, vdd, currents):
     return levels
 
 
+def _schedule(vdd):
+    """Control lines that pause the transient on each READY edge and set the
+    range requests there: 10 after the first READY, 00 after the second, and
+    the record's end after the third. A level stop fires again on resume
+    unless it is deleted first."""
+    ready = "delete all\nstop when v(ready) > $&ready_level\nresume\n"
+    low = "delete all\nstop when time > $&ready_gone\nresume\n"
+    return (
+        "let ready_level = @vready_level[dc]\n"
+        "stop when v(ready) > $&ready_level\n"
+        f"tran 100u {RECORD_LIMIT:.9g} 0 100u\n"
+        f"let request_at = time[length(time) - 1] + {AFTER_READY:.9g}\n"
+        "let request_end = request_at + 10u\n"
+        f"alter @vrange1[pwl] = [ 0 0 $&request_at 0 $&request_end {vdd:.9g} ]\n"
+        f"let ready_gone = request_at + {READY_LOW_AFTER:.9g}\n"
+        + low + ready
+        + f"let back_at = time[length(time) - 1] + {AFTER_READY:.9g}\n"
+        "let back_end = back_at + 10u\n"
+        f"alter @vrange1[pwl] = [ 0 0 $&request_at 0 $&request_end {vdd:.9g} "
+        f"$&back_at {vdd:.9g} $&back_end 0 ]\n"
+        f"let ready_gone = back_at + {READY_LOW_AFTER:.9g}\n"
+        + low + ready
+        + f"let record_end = time[length(time) - 1] + {RECORD_AFTER_READY:.9g}\n"
+        "delete all\nstop when time > $&record_end\nresume\n"
+        "echo request_at = $&request_at\necho back_at = $&back_at\n")
+
+
 def bench(folder, header, netlist, root, vdd):
     """Pick the current, settle both ranges there, then the transient with the sequencer."""
     probes = _levels_deck(folder, "probe", header, netlist, root, vdd,
                           [(10, 0.0), (10, PROBE_10), (1, 0.0), (1, PROBE_1)])
     above = [vout - vg for vout, _, vg in probes]
-    current, gain_10, _ = pick_current(above[0:2], above[2:4])
-    hold = hold_time(gain_10)
-    request = ENABLE + hold
+    current, _, _ = pick_current(above[0:2], above[2:4])
 
     wide, narrow = _levels_deck(folder, "levels", header, netlist, root, vdd,
                                 [(1, current), (10, current)])
@@ -165,26 +188,26 @@ def bench(folder, header, netlist, root, vdd):
                                    f"{(vout - vg) * 1e3:.1f} mV above VG, outside its window")
     vg = narrow[2]
 
-    back = request + hold
     deck = folder / "rangechange.sp"
     deck.write_text(
         head("rangechange: RANGE 00 to 10 and back in ready", header, netlist)
         + f'.include "{root}/benches/converter.inc"\n'
         + f"iin 0 we dc {current:.9g}\n"
         + f'.include "{root}/benches/sequencer.inc"\n'
-        + f".param enable_at={ENABLE:.9g} range_at={request:.9g} range_back={back:.9g}\n"
+        + f".param enable_at={ENABLE:.9g}\n"
+        + "vready_level ready_level_node 0 {vdd/2 - vg}\nrready_level ready_level_node 0 1\n"
         + CONTROL
         + f"shell ln -sf {root}/build/cosim/sequencer.vvp sequencer.vvp\n"
         + "save vout ready vss\n"
-        + f"tran 100u {back + hold:.9g} 0 100u\n"
+        + _schedule(vdd)
         + "let vout = v(vout) - v(vss)\nlet ready = v(ready) - v(vss)\n"
         + "wrdata rangechange.dat vout ready\n.endc\n.end\n")
-    run(deck, folder)
+    request, back = require(run(deck, folder), ["request_at", "back_at"], deck)
     record = wrdata.read(folder / "rangechange.dat", ["time", "vout", "ready"])
     figures = change_figures(record["time"], record["vout"], record["ready"], vg,
                              request, back, wide[0], narrow[0])
     figures["current_pa"] = current * 1e12
-    figures["hold_ms"] = hold * 1e3
+    figures["request_ms"] = (request - ENABLE) * 1e3
     figures["output_1_mv"] = (wide[0] - vg) * 1e3
     figures["output_10_mv"] = (narrow[0] - vg) * 1e3
     return figures

@@ -36,11 +36,26 @@ def peak_ratio(t, vout, final, vg, t_start):
     return float(np.max((vout[after] - vg) / span))
 
 
+def after_ready_error(t, vout, final, vg, t_ready):
+    """Largest error against the final value from READY to the record's end, in %.
+
+    READY means the output has settled, so the output must stay where READY
+    found it; the error at READY alone misses an overshoot that comes later.
+    """
+    t, vout = as_record(t, vout)
+    after = t >= t_ready
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError(f"the record ends at READY ({t_ready:g} s)")
+    at_ready = error_pct(value_at(t, vout, t_ready), final, vg)
+    return max(at_ready, float(np.max(np.abs(vout[after] - final))) / _span(final, vg) * 100.0)
+
+
 def _settled_figures(t, vout, ready, final, zero, vg, enable, current):
     """The figures that do not need the output to settle in the record."""
     t_ready = ready_time(t, ready)
     return {
         "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
+        "after_ready_error_pct": after_ready_error(t, vout, final, vg, t_ready),
         "ready_ms": (t_ready - enable) * 1e3,
         "peak_ratio": peak_ratio(t, vout, final, vg, enable),
         "gain_gohm": transimpedance(final, zero, current) / 1e9,
@@ -48,7 +63,7 @@ def _settled_figures(t, vout, ready, final, zero, vg, enable, current):
 
 
 def wakeup_figures(t, vout, ready, final, zero, vg, enable, current):
-    """settle_ms, ready_error_pct, ready_ms, peak_ratio and gain_gohm of one record.
+    """settle_ms, ready_error_pct, after_ready_error_pct, ready_ms, peak_ratio and gain_gohm of one record.
 
     A record that ends before the output settles raises NotSettledError.
     """
@@ -63,19 +78,39 @@ def unsettled_figures(t, vout, ready, final, zero, vg, enable, current):
             "end_error_pct": error_pct(vout[-1], final, vg)}
 
 
+def settling_figures(t, vout, final, zero, vg, enable, current):
+    """settle_ms, peak_ratio and gain_gohm of a record that is not held to READY."""
+    return {"settle_ms": settle_time(t, vout, final, vg, enable) * 1e3,
+            "peak_ratio": peak_ratio(t, vout, final, vg, enable),
+            "gain_gohm": transimpedance(final, zero, current) / 1e9}
+
+
 def _options(parser):
     parser.add_argument("--levels", required=True,
-                        help="one-row file with final, zero, vg, enable and the input current")
+                        help="one-row file with final, zero, vg, enable, the input current, "
+                             "and 1 where the record runs past READY or 0 where it is not held to it")
 
 
 def _measure(args):
     record = wrdata.read(args.file, ["time", "vout", "ready"])
-    levels = wrdata.read(args.levels, ["final", "zero", "vg", "enable", "current"])
+    levels = wrdata.read(args.levels, ["final", "zero", "vg", "enable", "current", "ready"])
     if len(levels["final"]) != 1:
         raise MeasurementError(f"{args.levels}: expected one row of levels")
     level = {name: float(column[0]) for name, column in levels.items()}
     if level["current"] == 0:
         raise MeasurementError(f"{args.levels}: the input current is zero")
+    if level["ready"] not in (0.0, 1.0):
+        raise MeasurementError(f"{args.levels}: ready must be 0 or 1, not {level['ready']:g}")
+    if level["ready"] == 0.0:
+        try:
+            return settling_figures(record["time"], record["vout"], level["final"], level["zero"],
+                                    level["vg"], level["enable"], level["current"])
+        except NotSettledError as error:
+            print(f"blenaro.wakeup: settle_ms not measured: {error}", file=sys.stderr)
+            return {"peak_ratio": peak_ratio(record["time"], record["vout"], level["final"],
+                                             level["vg"], level["enable"]),
+                    "gain_gohm": transimpedance(level["final"], level["zero"], level["current"]) / 1e9,
+                    "end_error_pct": error_pct(record["vout"][-1], level["final"], level["vg"])}
     values = (record["time"], record["vout"], record["ready"], level["final"],
               level["zero"], level["vg"], level["enable"], level["current"])
     try:

@@ -4,7 +4,7 @@
 * l and the finger count when they are not given, as here; wiring on the long
 * nets is estimated below until the blocks are drawn
 .subckt blenaro_core vdd vss vg vg_ret we vout vout_x10 test_in vsense bias_en amp_en hold
-+ short test_en wide
++ short test_en wide timer_run timer_done
 
 * control drivers, both polarities
 xbias_n bias_n bias_en vdd vss driver
@@ -19,9 +19,11 @@ xtest_n test_n test_en vdd vss driver
 xtest_p test_p test_n vdd vss driver
 xwide_n wide_n wide vdd vss driver
 xwide_p wide_p wide_n vdd vss driver
+xrun_n run_n timer_run vdd vss driver
+xrun_p run_p run_n vdd vss driver
 
 * bias
-xbias vdd vss bias_p bias_n ibias_tia ibias_buffer ibias_x10 beta_bias
+xbias vdd vss bias_p bias_n ibias_tia ibias_buffer ibias_x10 ibias_timer beta_bias
 
 * converter
 xtia vg we vout vdd vss ibias_tia bias_p bias_n amp_p amp_n miller_opamp
@@ -37,6 +39,9 @@ xfeedback_wide we vout vg wide_p wide_n vdd vss feedback_network_wide
 * positive loop through it
 xx10 vout x10_feedback vout_x10 vdd vss vg ibias_x10 bias_p bias_n x10_amp
 xdivider vout_x10 x10_feedback vg_ret vss range_divider
+
+* settle timer: READY waits for it where the string is slow
+xtimer vdd vss vg run_p run_n bias_p bias_n ibias_timer timer_done settle_timer
 
 * switches on the electrode node
 xhold we vg vg hold_p vdd vss t_switch

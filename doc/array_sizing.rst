@@ -192,15 +192,22 @@ wake-up settle (ms)    293.9    281.7    282.4    262.3
 
 Less grading capacitance shortens the entry but leaves a larger overshoot at
 the wake-up, and at s = 0.965, the nearest to the entry limit, the function
-row already misses with 1.26% at READY. No scale meets both rows, so the
-generator keeps s = 1, which meets the function row, and test_entry stays in
-signoff/pending at ss_30C_1v08 with 1.96%; it is met at tt_37C_1v20 and
-ff_45C_1v32.
+row already misses with 1.26% at READY. No scale meets both rows while READY
+rises at the fixed count, so the generator keeps s = 1. These runs are
+recorded in doc/records/test_entry_attempt_1.rst to _3.rst, one for each
+attempt.
+READY now also waits for the settle timer, which restarts with the entry,
+and the same bench reads 0.43% at ss_30C_1v08 with READY 558.5 ms after
+TEST (``signoff sim signoff/blenaro.toml testentry --corner ss_30C_1v08
+--samples 0``, 2026-12-26); the row is met at every corner.
 
 The string's resistance rises 9.6 times from tt to ss while its well
 capacitance stays, and each unit must stay linear within a millivolt, so the
 slow corner sits at the limit even with the graded string. The wakeup row at
-ss_30C_1v08 stays in signoff/pending with these figures.
+ss_30C_1v08 stays in signoff/pending with these figures. The function row
+there was met only because the rising output crossed its final level near
+the fixed READY; READY now waits for the settle timer (doc/failures.rst,
+READY on the slow corner's overshoot at 45 C).
 
 Linearity follows the ideal law at 0.66 (200 mV)/(Ns Vt), which gives 1.80%
 at 30 C and 1.72% at 45 C for Ns = 280. The measured unit is slightly more

@@ -54,17 +54,22 @@ release kick of SHORT's charge against an output only about 10 mV above VG
 row; the slow corner is not run here, because it misses the wake-up row
 without mismatch. These are the runs with Gear integration and the 300 ms
 record; a first run with the trapezoidal rule and a 106 ms record gave 41.2
-to 42.4 ms at tt and 9.8 to 10.4 ms at ff.
+to 42.4 ms at tt and 9.8 to 10.4 ms at ff. They came before the settle
+timer, and were not run again with it: at tt and ff READY rises at the
+90-cycle count either way, because the timer runs about 50 and 6 ms there
+with 3.1% sigma by mismatch (timer bench, 30 samples at tt).
 
 Crossings
 ---------
 
 ``make crossings`` runs the linearity, loop, buffer, startup, leakage,
-testgain, wakeup and x10 benches once at each of four crossings, one after the
-other:
+testgain, wakeup, x10 and range benches once at each of five crossings, one
+after the other:
 
 - ss transistors at 30 C and 1.32 V: ``signoff sim signoff/blenaro.toml
   BENCH --corner ss_30C_1v08 --at vdd=1.32``
+- ss transistors at 45 C and 1.08 V: ``signoff sim signoff/blenaro.toml
+  BENCH --corner ss_30C_1v08 --at temp=45``
 - ff transistors at 45 C and 1.08 V: ``signoff sim signoff/blenaro.toml
   BENCH --corner ff_45C_1v32 --at vdd=1.08``
 - ss transistors, MIM and resistors at their best case (cap and res bcs):
@@ -75,50 +80,71 @@ other:
   ff_45C_1v32_passives_worst``
 
 corners/crossings.toml adds the last two corners and lies outside signoff/
-so that CI does not run them. The four corners were run here as four
-processes side by side with the same commands. The leakage bench was run
-again after its reference unit was moved out of the array's netlist (below),
-and the startup and wakeup benches again after the benches moved to Gear
-integration and a 300 ms wake-up record (doc/failures.rst, Trapezoidal drift
-at the slow corner; Wake-up record ending before the overshoot); the table
-holds those last runs. The four phase margin rows are from the loop and
-buffer benches after the op-amp's compensation was resized (Phase margin at
-the ff crossing, below).
+so that CI does not run them. The four corners at 30 C and ff at 45 C were
+run here as four processes side by side with the same commands. The leakage
+bench was run again after its reference unit was moved out of the array's
+netlist (below), and the startup and wakeup benches again after the benches
+moved to Gear integration and a 300 ms wake-up record (doc/failures.rst,
+Trapezoidal drift at the slow corner; Wake-up record ending before the
+overshoot). The four phase margin rows are from the loop and buffer benches
+after the op-amp's compensation was resized (Phase margin at the ff
+crossing, below). The ss crossings' wakeup runs are from 2026-12-26 with the
+settle timer as built; the ff crossings' wakeup runs came before it, when
+READY rose at the 90-cycle count, as it still does there (the timer runs
+about 6 ms at ff). The column at 45 C was run on 2026-12-26: its wakeup,
+range and leakage benches with the settle timer as built, the others before
+it, because the timer moves no node of the converter's loop. The table holds
+the last runs.
 
-=======================  ============  ============  ============  ============
-Row (figure)             ss, 1.32 V    ff, 1.08 V    ss, passives  ff, passives
-                                                     best          worst
-=======================  ============  ============  ============  ============
-linearity (%)            1.644         1.384         1.682         1.386
-phase_margin (deg)       103.8         58.8          107.0         53.3
-follow_phase_margin      64.5          73.6          52.0          67.4
-test_phase_margin        96.0          72.6          89.7          71.8
-buffer_phase_margin      135.6         86.5          130.6         110.1
-bias_startup (ms)        0.098         0.097         0.098         0.097
-leakage (fA)             not measured  22.14         not measured  22.14
-test_gain (%)            0.024         0.000         0.114         0.004
-wakeup (ms)              **278.6**     10.6          not measured  10.5
-function, READY (%)      0.388         0.016         **9.03**      0.010
-=======================  ============  ============  ============  ============
+=======================  ============  ============  ============  ============  ============
+Row (figure)             ss, 1.32 V    ss, 45 C      ff, 1.08 V    ss, passives  ff, passives
+                                                                   best          worst
+=======================  ============  ============  ============  ============  ============
+linearity (%)            1.644         1.592         1.384         1.682         1.386
+phase_margin (deg)       103.8         104.3         58.8          107.0         53.3
+follow_phase_margin      64.5          59.3          73.6          52.0          67.4
+test_phase_margin        96.0          94.6          72.6          89.7          71.8
+buffer_phase_margin      135.6         125.6         86.5          130.6         110.1
+bias_startup (ms)        0.098         0.098         0.097         0.098         0.097
+leakage (fA)             not measured  22.54         22.14         not measured  22.14
+test_gain (%)            0.024         0.087         0.000         0.114         0.004
+wakeup (ms)              **269.0**     **155.1**     10.6          **311.6**     10.5
+function, READY (%)      0.137         0.449         0.016         0.337         0.010
+READY after EN (ms)      541.5         233.5         96.5          460.5         96.5
+=======================  ============  ============  ============  ============  ============
 
 Figures in bold miss their rows. Each is listed in signoff/pending:
 
-- wakeup at ss transistors and 1.32 V: 278.6 ms, the overshoot of the
-  slow corner itself (282.4 ms at ss_30C_1v08; doc/array_sizing.rst,
-  Slow-corner wake-up attempts), with 0.39% at READY.
-- wakeup and function at ss transistors with MIM and resistors at their
-  best case (MIM at 0.9 of typical): the output is 9.03% from its final
-  level at READY and 1.10% (end_error_pct) at the end of the 300 ms record,
-  so settle_ms is not measured. Smaller MIM leaves more of the wells' charge
-  to the string, so the output approaches from below more slowly.
-- leakage at both ss crossings: not measured. The bench solves at
+- wakeup at every ss crossing, the slow-corner settling of the wakeup row
+  itself (276.3 ms at ss_30C_1v08 in a run of the same day). With MIM and
+  resistors at their best case (MIM at 0.9 of typical) the output
+  approaches from below and settles last, at 311.6 ms; smaller MIM leaves
+  more of the wells' charge to the string. At 45 C the string is 2.4 times
+  faster. READY waits for the settle timer at each of them and rises with
+  the output within 0.45% of its final level. Before the timer, READY rose
+  at 96.5 ms with the output 0.39% off at 1.32 V, 9.03% off with the
+  passives at their best case, and 2.80% off at 45 C (doc/failures.rst,
+  READY on the slow corner's overshoot at 45 C).
+- The function_slow_hot row also takes 45 C at 1.32 V (0.563% with READY
+  at 226.5 ms, settling at 160.4 ms), and the same run with the passives at
+  their best case gives 0.507% (1.08 V) and 0.580% (1.32 V), with READY at
+  192.5 and 186.5 ms after settling at 150.7 and 151.8 ms.
+- range1_wakeup with the passives at their best case: its 300 ms record ends
+  with the 1 GOhm output 1.01% from its DC level, so settle_ms is not
+  measured. At ss_30C_1v08 the same output settles in 67.4 ms and then
+  stands 0.85 to 0.94% off that level up to 0.6 s, a floor of the transient
+  against the operating point that was not examined further.
+- leakage at the ss crossings at 30 C: not measured. The bench solves at
   reltol = 1e-4 and vntol = 1e-9 V; on the extracted array ngspice finds no
   operating point there, and on the schematic (``--schematic``) it finds one
   that reads 1.5 nA into the input, a point that no run of the converter
-  reaches and that was not examined further. The
-  leakage row is judged at ff_45C_1v32, where the junctions leak most; at
-  ss the junction leakage is about five times smaller (doc/array_sizing.rst,
-  Chosen unit).
+  reaches and that was not examined further. At 45 C the 10 GOhm range reads
+  22.54 fA, but in the 1 GOhm range the bench finds no operating point, and
+  runs of the same bench at 45 C before the settle timer and with the timer
+  running read 1.11 nA and 7.5 nA, from operating points that were not
+  examined. The leakage rows are judged at ff_45C_1v32, where the junctions
+  leak most; at ss the junction leakage is about five times smaller
+  (doc/array_sizing.rst, Chosen unit).
 
 The leakage bench first failed at all four crossings, because its reference
 unit was the array's own feedback_unit subcircuit, which the extracted array
@@ -130,17 +156,18 @@ x10_amp at the crossings
 
 x10_amp's loop bench (x10, its gain of ten with range_divider and the 2 pF
 VOUT_X10 load, VOUT held 50 mV above VG) was run once at each of the four
-crossings with the commands above, on 2026-12-25, after the amplifier's
-sizes were fixed. ``make crossings`` now includes it.
+crossings at 30 C and at ff and 45 C with the commands above, on 2026-12-25,
+after the amplifier's sizes were fixed, and with ss transistors at 45 C on
+2026-12-26. ``make crossings`` now includes it.
 
-========================  ============  ============  ============  ============
-Figure                    ss, 1.32 V    ff, 1.08 V    ss, passives  ff, passives
-                                                      best          worst
-========================  ============  ============  ============  ============
-phase margin (deg)        73.0          65.9          70.0          69.6
-open-loop gain (dB)       85.3          80.6          82.1          82.2
-slope_gain (10 ideal)     9.9956        9.9902        9.9940        9.9918
-========================  ============  ============  ============  ============
+========================  ============  ============  ============  ============  ============
+Figure                    ss, 1.32 V    ss, 45 C      ff, 1.08 V    ss, passives  ff, passives
+                                                                    best          worst
+========================  ============  ============  ============  ============  ============
+phase margin (deg)        73.0          74.4          65.9          70.0          69.6
+open-loop gain (dB)       85.3          83.3          80.6          82.1          82.2
+slope_gain (10 ideal)     9.9956        9.9675        9.9902        9.9940        9.9918
+========================  ============  ============  ============  ============  ============
 
 Every figure meets the range100_phase_margin row (45 degrees) and the
 open-loop gain of 80 dB that the ratio needs without a trim. The lowest
@@ -149,61 +176,73 @@ gain, 80.6 dB, is at ff transistors and 1.08 V.
 Ranges at the crossings
 -----------------------
 
-The range bench was run once at each of the four crossings with the commands
-above, on 2026-12-25, after the wide string was drawn, for both ranges that
+The range bench was run once at each of the crossings at 30 C and at ff and
+45 C with the commands above, on 2026-12-25, after the wide string was
+drawn, and with ss transistors at 45 C on 2026-12-26, for both ranges that
 its rows name (range=1, the wide string in, and range=100, VOUT_X10). Both
 arrays are extracted. ``make crossings`` now includes it.
 
-============================  ==========  ==========  ============  ============
-Figure                        ss, 1.32 V  ff, 1.08 V  ss, passives  ff, passives
-                                                      best          worst
-============================  ==========  ==========  ============  ============
-1 GOhm gain (GOhm)            9.481       0.1283      9.486         0.1282
-1 GOhm nonlinearity (%)       1.452       1.389       1.535         1.375
-1 GOhm test slope error (%)   0.047       0.000042    0.021         0.00070
-100 GOhm ratio error (%)      0.304       0.545       0.492         0.351
-100 GOhm nonlinearity (%)     0.319       0.128       0.280         0.133
-100 GOhm test slope (%)       0.038       0.0024      0.099         0.00061
-============================  ==========  ==========  ============  ============
+============================  ==========  ============  ==========  ============  ============
+Figure                        ss, 1.32 V  ss, 45 C      ff, 1.08 V  ss, passives  ff, passives
+                                                                    best          worst
+============================  ==========  ============  ==========  ============  ============
+1 GOhm gain (GOhm)            9.481       3.979         0.1283      9.486         0.1282
+1 GOhm nonlinearity (%)       1.452       1.492         1.389       1.535         1.375
+1 GOhm test slope error (%)   0.047       0.0091        0.000042    0.021         0.00070
+100 GOhm ratio error (%)      0.304       not measured  0.545       0.492         0.351
+100 GOhm nonlinearity (%)     0.319       not measured  0.128       0.280         0.133
+100 GOhm test slope (%)       0.038       not measured  0.0024      0.099         0.00061
+============================  ==========  ============  ==========  ============  ============
 
-Every figure meets its row (2% linearity, 1% test slope and ratio). The
-grading capacitors of the wide string were resized after these runs, which
-moves no DC figure.
+Every measured figure meets its row (2% linearity, 1% test slope and
+ratio). With ss transistors at 45 C the 100 GOhm rows are not measured: the
+zero-input output there is 106 mV above VG, so VOUT_X10's zero-input level,
+ten times that, lies beyond its rail. The bench's probe then does not move
+VOUT_X10, and its window search puts its first point at +10.4 nA, which the
+bench refuses within 50 mV of a rail. VOUT_X10's window lies at positive
+currents there, as at ss_30C_1v08, and the bench does not find it from a
+clipped start. This stands in signoff/pending. The grading capacitors of the
+wide string were resized after the runs of 2026-12-25, which moves no DC
+figure.
 
 Range changes
 -------------
 
-The rangechange bench of the whole run (``signoff sim signoff/blenaro.toml
-rangechange --corner NAME``) wakes the converter in the 10 GOhm range, holds
-it, requests RANGE 10 in ready and, one hold later, RANGE 00 again, with the
-sequencer in the same run and both arrays extracted. Its current lies midway
-in the overlap of the two ranges' windows, picked from operating points at
-each corner, and each direction is timed from the request to VOUT within 1%
-of that range's settled output above VG. READY falls when the synchronised
-request restarts settle and rises 90 cycles later.
+The rangechange bench (``signoff sim signoff/blenaro.toml rangechange
+--corner NAME``) wakes the converter in the 10 GOhm range, requests RANGE 10
+5.5 ms after READY rises and RANGE 00 again 5.5 ms after READY rises once
+more, with the sequencer in the same run and both arrays extracted, and ends
+20 ms after the third READY. Its current lies midway in the overlap of the
+two ranges' windows, picked from operating points at each corner, and each
+direction is timed from the request to VOUT within 1% of that range's
+settled output above VG. READY falls when the synchronised request restarts
+settle and rises at the later of the 90-cycle count and the restarted
+settle timer. The figures are from runs of 2026-12-26 with the settle timer
+as built.
 
 ====================================  ===========  ===========  ===========
-Figure (whole run of 2026-12-26)      tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
+Figure                                tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
 ====================================  ===========  ===========  ===========
 current                               -17.26 pA    -0.947 pA    -145.6 pA
-output above VG, 10 and 1 GOhm (mV)   182.0, 21.6  142.1, 25.6  190.9, 20.7
-hold between requests                 120 ms       331 ms       120 ms
-10 to 1 GOhm, to within 1%            33.6 ms      201.5 ms     6.9 ms
-1 to 10 GOhm, to within 1%            35.6 ms      298.6 ms     6.7 ms
-READY after each request              92.5 ms      92.4 ms      92.5 ms
-error when READY rises, 1 GOhm        0.022%       0.92%        0.0033%
-error when READY rises, 10 GOhm       0.034%       0.093%       0.0073%
+output above VG, 10 and 1 GOhm (mV)   182.0, 21.6  141.9, 25.6  190.9, 20.7
+first request after EN                102.0 ms     565.5 ms     102.0 ms
+10 to 1 GOhm, to within 1%            33.6 ms      199.5 ms     6.9 ms
+1 to 10 GOhm, to within 1%            35.5 ms      299.4 ms     6.7 ms
+READY after each request              92.5 ms      558 ms       92.5 ms
+error when READY rises, 1 GOhm        0.023%       0.14%        0.0064%
+error when READY rises, 10 GOhm       0.031%       0.17%        0.0081%
 ====================================  ===========  ===========  ===========
 
 The range_change row (100 ms) is met at tt_37C_1v20 and ff_45C_1v32. At
-ss_30C_1v08 it misses in both directions. The return to the 10 GOhm range
-settles like that string's wake-up there (286.8 ms in the same run, the
-wakeup row, out of reach), because the 10 GOhm string alone carries the
-current again and settles over its own R Cw of 557 ms. The change to
-1 GOhm takes 201.5 ms against the 67.6 ms of a wake-up in that range,
-because the 10 GOhm string, which stays in, must give up the charge of its
-142 mV and does so at the same pace. The row stands in signoff/pending with
-this figure.
+ss_30C_1v08 it misses in both directions, while READY after each request
+now waits for the timer and rises with the output within 0.2%. The return
+to the 10 GOhm range settles like that string's wake-up there (276.3 ms in
+a wakeup run of the same day, the wakeup row, out of reach), because the
+10 GOhm string alone carries the current again and settles over its own
+R Cw of 566 ms. The change to 1 GOhm takes 199.5 ms against the 67.4 ms of
+a wake-up in that range, because the 10 GOhm string, which stays in, must
+give up the charge of its 142 mV and does so at the same pace. The row
+stands in signoff/pending with this figure.
 
 Phase margin at the ff crossing
 -------------------------------

@@ -458,3 +458,84 @@ and the plan with the change, by hand calculation:
      - The datasheet states the largest trace resistance, 2 kOhm, which
        keeps the error under 0.7%. The range bench runs with 1 kOhm.
      - range at every corner
+
+READY at the fixed count was then found to rise on the slow corner's
+overshoot at 45 C (row H1). Its fix, READY from a settle timer that follows
+the string's R Cw, was reviewed once, by one reader with only the
+specification and the plan with the change, by hand calculation and small
+decks of single kit devices (rows S1 to S7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - READY at the fixed count rose 2.8% off the final output at ss,
+       45 C, 1.08 and 1.32 V.
+     - blocks the function figure
+     - READY also waits for settle_timer, which follows R Cw.
+     - function_slow_hot
+   * - S1
+     - The timer capacitor is MIM, so MIM at 0.9 of typical shortens the
+       timer by 10% where the string may settle later; with 3 sigma of
+       replica mismatch the reader put READY up to 2% off at ss, 45 C and
+       1.32 V.
+     - high
+     - Measured instead of estimated: with MIM and resistors at their best
+       case the converter settles at 150.9 ms at ss and 45 C and 316.4 ms
+       at 30 C (against 158.5 and 286.8 ms at the ss corner). The timer
+       capacitor (12.7 pF) gives 0.92 to 0.99 R Cw at ss with typical MIM
+       (timer bench), so MIM at 0.9 and 3 sigma still leave it after both.
+     - timer_ratio at ss, 30 and 45 C, both supplies; crossings
+   * - S2
+     - The slow corner's records grow to about 0.6 s (wakeup), 1.2 s
+       (testentry) and 1.7 s (rangechange), several times the CI time.
+     - high
+     - The records end on READY (a paused transient, then a fixed time
+       past READY) instead of a fixed length, and the 1 GOhm wake-up keeps
+       its 300 ms record. The whole run's time is stated with its figures.
+     - whole run
+   * - S3
+     - A level stop in ngspice fires again on every resume, so the time
+       past READY is never simulated; a READY that never rises has no
+       limit; the error is read only at READY.
+     - medium
+     - Each stop is deleted before the next resume; each deck has a record
+       limit and its post step fails a record without READY; the wakeup
+       bench also gives the largest error from READY to the record's end.
+     - ready_hold at every corner
+   * - S4
+     - The planned overload and autorange benches keep fixed schedules, so
+       at ss their events would fall in settle.
+     - medium
+     - They will schedule from READY as the testentry and rangechange
+       benches do. Not built yet.
+     - open (overload_hold in signoff/pending)
+   * - S5
+     - The powered-down budget of the plan (44.9 nA measured) leaves too
+       little for the overload logic, the timer's cells and its sleep
+       current.
+     - medium
+     - The sequencer with the timer handshake has 81 cells (73 before),
+       and the supply bench runs it routed with the timer in the core.
+     - supply_powerdown; timer_sleep
+   * - S6
+     - With the bias off the comparator's second stage floats, and the
+       inverter that drives DONE draws crowbar current asleep.
+     - medium
+     - The second stage is pulled to VDD while the bias is off or the timer
+       is reset, its input to VSS, and the tail to VSS.
+     - timer_sleep; supply_powerdown
+   * - S7
+     - A logic bench whose timer always ends late gives the same READY with
+       the settle count cut from 90 to 9, so the planted fault escapes.
+     - low
+     - The bench's timer model ends before, on, just after and long after
+       the count; the planted fault reads 1336 failures.
+     - logic_bench and the settle_count fault
+

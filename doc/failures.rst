@@ -777,3 +777,85 @@ Fix: the bench takes the zero-input point first and reaches the level at its
 input current by a DC sweep from zero in twenty steps, whose end lies half a
 step past the current (benches/wakeup.sp). The bench then gave 67.6 ms at
 that corner.
+
+READY on the slow corner's overshoot at 45 C
+--------------------------------------------
+
+Seen: slow transistors had been simulated only at 30 C. ``signoff sim
+signoff/blenaro.toml wakeup --corner ss_30C_1v08 --at temp=45 --at
+vdd=1.08`` (and ``vdd=1.32``) read 2.80% and 2.77% when READY rose at
+96.5 ms, a peak 3.8% over the final level and 1% settling at 158.5 and
+157.0 ms. With MIM and resistors at their best case (``signoff sim
+corners/crossings.toml wakeup --corner ss_30C_1v08_passives_best --at
+temp=45``) the error was 4.55%, and at 30 C 9.12% with settling at
+316.4 ms.
+
+Cause: READY came at a fixed count, 0.17 R Cw after release with slow
+transistors at 30 C and 0.40 R Cw at 45 C, where the string's resistance is
+40 GOhm against 96 GOhm while its wells and grading capacitors stay. The
+graded string settles in 0.51 to 0.66 R Cw there, so the overshoot that
+peaks 150 to 185 ms after EN at 30 C came earlier and larger at 45 C, and
+READY landed on it. At 30 C READY had met the function row only because the
+rising output crossed its final level near 96.5 ms. No grading network
+settles within 1% by 0.17 R Cw (doc/array_sizing.rst, Slow-corner wake-up
+attempts), and a count long enough for the slow corner would hold READY for
+300 ms at tt.
+
+Fix: settle_timer charges 12.7 pF up to VG through a replica of one finger
+of the string's unit, three in series, so its time follows R Cw; READY rises
+at the later of the 90-cycle count and three cycles after the timer ends.
+The timer runs 0.92 to 0.99 R Cw with slow transistors and 0.86 at
+tt_37C_1v20 (``signoff sim signoff/blenaro.toml timer``), so READY stays at
+96.5 ms at tt and ff. The same wake-up runs then read 0.45% (1.08 V) and
+0.57% (1.32 V) with READY at 233.5 and 226.5 ms, and 0.35% with READY at
+560.5 ms at ss_30C_1v08. The records of the wakeup, testentry and
+rangechange benches now end a fixed time after READY.
+
+Settle timer sleep current and start
+------------------------------------
+
+Seen, on the timer bench: DONE rose at the start of a run and the idle
+current equalled the sleep current, because the bias diode was not joined
+to the ibias pin. With it joined, the timer drew 3.4 nA asleep, because its
+thin-oxide mirror and second stage, long devices with a threshold near
+0.1 V in this kit, leaked with their gates at VSS; they are thick-oxide now.
+It then drew 0.44 nA against 0.3 nA, because beta_bias's new output leaked
+about 0.4 nA through the timer's bias diode while off; a thick-oxide feed
+switch opens it, and the output is held at VSS. At ss, 45 C and 1.32 V the
+bias start stopped on a timestep too small where the node between a
+thin-oxide feed and the bias output floated, which the thick-oxide feed
+removed; three of 30 mismatch samples at tt still stopped there at
+reltol = 1e-3, so the timer bench runs at 1e-4. With --corner ss_30C_1v08
+and 30 samples, 7 of 30 runs still stop there; the spread row runs at tt
+only.
+
+Settle count restarted by a late timer
+--------------------------------------
+
+Seen, in the sequencer's first version with the timer handshake: the count
+reloaded its start value when it finished, so a timer that ended after the
+count would have restarted the 90 cycles and READY would have waited 90
+cycles more. The count now holds at all ones while settle waits for the
+timer (doc/logic.rst).
+
+Cold operating point lost with the settle timer running
+-------------------------------------------------------
+
+Seen: with the settle timer in the core, the testentry bench at ss_30C_1v08
+ran its transient to the end and then stopped on the settled circuit's
+first operating point at -5 pA: gmin and source stepping failed (``signoff
+sim signoff/blenaro.toml testentry --corner ss_30C_1v08 --samples 0``). The
+same circuit with TIMER_RUN held low converged at once, 518.4 mV above VG.
+Running, the timer node is held only by the replica's last picoamperes
+against gmin, a node that the solver cannot place from a cold start.
+
+Fix: the settled circuits of the wake-up and test-entry benches and the DC
+benches (benches/controls.inc) hold the timer in reset; it moves no node of
+the converter. Held in reset, the model bench's converter at ss_30C_1v08
+still found no cold operating point at -5 pA (``signoff sim
+signoff/blenaro.toml model --corner ss_30C_1v08``, which converges without
+the timer), because the replica's inner nodes then sit between two ends at
+VSS with no voltage across them. benches/converter.inc now starts the timer
+node and the replica's inner nodes at VSS (.nodeset), and the same deck
+converges at 518.1 mV above VG.
+

@@ -561,36 +561,48 @@ checked this.
 The wake-up record drives HOLD, AMP_EN and SHORT at the edges that the
 sequencer gives with EN at 1 ms on a 1 kHz clock (two synchroniser cycles,
 then 2 cycles of bias, 2 of follow and 90 of settle, read from
-rtl/sequencer.sv), and takes the final value from the model's operating
-point at -5 pA.
+rtl/sequencer.sv), and raises READY at the later of the settle count and
+the third edge after the settle timer ends. The timer's time comes from the
+model bench's block simulation of settle_timer with beta_bias at the same
+corner (settle_timer.json in the bench's folder). The final value is the
+model's operating point at -5 pA.
 
 .. list-table:: Wake-up at ss_30C_1v08, -5 pA
    :header-rows: 1
 
    * - Run
      - Settled within 1%
+     - READY after EN
      - Error at READY
      - Final output above VG
-   * - model, the model records run with the wide string
+   * - model, bench and record of 2026-12-26 with the settle timer
+       (``signoff sim signoff/blenaro.toml model --corner ss_30C_1v08``,
+       then ``python3 -m blenaro.model wakeup`` on its folder with
+       ``--wiring``)
      - 248.0 ms
-     - 1.27%
+     - 560.5 ms
+     - 0.039%
      - 519.5 mV
-   * - transistors, extracted array, wakeup bench of the whole run of
-       2026-12-25 (300 ms record); final output from ``make wakeup-long``
-       (1.6 s) with the earlier compensation
-     - 275.2 ms
-     - 0.41%
-     - 518.1 mV
+   * - transistors, extracted array, wakeup bench of 2026-12-26 with the
+       settle timer (``signoff sim signoff/blenaro.toml wakeup --corner
+       ss_30C_1v08``)
+     - 276.3 ms
+     - 560.5 ms
+     - 0.35%
+     - 518.4 mV
 
-Both miss the 100 ms row at the slow corner, and their final outputs agree
-within 0.3%. Without the drawn wiring (mostly 4.6 fF across each unit) the
-model settles in 200.5 ms with 1.93% at READY (``python3 -m blenaro.model
-wakeup`` on the ss_30C_1v08 folder of the same records, without
-``--wiring``), so the wiring must be in the record. The model settles 27 ms
-sooner and stands further from its final value at READY. It has no charge
-injection from SHORT's release, which the transistors put onto WE at about
-10 mV per fC, and its op-amp has one pole where the transistors' has two and
-a zero. No run has separated the two causes.
+Both miss the 100 ms row at the slow corner, their final outputs agree
+within 0.3%, and both raise READY after the output has settled. The
+transistors' 0.35% at READY is the distance between the transient and its
+DC level, which with Gear integration stays within 0.5% at this corner
+(doc/array_sizing.rst, Slow-corner wake-up attempts). Without the drawn
+wiring (mostly 4.6 fF across each unit) the model settles in 200.5 ms
+(``python3 -m blenaro.model wakeup`` on the ss_30C_1v08 folder of the
+earlier records, without ``--wiring``), so the wiring must be in the
+record. The model settles 28 ms sooner than the transistors. It has no
+charge injection from SHORT's release, which the transistors put onto WE at
+about 10 mV per fC, and its op-amp has one pole where the transistors' has
+two and a zero. No run has separated the two causes.
 
 Modules
 -------
@@ -606,8 +618,8 @@ Modules
        phase lengths; each refuses a netlist that it cannot read whole
    * - blenaro.blocks
      - the block simulations (either reference unit, either string's well
-       and cap_cmim, t_switch, miller_opamp, x10_amp with range_divider) and
-       the fits that turn them into parameters
+       and cap_cmim, t_switch, miller_opamp, x10_amp with range_divider, and
+       settle_timer's time) and the fits that turn them into parameters
    * - blenaro.modeldecks
      - the decks that run the model: fixture, parameter card, settled
        levels and DC sweeps in either range, the window sweeps of VOUT_X10

@@ -26,19 +26,19 @@ set_timing_derate -late 1.05
 
 # Asynchronous inputs. RST_N may rise at any moment: while it is low every
 # register holds its reset value, and the first edge after release loads
-# every register but the synchronisers' first stages and the timer with that
+# every register but the synchronisers' first stages and the count with that
 # same value (the state stays SLEEP while the synchronised EN is low). The
-# first stages take EN, TEST and RANGE_SEL, which they are built to take at
-# any moment. The timer is loaded with the bias start value on every edge in
-# sleep and read only in bias, follow and settle, so a bit that misses the
-# first edge is loaded again on the next. A release close to an edge
-# therefore changes nothing, and the recovery and removal checks do not
-# apply. EN, TEST and RANGE_SEL reach only their synchronisers' first
-# stages.
+# first stages take EN, TEST, RANGE_SEL and TIMER_DONE, which they are built
+# to take at any moment. The count is loaded with the bias start value on
+# every edge in sleep and read only in bias, follow and settle, so a bit that
+# misses the first edge is loaded again on the next. A release close to an
+# edge therefore changes nothing, and the recovery and removal checks do not
+# apply. EN, TEST, RANGE_SEL and TIMER_DONE reach only their synchronisers'
+# first stages.
 # Their timing against the clock is irrelevant, but their wiring keeps a
 # bound: 10 ns from the pin to each register, clock latency aside. The
 # input delay of 0 only gives them a clock for that bound.
-set async_inputs [get_ports {rst_n en test range_sel[*]}]
+set async_inputs [get_ports {rst_n en test range_sel[*] timer_done}]
 set_input_delay 0 -clock clk $async_inputs
 # exception: a bound in place of the clock's period, for the asynchronous
 # inputs above

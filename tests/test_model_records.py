@@ -172,6 +172,29 @@ def test_edges_after_enable():
     assert short["ready"] == pytest.approx(16.5e-3)
 
 
+def test_ready_waits_for_a_late_settle_timer():
+    cycles = {"bias": 2, "follow": 2, "settle": 90}
+    early = modelrecords.sequencer_edges(cycles, 1e-3, 1e-3, 0.5e-3, timer=50.2e-3)
+    assert early["ready"] == pytest.approx(97.5e-3)
+    late = modelrecords.sequencer_edges(cycles, 1e-3, 1e-3, 0.5e-3, timer=400.2e-3)
+    assert late["ready"] == pytest.approx(7.5e-3 + 403e-3)
+    longer = modelrecords.sequencer_edges(cycles, 1e-3, 1e-3, 0.5e-3, timer=800.2e-3)
+    assert longer["ready"] - late["ready"] == pytest.approx(400e-3)
+
+
+def test_settle_timer_file_is_required(tmp_path):
+    with pytest.raises(MeasurementError, match="no settle_timer.json"):
+        modelrecords.settle_timer(tmp_path)
+    (tmp_path / "settle_timer.json").write_text('{"timer_s": -1}')
+    with pytest.raises(MeasurementError, match="holds a timer"):
+        modelrecords.settle_timer(tmp_path)
+    (tmp_path / "settle_timer.json").write_text('{"timer": 0.5}')
+    with pytest.raises(MeasurementError, match="holds no timer_s"):
+        modelrecords.settle_timer(tmp_path)
+    (tmp_path / "settle_timer.json").write_text('{"timer_s": 0.5}')
+    assert modelrecords.settle_timer(tmp_path) == 0.5
+
+
 # a bench run's folder
 
 CARDS = {"units1": 1, "units2": 1, "units3": 1, "units4": 1, "cunit": 0.0, "cwire": 0.0, "cwout": 0.0}

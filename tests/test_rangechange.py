@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from blenaro import MeasurementError
-from blenaro.rangechange import change_figures, hold_time, pick_current
+from blenaro.rangechange import change_figures, pick_current
 
 VG = 0.3
 
@@ -36,11 +36,6 @@ def test_pick_current_refuses_swapped_ranges():
 def test_pick_current_refuses_a_rising_output():
     with pytest.raises(MeasurementError, match="rises with the probe"):
         pick_current((0.010, 0.020), (0.005, -0.005))
-
-
-def test_hold_time_follows_the_gain():
-    assert hold_time(9.9e9) == pytest.approx(0.12)
-    assert hold_time(96e9) == pytest.approx(0.3264, rel=1e-6)
 
 
 def record(tau_wide, tau_narrow, request=0.1, back=0.3, stop=0.5):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from blenaro import MeasurementError, NotSettledError
-from blenaro.wakeup import main, peak_ratio, ready_time, wakeup_figures
+from blenaro.wakeup import after_ready_error, main, peak_ratio, ready_time, wakeup_figures
 
 
 def record(tau=10e-3, release=10e-3, ready_at=98e-3, end=106e-3):
@@ -70,7 +70,7 @@ def test_unsettled_record_still_gives_error_at_ready(tmp_path, capsys):
     t, vout, ready = record(tau=300e-3)
     data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
-    levels.write_text("final zero vg enable current\n0.352 0.302 0.3 1e-3 -5e-12\n")
+    levels.write_text("final zero vg enable current ready\n0.352 0.302 0.3 1e-3 -5e-12 1\n")
     assert main([str(data), "--levels", str(levels)]) == 0
     captured = capsys.readouterr()
     out = dict(line.split(" = ") for line in captured.out.splitlines())
@@ -120,17 +120,62 @@ def test_levels_give_the_current(tmp_path, capsys):
     t, vout, ready = record()
     data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
-    levels.write_text("final zero vg enable current\n0.352 0.302 0.3 1e-3 -50e-12\n")
+    levels.write_text("final zero vg enable current ready\n0.352 0.302 0.3 1e-3 -50e-12 1\n")
     assert main([str(data), "--levels", str(levels)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(out["gain_gohm"]) == pytest.approx(1.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("text", ["final zero vg enable\n0.352 0.302 0.3 1e-3\n",
-                                  "final zero vg enable current\n0.352 0.302 0.3 1e-3 0\n"])
+@pytest.mark.parametrize("text", ["final zero vg enable ready\n0.352 0.302 0.3 1e-3 1\n",
+                                  "final zero vg enable current ready\n0.352 0.302 0.3 1e-3 0 1\n"])
 def test_levels_without_a_current_fail(tmp_path, text):
     t, vout, ready = record()
     data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
     levels.write_text(text)
     assert main([str(data), "--levels", str(levels)]) != 0
+
+
+def test_after_ready_error_takes_a_later_overshoot():
+    # the output crosses its final level at READY and overshoots by 2% later
+    t = np.arange(0.0, 0.3, 1e-4)
+    vout = 0.3 + 0.05 * (1 + 0.02 * np.sin(np.pi * t / 0.2))
+    at_ready = after_ready_error(t, vout, final=0.35, vg=0.3, t_ready=0.0)
+    assert at_ready == pytest.approx(2.0, rel=1e-3)
+
+
+def test_after_ready_error_is_the_error_at_ready_when_settling_on():
+    t, vout, ready = record(tau=30e-3, end=250e-3)
+    values = wakeup_figures(t, vout, ready, 0.352, 0.302, 0.3, 1e-3, -5e-12)
+    assert values["after_ready_error_pct"] == pytest.approx(values["ready_error_pct"], rel=1e-6)
+    doubled = after_ready_error(t, 0.352 - 2 * (0.352 - vout), 0.352, 0.3, 98e-3)
+    assert doubled == pytest.approx(2 * values["ready_error_pct"], rel=1e-3)
+
+
+def test_after_ready_error_refuses_a_record_ending_at_ready():
+    t, vout, _ = record()
+    with pytest.raises(MeasurementError, match="ends at READY"):
+        after_ready_error(t, vout, 0.352, 0.3, t[-1])
+
+
+def test_record_not_held_to_ready_gives_settling_alone(tmp_path, capsys):
+    t, vout, _ = record()
+    data = write_record(tmp_path, t, vout, np.zeros_like(t))
+    levels = tmp_path / "levels.dat"
+    levels.write_text("final zero vg enable current ready\n0.352 0.302 0.3 1e-3 -5e-12 0\n")
+    assert main([str(data), "--levels", str(levels)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["settle_ms"]) == pytest.approx(9 + 10 * np.log(100), abs=0.05)
+    assert float(out["gain_gohm"]) == pytest.approx(10.0, rel=1e-9)
+    assert "ready_error_pct" not in out
+
+
+@pytest.mark.parametrize("text", ["final zero vg enable current\n0.352 0.302 0.3 1e-3 -5e-12\n",
+                                  "final zero vg enable current ready\n0.352 0.302 0.3 1e-3 -5e-12 2\n"])
+def test_levels_without_a_clear_ready_flag_fail(tmp_path, text):
+    t, vout, ready = record()
+    data = write_record(tmp_path, t, vout, ready)
+    levels = tmp_path / "levels.dat"
+    levels.write_text(text)
+    assert main([str(data), "--levels", str(levels)]) != 0
+

@@ -43,7 +43,7 @@ doc/model.rst), and it is measured in the field through the test path.
 | EN | input | asynchronous enable, starts the wake-up |
 | TEST | input | asynchronous test-mode request |
 | RANGE[1:0] | input | asynchronous range request: 00 the 10 GOhm string (also after reset), 10 the 1 GOhm range, 01 and 11 read as 00 |
-| READY | output | the output has settled |
+| READY | output | the output has settled: rises at the later of the settle count and the settle timer, falls when EN falls or a request restarts settle |
 
 ## Operating conditions
 
@@ -67,7 +67,7 @@ best case).
 | sleep | 0 | 0 | 1 | 1 | 0 | 0 | after reset, or while EN is low |
 | bias | 1 | 0 | 1 | 1 | 0 | 0 | 2 cycles |
 | follow | 1 | 1 | 0 | 1 | TEST | 0 | 2 cycles |
-| settle | 1 | 1 | 0 | 0 | TEST | 0 | 90 cycles |
+| settle | 1 | 1 | 0 | 0 | TEST | 0 | 90 cycles, and until the settle timer has run |
 | ready | 1 | 1 | 0 | 0 | TEST | 1 | while EN is high |
 | stop | 1 | 1 | 0 | 1 | 0 | 0 | 1 cycle |
 | park | 1 | 0 | 1 | 1 | 0 | 0 | 1 cycle, then sleep |
@@ -75,10 +75,44 @@ best case).
 HOLD ties WE to VG and SHORT ties VOUT to WE. In sleep both are closed, so
 the electrode and the output sit at VG. EN and TEST pass through two-stage
 synchronisers. With EN raised 0.5 ms before a clock edge, bias starts 2.5 ms
-later, follow at 4.5 ms, settle at 6.5 ms and READY rises 96.5 ms after EN.
-In follow the op-amp is a unity follower through SHORT and charges the
-electrode to VG plus its own offset, so that release does not send the
-offset to the output multiplied by the electrode over Cf.
+later, follow at 4.5 ms, settle at 6.5 ms and READY rises 96.5 ms after EN
+where the settle timer has run by then, as at tt and ff. In follow the
+op-amp is a unity follower through SHORT and charges the electrode to VG
+plus its own offset, so that release does not send the offset to the
+output multiplied by the electrode over Cf.
+
+READY also waits for the settle timer. The graded string settles in about
+0.5 to 0.7 of its R Cw, and R Cw follows the units' off-current over
+process and temperature while the wells' and grading capacitances stay
+(59 ms at tt_37C_1v20, 566 ms at ss_30C_1v08), so no fixed count gives
+READY its meaning at every corner. settle_timer charges 12.7 pF of cap_cmim
+from VSS up to VG through three single fingers of the string's unit in
+series, each in its own well with gate and well on its upper node, so its
+time follows R Cw, and a comparator with a thick-oxide input pair drives
+TIMER_DONE when the timer node passes VG. The sequencer's TIMER_RUN starts
+the timer on the edge that opens SHORT and holds it reset outside settle
+and ready, and a change of range that restarts settle drops TIMER_RUN for
+one cycle, so the timer restarts with the count. TIMER_DONE passes through
+a two-stage synchroniser, and READY rises on the third clock edge after the
+timer ends where that is later than the count.
+
+| Run (timer bench) | Timer | String | Timer over R Cw | READY after EN, wakeup bench |
+|---|---|---|---|---|
+| tt_37C_1v20 | 50.0 ms | 10.0 GOhm | 0.86 | 96.5 ms (count) |
+| tt, 30 C, 1.08 V | 74.1 ms | 14.4 GOhm | 0.88 | |
+| ff_45C_1v32 | 5.6 ms | 1.30 GOhm | 0.74 | 96.5 ms (count) |
+| ss_30C_1v08 | 551 ms | 95.9 GOhm | 0.99 | 560.5 ms |
+| ss, 45 C, 1.08 V | 224 ms | 40.4 GOhm | 0.95 | 233.5 ms |
+| ss, 45 C, 1.32 V | 217 ms | 40.4 GOhm | 0.92 | 226.5 ms |
+
+R Cw here is 280 reference units times the generator's Cw of 5.82 pF. The
+timer figures are from ``signoff sim signoff/blenaro.toml timer --corner
+NAME`` (with ``--at temp=`` and ``--at vdd=`` for the crossings) and the
+READY times from the wakeup bench at the same conditions, both on
+2026-12-26 with the settle timer as built. With slow transistors the
+converter settles within 1% in 0.51 to 0.66 R Cw, with MIM at either end,
+and the timer's mismatch is 3.1% sigma over its mean (30 samples at tt).
+The timer draws about 0.14 uA at tt with its comparator and 0.07 nA asleep.
 
 The 10 and 100 GOhm readings need no request: VOUT carries the first and
 VOUT_X10 the second, at every moment that READY is high. The string is
@@ -141,7 +175,8 @@ so WE is never left floating and the bias is removed last.
 | Feedback array layout | 239.3 um by 129.9 um, 31,080 um2 | doc/layout.rst |
 | Wide array layout | 559.9 um by 312.7 um, 175,074 um2 | doc/layout.rst |
 | Op-amp | 2 uA tail, thick-oxide input pair 160/1 um, mirror 32/4 um, 4 uA output stage, 5.5 pF Miller capacitor with about 73 kOhm nulling resistor | cells/miller_opamp.spice |
-| Sequencer | bias 2 cycles, follow 2 cycles, settle 90 cycles at 1 kHz | rtl/sequencer.sv |
+| Sequencer | bias 2 cycles, follow 2 cycles, settle 90 cycles and until the settle timer has run, at 1 kHz | rtl/sequencer.sv |
+| Settle timer | three sg13_lv_pmos of one 5.75/0.2 um finger in series, 12.7 pF of cap_cmim in four 46 um squares, thick-oxide reset and comparator on a quarter of a bias output | cells/settle_timer.spice |
 
 ## Electrical characteristics
 
@@ -336,19 +371,22 @@ swing from a block simulation at the corner.
 ## Sequencer
 
 The sequencer is synthesised and laid out by the kit's stock OpenROAD flow
-(``make flow``): 73 standard cells, 22 of them flip-flops, in a 140 um
+(``make flow``): 81 standard cells, 25 of them flip-flops, in a 140 um
 square block with a 100 um core. The state is held in the output registers
-with one more bit, and a 7-bit LFSR times the bias, follow and settle
-phases (doc/logic.rst). The flow bench counts the router's violations and
+with one more bit, a 7-bit LFSR times the bias, follow and settle phases,
+and TIMER_DONE passes through its own two-stage synchroniser
+(doc/logic.rst). The flow bench counts the router's violations and
 the markers of the kit's KLayout DRC on its GDS, and takes the worst setup
 and hold slack from OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty corners with 5% derates; the characteristics table gives the
 figures. The supply bench runs the routed netlist on the kit's
 standard-cell transistors, asleep with the clock running, so the
-powered-down current includes the sequencer's own leakage: 30.7 nA in all
-against the 50 nA row (``signoff sim signoff/blenaro.toml supply --corner
-tt_37C_1v20``, extracted array and routed sequencer), against 44.9 nA with
-the 169-cell sequencer that drove THRU and DIV.
+powered-down current includes the sequencer's own leakage and the settle
+timer's: 33.3 nA in all against the 50 nA row (``signoff sim
+signoff/blenaro.toml supply --corner tt_37C_1v20`` on 2026-12-26, extracted
+array and routed sequencer), against 30.8 nA before the timer and its
+handshake, and 44.9 nA with the 169-cell sequencer that drove THRU and
+DIV.
 
 ## Rows not met
 
@@ -361,11 +399,12 @@ doc/array_sizing.rst records.
 | Row | Where | Figure | Limit | Best figure and reason |
 |---|---|---|---|---|
 | wakeup | ss_30C_1v08 | 286.8 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
-| test_entry | ss_30C_1v08 | 1.95% | 1% | Out of reach after three recorded attempts. Entry holds VOUT at VG for two cycles and the string recovers at the pace of its R Cw; the best, 1.16% with every capacitor 0.965 times the generator's, misses the function row (doc/array_sizing.rst, Slow-corner test-entry attempts). |
 | range_change | ss_30C_1v08 | 298.6 ms | 100 ms | The return from 1 to 10 GOhm settles like the slow corner's wake-up, because the 10 GOhm string carries the whole current again and its R Cw there is 557 ms; the change to 1 GOhm takes 201.5 ms, because the 10 GOhm string, which stays in, gives up its charge at the same pace (doc/corners.rst, Range changes). |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
-| wakeup at the crossings | ss transistors at 1.32 V, and with passives best | 278.6 ms; 9.03% at READY | 100 ms | The slow-corner wake-up above (doc/corners.rst). |
-| leakage at the crossings | ss crossings | not measured | 50 fA | No operating point at the leakage bench's tolerances on the extracted array; judged at ff_45C_1v32, where the junctions leak most. |
+| wakeup at the crossings | ss transistors at 1.32 V, at 45 C, and with passives best | 269.0 ms, 155.1 ms and 311.6 ms | 100 ms | The slow-corner wake-up above; READY waits for the settle timer and rises with the output within 0.45% at each (doc/corners.rst). |
+| leakage at the crossings | ss crossings | not measured at 30 C; 22.5 fA at 45 C in the 10 GOhm range, no operating point in the 1 GOhm range | 50 fA | No operating point at the leakage bench's tolerances on the extracted array, or one that was not examined; judged at ff_45C_1v32, where the junctions leak most. |
+| range100 rows at a crossing | ss transistors at 45 C | not measured | 1% and 2% | VOUT_X10's zero-input level lies beyond its rail there, and the range bench does not find its window from a clipped start (doc/corners.rst, Ranges at the crossings). |
+| range1_wakeup at a crossing | ss with passives best | not measured | 100 ms | The 1 GOhm output ends its 300 ms record 1.01% from its DC level (doc/corners.rst). |
 
 The decks run at abstol 1e-15 A rather than the 1e-17 A that the design
 review asked for, because the kit's PSP model finds no operating point there
