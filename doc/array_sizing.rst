@@ -197,9 +197,8 @@ rises at the fixed count, so the generator keeps s = 1. These runs are
 recorded in doc/records/test_entry_attempt_1.rst to _3.rst, one for each
 attempt.
 READY now also waits for the settle timer, which restarts with the entry,
-and the same bench reads 0.43% at ss_30C_1v08 with READY 558.5 ms after
-TEST (``signoff sim signoff/blenaro.toml testentry --corner ss_30C_1v08
---samples 0``, 2026-12-26); the row is met at every corner.
+and the same bench reads 0.38% at ss_30C_1v08 with READY 558.5 ms after
+TEST (whole run of 2026-12-26); the row is met at every corner.
 
 The string's resistance rises 9.6 times from tt to ss while its well
 capacitance stays, and each unit must stay linear within a millivolt, so the

@@ -116,7 +116,7 @@ READY after EN (ms)      541.5         233.5         96.5          460.5        
 Figures in bold miss their rows. Each is listed in signoff/pending:
 
 - wakeup at every ss crossing, the slow-corner settling of the wakeup row
-  itself (276.3 ms at ss_30C_1v08 in a run of the same day). With MIM and
+  itself (281.1 ms at ss_30C_1v08 in the whole run of 2026-12-26). With MIM and
   resistors at their best case (MIM at 0.9 of typical) the output
   approaches from below and settles last, at 311.6 ms; smaller MIM leaves
   more of the wells' charge to the string. At 45 C the string is 2.4 times
@@ -131,9 +131,10 @@ Figures in bold miss their rows. Each is listed in signoff/pending:
   192.5 and 186.5 ms after settling at 150.7 and 151.8 ms.
 - range1_wakeup with the passives at their best case: its 300 ms record ends
   with the 1 GOhm output 1.01% from its DC level, so settle_ms is not
-  measured. At ss_30C_1v08 the same output settles in 67.4 ms and then
-  stands 0.85 to 0.94% off that level up to 0.6 s, a floor of the transient
-  against the operating point that was not examined further.
+  measured. At ss_30C_1v08 the same output settles in 65.8 ms (whole run of
+  2026-12-26), and in a longer run of that day it stood 0.85 to 0.94% off
+  that level from 0.2 s to 0.6 s, a floor of the transient against the
+  operating point that was not examined further.
 - leakage at the ss crossings at 30 C: not measured. The bench solves at
   reltol = 1e-4 and vntol = 1e-9 V; on the extracted array ngspice finds no
   operating point there, and on the schematic (``--schematic``) it finds one
@@ -217,32 +218,32 @@ two ranges' windows, picked from operating points at each corner, and each
 direction is timed from the request to VOUT within 1% of that range's
 settled output above VG. READY falls when the synchronised request restarts
 settle and rises at the later of the 90-cycle count and the restarted
-settle timer. The figures are from runs of 2026-12-26 with the settle timer
-as built.
+settle timer. The figures are from the whole run of 2026-12-26 with the
+settle timer (``signoff run signoff/blenaro.toml`` on a clean clone).
 
 ====================================  ===========  ===========  ===========
 Figure                                tt_37C_1v20  ss_30C_1v08  ff_45C_1v32
 ====================================  ===========  ===========  ===========
 current                               -17.26 pA    -0.947 pA    -145.6 pA
-output above VG, 10 and 1 GOhm (mV)   182.0, 21.6  141.9, 25.6  190.9, 20.7
-first request after EN                102.0 ms     565.5 ms     102.0 ms
-10 to 1 GOhm, to within 1%            33.6 ms      199.5 ms     6.9 ms
-1 to 10 GOhm, to within 1%            35.5 ms      299.4 ms     6.7 ms
-READY after each request              92.5 ms      558 ms       92.5 ms
-error when READY rises, 1 GOhm        0.023%       0.14%        0.0064%
-error when READY rises, 10 GOhm       0.031%       0.17%        0.0081%
+output above VG, 10 and 1 GOhm (mV)   182.1, 21.6  141.8, 25.6  190.9, 20.7
+first request after EN                102.0 ms     566.0 ms     102.0 ms
+10 to 1 GOhm, to within 1%            33.7 ms      208.9 ms     6.9 ms
+1 to 10 GOhm, to within 1%            35.5 ms      309.2 ms     6.7 ms
+READY after each request              92.5 ms      557.5 ms     92.5 ms
+error when READY rises, 1 GOhm        0.018%       0.21%        0.0067%
+error when READY rises, 10 GOhm       0.026%       0.26%        0.0085%
 ====================================  ===========  ===========  ===========
 
 The range_change row (100 ms) is met at tt_37C_1v20 and ff_45C_1v32. At
 ss_30C_1v08 it misses in both directions, while READY after each request
-now waits for the timer and rises with the output within 0.2%. The return
-to the 10 GOhm range settles like that string's wake-up there (276.3 ms in
-a wakeup run of the same day, the wakeup row, out of reach), because the
-10 GOhm string alone carries the current again and settles over its own
-R Cw of 566 ms. The change to 1 GOhm takes 199.5 ms against the 67.4 ms of
-a wake-up in that range, because the 10 GOhm string, which stays in, must
-give up the charge of its 142 mV and does so at the same pace. The row
-stands in signoff/pending with this figure.
+waits for the timer and rises with the output within 0.3%. The return to
+the 10 GOhm range settles like that string's wake-up there (281.1 ms in the
+same run, the wakeup row, out of reach), because the 10 GOhm string alone
+carries the current again and settles over its own R Cw of 566 ms. The
+change to 1 GOhm takes 208.9 ms against the 65.8 ms of a wake-up in that
+range, because the 10 GOhm string, which stays in, must give up the charge
+of its 142 mV and does so at the same pace. The row stands in
+signoff/pending with this figure.
 
 Phase margin at the ff crossing
 -------------------------------

@@ -808,7 +808,8 @@ The timer runs 0.92 to 0.99 R Cw with slow transistors and 0.86 at
 tt_37C_1v20 (``signoff sim signoff/blenaro.toml timer``), so READY stays at
 96.5 ms at tt and ff. The same wake-up runs then read 0.45% (1.08 V) and
 0.57% (1.32 V) with READY at 233.5 and 226.5 ms, and 0.35% with READY at
-560.5 ms at ss_30C_1v08. The records of the wakeup, testentry and
+560.5 ms at ss_30C_1v08; the whole run of 2026-12-26 reads 0.48%, 0.51% and
+0.39%. The records of the wakeup, testentry and
 rangechange benches now end a fixed time after READY.
 
 Settle timer sleep current and start

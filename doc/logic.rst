@@ -4,9 +4,8 @@ Logic flow
 The sequencer (rtl/sequencer.sv) runs the converter's wake-up, test-mode
 entry, range change and shut-down on the 1 kHz clock. It also runs the
 settle timer (settle_timer), which decides with the settle count when READY
-rises. It is judged three
-ways: at RTL by its Icarus bench, as a layout by the stock OpenROAD flow,
-and on transistors by the supply bench.
+rises. It is judged three ways: at RTL by its Icarus bench, as a layout by
+the stock OpenROAD flow, and on transistors by the supply bench.
 
 Ports
 -----

@@ -583,23 +583,22 @@ model's operating point at -5 pA.
      - 560.5 ms
      - 0.039%
      - 519.5 mV
-   * - transistors, extracted array, wakeup bench of 2026-12-26 with the
-       settle timer (``signoff sim signoff/blenaro.toml wakeup --corner
-       ss_30C_1v08``)
-     - 276.3 ms
+   * - transistors, extracted array, wakeup bench of the whole run of
+       2026-12-26 with the settle timer
+     - 281.1 ms
      - 560.5 ms
-     - 0.35%
-     - 518.4 mV
+     - 0.39%
+     - 518.2 mV
 
 Both miss the 100 ms row at the slow corner, their final outputs agree
 within 0.3%, and both raise READY after the output has settled. The
-transistors' 0.35% at READY is the distance between the transient and its
+transistors' 0.39% at READY is the distance between the transient and its
 DC level, which with Gear integration stays within 0.5% at this corner
 (doc/array_sizing.rst, Slow-corner wake-up attempts). Without the drawn
 wiring (mostly 4.6 fF across each unit) the model settles in 200.5 ms
 (``python3 -m blenaro.model wakeup`` on the ss_30C_1v08 folder of the
 earlier records, without ``--wiring``), so the wiring must be in the
-record. The model settles 28 ms sooner than the transistors. It has no
+record. The model settles 33 ms sooner than the transistors. It has no
 charge injection from SHORT's release, which the transistors put onto WE at
 about 10 mV per fC, and its op-amp has one pole where the transistors' has
 two and a zero. No run has separated the two causes.

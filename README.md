@@ -65,45 +65,50 @@ From the whole run `signoff run signoff/blenaro.toml` of 2026-12-26, verdict OPE
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9964 | GOhm | tt_37C_1v20 | met on the schematic |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.32986 | % | ss_30C_1v08 | met on the schematic |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.7558 | % | ss_30C_1v08 | met on the schematic |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 286.75 | ms | ss_30C_1v08 | missed on the schematic |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9946 | GOhm | tt_37C_1v20 | met on the schematic |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.39004 | % | ss_30C_1v08 | met on the schematic |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.5693 | % | ss_30C_1v08 | met on the schematic |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 281.12 | ms | ss_30C_1v08 | missed on the schematic |
 | Phase margin of the converter loop with the electrode load | at least 45 | 63.555 | deg | ff_45C_1v32 | met on the schematic |
-| Leakage into the input node, no signal, test path off | at most 50 | 23.291 | fA | ff_45C_1v32 | met on the schematic |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.706 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.056739 | % | ss_30C_1v08 | met on the schematic |
-| Supply current, active | at most 20 | 12.215 | uA | tt_37C_1v20 | met on the schematic |
-| Supply current, powered down | at most 50 | 30.812 | nA | tt_37C_1v20 | met on the schematic |
+| Leakage into the input node, no signal, test path off | at most 50 | 23.292 | fA | ff_45C_1v32 | met on the schematic |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.545 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.063511 | % | ss_30C_1v08 | met on the schematic |
+| Supply current, active | at most 20 | 12.319 | uA | tt_37C_1v20 | met on the schematic |
+| Supply current, powered down | at most 50 | 33.334 | nA | tt_37C_1v20 | met on the schematic |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.32412 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
 | Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 57.924 | deg | ss_30C_1v08 | met on the schematic |
 | Phase margin of the readback buffer with its pin load | at least 45 | 58.847 | deg | ff_45C_1v32 | met on the schematic |
-| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097822 | ms | ss_30C_1v08 | met on the schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.008565 | % | tt_37C_1v20 | met on the schematic |
+| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097823 | ms | ss_30C_1v08 | met on the schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0023061 | % | tt_37C_1v20 | met on the schematic |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  | tt_37C_1v20 | met |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.9447 | ns | tt_37C_1v20 | met |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1249 | ns | tt_37C_1v20 | met |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.5633 | ns | tt_37C_1v20 | met |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1301 | ns | tt_37C_1v20 | met |
 | Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 69.931 | deg | ff_45C_1v32 | met on the schematic |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.951 | % | ss_30C_1v08 | missed on the schematic |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.052889 | % | tt_37C_1v20 sample 6 | met on the schematic |
-| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.815 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.38176 | % | ss_30C_1v08 | met on the schematic |
+| Output error against its final value when READY rises, slow transistors at 45 C and both ends of the supply | at most 1 | 0.50961 | % | ss_30C_1v08 temp=45 vdd=1.32 | met on the schematic |
+| Largest output error against its final value from READY's rise to the end of the wake-up record (300 ms after EN, or 30 ms past a later READY) | at most 1 | 0.39898 | % | ss_30C_1v08 | met on the schematic |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.051227 | % | tt_37C_1v20 sample 21 | met on the schematic |
+| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.791 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
 | Slope of VOUT_X10 over that of VOUT against 10, at the two currents that put VOUT_X10 20 and 200 mV above VG | at most 1 | 0.54311 | % | ff_45C_1v32 range=100 | met on the schematic |
-| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.21757 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.56867 | % | ss_30C_1v08 range=100 | met on the schematic |
 | Phase margin of x10_amp at its gain of ten with range_divider and the 2 pF VOUT_X10 pin load | at least 45 | 63.494 | deg | ff_45C_1v32 | met on the schematic |
-| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.554 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.8204 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
 | VOUT_X10 within 1% of its 200 mV excursion after VOUT returns into the span from beyond either end | at most 100 | 27.161 | us | ss_30C_1v08 | met on the schematic |
-| Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.085699 | nA | tt_37C_1v20 | met on the schematic |
-| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.070348 | % | ss_30C_1v08 range=100 | met on the schematic |
-| Transimpedance between -10 and -100 pA on VOUT, the 1 GOhm range | at least 0.9, at most 1.1 | 0.99461 | GOhm | tt_37C_1v20 high=-1e-10 low=-1e-11 range=1 | met on the schematic |
-| Deviation from the best-fit line of VOUT in the 1 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 1.5102 | % | ss_30C_1v08 range=1 | met on the schematic |
-| Test-mode slope against the normal-mode slope in the 1 GOhm range, at the two currents that span its output window | at most 1 | 0.017259 | % | ss_30C_1v08 range=1 | met on the schematic |
+| Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.0857 | nA | tt_37C_1v20 | met on the schematic |
+| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.088342 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Transimpedance between -10 and -100 pA on VOUT, the 1 GOhm range | at least 0.9, at most 1.1 | 0.99463 | GOhm | tt_37C_1v20 high=-1e-10 low=-1e-11 range=1 | met on the schematic |
+| Deviation from the best-fit line of VOUT in the 1 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 1.6557 | % | ss_30C_1v08 range=1 | met on the schematic |
+| Test-mode slope against the normal-mode slope in the 1 GOhm range, at the two currents that span its output window | at most 1 | 0.035304 | % | ss_30C_1v08 range=1 | met on the schematic |
 | Phase margin of the converter with the electrode in the 1 GOhm range | at least 45 | 92.83 | deg | ss_30C_1v08 range=1 | met on the schematic |
 | Phase margin of the converter in test mode in the 1 GOhm range, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 72.603 | deg | ff_45C_1v32 range=1 | met on the schematic |
 | Phase margin of the follow phase in the 1 GOhm range, the lower of normal and test mode | at least 45 | 57.85 | deg | ss_30C_1v08 range=1 | met on the schematic |
-| Enable in the 1 GOhm range to within 1% of the final output at -50 pA | at most 100 | 67.555 | ms | ss_30C_1v08 range=1 | met on the schematic |
+| Enable in the 1 GOhm range to within 1% of the final output at -50 pA | at most 100 | 65.781 | ms | ss_30C_1v08 range=1 | met on the schematic |
 | Leakage into WE in the 1 GOhm range with no signal, the wide string's first well included | at most 200 | 138.06 | fA | ff_45C_1v32 range=1 | met on the schematic |
-| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | 298.58 | ms | ss_30C_1v08 | missed on the schematic |
+| Settle timer's time over the 10 GOhm string's R Cw (280 reference units, the generator's Cw of 5.82 pF), slow transistors at both ends of temperature and supply | at least 0.8 | 0.92355 |  | ss_30C_1v08 temp=45 vdd=1.32 | met on the schematic |
+| Settle timer's time over R Cw by mismatch, sigma over mean of 30 samples | at most 0.06 | 0.031286 |  | tt_37C_1v20, sigma/mean of 30 samples | met on the schematic |
+| Supply current of the settle timer asleep, its share of the powered-down budget | at most 0.3 | 0.069021 | nA | tt_37C_1v20 | met on the schematic |
+| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | 309.25 | ms | ss_30C_1v08 | missed on the schematic |
 | Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9857 | GOhm | tt_37C_1v20 | met on the schematic |
 
 <!-- end of results table -->
@@ -158,9 +163,10 @@ The tests of the measurement package:
 `.ci/run` builds everything from source, runs `signoff run` on each
 configuration in signoff/ and then `make test`; the two drawn arrays' own
 runs take one core each beside the whole run. On a clean clone with 8 cores
-it took 44.6 minutes (2026-12-26). The longest part is the range change
-bench at ss_30C_1v08, about a second of transient with the sequencer, which
-starts late in the whole run.
+it took 69.8 minutes (2026-12-26). The longest part is the range change
+bench at ss_30C_1v08, about 1.7 s of transient with the sequencer and
+30 minutes of one core, because each of its three READY edges waits for
+the settle timer there; it starts late in the whole run.
 
 ## Sign-off
 

@@ -113,6 +113,10 @@ READY times from the wakeup bench at the same conditions, both on
 converter settles within 1% in 0.51 to 0.66 R Cw, with MIM at either end,
 and the timer's mismatch is 3.1% sigma over its mean (30 samples at tt).
 The timer draws about 0.14 uA at tt with its comparator and 0.07 nA asleep.
+In the whole run of 2026-12-26 the timer bench's first operating point,
+asleep with the bias and the run line off, converged only through ngspice's
+transient fallback (signoff's note); its transient figures, above, were not
+checked against a start that converged on its own.
 
 The 10 and 100 GOhm readings need no request: VOUT carries the first and
 VOUT_X10 the second, at every moment that READY is high. The string is
@@ -193,45 +197,50 @@ Values at each corner from the whole run `signoff run signoff/blenaro.toml` of 2
 
 | Parameter | Limit | tt_37C_1v20 | ss_30C_1v08 | ff_45C_1v32 | Unit | Source |
 |---|---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.996 |  |  | GOhm | transistors, extracted arrays |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.0177 | 0.3299 | 0.01025 | % | transistors, extracted arrays |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.454 | 1.756 | 1.388 | % | transistors, extracted arrays |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 41.5 | 286.8 | 10.12 | ms | transistors, extracted arrays |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.995 |  |  | GOhm | transistors, extracted arrays |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.03266 | 0.39 | 0.009078 | % | transistors, extracted arrays |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.444 | 1.569 | 1.386 | % | transistors, extracted arrays |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 41.62 | 281.1 | 10.12 | ms | transistors, extracted arrays |
 | Phase margin of the converter loop with the electrode load | at least 45 | 106.1 | 103.9 | 63.55 | deg | transistors, extracted arrays |
 | Leakage into the input node, no signal, test path off | at most 50 |  |  | 23.29 | fA | transistors, extracted arrays |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.706 (3sigma of 30 samples) |  |  | mV | transistors, extracted arrays |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.02131 | 0.05674 | 0.004105 | % | transistors, extracted arrays |
-| Supply current, active | at most 20 | 12.21 |  |  | uA | transistors, extracted arrays |
-| Supply current, powered down | at most 50 | 30.81 |  |  | nA | transistors, extracted arrays, routed sequencer on the kit's cells |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.545 (3sigma of 30 samples) |  |  | mV | transistors, extracted arrays |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.002664 | 0.06351 | 0.001026 | % | transistors, extracted arrays |
+| Supply current, active | at most 20 | 12.32 |  |  | uA | transistors, extracted arrays |
+| Supply current, powered down | at most 50 | 33.33 |  |  | nA | transistors, extracted arrays, routed sequencer on the kit's cells |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.3241 |  |  | pA | transistors, extracted arrays |
 | Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 69.87 | 57.92 | 75.42 | deg | transistors, extracted arrays |
 | Phase margin of the readback buffer with its pin load | at least 45 | 121.9 | 123.1 | 58.85 | deg | transistors, schematic |
 | Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.09757 | 0.09782 | 0.09731 | ms | transistors, schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.008565 |  |  | % | model against transistors, schematic array |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.002306 |  |  | % | model against transistors, schematic array |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  |  |  | RTL in Icarus |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  |  |  | routed sequencer, OpenROAD |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.945 |  |  | ns | routed sequencer, OpenSTA |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1249 |  |  | ns | routed sequencer, OpenSTA |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.563 |  |  | ns | routed sequencer, OpenSTA |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1301 |  |  | ns | routed sequencer, OpenSTA |
 | Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 87.48 | 95.84 | 69.93 | deg | transistors, extracted arrays |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.01443 | 1.951 | 0.0135 | % | transistors, extracted arrays |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.0319 |  |  | % | transistors, extracted arrays |
-| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.81 |  |  | GOhm | transistors, extracted arrays |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.02469 | 0.3818 | 0.0139 | % | transistors, extracted arrays |
+| Output error against its final value when READY rises, slow transistors at 45 C and both ends of the supply | at most 1 |  | 0.4769 |  | % | transistors, extracted arrays |
+| Largest output error against its final value from READY's rise to the end of the wake-up record (300 ms after EN, or 30 ms past a later READY) | at most 1 | 0.03266 | 0.399 | 0.01133 | % | transistors, extracted arrays |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.01949 |  |  | % | transistors, extracted arrays |
+| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.79 |  |  | GOhm | transistors, extracted arrays |
 | Slope of VOUT_X10 over that of VOUT against 10, at the two currents that put VOUT_X10 20 and 200 mV above VG | at most 1 | 0.3907 | 0.3075 | 0.5431 | % | transistors, extracted arrays |
-| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.1233 | 0.2176 | 0.1263 | % | transistors, extracted arrays |
+| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.1285 | 0.5687 | 0.1255 | % | transistors, extracted arrays |
 | Phase margin of x10_amp at its gain of ten with range_divider and the 2 pF VOUT_X10 pin load | at least 45 | 69.73 | 74.82 | 63.49 | deg | transistors, schematic |
-| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.554 (3sigma of 30 samples) |  |  | mV | transistors, extracted arrays |
+| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.8204 (3sigma of 30 samples) |  |  | mV | transistors, extracted arrays |
 | VOUT_X10 within 1% of its 200 mV excursion after VOUT returns into the span from beyond either end | at most 100 | 12.77 | 27.16 | 12.45 | us | transistors, extracted arrays |
 | Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.0857 |  |  | nA | transistors, extracted arrays |
-| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.01269 | 0.07035 | 0.000127 | % | transistors, extracted arrays |
+| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.001825 | 0.08834 | 0.001563 | % | transistors, extracted arrays |
 | Transimpedance between -10 and -100 pA on VOUT, the 1 GOhm range | at least 0.9, at most 1.1 | 0.9946 |  |  | GOhm | transistors, extracted arrays |
-| Deviation from the best-fit line of VOUT in the 1 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 1.509 | 1.51 | 1.387 | % | transistors, extracted arrays |
-| Test-mode slope against the normal-mode slope in the 1 GOhm range, at the two currents that span its output window | at most 1 | 0.0008672 | 0.01726 | 0.001412 | % | transistors, extracted arrays |
+| Deviation from the best-fit line of VOUT in the 1 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 1.494 | 1.656 | 1.39 | % | transistors, extracted arrays |
+| Test-mode slope against the normal-mode slope in the 1 GOhm range, at the two currents that span its output window | at most 1 | 0.01585 | 0.0353 | 0.0007585 | % | transistors, extracted arrays |
 | Phase margin of the converter with the electrode in the 1 GOhm range | at least 45 | 94.17 | 92.83 | 96.76 | deg | transistors, extracted arrays |
 | Phase margin of the converter in test mode in the 1 GOhm range, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 97.75 | 101.5 | 72.6 | deg | transistors, extracted arrays |
 | Phase margin of the follow phase in the 1 GOhm range, the lower of normal and test mode | at least 45 | 69.5 | 57.85 | 74.88 | deg | transistors, extracted arrays |
-| Enable in the 1 GOhm range to within 1% of the final output at -50 pA | at most 100 | 20.8 | 67.56 | 8.526 | ms | transistors, extracted arrays |
+| Enable in the 1 GOhm range to within 1% of the final output at -50 pA | at most 100 | 20.75 | 65.78 | 8.526 | ms | transistors, extracted arrays |
 | Leakage into WE in the 1 GOhm range with no signal, the wide string's first well included | at most 200 |  |  | 138.1 | fA | transistors, extracted arrays |
-| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | 35.55 | 298.6 | 6.94 | ms | transistors, extracted arrays |
+| Settle timer's time over the 10 GOhm string's R Cw (280 reference units, the generator's Cw of 5.82 pF), slow transistors at both ends of temperature and supply | at least 0.8 |  | 0.988 |  |  | transistors, extracted arrays |
+| Settle timer's time over R Cw by mismatch, sigma over mean of 30 samples | at most 0.06 | 0.031286 (sigma/mean of 30 samples) |  |  |  | transistors, extracted arrays |
+| Supply current of the settle timer asleep, its share of the powered-down budget | at most 0.3 | 0.06902 |  |  | nA | transistors, extracted arrays |
+| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | 35.5 | 309.2 | 6.933 | ms | transistors, extracted arrays |
 | Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.986 |  |  | GOhm | model, parameters from block simulations |
 
 <!-- end of characteristics -->
@@ -251,7 +260,7 @@ Settled converter at zero input, wakeup bench of the whole run of 2026-12-26 (tr
 | Corner | Output offset above VG | Input offset |
 |---|---|---|
 | tt_37C_1v20 | 10.83 mV | 0.411 mV |
-| ss_30C_1v08 | 50.88 mV | 0.565 mV |
+| ss_30C_1v08 | 50.93 mV | 0.565 mV |
 | ff_45C_1v32 | 3.73 mV | 0.324 mV |
 
 <!-- end of offsets -->
@@ -275,12 +284,12 @@ Each output's slope between the two currents that put it 20 mV and 200 mV above 
 
 | Corner | Output | Gain in the window | Current at 20 mV | Current at 200 mV | Span, linear estimate | Source |
 |---|---|---|---|---|---|---|
-| tt_37C_1v20 | VOUT, 10 GOhm | 9.902 GOhm | -0.915 pA | -19.1 pA | +16.3 to -74.6 pA | linearity bench |
-| tt_37C_1v20 | VOUT, 1 GOhm | 0.9881 GOhm | -15.7 pA | -198 pA | +156 to -754 pA | range bench |
-| tt_37C_1v20 | VOUT_X10, 100 GOhm | 99.87 GOhm | +0.877 pA | -0.926 pA | +2.58 to -6.43 pA | range bench |
-| ss_30C_1v08 | VOUT, 10 GOhm | 95.91 GOhm | +0.319 pA | -1.56 pA | +2.09 to -6.04 pA | linearity bench |
-| ss_30C_1v08 | VOUT, 1 GOhm | 9.487 GOhm | -0.366 pA | -19.3 pA | +17.6 to -64.7 pA | range bench |
-| ss_30C_1v08 | VOUT_X10, 100 GOhm | 969.3 GOhm | +0.503 pA | +0.317 pA | +0.678 to -0.126 pA | range bench |
+| tt_37C_1v20 | VOUT, 10 GOhm | 9.903 GOhm | -0.915 pA | -19.1 pA | +16.3 to -74.6 pA | linearity bench |
+| tt_37C_1v20 | VOUT, 1 GOhm | 0.988 GOhm | -15.7 pA | -198 pA | +156 to -755 pA | range bench |
+| tt_37C_1v20 | VOUT_X10, 100 GOhm | 99.86 GOhm | +0.877 pA | -0.926 pA | +2.58 to -6.43 pA | range bench |
+| ss_30C_1v08 | VOUT, 10 GOhm | 95.97 GOhm | +0.319 pA | -1.56 pA | +2.09 to -6.04 pA | linearity bench |
+| ss_30C_1v08 | VOUT, 1 GOhm | 9.482 GOhm | -0.366 pA | -19.3 pA | +17.6 to -64.7 pA | range bench |
+| ss_30C_1v08 | VOUT_X10, 100 GOhm | 969.8 GOhm | +0.503 pA | +0.317 pA | +0.678 to -0.126 pA | range bench |
 | ff_45C_1v32 | VOUT, 10 GOhm | 1.283 GOhm | -12.5 pA | -153 pA | +120 to -675 pA | linearity bench |
 | ff_45C_1v32 | VOUT, 1 GOhm | 0.1283 GOhm | -140 pA | -1.54e+03 pA | +1.18e+03 to -6.76e+03 pA | range bench |
 | ff_45C_1v32 | VOUT_X10, 100 GOhm | 12.91 GOhm | +1.35 pA | -12.6 pA | +14.5 to -64.5 pA | range bench |
@@ -357,7 +366,7 @@ Model bench of the whole run of 2026-12-26: the model against the whole converte
 
 | Corner | Agreement at -5 pA | Model gain | Transistor gain | Model offset | Transistor offset |
 |---|---|---|---|---|---|
-| tt_37C_1v20 | 0.00857% | 9.986 GOhm | 9.979 GOhm | 10.78 mV | 10.82 mV |
+| tt_37C_1v20 | 0.00231% | 9.986 GOhm | 9.978 GOhm | 10.78 mV | 10.82 mV |
 
 <!-- end of model -->
 
@@ -398,8 +407,8 @@ doc/array_sizing.rst records.
 
 | Row | Where | Figure | Limit | Best figure and reason |
 |---|---|---|---|---|
-| wakeup | ss_30C_1v08 | 286.8 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, misses the function row with 3.05% at READY (doc/array_sizing.rst, Slow-corner wake-up attempts). |
-| range_change | ss_30C_1v08 | 298.6 ms | 100 ms | The return from 1 to 10 GOhm settles like the slow corner's wake-up, because the 10 GOhm string carries the whole current again and its R Cw there is 557 ms; the change to 1 GOhm takes 201.5 ms, because the 10 GOhm string, which stays in, gives up its charge at the same pace (doc/corners.rst, Range changes). |
+| wakeup | ss_30C_1v08 | 281.1 ms | 100 ms | Out of reach. R Cw at the slow corner is 9.6 times typical and the grading capacitors only lower the multiplier; the best, 120.2 ms with every capacitor 1.059 times larger, missed the function row with 3.05% while READY rose at the fixed count, and was not run again with the settle timer (doc/array_sizing.rst, Slow-corner wake-up attempts). |
+| range_change | ss_30C_1v08 | 309.2 ms | 100 ms | The return from 1 to 10 GOhm settles like the slow corner's wake-up, because the 10 GOhm string carries the whole current again and its R Cw there is 566 ms; the change to 1 GOhm takes 208.9 ms, because the 10 GOhm string, which stays in, gives up its charge at the same pace (doc/corners.rst, Range changes). |
 | noise (stretch) | tt_37C_1v20 | 0.32 pA | 0.2 pA | The op-amp's flicker noise across the electrode capacitance (doc/failures.rst). |
 | wakeup at the crossings | ss transistors at 1.32 V, at 45 C, and with passives best | 269.0 ms, 155.1 ms and 311.6 ms | 100 ms | The slow-corner wake-up above; READY waits for the settle timer and rises with the output within 0.45% at each (doc/corners.rst). |
 | leakage at the crossings | ss crossings | not measured at 30 C; 22.5 fA at 45 C in the 10 GOhm range, no operating point in the 1 GOhm range | 50 fA | No operating point at the leakage bench's tolerances on the extracted array, or one that was not examined; judged at ff_45C_1v32, where the junctions leak most. |
@@ -438,45 +447,50 @@ From the whole run `signoff run signoff/blenaro.toml` of 2026-12-26, verdict OPE
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9964 | GOhm | tt_37C_1v20 | met on the schematic |
-| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.32986 | % | ss_30C_1v08 | met on the schematic |
-| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.7558 | % | ss_30C_1v08 | met on the schematic |
-| Enable to within 1% of the final output at -5 pA | at most 100 | 286.75 | ms | ss_30C_1v08 | missed on the schematic |
+| Transimpedance at -5 pA after the wake-up sequence, whole circuit, typical corner | at least 9, at most 11 | 9.9946 | GOhm | tt_37C_1v20 | met on the schematic |
+| Output error against its final value when READY rises, whole circuit with sequencer | at most 1 | 0.39004 | % | ss_30C_1v08 | met on the schematic |
+| Deviation from the best-fit line, outputs 20 to 200 mV above the virtual ground | at most 2 | 1.5693 | % | ss_30C_1v08 | met on the schematic |
+| Enable to within 1% of the final output at -5 pA | at most 100 | 281.12 | ms | ss_30C_1v08 | missed on the schematic |
 | Phase margin of the converter loop with the electrode load | at least 45 | 63.555 | deg | ff_45C_1v32 | met on the schematic |
-| Leakage into the input node, no signal, test path off | at most 50 | 23.291 | fA | ff_45C_1v32 | met on the schematic |
-| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 2.706 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
-| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.056739 | % | ss_30C_1v08 | met on the schematic |
-| Supply current, active | at most 20 | 12.215 | uA | tt_37C_1v20 | met on the schematic |
-| Supply current, powered down | at most 50 | 30.812 | nA | tt_37C_1v20 | met on the schematic |
+| Leakage into the input node, no signal, test path off | at most 50 | 23.292 | fA | ff_45C_1v32 | met on the schematic |
+| Virtual-ground offset by mismatch, untrimmed, 3 sigma | at least -20, at most 20 | 3.545 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Test-mode slope between -0.5 and -2 pA against the normal-mode slope | at most 1 | 0.063511 | % | ss_30C_1v08 | met on the schematic |
+| Supply current, active | at most 20 | 12.319 | uA | tt_37C_1v20 | met on the schematic |
+| Supply current, powered down | at most 50 | 33.334 | nA | tt_37C_1v20 | met on the schematic |
 | Input-referred noise from 0.1 Hz to 1 kHz, rms, from .noise | at most 0.2 | 0.32412 | pA | tt_37C_1v20 | missed on the schematic (stretch) |
 | Phase margin of the op-amp as a follower through the output short during wake-up, electrode attached | at least 45 | 57.924 | deg | ss_30C_1v08 | met on the schematic |
 | Phase margin of the readback buffer with its pin load | at least 45 | 58.847 | deg | ff_45C_1v32 | met on the schematic |
-| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097822 | ms | ss_30C_1v08 | met on the schematic |
-| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.008565 | % | tt_37C_1v20 | met on the schematic |
+| Bias current within 2% of its final value after power-down release and after a supply ramp | at most 4 | 0.097823 | ms | ss_30C_1v08 | met on the schematic |
+| Verilog-A model against the transistors, output at -5 pA | at most 3 | 0.0023061 | % | tt_37C_1v20 | met on the schematic |
 | Sequencer bench and reset test in Icarus, failures and unknown outputs | at most 0 | 0 |  | tt_37C_1v20 | met |
 | Sequencer through the stock OpenROAD flow, routing and DRC violations | at most 0 | 0 |  | tt_37C_1v20 | met |
-| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.9447 | ns | tt_37C_1v20 | met |
-| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1249 | ns | tt_37C_1v20 | met |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 8.5633 | ns | tt_37C_1v20 | met |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.1301 | ns | tt_37C_1v20 | met |
 | Phase margin of the converter in test mode, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 69.931 | deg | ff_45C_1v32 | met on the schematic |
-| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 1.951 | % | ss_30C_1v08 | missed on the schematic |
-| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.052889 | % | tt_37C_1v20 sample 6 | met on the schematic |
-| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.815 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
+| Output error against the settled test-mode output when READY rises again after TEST is raised in ready, 100 pF lead on TEST_IN | at most 1 | 0.38176 | % | ss_30C_1v08 | met on the schematic |
+| Output error against its final value when READY rises, slow transistors at 45 C and both ends of the supply | at most 1 | 0.50961 | % | ss_30C_1v08 temp=45 vdd=1.32 | met on the schematic |
+| Largest output error against its final value from READY's rise to the end of the wake-up record (300 ms after EN, or 30 ms past a later READY) | at most 1 | 0.39898 | % | ss_30C_1v08 | met on the schematic |
+| Test-mode entry as in test_entry, on each of the offset row's 30 mismatch samples, which include its largest offset | at most 1 | 0.051227 | % | tt_37C_1v20 sample 21 | met on the schematic |
+| Transimpedance between 0 and -1 pA on VOUT_X10, the 100 GOhm range | at least 90, at most 110 | 99.791 | GOhm | tt_37C_1v20 range=100 | met on the schematic |
 | Slope of VOUT_X10 over that of VOUT against 10, at the two currents that put VOUT_X10 20 and 200 mV above VG | at most 1 | 0.54311 | % | ff_45C_1v32 range=100 | met on the schematic |
-| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.21757 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Deviation from the best-fit line of VOUT_X10, outputs 20 to 200 mV above VG | at most 2 | 0.56867 | % | ss_30C_1v08 range=100 | met on the schematic |
 | Phase margin of x10_amp at its gain of ten with range_divider and the 2 pF VOUT_X10 pin load | at least 45 | 63.494 | deg | ff_45C_1v32 | met on the schematic |
-| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.554 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
+| Input offset of x10_amp by mismatch, 3 sigma, so that it adds under 20 mV on VOUT_X10 | at least -2, at most 2 | 1.8204 | mV | tt_37C_1v20, 3sigma of 30 samples | met on the schematic |
 | VOUT_X10 within 1% of its 200 mV excursion after VOUT returns into the span from beyond either end | at most 100 | 27.161 | us | ss_30C_1v08 | met on the schematic |
-| Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.085699 | nA | tt_37C_1v20 | met on the schematic |
-| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.070348 | % | ss_30C_1v08 range=100 | met on the schematic |
-| Transimpedance between -10 and -100 pA on VOUT, the 1 GOhm range | at least 0.9, at most 1.1 | 0.99461 | GOhm | tt_37C_1v20 high=-1e-10 low=-1e-11 range=1 | met on the schematic |
-| Deviation from the best-fit line of VOUT in the 1 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 1.5102 | % | ss_30C_1v08 range=1 | met on the schematic |
-| Test-mode slope against the normal-mode slope in the 1 GOhm range, at the two currents that span its output window | at most 1 | 0.017259 | % | ss_30C_1v08 range=1 | met on the schematic |
+| Supply current of x10_amp asleep, its share of the powered-down budget | at most 0.3 | 0.0857 | nA | tt_37C_1v20 | met on the schematic |
+| Test-mode slope of VOUT_X10 against its normal-mode slope, at the two currents that span its output window | at most 1 | 0.088342 | % | ss_30C_1v08 range=100 | met on the schematic |
+| Transimpedance between -10 and -100 pA on VOUT, the 1 GOhm range | at least 0.9, at most 1.1 | 0.99463 | GOhm | tt_37C_1v20 high=-1e-10 low=-1e-11 range=1 | met on the schematic |
+| Deviation from the best-fit line of VOUT in the 1 GOhm range, outputs 20 to 200 mV above VG | at most 2 | 1.6557 | % | ss_30C_1v08 range=1 | met on the schematic |
+| Test-mode slope against the normal-mode slope in the 1 GOhm range, at the two currents that span its output window | at most 1 | 0.035304 | % | ss_30C_1v08 range=1 | met on the schematic |
 | Phase margin of the converter with the electrode in the 1 GOhm range | at least 45 | 92.83 | deg | ss_30C_1v08 range=1 | met on the schematic |
 | Phase margin of the converter in test mode in the 1 GOhm range, the lower of a 100 pF and a 1 nF lead behind 1 kOhm on TEST_IN | at least 45 | 72.603 | deg | ff_45C_1v32 range=1 | met on the schematic |
 | Phase margin of the follow phase in the 1 GOhm range, the lower of normal and test mode | at least 45 | 57.85 | deg | ss_30C_1v08 range=1 | met on the schematic |
-| Enable in the 1 GOhm range to within 1% of the final output at -50 pA | at most 100 | 67.555 | ms | ss_30C_1v08 range=1 | met on the schematic |
+| Enable in the 1 GOhm range to within 1% of the final output at -50 pA | at most 100 | 65.781 | ms | ss_30C_1v08 range=1 | met on the schematic |
 | Leakage into WE in the 1 GOhm range with no signal, the wide string's first well included | at most 200 | 138.06 | fA | ff_45C_1v32 range=1 | met on the schematic |
-| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | 298.58 | ms | ss_30C_1v08 | missed on the schematic |
+| Settle timer's time over the 10 GOhm string's R Cw (280 reference units, the generator's Cw of 5.82 pF), slow transistors at both ends of temperature and supply | at least 0.8 | 0.92355 |  | ss_30C_1v08 temp=45 vdd=1.32 | met on the schematic |
+| Settle timer's time over R Cw by mismatch, sigma over mean of 30 samples | at most 0.06 | 0.031286 |  | tt_37C_1v20, sigma/mean of 30 samples | met on the schematic |
+| Supply current of the settle timer asleep, its share of the powered-down budget | at most 0.3 | 0.069021 | nA | tt_37C_1v20 | met on the schematic |
+| VOUT within 1% of its settled value after RANGE goes 00 to 10 and back in ready, from the request, at a current inside both ranges' windows | at most 100 | 309.25 | ms | ss_30C_1v08 | missed on the schematic |
 | Transimpedance of the Verilog-A model at -5 pA, its parameters from the block simulations of the same run | at least 9, at most 11 | 9.9857 | GOhm | tt_37C_1v20 | met on the schematic |
 
 <!-- end of results table -->
