@@ -127,8 +127,10 @@ def test_levels_give_the_current(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text", ["final zero vg enable ready\n0.352 0.302 0.3 1e-3 1\n",
-                                  "final zero vg enable current ready\n0.352 0.302 0.3 1e-3 0 1\n"])
-def test_levels_without_a_current_fail(tmp_path, text):
+                                  "final zero vg enable current ready\n0.352 0.302 0.3 1e-3 0 1\n",
+                                  "final zero vg enable current\n0.352 0.302 0.3 1e-3 -5e-12\n",
+                                  "final zero vg enable current ready\n0.352 0.302 0.3 1e-3 -5e-12 2\n"])
+def test_levels_without_a_current_or_a_clear_ready_flag_fail(tmp_path, text):
     t, vout, ready = record()
     data = write_record(tmp_path, t, vout, ready)
     levels = tmp_path / "levels.dat"
@@ -168,14 +170,3 @@ def test_record_not_held_to_ready_gives_settling_alone(tmp_path, capsys):
     assert float(out["settle_ms"]) == pytest.approx(9 + 10 * np.log(100), abs=0.05)
     assert float(out["gain_gohm"]) == pytest.approx(10.0, rel=1e-9)
     assert "ready_error_pct" not in out
-
-
-@pytest.mark.parametrize("text", ["final zero vg enable current\n0.352 0.302 0.3 1e-3 -5e-12\n",
-                                  "final zero vg enable current ready\n0.352 0.302 0.3 1e-3 -5e-12 2\n"])
-def test_levels_without_a_clear_ready_flag_fail(tmp_path, text):
-    t, vout, ready = record()
-    data = write_record(tmp_path, t, vout, ready)
-    levels = tmp_path / "levels.dat"
-    levels.write_text(text)
-    assert main([str(data), "--levels", str(levels)]) != 0
-
