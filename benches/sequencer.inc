@@ -30,6 +30,9 @@ crange0 range0 vss 1p
 * the bridges work against node 0, the virtual ground, so their levels are
 * those of vss and vdd taken from there
 .model seq_in adc_bridge(in_low={vdd/2-vg} in_high={vdd/2-vg})
+* the same threshold for the decks that pause on READY's edges
+vready_level ready_level_node 0 {vdd/2 - vg}
+rready_level ready_level_node 0 1
 .model seq_out dac_bridge(out_low={-vg} out_high={vdd-vg} t_rise=10n t_fall=10n)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 aseq_in [clk rst_n en test range1 range0 timer_done] [clk_d rst_n_d en_d test_d range1_d range0_d timer_done_d] seq_in

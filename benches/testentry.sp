@@ -16,8 +16,6 @@ ctest_lead test_lead vss 100p
 .param entry_limit=2.5
 ventry_limit entry_limit_node 0 {entry_limit}
 rentry_limit entry_limit_node 0 1
-vready_level ready_level_node 0 {vdd/2 - vg}
-rready_level ready_level_node 0 1
 
 .include sequencer.inc
 

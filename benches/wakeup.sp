@@ -18,8 +18,6 @@ vwake_stop wake_stop_node 0 {wake_stop}
 rwake_stop wake_stop_node 0 1
 vwake_limit wake_limit_node 0 {wake_limit}
 rwake_limit wake_limit_node 0 1
-vready_level ready_level_node 0 {vdd/2 - vg}
-rready_level ready_level_node 0 1
 
 * the 1 GOhm range's record ends at wake_stop, READY or not: its row judges
 * the settling alone, and at ss_30C_1v08 its transient stands 0.85 to 0.94%

@@ -195,7 +195,6 @@ def bench(folder, header, netlist, root, vdd):
         + f"iin 0 we dc {current:.9g}\n"
         + f'.include "{root}/benches/sequencer.inc"\n'
         + f".param enable_at={ENABLE:.9g}\n"
-        + "vready_level ready_level_node 0 {vdd/2 - vg}\nrready_level ready_level_node 0 1\n"
         + CONTROL
         + f"shell ln -sf {root}/build/cosim/sequencer.vvp sequencer.vvp\n"
         + "save vout ready vss\n"

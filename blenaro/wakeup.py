@@ -51,15 +51,20 @@ def after_ready_error(t, vout, final, vg, t_ready):
 
 
 def _settled_figures(t, vout, ready, final, zero, vg, enable, current):
-    """The figures that do not need the output to settle in the record."""
-    t_ready = ready_time(t, ready)
-    return {
-        "ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
-        "after_ready_error_pct": after_ready_error(t, vout, final, vg, t_ready),
-        "ready_ms": (t_ready - enable) * 1e3,
-        "peak_ratio": peak_ratio(t, vout, final, vg, enable),
-        "gain_gohm": transimpedance(final, zero, current) / 1e9,
-    }
+    """The figures that do not need the output to settle in the record.
+
+    ready is None for a record that is not held to READY, which then gives
+    no figure of READY.
+    """
+    figures = {}
+    if ready is not None:
+        t_ready = ready_time(t, ready)
+        figures = {"ready_error_pct": error_pct(value_at(t, vout, t_ready), final, vg),
+                   "after_ready_error_pct": after_ready_error(t, vout, final, vg, t_ready),
+                   "ready_ms": (t_ready - enable) * 1e3}
+    return {**figures,
+            "peak_ratio": peak_ratio(t, vout, final, vg, enable),
+            "gain_gohm": transimpedance(final, zero, current) / 1e9}
 
 
 def wakeup_figures(t, vout, ready, final, zero, vg, enable, current):
@@ -78,13 +83,6 @@ def unsettled_figures(t, vout, ready, final, zero, vg, enable, current):
             "end_error_pct": error_pct(vout[-1], final, vg)}
 
 
-def settling_figures(t, vout, final, zero, vg, enable, current):
-    """settle_ms, peak_ratio and gain_gohm of a record that is not held to READY."""
-    return {"settle_ms": settle_time(t, vout, final, vg, enable) * 1e3,
-            "peak_ratio": peak_ratio(t, vout, final, vg, enable),
-            "gain_gohm": transimpedance(final, zero, current) / 1e9}
-
-
 def _options(parser):
     parser.add_argument("--levels", required=True,
                         help="one-row file with final, zero, vg, enable, the input current, "
@@ -101,17 +99,8 @@ def _measure(args):
         raise MeasurementError(f"{args.levels}: the input current is zero")
     if level["ready"] not in (0.0, 1.0):
         raise MeasurementError(f"{args.levels}: ready must be 0 or 1, not {level['ready']:g}")
-    if level["ready"] == 0.0:
-        try:
-            return settling_figures(record["time"], record["vout"], level["final"], level["zero"],
-                                    level["vg"], level["enable"], level["current"])
-        except NotSettledError as error:
-            print(f"blenaro.wakeup: settle_ms not measured: {error}", file=sys.stderr)
-            return {"peak_ratio": peak_ratio(record["time"], record["vout"], level["final"],
-                                             level["vg"], level["enable"]),
-                    "gain_gohm": transimpedance(level["final"], level["zero"], level["current"]) / 1e9,
-                    "end_error_pct": error_pct(record["vout"][-1], level["final"], level["vg"])}
-    values = (record["time"], record["vout"], record["ready"], level["final"],
+    ready = record["ready"] if level["ready"] == 1.0 else None
+    values = (record["time"], record["vout"], ready, level["final"],
               level["zero"], level["vg"], level["enable"], level["current"])
     try:
         return wakeup_figures(*values)

@@ -805,8 +805,9 @@ Fix: settle_timer charges 12.7 pF up to VG through a replica of one finger
 of the string's unit, three in series, so its time follows R Cw; READY rises
 at the later of the 90-cycle count and three cycles after the timer ends.
 The timer runs 0.92 to 0.99 R Cw with slow transistors and 0.86 at
-tt_37C_1v20 (``signoff sim signoff/blenaro.toml timer``), so READY stays at
-96.5 ms at tt and ff. The same wake-up runs then read 0.45% (1.08 V) and
+tt_37C_1v20 (``signoff sim signoff/blenaro.toml timer``, the timer as a
+schematic), so READY stays at 96.5 ms at tt and ff. The wake-up figures
+below are on the extracted arrays. The same wake-up runs then read 0.45% (1.08 V) and
 0.57% (1.32 V) with READY at 233.5 and 226.5 ms, and 0.35% with READY at
 560.5 ms at ss_30C_1v08; the whole run of 2026-12-26 reads 0.48%, 0.51% and
 0.39%. The records of the wakeup, testentry and

@@ -109,7 +109,8 @@ R Cw here is 280 reference units times the generator's Cw of 5.82 pF. The
 timer figures are from ``signoff sim signoff/blenaro.toml timer --corner
 NAME`` (with ``--at temp=`` and ``--at vdd=`` for the crossings) and the
 READY times from the wakeup bench at the same conditions, both on
-2026-12-26 with the settle timer as built. With slow transistors the
+2026-12-26 with the settle timer as built (transistors; the timer and the
+bias as schematics, both arrays extracted in the wakeup bench). With slow transistors the
 converter settles within 1% in 0.51 to 0.66 R Cw, with MIM at either end,
 and the timer's mismatch is 3.1% sigma over its mean (30 samples at tt).
 The timer draws about 0.14 uA at tt with its comparator and 0.07 nA asleep.
